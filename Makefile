@@ -1,0 +1,44 @@
+# caysel-gain: the project's make targets.
+#   make sim        the main job at typical: the chain's gain at every code and the key
+#                   figures (signoff sim, one bench at a time, corner tt)
+#   make test       measurement tests, then signoff run on every configuration in signoff/,
+#                   then the pending list; fails on a failed test or SIGNOFF FAIL
+#   make steps-thermo  design review DR7: steps with thermometer-coded selects (recorded
+#                   in docs/review.md)
+# Every target installs what it imports (numpy, scipy, pytest, matplotlib from PyPI).
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM_BENCHES := steps chain bw hp noise p1db idd
+
+.PHONY: deps tools sim test pytest signoff steps-thermo clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# A check that can't run fails: a missing tool stops here, never skips.
+tools:
+	@for t in ngspice $(SIGNOFF) $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+
+sim: deps tools
+	@set -e; for b in $(SIM_BENCHES); do \
+	  echo "=== $$b (typical)"; $(SIGNOFF) sim signoff/pga.toml $$b --corner tt; done
+
+pytest: deps tools
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps tools
+	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+test: pytest signoff
+	@echo "=== signoff/pending (figures not met, parts not built yet)"
+	@cat signoff/pending
+
+steps-thermo: deps tools
+	$(SIGNOFF) sim signoff/pga.toml steps --corner tt --at thermo=1 --out build/thermo
+
+clean:
+	rm -rf build

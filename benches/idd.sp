@@ -1,0 +1,24 @@
+idd: supply current at code 30 (row idd)
+* Question: does the chip draw <= 6 mA at 3.3 V, typical?
+* .op, then .tran of 10 us with no signal; prints
+*   idd_ma = the mean current out of the vdd source over the last 2 us, plus the 20 uA
+*            reference current sourced into ibias, mA
+.param code = 30
+.param thermo = 0
+.param vid_dc = 0
+.param acmag = 0
+.param vamp = 0
+.param fin = 1e6
+
+vdd vdd 0 {vdd}
+ibias_src 0 ibias dc 20u
+.include ../cells/pga.spice
+.include lib/fixture.inc
+
+.control
+tran 10n 10u 0 50n
+meas tran i_vdd avg i(vdd) from=8u to=10u
+let idd = (-i_vdd + 20e-6) * 1e3
+echo "idd_ma = $&idd"
+.endc
+.end

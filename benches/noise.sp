@@ -1,0 +1,29 @@
+noise: input-referred noise at 1 MHz, code 30 (rows noise, noise_stretch)
+* Question: is the chip's input-referred noise density at 1 MHz, 30 dB, <= 18 nV/rtHz
+* (stretch 12) at the slow corner at 125 C?
+* .noise from v(outp,outn) to the differential source vsig at 1 MHz, Sparse solver (KLU
+* breaks .noise). The 2 x 50 ohm source resistors are noiseless (noisy=0 in the fixture),
+* so their own noise is taken out. Prints
+*   vn_in_nv = input-referred noise density at 1 MHz, nV/rtHz
+*   vn_out_uv = output noise density at 1 MHz, uV/rtHz (recorded, no row)
+.param code = 30
+.param thermo = 0
+.param vid_dc = 0
+.param acmag = 1
+.param vamp = 0
+.param fin = 1e6
+
+vdd vdd 0 {vdd}
+ibias_src 0 ibias dc 20u
+.include ../cells/pga.spice
+.include lib/fixture.inc
+
+.control
+noise v(outp,outn) vsig lin 1 1e6 1e6
+setplot noise1
+let vn_in = inoise_spectrum * 1e9
+let vn_out = onoise_spectrum * 1e6
+echo "vn_in_nv = $&vn_in"
+echo "vn_out_uv = $&vn_out"
+.endc
+.end

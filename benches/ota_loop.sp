@@ -1,0 +1,56 @@
+ota_loop: phase margin of the offset loop's Miller OTA in its own loop (row ota_pm)
+* Question: is the integrator's OTA stable with >= 60 deg of phase margin?
+* The OTA (cells/miller_ota.spice) in the integrator as dcoc builds it, with the
+* loads dcoc puts on it: R = 2 x 150 kohm rhigh from the sense common mode to nm,
+* C = 3.9 pF cmim from nm back to the output, the same R and C on np (to a vref source),
+* and on the output vint the kit resistor xrbrk (rppd w=1u l=20u) into the 1 pF filter
+* cmim and the aux-pair gate (sg13_hv_nmos 40u/1u, its source fed 36 uA). The sense
+* common mode is 0.37*VDD (1.22 V at 3.3 V), vref 0.5*VDD. The OTA's own loop
+* (output -> C -> nm) is broken between the output (y) and the capacitor (x) by the
+* bench's own series source vinj: Middlebrook's double injection, run v (vinj = 1 V AC)
+* and run i (iinj = 1 A AC into x); .ac from 10 Hz to 10 GHz, 20 points a decade,
+* written into ota_loop.raw. The post step (pga/post.py ota_loop) forms
+* Tv = -v(y)/v(x) and Ti = -iy/ix, unwraps the phase from low frequency, refuses a
+* loop that is not negative there, and prints
+*   pm_deg = 180 + phase of T at its unity-gain frequency, deg
+vdd vdd 0 {vdd}
+ibias_src 0 ibias dc 20u
+vcmin cmin 0 {0.37*vdd}
+vrefin vrefin 0 {0.5*vdd}
+
+* the integrator around the OTA, broken by vinj between the output (y) and C (x)
+xota np nm out vdd 0 ibias miller_ota
+xr_m1 cmin r_m 0 rhigh w=1u l=101u b=0
+xr_m2 r_m nm 0 rhigh w=1u l=101u b=0
+vinj fbx out dc 0 ac 0
+iinj 0 fbx dc 0 ac 0
+xc_int nm fbx cap_cmim w=51u l=51u
+* the chip closes the integrator's DC loop through the whole chain; alone, the bench
+* closes it with 10 Mohm across C (a zero at 4 kHz, three decades below the OTA's
+* unity-gain frequency, where the phase margin is read)
+rdc fbx nm 10meg
+xr_p1 cmin r_p 0 rhigh w=1u l=101u b=0
+xr_p2 r_p np 0 rhigh w=1u l=101u b=0
+xc_ref np vrefin cap_cmim w=51u l=51u
+* what vint drives in dcoc
+xcw_out out 0 cparasitic c=20f
+xrbrk out gate_aux 0 rppd w=1u l=20u b=0
+xcf gate_aux 0 cap_cmim w=26u l=26u
+xmaux vdd gate_aux src_aux 0 sg13_hv_nmos w=40u l=1u ng=4
+isrc src_aux 0 dc 36u
+
+.include ../cells/pga.spice
+
+.control
+set appendwrite
+alter @vinj[acmag] = 1
+ac dec 20 10 1e10
+let iy = i(vinj)
+write ota_loop.raw v(fbx) v(out) iy
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 1e10
+let iy = i(vinj)
+write ota_loop.raw v(fbx) v(out) iy
+.endc
+.end

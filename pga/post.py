@@ -1,0 +1,221 @@
+"""Post steps of the pga benches: raw files in $SIGNOFF_DIR in, `figure = value` lines out.
+
+Each bench deck (benches/NAME.sp) writes its raw file into its run folder; signoff runs
+`python3 -m pga.post NAME` from the project's root with SIGNOFF_DIR set to that folder.
+Every function below prints exactly the figures that signoff/pga.limits.toml names for
+that bench, in the row's unit, plus lines without `=` that explain them. Anything it
+cannot read or measure raises, and the step exits non-zero: a figure is never made up.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga import measure as m
+
+FREF = 1e6  # the specification's reference frequency for gain, bandwidth and noise
+
+
+def run_dir():
+    """The bench's run folder, from $SIGNOFF_DIR (or the current folder by hand)."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def fig(name, value):
+    """Print one figure as signoff reads it."""
+    if not np.isfinite(value):
+        raise m.MeasureError(f"{name} is not a finite number: {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def chip_gain(plot):
+    """H = v(outp,outn) / v(inp,inn) of one .ac plot."""
+    v = plot.vars
+    return m.diff(v["v(outp)"], v["v(outn)"]) / m.diff(v["v(inp)"], v["v(inn)"])
+
+
+def steps():
+    plots = m.read_raw(run_dir() / "steps.raw")
+    if len(plots) != 31:
+        raise m.MeasureError(f"steps.raw holds {len(plots)} plots, not 31 (codes 0..30)")
+    gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
+    for code, g in enumerate(gains):
+        print(f"code {code:2d}: {g:7.3f} dB at 1 MHz")
+    lo, hi = m.step_extremes(gains)
+    k_lo = int(np.argmin(m.steps_db(gains)))
+    k_hi = int(np.argmax(m.steps_db(gains)))
+    print(f"smallest step {k_lo}->{k_lo + 1}, largest step {k_hi}->{k_hi + 1}")
+    fig("step_min_db", lo)
+    fig("step_max_db", hi)
+
+
+def bw():
+    p = m.read_plot(run_dir() / "bw.raw")
+    f = np.real(p.vars["frequency"])
+    h = chip_gain(p)
+    print(f"gain at 1 MHz: {m.gain_db(m.value_at(f, h, FREF)):.3f} dB")
+    fig("bw_mhz", m.bandwidth_3db(f, h, FREF) / 1e6)
+
+
+def hp():
+    p = m.read_plot(run_dir() / "hp.raw")
+    f = np.real(p.vars["frequency"])
+    h = chip_gain(p)
+    fc, phase = m.highpass_corner(f, h, FREF)
+    print(f"phase at the corner, relative to 1 MHz: {phase:.1f} deg (must be 45 +- 15)")
+    m.check_hp_phase(phase)
+    fig("hp_khz", fc / 1e3)
+
+
+def p1db():
+    plots = m.read_raw(run_dir() / "p1db.raw")
+    if len(plots) < 3:
+        raise m.MeasureError(f"p1db.raw holds {len(plots)} plots, fewer than 3")
+    a_in, a_out = [], []
+    for p in plots:
+        t = np.real(p.vars["time"])
+        v = p.vars
+        a_in.append(abs(m.tone(t, m.diff(v["v(inp)"], v["v(inn)"]), FREF, 3)))
+        a_out.append(abs(m.tone(t, m.diff(v["v(outp)"], v["v(outn)"]), FREF, 3)))
+    for ai, ao in zip(a_in, a_out):
+        print(f"in {ai:.4f} V peak: gain {20 * np.log10(ao / ai):.3f} dB")
+    fig("p1db_in_v", m.p1db(np.array(a_in), np.array(a_out)))
+
+
+def offset():
+    plots = m.read_raw(run_dir() / "offset.raw")
+    if len(plots) != 2:
+        raise m.MeasureError(f"offset.raw holds {len(plots)} plots, not 2 (+5 mV, -5 mV)")
+    offsets = []
+    for pol, p in zip(("+5 mV", "-5 mV"), plots):
+        t = np.real(p.vars["time"])
+        v = p.vars
+        window = t >= t[-1] - 2e-6
+        if window.sum() < 5:
+            raise m.MeasureError("offset.raw: fewer than 5 points in the last 2 us")
+        vod = np.mean(m.diff(v["v(outp)"], v["v(outn)"])[window])
+        vint = np.mean(m.diff(v["v(xdut.xdcoc.vint)"], v["v(xdut.vref)"])[window])
+        print(f"input DC {pol}: output offset {vod * 1e3:.3f} mV, vint - vref {vint:.4f} V")
+        offsets.append(vod * 1e3)
+        fig("vint_v", vint)
+    fig("offset_mv", abs(m.worst(offsets)))
+
+
+def chain():
+    p = m.read_plot(run_dir() / "chain.raw")
+    t = np.real(p.vars["time"])
+    v = p.vars
+    vin = m.diff(v["v(inp)"], v["v(inn)"])
+    vout = m.diff(v["v(outp)"], v["v(outn)"])
+    g = m.tone(t, vout, FREF, 5) / m.tone(t, vin, FREF, 5)
+    print(f"phase of the gain at 1 MHz: {np.degrees(np.angle(g)):.1f} deg")
+    fig("gain_db", float(m.gain_db(g)))
+    # settling: the output common mode, and the period-by-period mean of the
+    # differential output (the tone averages out over whole periods)
+    t_ramp = 1e-6
+    period = 1 / FREF
+    tu = np.arange(0, t[-1], period / 64)
+    cm = np.interp(tu, t, 0.5 * (np.real(v["v(outp)"]) + np.real(v["v(outn)"])))
+    dm = np.interp(tu, t, np.real(vout))
+    kernel = np.ones(64) / 64
+    dm_mean = np.convolve(dm, kernel, mode="valid")
+    t_mean = tu[63:]
+    t_cm = m.settle_time(tu, cm, t_ramp, 10e-3)
+    t_dm = m.settle_time(t_mean, dm_mean, t_ramp, 5e-3)
+    print(f"common mode settled {t_cm * 1e6:.2f} us, differential mean {t_dm * 1e6:.2f} us"
+          " after the ramp")
+    fig("startup_us", max(t_cm, t_dm) * 1e6)
+
+
+def norton_runs(plots, a, b, ref="rref"):
+    """Loop gain from a Norton-form double injection: plots (run v, run i)."""
+    pv, pi = plots
+    f = np.real(pv.vars["frequency"])
+    # impedance of the reference copy of the break resistor, driven by 1 A AC
+    r = pv.vars[f"v({ref})"] - pv.vars[f"v({ref.replace('rref', 'rlo')})"]
+    t = m.norton_loop_gain(pv.vars[a], pv.vars[b], 1.0,
+                           pi.vars[a], pi.vars[b], 1.0, r)
+    return f, t
+
+
+def cmfb_loop():
+    plots = m.read_raw(run_dir() / "cmfb_loop.raw")
+    if len(plots) != 4:
+        raise m.MeasureError(f"cmfb_loop.raw holds {len(plots)} plots, not 4")
+    pms = []
+    for n, stage, pair in ((1, "xs1", plots[0:2]), (2, "xs2", plots[2:4])):
+        a = f"v(xdut.{stage}.cmfb_out)"
+        b = f"v(xdut.{stage}.pgate)"
+        f, t = norton_runs(pair, a, b, ref=f"rref{n}")
+        pm = m.phase_margin(f, t)
+        fu = m.unity_gain_freq(f, t)
+        print(f"stage {stage}: DC loop gain {m.gain_db(t[0]):.1f} dB, unity gain at"
+              f" {fu / 1e6:.2f} MHz, phase margin {pm:.1f} deg")
+        pms.append(pm)
+    fig("pm_deg", min(pms))
+
+
+def ota_loop():
+    plots = m.read_raw(run_dir() / "ota_loop.raw")
+    if len(plots) != 2:
+        raise m.MeasureError(f"ota_loop.raw holds {len(plots)} plots, not 2")
+    pv, pi = plots
+    f = np.real(pv.vars["frequency"])
+    # x: the OTA's inverting input side (fbx); y: the OTA output side (out).
+    tv = -pv.vars["v(out)"] / pv.vars["v(fbx)"]
+    # i(vinj) flows from x through vinj into y; Middlebrook's iy is the current that
+    # arrives at the injection node from the driver (y), so iy = -i(vinj), and the
+    # 1 A injected at x splits into ix (into x's side) and -iy: ix = 1 + iy.
+    iy = -pi.vars["i(iy)"]
+    ix = 1.0 + iy
+    ti = -iy / ix
+    t = m.middlebrook(tv, ti)
+    pm = m.phase_margin(f, t)
+    print(f"DC loop gain {m.gain_db(t[0]):.1f} dB, unity gain at"
+          f" {m.unity_gain_freq(f, t) / 1e6:.2f} MHz")
+    fig("pm_deg", pm)
+
+
+def dcoc_loop():
+    plots = m.read_raw(run_dir() / "dcoc_loop.raw")
+    if len(plots) != 2:
+        raise m.MeasureError(f"dcoc_loop.raw holds {len(plots)} plots, not 2")
+    f, t = norton_runs(plots, "v(xdut.xdcoc.vint)", "v(xdut.xdcoc.vintg)")
+    try:
+        pm = m.phase_margin(f, t)
+        gm = m.gain_margin(f, t)
+    except m.LoopSignError as err:
+        # A positive loop has no margin: print the figures of a loop that is already
+        # unstable, so that both rows fail rather than go unjudged.
+        print(f"no margin: {err}; T(1 Hz) = {t[0]:.3g}")
+        fig("pm_deg", -180.0)
+        fig("gm_db", -float(m.gain_db(t[0])))
+        return
+    print(f"DC loop gain {m.gain_db(t[0]):.1f} dB, unity gain at"
+          f" {m.unity_gain_freq(f, t) / 1e3:.1f} kHz")
+    fig("pm_deg", pm)
+    fig("gm_db", gm)
+
+
+BENCHES = {
+    "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
+    "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pga.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except m.MeasureError as err:
+        print(f"{argv[1]}: cannot measure: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
