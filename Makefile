@@ -1,6 +1,6 @@
 # caysel-gain: the project's make targets.
 #   make sim        the main job at typical: the chain's gain at every code and the key
-#                   figures (signoff sim, one bench at a time, corner tt)
+#                   figures (signoff sim of the main benches at corner tt)
 #   make test       measurement tests, then signoff run on every configuration in signoff/,
 #                   then the pending list; fails on a failed test or SIGNOFF FAIL
 #   make steps-thermo  design review DR7: steps with thermometer-coded selects (recorded
@@ -12,6 +12,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM_BENCHES := steps chain bw hp noise p1db idd
+JOBS ?= $(shell nproc)
 
 .PHONY: deps tools sim test pytest signoff steps-thermo clean
 
@@ -24,21 +25,30 @@ tools:
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
 sim: deps tools
-	@set -e; for b in $(SIM_BENCHES); do \
-	  echo "=== $$b (typical)"; $(SIGNOFF) sim signoff/pga.toml $$b --corner tt; done
+	$(SIGNOFF) sim signoff/pga.toml $(SIM_BENCHES) --corner tt -j $(JOBS) --out build/sim
+	@echo "=== gain at every code, 1 MHz, typical (steps bench)"
+	@cat build/sim/spec/steps/tt/post.log
+	@echo "=== key figures, typical"
+	@cat build/sim/spec/table.md
 
 pytest: deps tools
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps tools
-	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS); done
 
-test: pytest signoff
-	@echo "=== signoff/pending (figures not met, parts not built yet)"
-	@cat signoff/pending
+# Runs the tests and every configuration even when one fails, prints the pending list,
+# then fails if anything failed (pytest, or signoff's SIGNOFF FAIL / ERROR).
+test: deps tools
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || status=1; done; \
+	echo "=== signoff/pending (figures not met, parts not built yet)"; cat signoff/pending; \
+	exit $$status
 
 steps-thermo: deps tools
 	$(SIGNOFF) sim signoff/pga.toml steps --corner tt --at thermo=1 --out build/thermo
+	@cat build/thermo/spec/steps/tt_thermo_1.0/post.log
 
 clean:
 	rm -rf build

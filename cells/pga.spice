@@ -9,7 +9,9 @@
 *  bias: IBIAS (20 uA from the system) -> one 20 uA per block; vcm (0.7 VDD), vref (VDD/2), VCMO
 *
 * Ports, in order:
-*   inp inn      in   DC-coupled gates of stage 1; CM = VCMO +- 0.1 V; driven through 2 x 50 ohm
+*   inp inn      in   DC-coupled gates of stage 1; CM = VCMO +- 0.1 V; driven through 2 x 50 ohm;
+*                    differential DC at most +-5 mV (the offset loop's range holds 5 sigma of
+*                    the chip's own offset plus 5 mV times stage 1's largest gain: dcoc.spice)
 *   outp outn    out  to the ADC: 2 pF across the pair plus 0.2 pF per pin to vss
 *   vdd vss      supply, 3.0..3.6 V
 *   ibias        in   20 uA sourced into the pin

@@ -18,7 +18,7 @@
 
 * input driver
 ecm   drv_cm 0 vcmo 0 1
-vsig  sig 0 dc {vid_dc} ac {acmag} sin(0 {vamp} {fin})
+vsig  sig 0 dc {vid_dc} ac {acmag} sin({vid_dc} {vamp} {fin})
 esigp drv_p drv_cm sig 0 0.5
 esign drv_n drv_cm sig 0 -0.5
 rsrcp drv_p inp 50 noisy=0

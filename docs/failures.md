@@ -1,0 +1,66 @@
+# Design failures met, and what fixed them
+
+Each entry: what failed, why, what fixed it. Figures are from first-cut schematic runs
+(block decks while the block was designed, or the signoff benches where named).
+
+## Gain stage
+
+**CMFB phase margin 53 deg at tt in the first cut.**
+Why: the CMFB amplifier's second stage ran on 20 uA and could not drive the PMOS gate load.
+Fix: 100 uA second stage, Cc 3.0 pF, Rz 2 kohm: 70.4 deg (tt) .. 66.6 deg (fast) in the chip (cmfb_loop bench).
+
+**Stage gain at the slow corner fell 1.15 dB at every code.**
+Why: the first PMOS current sources (L = 1 um) sat near triode at 3.0 V / 125 C (ro 25 kohm) and loaded RL.
+Fix: PMOS sources 160u/2u; the shift fell to -0.43 .. -0.64 dB a stage (still the chain_gain miss at slow, see signoff/pending).
+
+**Input noise at slow was 15.5 nV/rtHz.**
+Why: tails at L = 2 um had gm 4.5 mS, while the cold headroom run showed 0.75 V unused.
+Fix: tails, reference and CMFB sinks at L = 12 um: 12.3 nV/rtHz for the stage, 13.0 for the chip (noise bench, slow).
+
+**First tap guess 2.3 dB low at tap 15.**
+Why: the gain's constant term was about 0.3 kohm (pair gds times RL' plus body effect), not the nominal 1/gm of 83 ohm.
+Fix: taps solved on the loaded stage by a per-tap Newton step (five iterations); every code within 0.001 dB of 0.7 + k dB at tt.
+
+**Code-30 gain of the chip 28.65 dB at slow (row 29..31), 1.6 dB under typical (signoff run, first cut).**
+Why: hot, 1/gm at the fixed tail current rises, the switches' Ron rises about 50 %, and the PMOS sources (Vsd = 0.3 VDD at 3.0 V) lose output resistance; temperature alone moved tap 15 by -0.36 dB a stage.
+Fix: PMOS sources 320u/4u (same W/L, half the gds, same noise) and switches twice as wide (Ron 1 % of Rd); taps re-solved: 29.30 dB at slow (chain bench).
+
+**The planned gm-tracking tail bias (design review DR2's fallback) made the slow corner worse.**
+Why: tail current raised 1.15 .. 1.45 x hot (an ideal source standing in for the bias, block runs only) restores gm but raises the PMOS sources' gds at their 0.3 VDD headroom, about 0.05 dB per uS: tap 15 fell further (15.42 -> 14.10 dB).
+Fix: not adopted; the stage keeps a copy of IBIAS and the longer PMOS above.
+
+**CMFB phase margin fell to 50 .. 62 deg when the PMOS sources grew to 320u/4u.**
+Why: four times the gate area moved the pgate pole towards the loop's crossover.
+Fix: CMFB second stage 100 -> 200 uA and Cc 3.0 -> 4.5 pF: 68.8 .. 76.7 deg in the chip.
+
+**Chip bandwidth 16.7 MHz at cold (row 15 MHz, before layout capacitance).**
+Why: stage 2's 500 um pair has Cgd ~0.13 pF a side, multiplied by (1 + G) = 7 on stage 1's ~5 kohm output.
+Fix: cross-coupled neutralisation cmim (0.17 pF, inp to outp and inn to outn) in each stage: 25.6 .. 28.4 MHz at the four corners.
+
+## Offset loop
+
+**The integrator's OTA was inverting the wrong way: vint railed at 3.3 V, outputs 1.3 V apart.**
+Why: the first stage's output was taken on the inn device's drain, but the NMOS second stage inverts again.
+Fix: first-stage output on the inp device's drain, mirror diode on the inn side.
+
+**f_HP 112 kHz against the 140 kHz target.**
+Why: the hand formula left out 1/gm of the aux pair, RL' of 4.95 kohm and the buffer's 0.86.
+Fix: R_deg 4 x 10 kohm and aux W 40 um (gm 0.45 mS): 139 kHz in the block's fixture, 124 kHz in the chip at tt (hp bench).
+
+**OTA phase margin 62 deg (target 65) in the integrator, unity gain at 7.4 MHz.**
+Why: Cc of 1.35 pF was too small for gm_in of 76 uS against the second pole.
+Fix: Cc 2.05 pF: 74 .. 83 deg at the four corners (ota_loop bench).
+
+## Benches and measurement
+
+**The loop benches read both the CMFB and the offset loop as positive feedback.**
+Why: the Norton-form injection derives the load-side current as a small difference of two large ones; the reference copy of the break resistor, at 0 V, read 0.14 % off the biased one in the loop, which flipped the sign where the loop gain is 1e5.
+Fix: the reference copy sits at the loop resistor's own DC bias (a first .op sets it); the phase margins now agree with the block designers' series-source runs (70.4 against 71.3 deg).
+
+**The offset bench gave the same output offset for +5 mV and -5 mV of input DC.**
+Why: in .tran the input source's SIN offset (0) replaced its DC value, so the input DC vanished.
+Fix: the SIN offset is the input DC (benches/lib/fixture.inc); vint now moves 0.11 / 0.46 V with the polarity.
+
+**Every .op-based bench at the cold and fast corners reached its operating point only through ngspice's transient fallback (signoff run note).**
+Why: Newton, gmin stepping and source stepping failed on the chip's three high-gain DC loops; nodesets at the expected levels did not help.
+Fix: `itl1=2000 rshunt=1e12` in signoff/pga.toml's [spice] options (1 Tohm from every node to ground): source or gmin stepping now converges; the operating points agree with the transient ones within reltol.
