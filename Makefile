@@ -3,6 +3,7 @@
 #                   figures (signoff sim of the main benches at corner tt)
 #   make test       measurement tests, then signoff run on every configuration in signoff/,
 #                   then the pending list; fails on a failed test or SIGNOFF FAIL
+#   make plots      the datasheet's main curves (docs/*.png) from the last sign-off run
 #   make steps-thermo  design review DR7: steps with thermometer-coded selects (recorded
 #                   in docs/review.md)
 # Every target installs what it imports (numpy, scipy, pytest, matplotlib from PyPI).
@@ -14,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM_BENCHES := steps chain bw hp noise p1db idd
 JOBS ?= $(shell nproc)
 
-.PHONY: deps tools sim test pytest signoff steps-thermo clean
+.PHONY: deps tools sim test pytest signoff steps-thermo plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,6 +50,9 @@ test: deps tools
 steps-thermo: deps tools
 	$(SIGNOFF) sim signoff/pga.toml steps --corner tt --at thermo=1 --out build/thermo
 	@cat build/thermo/spec/steps/tt_thermo_1.0/post.log
+
+plots: deps
+	$(PYTHON) -m pga.plots build/signoff/pga docs
 
 clean:
 	rm -rf build

@@ -17,7 +17,9 @@ ibias_src 0 ibias dc 20u
 
 .control
 tran 10n 10u 0 50n
-meas tran i_vdd avg i(vdd) from=8u to=10u
+* resample onto a uniform 10 ns grid, then average the last 2 us (points 800..1000)
+linearize i(vdd)
+let i_vdd = mean(i(vdd)[800,1000])
 let idd = (-i_vdd + 20e-6) * 1e3
 echo "idd_ma = $&idd"
 .endc

@@ -30,15 +30,20 @@ Nothing here is from an extracted layout or from the model (neither exists yet).
 | adjacent gain step | 1 MHz, codes 0..30 | 0.999 .. 1.027 dB | 0.954 (slow) .. 1.051 (fast) dB | 0.7 .. 1.3 dB | schematic, `steps` |
 | gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.26 dB | 29.30 (slow) .. 30.42 (fast, cold) dB | 29.5..30.5 tt; 29..31 every corner | schematic, `chain` |
 | -3 dB bandwidth | code 30, 2 pF diff load | 27.2 MHz | 25.6 MHz (slow) | >= 15 MHz, with the gain stage extracted (not drawn yet) | schematic, `bw` |
-| input-referred noise | 1 MHz, code 30 | 10.8 nV/rtHz | 12.9 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: missed) | schematic, `noise` (.noise) |
+| input-referred noise | 1 MHz, code 30 | 10.8 nV/rtHz (`signoff sim ... noise --corner tt`; the row is at slow) | 12.9 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: missed) | schematic, `noise` (.noise) |
 | input P1dB | code 0, 1 MHz | 0.98 V peak diff | 0.57 V (slow) | >= 0.35 V | schematic, `p1db` (transient) |
-| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 3.2 mV | 3.2 mV | <= 25 mV | schematic, `offset` |
+| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 3.22 mV | 3.23 mV (slow) | <= 25 mV | schematic, `offset` |
 | high-pass corner | code 30 | 127 kHz | 82 (cold) .. 164 (fast) kHz | 50 .. 400 kHz | schematic, `hp` |
 | supply current | 3.3 V, code 30 | 5.47 mA | - | <= 6 mA at tt | schematic, `idd` |
 | start-up | from a 1 us supply ramp | 2.7 us | 3.7 us (slow) | <= 50 us | schematic, `chain` |
 | CMFB phase margin | code 30, each stage in the chip | 72.4 deg | 68.8 deg (fast) | >= 60 deg | schematic, `cmfb_loop` |
 | offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | schematic, `ota_loop` |
 | offset-loop margins | code 30 | 91.1 deg, 32.2 dB | 90.9 deg, 31.4 dB (slow) | >= 60 deg, >= 10 dB | schematic, `dcoc_loop` |
+
+Main curves (schematic, from the same run; written by `make plots`, pga/plots.py):
+[the code-30 response at the four corners](docs/response_code30.png),
+[gain and steps against code](docs/gain_per_code.png),
+[start-up at tt](docs/startup_tt.png).
 
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
@@ -79,10 +84,11 @@ Both install what they import (numpy, scipy, pytest, matplotlib from PyPI).
 - `benches/` one plain ngspice deck per row group; `benches/lib/` the shared fixture
   (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 30
   selects from one parameter `code`).
-- `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step).
+- `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
+  `plots.py` (the main curves).
 - `tests/` pytest of the measurement code; `tests/cases/` its small decks;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
 - `signoff/` `pga.toml` (the configuration), `pga.limits.toml` (the locked
   specification, copied unchanged), `pending`.
 - `docs/` `review.md` (design-review findings and the runs that cover them),
-  `failures.md` (design failures, cause and fix).
+  `failures.md` (design failures, cause and fix), and the PNGs that `make plots` writes.
