@@ -92,7 +92,7 @@ xcsn outn cm cap_cmim w=4u l=4u $ matched to xcsp
 * CMFB amplifier and gate-isolation resistor (loop-break point)
 xcmfb cm vcm cmfb_out vdd vss ibias cmfb_amp $ 104 uA; mirrors from this stage's reference diode
 * xrbrk: gate-isolation resistor, ~0.3 kohm, the only element between cmfb_out and pgate (loop-break point)
-xrbrk cmfb_out pgate vss rppd w=2u l=2u b=0
+xrbrk cmfb_out pgate vss rppd w=2u l=2u b=0 $ ~0.3 kohm gate isolation (pole far above the loop's crossover); w, l fixed: cmfb_loop breaks the loop here against a copy of this size
 
 * estimated wire loads
 xcw_outp outp vss cparasitic c=30f $ output route
