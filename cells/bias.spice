@@ -36,7 +36,7 @@ xmn_ref  ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1   $ 5 A/m at 20 uA: Vov
 xmn_cp   pdiode ibias vss vss sg13_hv_nmos w=4u l=1u ng=1  $ same unit as the diode: 20 uA into the PMOS diode
 
 * PMOS diode and its four 20 uA outputs (one matched row)
-xmp_dio  pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ L=2u for output resistance and matching; Vsg ~1.0 V at 20 uA
+xmp_dio  pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ L=2u for output resistance and matching; Vsg 1.20 V at 20 uA (tt), 1.26 V cold
 xmp_gs1  ib_gs1 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ copy of the diode: 20 uA to gain stage 1
 xmp_gs2  ib_gs2 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ copy of the diode: 20 uA to gain stage 2
 xmp_dcoc ib_dcoc pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2 $ copy of the diode: 20 uA to the offset loop
