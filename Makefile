@@ -3,9 +3,9 @@
 #                   figures (signoff sim of the main benches at corner tt)
 #   make test       measurement tests, then signoff run on every configuration in signoff/,
 #                   then the pending list; fails on a failed test or SIGNOFF FAIL
-#   make plots      the datasheet's main curves (docs/*.png) from the last sign-off run
+#   make plots      the datasheet's main curves (doc/*.png) from the last sign-off run
 #   make steps-thermo  design review DR7: steps with thermometer-coded selects (recorded
-#                   in docs/review.md)
+#                   in doc/review.md)
 # Every target installs what it imports (numpy, scipy, pytest, matplotlib from PyPI).
 
 PYTHON ?= python3
@@ -52,7 +52,7 @@ steps-thermo: deps tools
 	@cat build/thermo/spec/steps/tt_thermo_1.0/post.log
 
 plots: deps
-	$(PYTHON) -m pga.plots build/signoff/pga docs
+	$(PYTHON) -m pga.plots build/signoff/pga doc
 
 clean:
 	rm -rf build

@@ -41,9 +41,9 @@ Nothing here is from an extracted layout or from the model (neither exists yet).
 | offset-loop margins | code 30 | 91.1 deg, 32.2 dB | 90.9 deg, 31.4 dB (slow) | >= 60 deg, >= 10 dB | schematic, `dcoc_loop` |
 
 Main curves (schematic, from the same run; written by `make plots`, pga/plots.py):
-[the code-30 response at the four corners](docs/response_code30.png),
-[gain and steps against code](docs/gain_per_code.png),
-[start-up at tt](docs/startup_tt.png).
+[the code-30 response at the four corners](doc/response_code30.png),
+[gain and steps against code](doc/gain_per_code.png),
+[start-up at tt](doc/startup_tt.png).
 
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
@@ -90,5 +90,5 @@ Both install what they import (numpy, scipy, pytest, matplotlib from PyPI).
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
 - `signoff/` `pga.toml` (the configuration), `pga.limits.toml` (the locked
   specification, copied unchanged), `pending`.
-- `docs/` `review.md` (design-review findings and the runs that cover them),
+- `doc/` `review.md` (design-review findings and the runs that cover them),
   `failures.md` (design failures, cause and fix), and the PNGs that `make plots` writes.

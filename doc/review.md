@@ -12,7 +12,7 @@ on this repository's head (the sign-off report is build/signoff/pga/report.json)
 | finding | test or run | result |
 |---|---|---|
 | DR1: the gain plan could not reach 30 dB at code 30 | `chain` bench at tt (row chain_gain_tt); `steps` at tt | 30.26 dB at tt, schematic (row 29.5..30.5 met); steps 0.999..1.027 dB at tt; code 30 reads 30.28 dB in .ac |
-| DR2: code-30 gain moved ~3 dB between slow and cold | `chain` bench at every corner (row chain_gain) | met: tt 30.26, slow 29.30, fast 30.42, cold 30.42 dB (limit 29..31). The first cut read 28.65 dB at slow; temperature was the main cause (one factor at a time: 125 C -0.36 dB a stage at tap 15); the planned gm-tracking tail bias made it worse (it raises the PMOS sources' gds at their 0.3 VDD headroom) and was not adopted; longer PMOS sources and 1 % Ron fixed it (docs/failures.md). Slow still sits 0.96 dB under typical, outside the architecture's +-0.8 dB corner budget (section 5), though the row is met |
+| DR2: code-30 gain moved ~3 dB between slow and cold | `chain` bench at every corner (row chain_gain) | met: tt 30.26, slow 29.30, fast 30.42, cold 30.42 dB (limit 29..31). The first cut read 28.65 dB at slow; temperature was the main cause (one factor at a time: 125 C -0.36 dB a stage at tap 15); the planned gm-tracking tail bias made it worse (it raises the PMOS sources' gds at their 0.3 VDD headroom) and was not adopted; longer PMOS sources and 1 % Ron fixed it (doc/failures.md). Slow still sits 0.96 dB under typical, outside the architecture's +-0.8 dB corner budget (section 5), though the row is met |
 | DR3: the benches could not see a wrong offset-loop sign | `dcoc_loop` unwraps the phase from 1 mHz and prints no margin for a loop that is positive there (its figures then fail both rows); `hp` refuses unless the phase at the corner leads 1 MHz by 45 +- 15 deg; `offset` kicks vint 0.3 V from its operating point and runs 40 us (over 20 loop time constants at the slowest corner); planted fault `dcoc_sign_swap` (integrator inputs swapped) must fail dcoc_pm; `tests/test_measure.py` tests both loop signs | dcoc_pm 90.9..91.2 deg, dcoc_gm 31.4..36.7 dB at the four corners; the hp phase check passes at the four corners; fault dcoc_sign_swap caught in the sign-off run's faults check (2 of 2 faults caught); measurement tests of both signs pass |
 | DR4: the offset loop could correct only ~+-40..95 mV | current injection through an rppd-degenerated aux pair; correction range by hand calculation from the kit's mismatch figures in cells/dcoc.spice (5 sigma of the stage-1 output offset plus 5 mV of input DC x 6.1: +-120 mV needed at out1); `offset` prints vint - vref at each sample (figure vint_v, recorded, no row) | block fixture: range at least +-225 mV at out1 at every corner; chip, 20 samples a corner, +-5 mV input DC (sign-off run): offset <= 3.23 mV; vint - vref (printed by each sample's post step) within -0.42..+0.55 V at tt, -0.35..+0.48 slow, -0.46..+0.61 fast, -0.36..+0.50 cold, of about +-0.9 V available |
 | DR5: f_HP spread ~5:1 and no CI corner held rhigh at its minimum | `hp` at every corner (row hp); the crossings ff/bcs/125 C/3.0 V and tt/bcs/125 C | chip: tt 127, slow 106, fast 164, cold 82 kHz (50..400); crossings on the chip not run yet (pending `crossings`); the offset loop's block fixture read 252 and 250 kHz there |
