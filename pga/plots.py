@@ -3,7 +3,7 @@
     python3 -m pga.plots [RUN] [OUT]
 
 RUN is a signoff output folder (default build/signoff/pga, made by `make test`), OUT the
-folder for the PNGs (default docs). It writes, each titled with the run it comes from:
+folder for the PNGs (default doc). It writes, each titled with the run it comes from:
   response_code30.png  |v(outp,outn)/v(inp,inn)| at code 30, 1 kHz .. 1 GHz, four corners
                        (the hp and bw benches' .ac runs)
   gain_per_code.png    gain at 1 MHz against code, and the adjacent steps, four corners
@@ -91,7 +91,7 @@ def startup(run, out):
 
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/pga")
-    out = Path(argv[2]) if len(argv) > 2 else Path("docs")
+    out = Path(argv[2]) if len(argv) > 2 else Path("doc")
     out.mkdir(parents=True, exist_ok=True)
     try:
         response(run, out)
