@@ -1,31 +1,36 @@
-# caysel-gain: the project's make targets.
-#   make sim        the main job at typical: the chain's gain at every code and the key
-#                   figures (signoff sim of the main benches at corner tt)
-#   make test       measurement tests, then signoff run on every configuration in signoff/,
-#                   then the pending list; fails on a failed test or SIGNOFF FAIL
-#   make plots      the datasheet's main curves (doc/*.png) from the last sign-off run
-#   make steps-thermo  design review DR7: steps with thermometer-coded selects (recorded
-#                   in doc/review.md)
-# Every target installs what it imports (numpy, scipy, pytest, matplotlib from PyPI).
-
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGIC ?= magic
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := steps chain bw hp noise p1db idd
+CROSS_BENCHES := steps hp p1db cmfb_loop dcoc_loop ota_loop
+CROSS_CORNERS := ff_bcs_hot_lv tt_bcs_hot tt_wcs_cold sf fs
 JOBS ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 
-.PHONY: deps tools sim test pytest signoff steps-thermo plots clean
+.PHONY: deps tools layout sim test pytest signoff steps-thermo crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# A check that can't run fails: a missing tool stops here, never skips.
+# a missing tool stops here, never skips
 tools:
-	@for t in ngspice $(SIGNOFF) $(PYTHON); do \
+	@for t in ngspice $(SIGNOFF) $(PYTHON) $(MAGIC); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -f "$(MAGICRC)" || { echo "missing the kit's magicrc: $(MAGICRC)"; exit 1; }
 
-sim: deps tools
+# the drawn gain stage: Magic on the kit's generators, then the markers Magic leaves out
+layout: build/layout/gain_stage.gds
+
+build/layout/gain_stage.gds: $(LAYOUT_SRC)
+	@mkdir -p build/layout
+	cd layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gain_stage.tcl > ../build/layout/magic.log 2>&1 \
+	  || { tail -20 ../build/layout/magic.log; exit 1; }
+	@test -f build/layout/gain_stage.raw.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(PYTHON) layout/markers.py build/layout/gain_stage.raw.gds $@
+
+sim: deps tools layout
 	$(SIGNOFF) sim signoff/pga.toml $(SIM_BENCHES) --corner tt -j $(JOBS) --out build/sim
 	@echo "=== gain at every code, 1 MHz, typical (steps bench)"
 	@cat build/sim/spec/steps/tt/post.log
@@ -35,21 +40,29 @@ sim: deps tools
 pytest: deps tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps tools
+signoff: deps tools layout
 	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS); done
 
-# Runs the tests and every configuration even when one fails, prints the pending list,
-# then fails if anything failed (pytest, or signoff's SIGNOFF FAIL / ERROR).
-test: deps tools
+# every configuration runs even when one fails; the pending list is printed last
+test: deps tools layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || status=1; done; \
 	echo "=== signoff/pending (figures not met, parts not built yet)"; cat signoff/pending; \
 	exit $$status
 
-steps-thermo: deps tools
+steps-thermo: deps tools layout
 	$(SIGNOFF) sim signoff/pga.toml steps --corner tt --at thermo=1 --out build/thermo
 	@cat build/thermo/spec/steps/tt_thermo_1.0/post.log
+
+# outside CI; results go to doc/crossings.md
+crossings: deps tools layout
+	@set -e; for c in $(CROSS_CORNERS); do \
+	  $(SIGNOFF) sim crossings/pga_crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c; \
+	  $(SIGNOFF) sim crossings/pga_crossings.toml offset --corner $$c --samples 3 -j $(JOBS) --out build/crossings/$$c-offset; \
+	done
+	$(SIGNOFF) sim crossings/pga_crossings.toml headroom --corner cold --schematic -j $(JOBS) --out build/crossings/headroom
+	@cat build/crossings/headroom/spec/headroom/cold/post.log
 
 plots: deps
 	$(PYTHON) -m pga.plots build/signoff/pga doc

@@ -1,31 +1,11 @@
 cmfb_loop: phase margin of each gain stage's common-mode loop, in the whole chip (row cmfb_pm)
-* Question: is each stage's CMFB loop stable with >= 60 deg of phase margin, with the
-* other loops (the other stage's CMFB, the offset loop) closed and each stage loaded as
-* in the chip (a second review's case 3: stage 1 drives stage 2 and the aux drains)?
-* Code 30. Each loop is broken at the gate-isolation resistor xrbrk (kit rppd, w=2u
-* l=2u) between the CMFB amplifier's output cmfb_out (node a) and the PMOS gates pgate
-* (node b), where the bench can add no series source: Middlebrook's double injection in
-* its Norton form (pga/measure.py norton_loop_gain):
-*   run v: a floating AC current of 1 A (a linear analysis) from a to b across xrbrk, the
-*          Norton equivalent of a series voltage source r*iz;
-*   run i: an AC current into b.
-* r is the AC impedance of a copy of the same kit resistor (w=2u l=2u) at the same
-* corner and at the same DC bias (both ends at the operating point of pgate, found by a
-* first .op), driven by 1 A AC (v(rrefN) = r). The bias matters: at low frequency the
-* loop gain is ~1e5 and the current into the load side is the small difference of
-* two large ones, so r must match xrbrk's own to better than 1e-6 (a copy at 0 V reads
-* 0.14 % high, which flips the sign of the result). .ac from 0.1 Hz to 10 GHz, 20
-* points a decade.
-* The deck writes the runs into cmfb_loop.raw (plots: s1 v, s1 i, s2 v, s2 i).
-* The post step (pga/post.py cmfb_loop) unwraps the phase from low frequency, refuses
-* a loop that is not negative at low frequency, and prints
-*   pm_deg = the smaller phase margin of the two stages' loops, deg
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
 .param acmag = 0
 .param vamp = 0
 .param fin = 1e6
+.param vcm_shift = 0
 
 vdd vdd 0 {vdd}
 ibias_src 0 ibias dc 20u
@@ -40,6 +20,8 @@ ii2 0 xdut.xs2.pgate dc 0 ac 0
 .param vpg1 = 0
 .param vpg2 = 0
 * reference copies of xrbrk for its impedance at this corner and bias
+* Each copy sits at pgate's own bias: near 1e5 of loop gain a copy at 0 v reads 0.14 % off and
+* flips the sign of the result.
 xrref1 rref1 rlo1 0 rppd w=2u l=2u b=0
 vrlo1 rlo1 0 dc {vpg1}
 irref1 rlo1 rref1 dc 0 ac 1

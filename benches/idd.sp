@@ -1,14 +1,11 @@
 idd: supply current at code 30 (row idd)
-* Question: does the chip draw <= 6 mA at 3.3 V, typical?
-* .op, then .tran of 10 us with no signal; prints
-*   idd_ma = the mean current out of the vdd source over the last 2 us, plus the 20 uA
-*            reference current sourced into ibias, mA
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
 .param acmag = 0
 .param vamp = 0
 .param fin = 1e6
+.param vcm_shift = 0
 
 vdd vdd 0 {vdd}
 ibias_src 0 ibias dc 20u

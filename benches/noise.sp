@@ -1,17 +1,11 @@
 noise: input-referred noise at 1 MHz, code 30 (rows noise, noise_stretch)
-* Question: is the chip's input-referred noise density at 1 MHz, 30 dB, <= 18 nV/rtHz
-* (stretch 12) at the slow corner at 125 C?
-* .noise from v(outp,outn) to the differential source vsig at 1 MHz, Sparse solver (KLU
-* breaks .noise). The 2 x 50 ohm source resistors are noiseless (noisy=0 in the fixture),
-* so their own noise is taken out. Prints
-*   vn_in_nv = input-referred noise density at 1 MHz, nV/rtHz
-*   vn_out_uv = output noise density at 1 MHz, uV/rtHz (recorded, no row)
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
 .param acmag = 1
 .param vamp = 0
 .param fin = 1e6
+.param vcm_shift = 0
 
 vdd vdd 0 {vdd}
 ibias_src 0 ibias dc 20u

@@ -1,18 +1,4 @@
 ota_loop: phase margin of the offset loop's Miller OTA in its own loop (row ota_pm)
-* Question: is the integrator's OTA stable with >= 60 deg of phase margin?
-* The OTA (cells/miller_ota.spice) in the integrator as dcoc builds it, with the
-* loads dcoc puts on it: R = 2 x 150 kohm rhigh from the sense common mode to nm,
-* C = 3.9 pF cmim from nm back to the output, the same R and C on np (to a vref source),
-* and on the output vint the kit resistor xrbrk (rppd w=1u l=20u) into the 1 pF filter
-* cmim and the aux-pair gate (sg13_hv_nmos 40u/1u, its source fed 36 uA). The sense
-* common mode is 0.37*VDD (1.22 V at 3.3 V), vref 0.5*VDD. The OTA's own loop
-* (output -> C -> nm) is broken between the output (y) and the capacitor (x) by the
-* bench's own series source vinj: Middlebrook's double injection, run v (vinj = 1 V AC)
-* and run i (iinj = 1 A AC into x); .ac from 10 Hz to 10 GHz, 20 points a decade,
-* written into ota_loop.raw. The post step (pga/post.py ota_loop) forms
-* Tv = -v(y)/v(x) and Ti = -iy/ix, unwraps the phase from low frequency, refuses a
-* loop that is not negative there, and prints
-*   pm_deg = 180 + phase of T at its unity-gain frequency, deg
 vdd vdd 0 {vdd}
 ibias_src 0 ibias dc 20u
 vcmin cmin 0 {0.37*vdd}

@@ -1,1 +1,1 @@
-"""caysel-gain: measurement code (measure) for the benches of the dB-linear PGA."""
+"""caysel-gain: measurement code, post steps and plots of the pga benches."""

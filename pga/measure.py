@@ -1,23 +1,4 @@
-"""Measurements of caysel-gain: ngspice raw files in, figures out.
-
-Each function is named for the quantity it returns and states its definition in one
-docstring line. Inputs are numpy arrays over frequency or time. Anything that cannot
-be read or measured raises MeasureError (never a silent zero, NaN or default), and a
-loop that is not negative at low frequency raises LoopSignError.
-
-Conventions: phasors follow ngspice .ac (v = Re(c * exp(j*w*t))); loop gain T is
-positive real at low frequency for negative feedback; phase is unwrapped along
-frequency from its value at the lowest frequency, taken in (-180, 180] degrees.
-
-Double injection (Middlebrook): tv = -vy/vx and ti = -iy/ix, with vx, ix the voltage
-and current on the load side of the injection point and vy, iy those on the driver
-side, both currents taken in the loop's direction (iy arrives from the driver, ix
-leaves into the load); T = (tv*ti - 1)/(tv + ti + 2).
-
-Tones: the record is resampled by linear interpolation, so an amplitude reads low by
-about (w*h)^2/12 for a time step h (3e-4 at 100 points a period); a ratio of two tones
-on one record cancels most of it. Set the bench's maximum step accordingly.
-"""
+"""Measurements of the pga benches: ngspice raw files in, figures out; anything unreadable raises."""
 
 from __future__ import annotations
 
@@ -41,9 +22,7 @@ class LoopSignError(MeasureError):
     """A loop that is not negative feedback at its lowest frequency: no margin exists."""
 
 
-# ----------------------------------------------------------------------------------
 # ngspice raw files
-# ----------------------------------------------------------------------------------
 
 _HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables", "no. points",
                 "dimensions", "command", "option", "variables", "binary", "values")
@@ -227,9 +206,7 @@ def read_plot(path, name: str | None = None) -> Plot:
     return plots[0]
 
 
-# ----------------------------------------------------------------------------------
 # checks on inputs
-# ----------------------------------------------------------------------------------
 
 def _vector(x, what: str, real: bool = False, min_len: int = 1) -> np.ndarray:
     a = np.asarray(x)
@@ -297,9 +274,7 @@ def _cross(x: np.ndarray, y: np.ndarray, k: int, level: float) -> float:
     return float(x[k - 1] + (level - y0) * (x[k] - x[k - 1]) / (y1 - y0))
 
 
-# ----------------------------------------------------------------------------------
 # frequency domain
-# ----------------------------------------------------------------------------------
 
 def gain_db(h):
     """20*log10(|h|), element by element."""
@@ -375,9 +350,7 @@ def check_hp_phase(phase_rel_deg, centre=45.0, tol=15.0):
     return v
 
 
-# ----------------------------------------------------------------------------------
 # gain steps
-# ----------------------------------------------------------------------------------
 
 def steps_db(gains_db) -> np.ndarray:
     """Adjacent differences g[k+1] - g[k] of the gains in code order."""
@@ -391,12 +364,17 @@ def step_extremes(gains_db):
     return float(s.min()), float(s.max())
 
 
-# ----------------------------------------------------------------------------------
+def step_error_db(gains_db, step=1.0):
+    """Largest |g[k+1] - g[k] - step| of the gains in code order."""
+    return float(np.max(np.abs(steps_db(gains_db) - step)))
+
+
 # loops
-# ----------------------------------------------------------------------------------
 
 def middlebrook(tv, ti):
     """Loop gain from double injection: T = (tv*ti - 1)/(tv + ti + 2)."""
+    # tv = -vy/vx, ti = -iy/ix: x the load side, y the driver side, both currents in the
+    # loop's direction. T is positive real at low frequency for negative feedback.
     tv, ti = np.asarray(tv), np.asarray(ti)
     den = tv + ti + 2.0
     if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
@@ -482,9 +460,7 @@ def gain_margin(f, T, fmax=None):
     return float(-np.interp(lmax, lf, mag))
 
 
-# ----------------------------------------------------------------------------------
 # time domain
-# ----------------------------------------------------------------------------------
 
 def _record(t, v) -> tuple[np.ndarray, np.ndarray]:
     t = _vector(t, "time", real=True, min_len=2).astype(float)
@@ -526,6 +502,8 @@ def _harmonics(t, v, f0, ncycles, orders, tend):
 
 def tone(t, v, f0, ncycles, tend=None) -> complex:
     """Complex peak amplitude of the f0 component over the last ncycles periods ending at tend."""
+    # The record is resampled linearly, so an amplitude reads low by about (w*h)^2/12 for a
+    # time step h; a ratio of two tones on one record cancels most of it.
     return _harmonics(t, v, f0, ncycles, (1,), tend)[0]
 
 

@@ -1,16 +1,4 @@
-"""Plots of the datasheet's main curves, from the raw files of a sign-off run.
-
-    python3 -m pga.plots [RUN] [OUT]
-
-RUN is a signoff output folder (default build/signoff/pga, made by `make test`), OUT the
-folder for the PNGs (default doc). It writes, each titled with the run it comes from:
-  response_code30.png  |v(outp,outn)/v(inp,inn)| at code 30, 1 kHz .. 1 GHz, four corners
-                       (the hp and bw benches' .ac runs)
-  gain_per_code.png    gain at 1 MHz against code, and the adjacent steps, four corners
-                       (the steps bench)
-  startup_tt.png       the chain bench at tt: outputs from the supply ramp, code 30, 1 MHz
-Figures are schematic-level (no layout is extracted yet) and say so in their titles.
-"""
+"""Main curves of the datasheet from a sign-off run: python3 -m pga.plots [RUN] [OUT]."""
 
 import sys
 from pathlib import Path

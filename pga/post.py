@@ -1,11 +1,4 @@
-"""Post steps of the pga benches: raw files in $SIGNOFF_DIR in, `figure = value` lines out.
-
-Each bench deck (benches/NAME.sp) writes its raw file into its run folder; signoff runs
-`python3 -m pga.post NAME` from the project's root with SIGNOFF_DIR set to that folder.
-Every function below prints exactly the figures that signoff/pga.limits.toml names for
-that bench, in the row's unit, plus lines without `=` that explain them. Anything it
-cannot read or measure raises, and the step exits non-zero: a figure is never made up.
-"""
+"""Post steps of the pga benches: the run folder's raw file in, `figure = value` lines out."""
 
 import os
 import sys
@@ -51,6 +44,16 @@ def steps():
     fig("step_max_db", hi)
 
 
+def stage_steps():
+    plots = m.read_raw(run_dir() / "stage_steps.raw")
+    if len(plots) != 16:
+        raise m.MeasureError(f"stage_steps.raw holds {len(plots)} plots, not 16 (taps 0..15)")
+    gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
+    for tap, g in enumerate(gains):
+        print(f"tap {tap:2d}: {g:7.3f} dB at 1 MHz")
+    fig("step_err_db", m.step_error_db(gains))
+
+
 def bw():
     p = m.read_plot(run_dir() / "bw.raw")
     f = np.real(p.vars["frequency"])
@@ -88,7 +91,7 @@ def offset():
     plots = m.read_raw(run_dir() / "offset.raw")
     if len(plots) != 2:
         raise m.MeasureError(f"offset.raw holds {len(plots)} plots, not 2 (+5 mV, -5 mV)")
-    offsets = []
+    offsets, vints = [], []
     for pol, p in zip(("+5 mV", "-5 mV"), plots):
         t = np.real(p.vars["time"])
         v = p.vars
@@ -99,8 +102,9 @@ def offset():
         vint = np.mean(m.diff(v["v(xdut.xdcoc.vint)"], v["v(xdut.vref)"])[window])
         print(f"input DC {pol}: output offset {vod * 1e3:.3f} mV, vint - vref {vint:.4f} V")
         offsets.append(vod * 1e3)
-        fig("vint_v", vint)
+        vints.append(vint)
     fig("offset_mv", abs(m.worst(offsets)))
+    fig("vint_v", abs(m.worst(vints)))
 
 
 def chain():
@@ -199,9 +203,37 @@ def dcoc_loop():
     fig("gm_db", gm)
 
 
+def headroom():
+    plots = m.read_raw(run_dir() / "headroom.raw")
+    if len(plots) != 2:
+        raise m.MeasureError(f"headroom.raw holds {len(plots)} plots, not 2 (code 0, code 30)")
+    worst = {"tail": [], "pmos": [], "switch": []}
+    for code, p in zip((0, 30), plots):
+        t = np.real(p.vars["time"])
+        window = t >= t[-1] - 2 / FREF
+        if window.sum() < 20:
+            raise m.MeasureError("headroom.raw: fewer than 20 points in the last two periods")
+        names = sorted(k for k in p.vars if k.startswith("v(@n."))
+        if len(names) != 14:
+            raise m.MeasureError(f"headroom.raw: {len(names)} device vectors, not 14")
+        for k in names:
+            device = k[len("v(@n."):].split(".nsg13")[0]
+            low = float(np.min(np.real(p.vars[k])[window]))
+            kind = "switch" if "[vgt]" in k else ("pmos" if "pmos" in k else "tail")
+            if kind == "switch" and code == 0:
+                continue  # no switch is on at code 0
+            what = "vgs - vth" if kind == "switch" else "vds - vdsat"
+            print(f"code {code:2d}: {device:24s} {what} at least {low:.3f} V")
+            worst[kind].append(low)
+    fig("tail_headroom_v", min(worst["tail"]))
+    fig("pmos_headroom_v", min(worst["pmos"]))
+    fig("switch_overdrive_v", min(worst["switch"]))
+
+
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
+    "headroom": headroom, "stage_steps": stage_steps,
 }
 
 

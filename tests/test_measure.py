@@ -1,8 +1,4 @@
-"""Tests of pga/measure.py: signals with known answers, both signs, both orders, bad inputs.
-
-Raw files are written at test time by ngspice from the decks in tests/cases (never
-committed); garbled copies are made in tmp_path. A missing ngspice fails these tests.
-"""
+"""Tests of pga/measure.py: known answers, both signs, both orders, garbled inputs."""
 
 import re
 import struct
@@ -15,7 +11,8 @@ from scipy.optimize import brentq
 from pga.measure import (
     HALF_POWER_DB, LoopSignError, MeasureError, Plot, bandwidth_3db, check_hp_phase, diff,
     gain_db, gain_margin, highpass_corner, middlebrook, norton_loop_gain, p1db,
-    phase_margin, read_plot, read_raw, settle_time, step_extremes, steps_db, thd_dbc,
+    phase_margin, read_plot, read_raw, settle_time, step_error_db, step_extremes, steps_db,
+    thd_dbc,
     tone, unity_gain_freq, value_at, worst)
 
 from conftest import CASES
@@ -33,9 +30,7 @@ def nonuniform_time(period, ncycles, per_period=100, seed=1):
     return np.append(t, ncycles * period)
 
 
-# ----------------------------------------------------------------------------------
 # gain_db, value_at, diff
-# ----------------------------------------------------------------------------------
 
 def test_gain_db_known_values():
     assert gain_db(10.0) == pytest.approx(20.0)
@@ -89,9 +84,7 @@ def test_swapped_pair_tones_read_180_degrees_apart():
     assert abs(abs(step) - 180.0) < 0.01
 
 
-# ----------------------------------------------------------------------------------
 # tones
-# ----------------------------------------------------------------------------------
 
 def test_tone_gain_10db_on_nonuniform_grid():
     f0 = 1e6
@@ -146,9 +139,7 @@ def test_thd_known_harmonics():
     assert thd_dbc(t, v, f0, 10, nharm=2) == pytest.approx(-40.0, abs=0.05)
 
 
-# ----------------------------------------------------------------------------------
 # bandwidth and high-pass corner
-# ----------------------------------------------------------------------------------
 
 def bandpass(f, fl=100e3, fh=10e6):
     """First-order high-pass at fl times first-order low-pass at fh."""
@@ -237,9 +228,7 @@ def test_check_hp_phase_window(value, ok):
             check_hp_phase(value)
 
 
-# ----------------------------------------------------------------------------------
 # steps, worst
-# ----------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("steps", [[1.0, 0.8, 1.0, 1.3, 1.0], [1.0, 1.3, 1.0, 0.8, 1.0],
                                    [0.8, 1.0, 1.0, 1.0, 1.3], [1.3, 1.0, 1.0, 1.0, 0.8]])
@@ -248,6 +237,25 @@ def test_step_extremes_in_both_orders(steps):
     np.testing.assert_allclose(steps_db(gains), steps, atol=1e-12)
     lo, hi = step_extremes(gains)
     assert lo == pytest.approx(0.8) and hi == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("steps", [[1.0, 0.8, 1.0, 1.1], [1.1, 1.0, 0.8, 1.0]])
+def test_step_error_in_both_orders(steps):
+    gains = np.concatenate(([0.7], 0.7 + np.cumsum(steps)))
+    assert step_error_db(gains) == pytest.approx(0.2)
+    assert step_error_db(gains, step=0.5) == pytest.approx(0.6)
+
+
+def test_step_error_catches_a_swapped_pair_of_codes():
+    gains = np.array([0.7, 1.7, 3.7, 2.7, 4.7])
+    assert step_error_db(gains) == pytest.approx(2.0)
+
+
+def test_step_error_refuses_bad_gains():
+    with pytest.raises(MeasureError):
+        step_error_db([3.0])
+    with pytest.raises(MeasureError):
+        step_error_db([1.0, np.inf, 3.0])
 
 
 def test_step_extremes_needs_two_gains():
@@ -274,9 +282,7 @@ def test_worst_empty_or_nan_fails():
         worst([1.0, float("nan")])
 
 
-# ----------------------------------------------------------------------------------
 # loop gain: margins
-# ----------------------------------------------------------------------------------
 
 def two_pole(f, a0=1000.0, p1=1e3, p2=1e6):
     return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
@@ -385,9 +391,7 @@ def test_unity_never_crossed_fails():
         phase_margin(f, two_pole(f, a0=1e9, p1=1e3, p2=1e8))
 
 
-# ----------------------------------------------------------------------------------
 # loop gain: Middlebrook and the Norton injection
-# ----------------------------------------------------------------------------------
 
 def test_middlebrook_limits():
     np.testing.assert_allclose(middlebrook(np.array([5.0]), np.array([1e12])), [5.0], rtol=1e-9)
@@ -484,9 +488,7 @@ def test_norton_loop_gain_in_ngspice_against_series_source(loop_dir):
     assert phase_margin(f, t_norton) == pytest.approx(phase_margin(f, t_series), abs=1e-3)
 
 
-# ----------------------------------------------------------------------------------
 # P1dB
-# ----------------------------------------------------------------------------------
 
 def tanh_p1db(a_min):
     """Input amplitude where tanh(a)/a is 1 dB under tanh(a_min)/a_min."""
@@ -529,9 +531,7 @@ def test_p1db_failures():
         p1db(np.array([0.1, 0.0, 3.0]), np.array([0.1, 0.0, 0.5]))
 
 
-# ----------------------------------------------------------------------------------
 # settling
-# ----------------------------------------------------------------------------------
 
 def settle_grid(seed=2):
     return nonuniform_time(1e-6, 20, per_period=50, seed=seed)     # 0..20 us, ~20 ns steps
@@ -574,9 +574,7 @@ def test_settle_time_failures():
         settle_time(t, np.where(t > 5e-6, np.nan, 0.0), 1e-6, 1e-3)
 
 
-# ----------------------------------------------------------------------------------
 # raw files written by ngspice
-# ----------------------------------------------------------------------------------
 
 RC_FC = 1 / (TWO_PI * 1e3 * 1e-9)
 

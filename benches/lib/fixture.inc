@@ -1,23 +1,9 @@
-* fixture.inc: what every bench of pga puts around the chip (architecture, sections 2 and 6)
-*
-* The including deck gives the supply node `vdd` (from {vdd}) and the 20 uA into `ibias`,
-* and defines these parameters:
-*   code    gain code 0..30 (the 30 selects come from it, lib/selects.inc)
-*   thermo  0: one-hot selects (the supported coding); 1: thermometer selects (DR7 run)
-*   vid_dc  differential DC at the input, V (0 unless the bench says otherwise)
-*   acmag   AC magnitude of the differential input for .ac and .noise (1 or 0)
-*   vamp    peak differential amplitude of the input sine for .tran, V
-*   fin     frequency of the input sine, Hz
-*
-* Input driver: the system's driver takes its common mode from the chip's VCMO (a unity
-* buffer of vcmo, which draws no current from it) and drives inp/inn through 2 x 50 ohm.
-* One source `vsig` carries the whole differential signal: inp - inn = v(sig) at the
-* driver, so .noise referred to vsig is the input-referred noise of the chip. The two
-* 50 ohm resistors are noiseless (noisy=0): their own noise is taken out of .noise.
-* Output load: the ADC, 2 pF across the pair plus 0.2 pF per pin to vss.
-
 * input driver
-ecm   drv_cm 0 vcmo 0 1
+* The driver takes its common mode from vcmo without loading it; vsig alone carries inp - inn, so
+* .noise referred to it is the chip's input noise, and the noiseless 50 ohm leave their own out.
+* vcm_shift moves the input common mode off vcmo (0 but for the headroom crossing).
+ecm   drv_cm0 0 vcmo 0 1
+vcms  drv_cm drv_cm0 {vcm_shift}
 vsig  sig 0 dc {vid_dc} ac {acmag} sin({vid_dc} {vamp} {fin})
 esigp drv_p drv_cm sig 0 0.5
 esign drv_n drv_cm sig 0 -0.5

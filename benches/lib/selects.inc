@@ -1,13 +1,6 @@
-* selects.inc: the 30 static tap selects of pga, derived from one parameter `code`
-* (architecture, section 2: gain partition, linearity first).
-*   stage 2 tap c2 = min(code, 15), stage 1 tap c1 = max(code - 15, 0)
-*   one-hot per stage: s{n}_k is at vdd when k equals the stage's tap, else at 0;
-*   tap 0 (none high) sets the stage's 0 dB.
-* With `thermo = 1` the selects are thermometer-coded instead (s{n}_k high for every
-* k <= the stage's tap): the unsupported several-high case of design review DR7.
-* The including deck defines .param code (0..30), thermo (0 or 1) and vdd, and
-* instantiates pga with the nets sel1_1..sel1_15 and sel2_1..sel2_15.
-* Each select is driven from a logic level through 1 kohm (a real source impedance).
+* tap selects
+* Stage 2 takes min(code, 15) and stage 1 max(code - 15, 0), one-hot; thermo = 1 sets every
+* select up to the tap instead (the unsupported several-high case). Each is driven through 1 kohm.
 .param c2 = {min(code, 15)}
 .param c1 = {max(code - 15, 0)}
 vsel1_1 sel1_1_src 0 {vdd*((thermo > 0.5) ? ((c1 >= 1) ? 1 : 0) : ((abs(c1 - 1) < 0.5) ? 1 : 0))}

@@ -1,0 +1,288 @@
+proc core_nmos {name x y w l nf args} {
+  place sg13g2::sg13_hv_nmos $name $x $y w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
+}
+
+proc core_ptap {x1 y1 x2 y2} {
+  rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+  rect psc $x1 $y1 $x2 $y2
+}
+
+# source/drain strip k
+proc core_sx {x p k} { expr {$x + 0.15 + $p * $k} }
+
+# cmim top plate: TopVia1 onto a metal5 island beside the bottom plate, then down to metal2
+proc core_topc {x1 y1 x2 y2 dir} {
+  if {$dir eq "down"} {
+    rect metal6 $x1 [expr {$y1 - 1.3}] $x2 [expr {$y1 + 1.0}]
+    set ib [list $x1 [expr {$y1 - 1.3}] $x2 [expr {$y1 - 0.21}]]
+    rect via5 [expr {$x1 + 0.3}] [expr {$y1 - 0.95}] [expr {$x2 - 0.3}] [expr {$y1 - 0.31}]
+  } else {
+    rect metal6 [expr {$x1 - 1.3}] $y1 [expr {$x1 + 1.0}] $y2
+    set ib [list [expr {$x1 - 1.3}] $y1 [expr {$x1 - 0.21}] $y2]
+    rect via5 [expr {$x1 - 0.95}] [expr {$y1 + 0.3}] [expr {$x1 - 0.31}] [expr {$y2 - 0.3}]
+  }
+  via 2 5 {*}$ib
+  return $ib
+}
+
+proc draw_core {} {
+  load gs_core -silent
+  set ::edit_cell gs_core
+
+  # tails and reference
+  set X0 12.0
+  set tp 12.38
+  set xr [expr {$X0 + 13.22}]
+  set xre [expr {$xr + 124.1}]
+  set R0 [expr {$X0 + 150.54}]
+  set rows {{2.4 T} {10.7 B} {19.9 T} {28.2 B} {37.4 M} {45.7 B} {54.9 T} {63.2 B} {72.4 T}}
+  set ri 0
+  foreach row $rows {
+    lassign $row yb k
+    if {$k eq "M"} {
+      core_nmos xmref [expr {$X0 + 68.93}] $yb 6.75 12 1 topc 1 botc 0
+      core_nmos xdtm1 [expr {$X0 + 6.19}] $yb 6.75 12 5 topc 0 botc 1
+      core_nmos xdtm2 [expr {$X0 + 82.15}] $yb 6.75 12 5 topc 0 botc 1
+      foreach {dx nf} [list 6.19 5 82.15 5] {
+        set dx [expr {$X0 + $dx}]
+        rect metal1 $dx [expr {$yb - 1.5}] [expr {$dx + 12.38 * $nf + 0.3}] [expr {$yb + 7.05}]
+      }
+      set sx [core_sx [expr {$X0 + 68.93}] $tp 0]
+      rect metal1 [expr {$sx - 0.13}] [expr {$yb + 6.8}] [expr {$sx + 0.13}] [expr {$yb + 7.3}]
+      set sx [core_sx [expr {$X0 + 68.93}] $tp 1]
+      rect metal1 [expr {$sx - 0.13}] [expr {$yb - 1.5}] [expr {$sx + 0.13}] [expr {$yb + 0.3}]
+      continue
+    }
+    if {$k eq "T"} {
+      core_nmos xtail$ri $xr $yb 6.75 12 10 topc 1 botc 0
+      set dopt {topc 0 botc 1}
+      set s0 0.25; set s1 6.86; set ba {0.4 3.4}; set bb {3.75 6.75}
+      set sy1 [expr {$yb - 1.5}]; set sy2 [expr {$yb + 0.3}]
+      set cy1 [expr {$yb - 1.5}]; set cy2 [expr {$yb + 7.05}]
+    } else {
+      core_nmos xtail$ri $xr $yb 6.75 12 10 topc 0 botc 1
+      set dopt {topc 1 botc 0}
+      set s0 0.44; set s1 7.05; set ba {0.55 3.55}; set bb {3.9 6.9}
+      set sy1 [expr {$yb + 6.8}]; set sy2 [expr {$yb + 8.8}]
+      set cy1 [expr {$yb + 0.25}]; set cy2 [expr {$yb + 8.8}]
+    }
+    core_nmos xdtl$ri $X0 $yb 6.75 12 1 {*}$dopt
+    core_nmos xdtr$ri [expr {$R0 - 12.68}] $yb 6.75 12 1 {*}$dopt
+    rect metal1 $X0 $cy1 [expr {$X0 + 12.68}] $cy2
+    rect metal1 [expr {$R0 - 12.68}] $cy1 $R0 $cy2
+    set ya1 [expr {$yb + [lindex $ba 0]}]; set ya2 [expr {$yb + [lindex $ba 1]}]
+    set yb1 [expr {$yb + [lindex $bb 0]}]; set yb2 [expr {$yb + [lindex $bb 1]}]
+    rect metal2 [expr {$xr + 0.1}] $ya1 173.0 $ya2
+    rect metal2 [expr {$xr + 0.1}] $yb1 178.5 $yb2
+    rect via2 169.0 $ya1 173.0 $ya2
+    rect via2 174.5 $yb1 178.5 $yb2
+    for {set s 0} {$s <= 10} {incr s} {
+      set sx [core_sx $xr $tp $s]
+      if {$s % 2 == 0} {
+        rect metal1 [expr {$sx - 0.13}] $sy1 [expr {$sx + 0.13}] $sy2
+      } else {
+        set a [expr {(($s - 1) / 2 + $ri) % 2 == 0}]
+        if {$a} { rect via1 [expr {$sx - 0.13}] [expr {$ya1 + 0.05}] [expr {$sx + 0.13}] [expr {$ya2 - 0.05}]
+        } else { rect via1 [expr {$sx - 0.13}] [expr {$yb1 + 0.05}] [expr {$sx + 0.13}] [expr {$yb2 - 0.05}] }
+      }
+    }
+    incr ri
+  }
+
+  # taps, spines, ibias buses
+  rect metal1 0.3 0.3 167.5 2.0
+  foreach yt {1.18 18.62 36.12 53.62 71.12 81.3} {
+    rect metal1 1.5 [expr {$yt - 0.3}] 167.5 [expr {$yt + 0.9}]
+    core_ptap 2.0 $yt 163.0 [expr {$yt + 0.6}]
+  }
+  rect metal1 1.5 0.3 4.5 82.2
+  rect metal1 163.5 0.3 167.5 82.2
+  set g0 [core_sx $xr $tp 0]
+  set g1 [core_sx $xr $tp 10]
+  foreach {y1 y2} {9.47 10.93 26.97 28.43 79.47 80.3} {
+    rect metal1 $g0 $y1 $g1 $y2
+    rect via1 [expr {$g0 + 0.3}] [expr {$y1 + 0.08}] [expr {$g0 + 3.0}] [expr {$y2 - 0.08}]
+    rect metal2 6.0 [expr {$y1 + 0.08}] [expr {$g0 + 3.3}] [expr {$y2 - 0.08}]
+  }
+  rect metal1 $g0 44.65 $g1 45.93
+  set rx [core_sx [expr {$X0 + 68.93}] $tp 0]
+  rect metal1 [expr {$rx - 0.13}] 44.47 [expr {$rx + 12.51}] 45.93
+  rect via1 [expr {$g0 + 0.3}] 44.75 [expr {$g0 + 3.0}] 45.83
+  rect metal2 6.0 44.75 [expr {$g0 + 3.3}] 45.83
+  foreach {y1 y2} {61.97 63.43} {
+    rect metal1 $g0 $y1 $g1 $y2
+    rect via1 [expr {$g0 + 0.3}] [expr {$y1 + 0.08}] [expr {$g0 + 3.0}] [expr {$y2 - 0.08}]
+    rect metal2 6.0 [expr {$y1 + 0.08}] [expr {$g0 + 3.3}] [expr {$y2 - 0.08}]
+  }
+  rect metal2 6.0 9.5 9.0 141.0
+  rect metal3 169.0 2.8 173.0 91.2
+  rect metal3 174.5 6.1 178.5 94.75
+  rect via1 20.0 0.35 140.0 0.95
+  via 2 3 20.0 0.35 140.0 1.95
+
+  # input pair
+  set pp 0.83
+  set xPR 166.0
+  set xP [expr {$xPR - 46.82}]
+  set yL 88.0
+  set yU [expr {$yL + 12.74}]
+  set px [list $xP [expr {$xP + 1.67}] [expr {$xP + 12.47}] [expr {$xP + 34.89}] [expr {$xP + 45.69}]]
+  set pn {1 12 26 12 1}
+  set bands(L) {outp 0.55 1.75 outn 2.05 3.25 src_n 3.6 6.75 src_p 7.1 10.2}
+  set bands(U) {src_p 0.55 3.7 src_n 4.05 7.2 outp 7.55 8.75 outn 9.05 10.2}
+  set dev(A) {outn src_p}
+  set dev(B) {outp src_n}
+  foreach r {L U} y [list $yL $yU] order {{B A B} {A B A}} {
+    foreach nm {outp outn src_n src_p} { set by($nm) {} }
+    foreach {nm b1 b2} $bands($r) { set by($nm) [list [expr {$y + $b1}] [expr {$y + $b2}]] }
+    for {set i 0} {$i < 5} {incr i} {
+      set x [lindex $px $i]
+      set nf [lindex $pn $i]
+      if {$i == 0 || $i == 4} {
+        core_nmos xdp$r$i $x $y 10 0.45 1
+        rect metal1 $x [expr {$y + 0.07}] [expr {$x + 1.13}] [expr {$y + 10.67}]
+        if {$i == 0} { rect metal1 [expr {$x - 1.5}] [expr {$y + 4}] $x [expr {$y + 6}]
+        } else { rect metal1 [expr {$x + 1.13}] [expr {$y + 4}] [expr {$x + 2.2}] [expr {$y + 6}] }
+        continue
+      }
+      set d [lindex $order [expr {$i - 1}]]
+      core_nmos xp$r$i $x $y 10 0.45 $nf
+      lassign $dev($d) dn sn
+      for {set s 0} {$s <= $nf} {incr s} {
+        set sx [core_sx $x $pp $s]
+        set net [expr {$s % 2 == 0 ? $dn : $sn}]
+        lassign $by($net) b1 b2
+        rect via1 [expr {$sx - 0.13}] [expr {$b1 + 0.05}] [expr {$sx + 0.13}] [expr {$b2 - 0.05}]
+      }
+      set gx1 [core_sx $x $pp 0]
+      set gx2 [core_sx $x $pp $nf]
+      if {$d eq "A" && $r eq "U"} {
+        rect metal1 $gx1 [expr {$y + 10.51}] $gx2 [expr {$y + 11.4}]
+        rect via1 $gx1 [expr {$y + 10.95}] $gx2 [expr {$y + 11.35}]
+      } elseif {$d eq "A"} {
+        rect metal1 $gx1 [expr {$y - 0.9}] $gx2 [expr {$y + 0.23}]
+        rect via1 $gx1 [expr {$y - 0.85}] $gx2 [expr {$y - 0.25}]
+      } elseif {$r eq "L"} {
+        rect metal1 $gx1 [expr {$y + 10.51}] $gx2 [expr {$y + 11.4}]
+        rect via1 $gx1 [expr {$y + 10.95}] $gx2 [expr {$y + 11.35}]
+      } else {
+        rect metal1 $gx1 [expr {$y - 0.66}] $gx2 [expr {$y + 0.23}]
+        rect via1 $gx1 [expr {$y - 0.6}] $gx2 [expr {$y - 0.2}]
+      }
+    }
+    foreach nm {outp outn} xl {107.0 100.0} {
+      lassign $by($nm) b1 b2
+      rect metal2 $xl $b1 [expr {$xPR - 1.0}] $b2
+      rect via2 [expr {$xl + 0.2}] $b1 [expr {$xl + 4.8}] $b2
+    }
+    lassign $by(src_p) b1 b2
+    via 2 3 [expr {$xP + 0.5}] $b1 173.0 $b2
+    lassign $by(src_n) b1 b2
+    via 2 3 [expr {$xP + 0.5}] $b1 168.6 $b2
+    if {$r eq "L"} { rect metal3 168.6 $b1 178.5 $b2 } else { rect metal2 168.6 $b1 178.5 $b2; rect metal3 168.6 $b1 185.0 $b2 }
+    rect via2 174.5 $b1 178.5 $b2
+  }
+  set gL1 [core_sx [lindex $px 1] $pp 0]
+  set gL2 [core_sx [lindex $px 3] $pp 12]
+  set gA [core_sx [lindex $px 2] $pp 26]
+  rect metal2 94.0 [expr {$yL - 0.9}] $gA [expr {$yL - 0.2}]
+  rect metal2 94.0 [expr {$yU + 10.9}] $gL2 [expr {$yU + 11.9}]
+  rect metal2 88.0 [expr {$yL + 10.9}] $gL2 [expr {$yL + 12.59}]
+  rect metal1 [expr {$xP - 1.5}] 81.0 [expr {$xP - 0.7}] [expr {$yU + 12.0}]
+  rect metal1 [expr {$xPR + 0.7}] 81.0 [expr {$xPR + 1.5}] [expr {$yU + 12.0}]
+  core_ptap [expr {$xP - 1.4}] [expr {$yL - 1.2}] [expr {$xP - 0.8}] [expr {$yU + 11.9}]
+  core_ptap [expr {$xPR + 0.8}] [expr {$yL - 1.2}] [expr {$xPR + 1.4}] [expr {$yU + 11.9}]
+
+  # source nodes
+  via 2 3 [expr {$xPR + 0.2}] [expr {$yL + 7.1}] 173.0 [expr {$yU + 3.7}]
+  rect metal2 169.0 89.0 173.0 [expr {$yU + 3.7}]
+  rect via2 169.0 89.0 173.0 91.2
+  rect metal3 173.0 [expr {$yL + 7.1}] 179.4 [expr {$yU + 3.7}]
+  rect metal3 179.4 [expr {$yL + 5.0}] 181.0 [expr {$yU + 2.5}]
+  rect metal2 174.5 [expr {$yL + 3.6}] 178.5 [expr {$yU + 7.2}]
+  rect metal3 174.5 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
+
+  # loads
+  set r [place sg13g2::rppd xrl 74.0 88.5 w 2 l 46 bar 0 nx 4]
+  set rp [dict get $r pins]
+  foreach i {0 3} {
+    set hx [lindex [dict get $rp R1_$i] 0]
+    rect metal1 [expr {$hx - 0.93}] 136.4 [expr {$hx + 0.93}] 137.4
+    rect metal2 [expr {$hx - 0.93}] 135.5 [expr {$hx + 0.93}] 137.4
+    rect via1 [expr {$hx - 0.9}] 136.8 [expr {$hx + 0.9}] 137.35
+    rect metal1 [expr {$hx - 0.93}] 87.6 [expr {$hx + 0.93}] 88.6
+    rect metal2 [expr {$hx - 0.93}] 87.6 [expr {$hx + 0.93}] 89.4
+    rect via1 [expr {$hx - 0.9}] 87.65 [expr {$hx + 0.9}] 88.2
+  }
+  foreach i {1 2} {
+    set hx [lindex [dict get $rp R1_$i] 0]
+    rect metal2 [expr {$hx - 0.93}] 135.5 [expr {$hx + 0.93}] 138.6
+    rect via2 [expr {$hx - 0.9}] 137.9 [expr {$hx + 0.9}] 138.55
+  }
+  rect metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 137.85 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
+  set h1 [lindex [dict get $rp R2_1] 0]
+  set h2 [lindex [dict get $rp R2_2] 0]
+  rect metal2 [expr {$h1 - 0.93}] 84.0 [expr {$h1 + 0.93}] 89.4
+  rect metal2 [expr {$h1 - 0.93}] 84.0 112.0 85.0
+  rect metal2 [expr {$h2 - 0.93}] 85.5 [expr {$h2 + 0.93}] 89.4
+  rect metal2 [expr {$h2 - 0.93}] 85.5 105.0 86.4
+  rect metal1 78.0 81.0 80.5 88.5
+
+  # outputs and gates
+  rect metal3 107.0 84.0 112.0 141.0
+  rect metal3 100.0 85.5 105.0 141.0
+  rect via2 107.2 84.05 111.8 84.95
+  rect via2 100.2 85.55 104.8 86.35
+  rect metal3 94.0 [expr {$yL - 1.6}] 97.0 120.3
+  rect metal3 0.0 [expr {$yL - 1.6}] 97.0 [expr {$yL + 0.9}]
+  rect via2 94.2 [expr {$yL - 0.9}] 96.8 [expr {$yL - 0.2}]
+  rect via2 94.2 [expr {$yU + 10.9}] 96.8 [expr {$yU + 11.9}]
+  rect metal3 88.0 [expr {$yL + 10.4}] 91.0 120.3
+  rect metal3 0.0 [expr {$yL + 10.4}] 91.0 [expr {$yL + 12.9}]
+  rect via2 88.2 [expr {$yL + 10.9}] 90.8 [expr {$yL + 12.59}]
+
+  # neutralisation cmim
+  set xc [expr {($xP + $xPR) / 2.0}]
+  set cy 123.0
+  set c1 [expr {$xc - 2.0 - 13.2}]
+  set c2 [expr {$xc + 2.0}]
+  place sg13g2::cap_cmim xcnp $c1 $cy w 12 l 12
+  place sg13g2::cap_cmim xcnn $c2 $cy w 12 l 12
+  set tr {outp {113.4 114.6} outn {115.3 116.5} inp {117.2 118.4} inn {119.1 120.3}}
+  foreach c [list $c1 $c2] bx {1.0 8.3} bn {outp outn} tn {inp inn} bxl {107.0 100.0} txl {94.0 88.0} {
+    lassign [dict get $tr $bn] t1 t2
+    set x1 [expr {$c + $bx}]; set x2 [expr {$x1 + 2.5}]
+    via 3 5 $x1 [expr {$cy + 0.05}] $x2 [expr {$cy + 0.5}]
+    rect metal3 $x1 $t1 $x2 [expr {$cy + 0.5}]
+    rect metal2 $bxl $t1 $x2 $t2
+    rect via2 $x1 $t1 $x2 $t2
+    rect via2 [expr {$bxl + 0.2}] $t1 [expr {$bxl + 2.8}] $t2
+    lassign [dict get $tr $tn] t1 t2
+    set ib [core_topc [expr {$c + 4.0}] $cy [expr {$c + 7.8}] 0 down]
+    rect metal3 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] [lindex $ib 3]
+    rect metal2 $txl $t1 [expr {$c + 7.8}] $t2
+    rect via2 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] $t2
+    rect via2 [expr {$txl + 0.2}] $t1 [expr {$txl + 2.8}] $t2
+  }
+
+  # reference cmim
+  place sg13g2::cap_cmim xcref 15.0 91.0 w 18 l 18
+  via 1 5 16.0 91.05 20.0 91.5
+  rect metal1 16.0 81.0 20.0 91.5
+  core_topc 15.0 93.0 15.0 97.0 left
+  rect metal2 6.0 93.0 15.0 97.0
+
+  # pins
+  pin vss metal3 20.0 0.0 140.0 2.3
+  pin src_p metal3 181.0 [expr {$yL + 5.0}] 185.0 [expr {$yU + 2.5}]
+  pin src_n metal3 181.0 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
+  pin outp metal3 107.0 138.5 112.0 141.0
+  pin outn metal3 100.0 138.5 105.0 141.0
+  pin vdd metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 138.6 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
+  via 2 3 6.0 138.6 9.0 141.0
+  pin ibias metal3 4.5 138.5 10.5 141.0
+  via 2 3 6.0 40.0 9.0 44.0
+  pin ibias metal3 0.0 40.0 9.0 44.0
+  pin inp metal3 0.0 [expr {$yL - 1.6}] 3.0 [expr {$yL + 0.9}]
+  pin inn metal3 0.0 [expr {$yL + 10.4}] 3.0 [expr {$yL + 12.9}]
+}

@@ -64,3 +64,13 @@ Fix: the SIN offset is the input DC (benches/lib/fixture.inc); vint now moves 0.
 **Every .op-based bench at the cold and fast corners reached its operating point only through ngspice's transient fallback (signoff run note).**
 Why: Newton, gmin stepping and source stepping failed on the chip's three high-gain DC loops; nodesets at the expected levels did not help.
 Fix: `itl1=2000 rshunt=1e12` in signoff/pga.toml's [spice] options (1 Tohm from every node to ground): source or gmin stepping now converges; the operating points agree with the transient ones within reltol.
+
+## Drawn gain stage
+
+**The rhigh resistors of the CMFB amplifier failed rule Rhi.c in the kit's DRC.**
+Why: Magic writes no nSD over rhigh, and a marker drawn only over the resistor body leaves the contact heads without the 0.18 um enclosure.
+Fix: layout/markers.py draws nSD over the whole rhigh poly, heads included, grown by 0.18 um.
+
+**Via3 at the ends of the assembly's channel wires failed M4.c1 and V3.c1 (endcap enclosure).**
+Why: a via region painted exactly on a wire's end leaves no endcap.
+Fix: the assembly's via stacks (`jog` in layout/lib.tcl) extend their metals 0.3 um beyond the cuts.

@@ -1,0 +1,105 @@
+# caysel-gain: the drawn gain stage
+
+One gain stage (`gain_stage`, with its degeneration string and its CMFB amplifier) is
+drawn by `layout/gain_stage.tcl`, a Magic Tcl script on the kit's device generators.
+`make layout` builds `build/layout/gain_stage.gds`; the GDS is never committed. The
+script draws three groups as cells and joins them in a routing channel:
+
+| group (file, cell) | devices | size |
+|---|---|---|
+| `layout/core.tcl`, `gs_core` | input pair, split tails and their reference diode, loads, neutralisation cmim, reference cmim | 185.0 x 141.0 um |
+| `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 204.0 x 47.9 um |
+| `layout/cmfb.tcl`, `gs_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
+
+The stage measures 407.0 x 250.7 um (0.102 mm2) over its bounding box. Every device
+comes from the kit's generator, and `layout/markers.py` adds the resistor markers that
+Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh with the
+Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
+
+![the drawn gain stage](gain_stage_layout.png)
+
+## Arrangement
+
+**Input pair.** Two rows, A12 B26 A12 over B12 A26 B12 (ABBA over BAAB in pieces of
+12 and 26 fingers of 10 um; the middle pieces of each row share one 26-finger device),
+with a one-finger dummy at each row end and substrate taps on both sides. The source
+straps are Metal2 and Metal3 in parallel, 3.1 um wide, and leave to the right towards
+the string.
+
+**Tails and reference.** Eight rows of ten 6.75 um x 12 um fingers whose drains
+alternate A and B (ABABA, then BABAB on the next row), 40 + 40 fingers, with the
+reference diode in a middle row between two five-finger dummies and a one-finger
+dummy at each row end.
+
+**Loads.** One rppd group of four straight 2 um x 46 um resistors in one guard ring:
+dummy, xrlp, xrln, dummy. The loads are side by side, not split into ABBA halves,
+because a split adds contact-head resistance that the schematic does not have (about
+1 % of RL).
+
+**Neutralisation cmim.** Above the pair, mirrored about its axis.
+
+**Degeneration string.** Two facing rows start at the source end, beside the pair: the
+p side is the top row and the n side the bottom row, mirrored about the channel
+between them. Each piece lies along its row, and neighbouring halves join head to head.
+Switch k sits in the channel under its taps t{k}p and t{k}n, and its gate runs down to
+its select pin in Metal3. A dummy piece ends each row. The halves of a segment are not
+split between the rows, as the plan suggested: a split would cross the switch channel
+in every joint (30 crossings in the tap-1 path) and make the two chains cross once per
+segment. With the p and n halves of each segment at the same x, a gradient along the
+rows scales every Rd_k by one factor, and a gradient across the rows raises one side
+and lowers the other by the same amount, which cancels in Rd_k = p + n. The kit's
+generator centres each piece, so a length that is an odd multiple of 5 nm is drawn as
+two halves 5 nm apart (for example 5.150 and 5.160 um for segment 15); every segment's
+total equals the schematic's.
+
+**PMOS sources.** Two rows of 34 fingers (10 um x 4 um) in one NWell with a 1 um ntap
+ring; the drains run ABBA on one row and BAAB on the other, with a dummy finger (every
+terminal on vdd) at each row end.
+
+**CM sense.** Each 464 um sense resistor is 16 straight pieces of 29 um, joined in
+metal; the pieces of xrsp and xrsn alternate in one guard ring.
+
+**CMFB amplifier.** Beside the PMOS sources: xrd2, xm2, xm1, xrd1 mirror-symmetric,
+xm3/xm4 one two-finger device with a shared source. Cc is four 27.35 um cmim units side
+by side (the kit's generator draws 30 um at most), joined by Metal5 and TopMetal1.
+cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 um.
+
+## Assembly
+
+`gs_core` sits at the origin, `gs_string` to its right at the height of the pair's
+sources, and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
+Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. src_p
+crosses over src_n in Metal4 between the core and the string. vss joins the three
+groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
+and above free but for their cmim stacks, so the assembly's wires cannot touch them.
+
+## Metal in series with the string
+
+A capacitance-only extraction does not see metal resistance, so the metal in every tap
+path (from the sp pin through switch k to the sn pin) is computed from the drawn widths
+and lengths, with Metal1 0.110 ohm/sq and Metal2/Metal3 0.088 ohm/sq (the kit's
+KLayout resistance deck, `res_extraction.lvs`, equal to the typical ITF values) and 9
+ohm per Via1/Via2 cut, each joint solved as stacked sheets tied by its cut arrays.
+The rppd head contacts and the switch Ron belong to the device models and are left out.
+
+| tap | metal, ohm | tap | metal, ohm | tap | metal, ohm |
+|---|---|---|---|---|---|
+| 15 | 0.60 | 10 | 2.36 | 5 | 3.37 |
+| 14 | 1.00 | 9 | 2.67 | 4 | 3.59 |
+| 13 | 1.38 | 8 | 2.90 | 3 | 3.89 |
+| 12 | 1.74 | 7 | 3.09 | 2 | 3.94 |
+| 11 | 2.07 | 6 | 3.29 | 1 | 4.37 |
+
+Every path is under 0.5 % of Rd_15 (5.65 ohm) at typical. The tap paths grow towards
+tap 1, where Rd_1 is 7.4 kohm, so the largest is 0.06 % of its own Rd. The kit gives no
+temperature coefficient for its metals in the files read; with an assumed 0.35 %/K,
+tap 15 reads about 0.8 ohm and tap 1 about 5.9 ohm at 125 C (0.08 % of Rd_1, about
+0.007 dB). The source routes from the pair to the string pins add 0.23 ohm (src_p) and
+0.32 ohm (src_n) inside `gs_core`, and the crossing between the core and the string
+about 0.2 ohm a side by the same sheet values.
+
+## Checks
+
+`signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
+(Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
+corners. Results: RESULTS_STAGE.
