@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 
-.PHONY: deps tools layout sim test pytest signoff steps-thermo crossings plots clean
+.PHONY: deps tools layout netlist sim test pytest signoff steps-thermo crossings plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,7 +30,15 @@ build/layout/gain_stage.gds: $(LAYOUT_SRC)
 	@test -f build/layout/gain_stage.raw.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 	$(PYTHON) layout/markers.py build/layout/gain_stage.raw.gds $@
 
-sim: deps tools layout
+# the extracted stage with its parallel fingers merged, which the chip benches simulate
+netlist: build/layout/gain_stage.spice
+
+build/layout/gain_stage.spice: build/layout/gain_stage.gds layout/merge.py cells/gain_stage.spice \
+    cells/degen_string.spice cells/cmfb_amp.spice
+	$(SIGNOFF) extract -D extracted= signoff/gain_stage.toml gain_stage
+	$(PYTHON) layout/merge.py build/extracted/gain_stage.spice $@
+
+sim: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml $(SIM_BENCHES) --corner tt -j $(JOBS) --out build/sim
 	@echo "=== gain at every code, 1 MHz, typical (steps bench)"
 	@cat build/sim/spec/steps/tt/post.log
@@ -40,23 +48,23 @@ sim: deps tools layout
 pytest: deps tools
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps tools layout
+signoff: deps tools layout netlist
 	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS); done
 
 # every configuration runs even when one fails; the pending list is printed last
-test: deps tools layout
+test: deps tools layout netlist
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for c in $(CONFIGS); do echo "=== signoff run $$c"; $(SIGNOFF) run $$c -j $(JOBS) || status=1; done; \
 	echo "=== signoff/pending (figures not met, parts not built yet)"; cat signoff/pending; \
 	exit $$status
 
-steps-thermo: deps tools layout
+steps-thermo: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml steps --corner tt --at thermo=1 --out build/thermo
 	@cat build/thermo/spec/steps/tt_thermo_1.0/post.log
 
 # outside CI; results go to doc/crossings.md
-crossings: deps tools layout
+crossings: deps tools layout netlist
 	@set -e; for c in $(CROSS_CORNERS); do \
 	  $(SIGNOFF) sim crossings/pga_crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c; \
 	  $(SIGNOFF) sim crossings/pga_crossings.toml offset --corner $$c --samples 3 -j $(JOBS) --out build/crossings/$$c-offset; \

@@ -14,6 +14,22 @@ from pga import measure as m  # noqa: E402
 CORNERS = ("tt", "slow", "fast", "cold")
 
 
+def netlist_kind(run):
+    """Which blocks the run simulated extracted and which as schematics (its netlists folder)."""
+    folder = run / "netlists"
+    names = sorted(p.name for p in folder.glob("*.spice"))
+    if not names:
+        raise m.MeasureError(f"{folder}: no netlists")
+    schematic = [n[: -len(".schematic.spice")] for n in names if n.endswith(".schematic.spice")]
+    extracted = [n[: -len(".spice")] for n in names if not n.endswith(".schematic.spice")]
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(", ".join(schematic) + " schematic")
+    return "; ".join(parts)
+
+
 def chip_gain(p):
     """H = v(outp,outn) / v(inp,inn) of one .ac plot."""
     v = p.vars
@@ -36,7 +52,7 @@ def response(run, out):
     ax.set_ylim(10, 35)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
-    ax.set_title("code 30, schematic (hp and bw benches)", fontsize=9)
+    ax.set_title(f"code 30 (hp and bw benches)\n{netlist_kind(run)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_code30.png", dpi=90)
 
@@ -56,7 +72,8 @@ def per_code(run, out):
     for a in (a1, a2):
         a.grid(True, alpha=0.3)
     a1.legend()
-    a1.set_title("gain and adjacent steps, schematic (steps bench)", fontsize=9)
+    kind = netlist_kind(run)
+    a1.set_title(f"gain and adjacent steps (steps bench)\n{kind}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "gain_per_code.png", dpi=90)
 
@@ -71,8 +88,9 @@ def startup(run, out):
     ax.set_ylabel("V")
     ax.grid(True, alpha=0.3)
     ax.legend()
-    ax.set_title("start-up from a 1 us supply ramp, code 30, 10 mV 1 MHz input, tt, schematic"
-                 " (chain bench)", fontsize=8)
+    kind = netlist_kind(run)
+    ax.set_title("start-up from a 1 us supply ramp, code 30, 10 mV 1 MHz input, tt (chain bench)"
+                 f"\n{kind}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "startup_tt.png", dpi=90)
 

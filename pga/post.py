@@ -16,6 +16,15 @@ def run_dir():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def raw_plots(bench, count, what=""):
+    """The plots of the bench's raw file, which must hold exactly count of them."""
+    plots = m.read_raw(run_dir() / f"{bench}.raw")
+    if len(plots) != count:
+        more = f" ({what})" if what else ""
+        raise m.MeasureError(f"{bench}.raw holds {len(plots)} plots, not {count}{more}")
+    return plots
+
+
 def fig(name, value):
     """Print one figure as signoff reads it."""
     if not np.isfinite(value):
@@ -30,9 +39,7 @@ def chip_gain(plot):
 
 
 def steps():
-    plots = m.read_raw(run_dir() / "steps.raw")
-    if len(plots) != 31:
-        raise m.MeasureError(f"steps.raw holds {len(plots)} plots, not 31 (codes 0..30)")
+    plots = raw_plots("steps", 31, "codes 0..30")
     gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
     for code, g in enumerate(gains):
         print(f"code {code:2d}: {g:7.3f} dB at 1 MHz")
@@ -45,9 +52,7 @@ def steps():
 
 
 def stage_steps():
-    plots = m.read_raw(run_dir() / "stage_steps.raw")
-    if len(plots) != 16:
-        raise m.MeasureError(f"stage_steps.raw holds {len(plots)} plots, not 16 (taps 0..15)")
+    plots = raw_plots("stage_steps", 16, "taps 0..15")
     gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
     for tap, g in enumerate(gains):
         print(f"tap {tap:2d}: {g:7.3f} dB at 1 MHz")
@@ -88,9 +93,7 @@ def p1db():
 
 
 def offset():
-    plots = m.read_raw(run_dir() / "offset.raw")
-    if len(plots) != 2:
-        raise m.MeasureError(f"offset.raw holds {len(plots)} plots, not 2 (+5 mV, -5 mV)")
+    plots = raw_plots("offset", 2, "+5 mV, -5 mV")
     offsets, vints = [], []
     for pol, p in zip(("+5 mV", "-5 mV"), plots):
         t = np.real(p.vars["time"])
@@ -145,9 +148,7 @@ def norton_runs(plots, a, b, ref="rref"):
 
 
 def cmfb_loop():
-    plots = m.read_raw(run_dir() / "cmfb_loop.raw")
-    if len(plots) != 4:
-        raise m.MeasureError(f"cmfb_loop.raw holds {len(plots)} plots, not 4")
+    plots = raw_plots("cmfb_loop", 4)
     pms = []
     for n, stage, pair in ((1, "xs1", plots[0:2]), (2, "xs2", plots[2:4])):
         a = f"v(xdut.{stage}.cmfb_out)"
@@ -162,9 +163,7 @@ def cmfb_loop():
 
 
 def ota_loop():
-    plots = m.read_raw(run_dir() / "ota_loop.raw")
-    if len(plots) != 2:
-        raise m.MeasureError(f"ota_loop.raw holds {len(plots)} plots, not 2")
+    plots = raw_plots("ota_loop", 2)
     pv, pi = plots
     f = np.real(pv.vars["frequency"])
     # x: the OTA's inverting input side (fbx); y: the OTA output side (out).
@@ -183,9 +182,7 @@ def ota_loop():
 
 
 def dcoc_loop():
-    plots = m.read_raw(run_dir() / "dcoc_loop.raw")
-    if len(plots) != 2:
-        raise m.MeasureError(f"dcoc_loop.raw holds {len(plots)} plots, not 2")
+    plots = raw_plots("dcoc_loop", 2)
     f, t = norton_runs(plots, "v(xdut.xdcoc.vint)", "v(xdut.xdcoc.vintg)")
     try:
         pm = m.phase_margin(f, t)
@@ -204,9 +201,7 @@ def dcoc_loop():
 
 
 def headroom():
-    plots = m.read_raw(run_dir() / "headroom.raw")
-    if len(plots) != 2:
-        raise m.MeasureError(f"headroom.raw holds {len(plots)} plots, not 2 (code 0, code 30)")
+    plots = raw_plots("headroom", 2, "code 0, code 30")
     worst = {"tail": [], "pmos": [], "switch": []}
     for code, p in zip((0, 30), plots):
         t = np.real(p.vars["time"])

@@ -19,31 +19,49 @@ ratio tracks over process and temperature.
 
 ## Key figures
 
-First-cut transistor-level schematic (the kit's estimated wire loads, no layout yet),
-from `signoff run signoff/pga.toml` on this repository (report in
-build/signoff/pga/report.json, table in build/signoff/pga/spec/table.md). Corners:
-tt 3.3 V 27 C; slow ss/wcs 3.0 V 125 C; fast ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C.
-Nothing here is from an extracted layout or from the model (neither exists yet).
+Transistor level with the gain stage drawn: both stage instances are the extracted
+layout (capacitance only, parallel fingers merged), while the offset loop, the output
+buffer and the bias block are still schematics with the kit's estimated wire loads.
+signoff labels such rows "met on the schematic" because not every block is drawn. From
+`signoff run signoff/pga.toml` on this revision (report in build/signoff/pga/report.json,
+table in build/signoff/pga/spec/table.md). Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V
+125 C; fast ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. Nothing here comes from the
+model, which is not built yet.
 
-| figure | condition | tt | worst of the four corners | limit | source |
+| figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
-| adjacent gain step | 1 MHz, codes 0..30 | 0.999 .. 1.027 dB | 0.954 (slow) .. 1.051 (fast) dB | 0.7 .. 1.3 dB | schematic, `steps` |
-| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.26 dB | 29.30 (slow) .. 30.42 (fast, cold) dB | 29.5..30.5 tt; 29..31 every corner | schematic, `chain` |
-| -3 dB bandwidth | code 30, 2 pF diff load | 27.2 MHz | 25.6 MHz (slow) | >= 15 MHz, with the gain stage extracted (not drawn yet) | schematic, `bw` |
-| input-referred noise | 1 MHz, code 30 | 10.8 nV/rtHz (`signoff sim ... noise --corner tt`; the row is at slow) | 12.9 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: missed) | schematic, `noise` (.noise) |
-| input P1dB | code 0, 1 MHz | 0.98 V peak diff | 0.57 V (slow) | >= 0.35 V | schematic, `p1db` (transient) |
-| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 3.22 mV | 3.23 mV (slow) | <= 25 mV | schematic, `offset` |
-| high-pass corner | code 30 | 127 kHz | 82 (cold) .. 164 (fast) kHz | 50 .. 400 kHz | schematic, `hp` |
-| supply current | 3.3 V, code 30 | 5.47 mA | - | <= 6 mA at tt | schematic, `idd` |
-| start-up | from a 1 us supply ramp | 2.7 us | 3.7 us (slow) | <= 50 us | schematic, `chain` |
-| CMFB phase margin | code 30, each stage in the chip | 72.4 deg | 68.8 deg (fast) | >= 60 deg | schematic, `cmfb_loop` |
-| offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | schematic, `ota_loop` |
-| offset-loop margins | code 30 | 91.1 deg, 32.2 dB | 90.9 deg, 31.4 dB (slow) | >= 60 deg, >= 10 dB | schematic, `dcoc_loop` |
+| adjacent gain step | 1 MHz, codes 0..30 | 0.997 .. 1.028 dB | 0.953 (slow) .. 1.054 (fast) dB | 0.7 .. 1.3 dB | `steps` |
+| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.28 dB | 29.32 (slow) .. 30.44 (fast) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
+| -3 dB bandwidth | code 30, 2 pF diff load | 24.1 MHz | 22.2 MHz (slow) | >= 15 MHz | `bw` |
+| input-referred noise | 1 MHz, code 30 | - | 12.9 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: missed) | `noise` (.noise) |
+| input P1dB | code 0, 1 MHz | 0.98 V peak diff | 0.57 V (slow) | >= 0.35 V | `p1db` (transient) |
+| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 3.12 mV | 3.12 mV (tt) | <= 25 mV | `offset` |
+| high-pass corner | code 30 | 127 kHz | 83 (cold) .. 164 (fast) kHz | 50 .. 400 kHz | `hp` |
+| supply current | 3.3 V, code 30 | 5.47 mA | - | <= 6 mA at tt | `idd` |
+| start-up | from a 1 us supply ramp | 2.7 us | 3.8 us (cold) | <= 50 us | `chain` |
+| CMFB phase margin | code 30, each stage in the chip | 69.2 deg | 65.2 deg (fast) | >= 60 deg | `cmfb_loop` |
+| offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
+| offset-loop margins | code 30 | 91.1 deg, 31.8 dB | 90.8 deg, 31.1 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
+| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.002 dB from 1 dB | 0.044 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
 
-Main curves (schematic, from the same run; written by `make plots`, pga/plots.py):
+Main curves (from the same run; written by `make plots`, pga/plots.py):
 [the code-30 response at the four corners](doc/response_code30.png),
 [gain and steps against code](doc/gain_per_code.png),
 [start-up at tt](doc/startup_tt.png).
+The crossings of the specification's ranges (outside CI) are in
+[doc/crossings.md](doc/crossings.md), the design notes and block-level figures in
+[doc/blocks.md](doc/blocks.md), the review cases in
+[doc/design_review.rst](doc/design_review.rst).
+
+## The drawn gain stage
+
+`layout/gain_stage.tcl` draws one gain stage on the kit's Magic device generators:
+407 x 251 um (0.102 mm2). `signoff run signoff/gain_stage.toml` holds it to the kit's
+DRC deck, an LVS match and the one-stage step row at the four corners; it ends SIGNOFF
+PASS on this revision. Arrangement, metal in the tap paths and the extracted netlist:
+[doc/gain_stage_layout.md](doc/gain_stage_layout.md).
+
+![the drawn gain stage](doc/gain_stage_layout.png)
 
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
@@ -64,17 +82,24 @@ What is not met or not built yet is listed, each with its figure and reason, in
     make sim     # the main job at typical: the chain's gain at every code and the key figures
     make test    # measurement tests, then signoff run on every configuration, then signoff/pending
 
-Both install what they import (numpy, scipy, pytest, matplotlib from PyPI).
-`make steps-thermo` runs the design review's DR7 case (thermometer-coded selects).
+Both build what they need first: `make layout` (the GDS of the drawn stage, under
+build/layout, never committed) and `make netlist` (its extracted netlist with the parallel
+fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
+matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md) and
+`make steps-thermo` (thermometer-coded selects).
 
 ## Tools the project needs
 
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
+- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice, the
+  Magic and KLayout technology files).
+- Magic (the layout script and the extraction), netgen and KLayout's DRC deck (run by
+  signoff), and the klayout Python module (markers and pictures).
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the
-  corners of the locked specification, holds each figure to its limit, plants the faults
-  and compares the locked files. Its last line is the verdict, and **only SIGNOFF PASS is
-  signed off**; SIGNOFF OPEN means that everything that failed is on the pending list.
-- Python 3.11 with numpy, scipy, pytest and matplotlib.
+  corners of the locked specification, holds each figure to its limit, checks the drawn
+  stage's DRC and LVS, plants the faults and compares the locked files. Its last line is
+  the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything
+  that failed is on the pending list.
+- Python 3.11 with numpy, scipy, pytest, matplotlib and klayout.
 
 ## Repository
 
@@ -84,11 +109,16 @@ Both install what they import (numpy, scipy, pytest, matplotlib from PyPI).
 - `benches/` one plain ngspice deck per row group; `benches/lib/` the shared fixture
   (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 30
   selects from one parameter `code`).
+- `layout/` the drawn gain stage: `gain_stage.tcl` (assembly) with `core.tcl`,
+  `string.tcl`, `cmfb.tcl` (its three groups) and `lib.tcl` (placing and painting);
+  `markers.py`, `merge.py`, `render.py`.
 - `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
   `plots.py` (the main curves).
 - `tests/` pytest of the measurement code; `tests/cases/` its small decks;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
-- `signoff/` `pga.toml` (the configuration), `pga.limits.toml` (the locked
-  specification, copied unchanged), `pending`.
-- `doc/` `review.md` (design-review findings and the runs that cover them),
-  `failures.md` (design failures, cause and fix), and the PNGs that `make plots` writes.
+- `signoff/` `pga.toml` (the chip), `gain_stage.toml` (the drawn stage), the locked
+  `*.limits.toml` copied unchanged, and `pending`. `crossings/` the configuration of the
+  crossings, run outside CI.
+- `doc/` `design_review.rst` (review cases), `failures.md` (design failures, cause and
+  fix), `blocks.md` (block design notes), `gain_stage_layout.md`, `crossings.md`, and the
+  PNGs.

@@ -74,3 +74,21 @@ Fix: layout/markers.py draws nSD over the whole rhigh poly, heads included, grow
 **Via3 at the ends of the assembly's channel wires failed M4.c1 and V3.c1 (endcap enclosure).**
 Why: a via region painted exactly on a wire's end leaves no endcap.
 Fix: the assembly's via stacks (`jog` in layout/lib.tcl) extend their metals 0.3 um beyond the cuts.
+
+**The first extraction read 19.9 MHz of bandwidth at slow, under the layout budget of 20 MHz (row 15).**
+Why: the drawn stage adds about 265 fF of wiring to each output (65 fF of it between outp and outn) and 110 fF to each input, and its inp-outn coupling (24 fF) exceeds its inp-outp coupling (11 fF), which adds Miller capacitance on out1.
+Fix: neutralisation cmim 10.6 -> 12 um (0.225 pF): 22.2 MHz at slow with no peaking (bw bench; 21.4 MHz with 11.4 um).
+
+**The chip benches ran about 20 times slower on the extracted stage than on its schematic.**
+Why: the extraction writes every finger as its own device, 579 devices a stage, and the benches spend their time in the MOS models.
+Fix: `make netlist` merges parallel fingers into one device each (142 devices); gain within 0.001 dB and bandwidth 1.6 % lower than the unmerged netlist.
+
+## Benches and measurement, open
+
+**At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast.**
+Why: Newton, gmin and source stepping fail on that netlist at cold; on the schematic they converged in the earlier sign-off runs.
+Not fixed: the loop reads negative with 121 dB of DC loop gain and a margin within 3 deg of the schematic's (73.8 against 76.7 deg), and that sample's offset (0.7 mV) lies among the others, so the fallback point is taken as the settled one.
+
+**With mismatch on (signoff sim --samples), cmfb_loop and dcoc_loop can read a loop as positive.**
+Why: the reference copy of the break resistor draws its own mismatch, and near 1e5 of loop gain a 0.1 % difference from the resistor in the loop flips the sign of the result.
+Not fixed: the loop rows run without mismatch, as the specification sets them; a sampled loop margin needs a bench that reads the break resistor's own impedance.

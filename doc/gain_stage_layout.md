@@ -66,12 +66,24 @@ cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 
 
 ## Assembly
 
-`gs_core` sits at the origin, `gs_string` to its right at the height of the pair's
-sources, and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
-Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. src_p
-crosses over src_n in Metal4 between the core and the string. vss joins the three
-groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
+`gs_core` sits at the origin, `gs_string` upside down to its right at the height of the
+pair's sources (so that sp faces src_p and sn faces src_n, and each joins in one straight
+Metal3 strap), and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
+Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. vss joins the
+three groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
 and above free but for their cmim stacks, so the assembly's wires cannot touch them.
+
+## Extracted netlist
+
+`make netlist` takes Magic's extraction of the GDS (`signoff extract`, capacitance only)
+and merges each device's parallel fingers into one device with ng fingers, the summed
+width and the summed junction areas (`layout/merge.py`; shorted dummies are dropped, every
+capacitance is kept). The extraction writes every finger as its own device, 579 in all,
+which made the chip benches about 20 times slower than the 142 merged devices. On the
+code-30 chain at the slow corner the merged netlist reads the same gain (within
+0.001 dB) and a 1.6 % lower bandwidth than the unmerged one (22.2 against 22.6 MHz,
+bw bench by hand on both netlists), so the figures from it err on the safe side.
+`signoff/pga.toml` and `signoff/gain_stage.toml` simulate this netlist.
 
 ## Metal in series with the string
 
@@ -95,8 +107,9 @@ tap 1, where Rd_1 is 7.4 kohm, so the largest is 0.06 % of its own Rd. The kit g
 temperature coefficient for its metals in the files read; with an assumed 0.35 %/K,
 tap 15 reads about 0.8 ohm and tap 1 about 5.9 ohm at 125 C (0.08 % of Rd_1, about
 0.007 dB). The source routes from the pair to the string pins add 0.23 ohm (src_p) and
-0.32 ohm (src_n) inside `gs_core`, and the crossing between the core and the string
-about 0.2 ohm a side by the same sheet values.
+0.32 ohm (src_n) inside `gs_core`, and the straps between the core and the string 0.12
+ohm a side (1.35 squares of Metal3), by the same sheet values. The whole tap-15 path,
+pair to pair, is then about 1.4 ohm and the tap-1 path 5.2 ohm at typical.
 
 ## Checks
 
