@@ -53,7 +53,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - low
      - Selects are one-hot per stage; benches and the tap solve share one coding. Several high is unsupported.
      - ``make steps-thermo`` (tt), against the one-hot ``steps`` run.
-     - DR7_RESULT
+     - Thermometer minus one-hot at tt, gain stage extracted: code 0 0.000, code 8 +0.005, code 15 +0.004, code 23 +0.009, code 30 +0.007 dB; steps 0.997..1.028 dB. The review's +0.3 dB does not appear: with Ron at 1 % of Rd the segments that the lower switches short sit in parallel with about 11 ohm.
    * - DR8. The high-pass droop at 1 MHz shortens the 14->15 step.
      - low
      - f_HP centred near 140 kHz; the droop counts in the step budget.
