@@ -21,7 +21,7 @@ xm5 out x vdd vdd sg13_hv_pmos w=200u l=2u ng=20 $ 200 ua, gm 1.6 ms: pmos-gate 
 xm6 out ibias vss vss sg13_hv_nmos w=67.5u l=12u ng=10 $ 200 ua sink: ten reference units
 
 * miller compensation
-xrz x cz vss rppd w=1u l=7.47u b=0 $ rz 2 kohm > 1/gm5 (0.65 kohm): zero in the left half plane
+xrz x cz vss rppd w=0.5u l=7.47u b=0 $ rz 4 kohm >> 1/gm5 (0.65 kohm): left-half-plane zero near 10 mhz, its lead covers the drawn outputs
 xcc1 cz out cap_cmim w=27.35u l=27.35u $ cc 4.57 pf as four units (the generator draws 30 um at most): crossover ~1.8 mhz
 xcc2 cz out cap_cmim w=27.35u l=27.35u
 xcc3 cz out cap_cmim w=27.35u l=27.35u

@@ -73,7 +73,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - medium
      - ``cmfb_loop`` breaks each stage's loop in turn inside the chip and prints the smaller margin.
      - ``cmfb_loop`` at every corner.
-     - Smaller of the two stages' margins, stage extracted: 69.2 (tt), 71.8 (slow), 65.2 (fast), 73.8 (cold) deg.
+     - Smaller of the two stages' margins, stage extracted: 75.0 (tt), 77.1 (slow), 71.3 (fast), 79.5 (cold) deg.
    * - R1. Files opened with headers of ports, performance and budgets; comments repeated.
      - low
      - Cells, includes, benches and Python modules open with their content; labels and reasons beside sizes only; the figures moved to the README and ``doc/blocks.md``.
@@ -93,7 +93,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - medium
      - Both reported from the extracted stage; the cause is fixed in the circuit if they fall under 29.2 dB or 65 deg.
      - ``chain`` and ``cmfb_loop`` at every corner on the extracted stage.
-     - Chain gain at slow 29.32 dB (budget 29.2, row 29); CMFB margin at fast 65.2 deg (budget 65, row 60). Both hold, with 0.1 dB and 0.2 deg to spare, so no circuit change was made for them.
+     - Chain gain at slow 29.32 dB (budget 29.2, row 29): holds, with 0.1 dB to spare. CMFB margin at fast: 65.2 deg on the first extraction (budget 65), and 63.7 deg at the ff/bcs/125 C/3.0 V crossing; the drawn outputs and pgate moved the loop's non-dominant poles down, so Rz went from 2 to 4 kohm (same footprint, w 0.5 um): 71.3 deg at fast now.
    * - R5. ``vint_v`` was printed twice a sample.
      - low
      - The offset post step prints the larger magnitude once.
@@ -103,7 +103,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - medium
      - Chip-level crossings and the cold headroom bench.
      - ``make crossings`` (``doc/crossings.md``).
-     - Every crossing meets every limit (``doc/crossings.md``, one ``make crossings`` run on the extracted stage). The CMFB margin at the two hot bcs crossings, 63.7 and 64.5 deg, is under the 65 deg budget: see the last row.
+     - Every crossing meets every limit (``doc/crossings.md``, one ``make crossings`` run on the extracted stage); the smallest CMFB margin there is 68.9 deg (X1).
    * - L1. A single mirrored string row put about 400 um of metal in the tap-15 path.
      - high
      - Two facing rows from the source end, switch k between them under its taps; each tap path's metal resistance computed from the drawn geometry and kept under 0.5 % of Rd_15.
@@ -118,17 +118,17 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - medium
      - Cc is four 27.35 um units in the schematic and in the layout (no ``m=``).
      - LVS of the drawn stage; ``cmfb_loop`` at the four corners.
-     - LVS matches the four 27.35 um units; ``cmfb_loop`` 65.2..73.8 deg at the four corners on the extracted stage.
-   * - X1. The CMFB phase margin falls under the plan's 65 deg loop budget at the hot bcs crossings.
+     - LVS matches the four 27.35 um units; ``cmfb_loop`` 71.3..79.5 deg at the four corners on the extracted stage.
+   * - X1. On the first extraction the CMFB phase margin fell under the plan's 65 deg loop budget at the hot bcs crossings.
      - medium
-     - None yet: the row (60 deg) holds with 3.7 deg to spare at every corner and crossing. The drawn stage added wiring on the outputs (about 265 fF a side) and on pgate (440 fF), which took the fast-corner margin from 68.8 to 65.2 deg; shorter output routes in the pair and CMFB groups, or a larger Rz, are the next step.
+     - The drawn outputs (about 265 fF a side) and pgate (440 fF) moved the loop's non-dominant poles down. Rz 2 -> 4 kohm (rppd w 0.5 um in the same footprint) puts its zero near 10 MHz.
      - ``cmfb_loop`` in ``make crossings`` and at the four corners.
-     - 63.7 (ff/bcs/125 C/3.0 V), 64.5 (tt/bcs/125 C) deg; 65.2 deg at fast.
+     - Before: 63.7 (ff/bcs/125 C/3.0 V), 64.5 (tt/bcs/125 C), 65.2 (fast) deg. After: 68.9, 69.7 and 71.3 deg.
    * - X2. On the extracted stage, cmfb_loop at cold and one offset sample at fast reach their operating point only through ngspice's transient fallback.
      - low
-     - None: the loop reads negative with 121 dB of DC gain and a margin within 3 deg of the schematic's, and the sample's offset lies among the others (``doc/failures.md``).
+     - None: the loop reads negative with 121 dB of DC gain and a margin in line with the other corners, and the sample's offset lies among the others (``doc/failures.md``).
      - ``signoff run signoff/pga.toml`` notes.
-     - 73.8 deg at cold; that sample 0.7 mV.
+     - 79.5 deg at cold; that sample 1.24 mV.
 
 Tool traps of the project's notes, checked
 ------------------------------------------

@@ -193,7 +193,7 @@ proc draw_cmfb {} {
   rect metal2 15.7 4.2 16.3 [expr {$yt+0.64}]
 
   # compensation and gate-isolation resistors
-  set rz [place sg13g2::rppd xrz 24.5 29 w 1 l 7.47 bar 0]
+  set rz [place sg13g2::rppd xrz 24.5 29 w 0.5 l 7.47 bar 0]
   set rbk [place sg13g2::rppd xrbrk 24.5 41 w 2 l 2 bar 0]
   lassign [cmfb_head $rz R1 3] hx hy
   rect metal3 [expr {$hx-0.4}] [expr {$hy-0.22}] [expr {$hx+0.4}] 56.6

@@ -39,7 +39,7 @@ model, which is not built yet.
 | high-pass corner | code 30 | 127 kHz | 83 (cold) .. 164 (fast) kHz | 50 .. 400 kHz | `hp` |
 | supply current | 3.3 V, code 30 | 5.47 mA | - | <= 6 mA at tt | `idd` |
 | start-up | from a 1 us supply ramp | 2.7 us | 3.8 us (cold) | <= 50 us | `chain` |
-| CMFB phase margin | code 30, each stage in the chip | 69.2 deg | 65.2 deg (fast) | >= 60 deg | `cmfb_loop` |
+| CMFB phase margin | code 30, each stage in the chip | 75.0 deg | 71.3 deg (fast) | >= 60 deg | `cmfb_loop` |
 | offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
 | offset-loop margins | code 30 | 91.1 deg, 31.8 dB | 90.8 deg, 31.1 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
 | one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.002 dB from 1 dB | 0.044 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |

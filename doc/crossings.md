@@ -30,20 +30,20 @@ All figures below come from one `make crossings` run on this revision.
 |---|---|---|---|---|---|---|
 | smallest step, dB | >= 0.7 | 0.947 | 0.952 | 1.002 | 0.996 | 0.996 |
 | largest step, dB | <= 1.3 | 1.018 | 1.017 | 1.034 | 1.029 | 1.028 |
-| input P1dB, V peak diff | >= 0.35 | 0.637 | 0.831 | 1.050 | 1.008 | 0.950 |
+| input P1dB, V peak diff | >= 0.35 | 0.637 | 0.830 | 1.050 | 1.007 | 0.949 |
 | high-pass corner, kHz | 50 .. 400 | 209.5 | 212.1 | 83.6 | 126.2 | 127.5 |
 | output offset, 3 samples, mV | <= 25 | 3.14 | 3.12 | 3.06 | 3.06 | 3.18 |
-| CMFB phase margin, deg | >= 60 | 63.7 | 64.5 | 72.9 | 69.1 | 69.4 |
+| CMFB phase margin, deg | >= 60 | 68.9 | 69.7 | 79.0 | 74.8 | 75.1 |
 | OTA phase margin, deg | >= 60 | 70.2 | 70.2 | 83.3 | 76.1 | 76.9 |
 | offset-loop phase margin, deg | >= 60 | 90.4 | 90.4 | 91.2 | 91.1 | 91.1 |
 | offset-loop gain margin, dB | >= 10 | 25.6 | 25.4 | 36.6 | 31.8 | 31.8 |
 
 Every crossing meets every limit. The high-pass corner at the two hot crossings with
 rhigh at its minimum (bcs) reads 210 to 212 kHz, well inside 400 kHz: with current
-injection f_HP goes as 1/(rhigh cmim) alone. The CMFB phase margin at the two hot
-bcs crossings (63.7 and 64.5 deg) lies under the plan's 65 deg budget for the loops,
-though above the 60 deg row; it is recorded as an open case in
-`doc/design_review.rst`.
+injection f_HP goes as 1/(rhigh cmim) alone. The CMFB phase margin is smallest at the
+two hot bcs crossings (68.9 and 69.7 deg). With Rz at 2 kohm it read 63.7 and 64.5 deg
+there, under the plan's 65 deg loop budget, which is why Rz is now 4 kohm
+(`doc/failures.md`).
 
 ## Cold headroom
 
@@ -63,7 +63,7 @@ same.
 | stage 1 PMOS sources (xmpp, xmpn) | 0.243, 0.242 | 0.395, 0.397 |
 | stage 2 PMOS sources | 0.239, 0.237 | 0.227, 0.223 |
 | offset-loop aux tails (xmt_int, xmt_ref) | 0.270, 0.307 | 0.279, 0.307 |
-| buffer sinks (xmb_p, xmb_n) | 0.574, 0.581 | 0.562, 0.571 |
+| buffer sinks (xmb_p, xmb_n) | 0.574, 0.581 | 0.562, 0.570 |
 | tap-15 switch, Vgs - Vth (stage 1, stage 2) | - | 1.062, 0.965 |
 
 Every tail, source and switch keeps at least 0.22 V beyond saturation (the plan asks for

@@ -83,11 +83,15 @@ Fix: neutralisation cmim 10.6 -> 12 um (0.225 pF): 22.2 MHz at slow with no peak
 Why: the extraction writes every finger as its own device, 579 devices a stage, and the benches spend their time in the MOS models.
 Fix: `make netlist` merges parallel fingers into one device each (142 devices); gain within 0.001 dB and bandwidth 1.6 % lower than the unmerged netlist.
 
+**The CMFB phase margin on the extracted stage fell to 65.2 deg at fast and 63.7 deg at the ff/bcs/125 C/3.0 V crossing (row 60, loop budget 65).**
+Why: the drawn stage adds wiring on the outputs and on pgate, which moves the loop's non-dominant poles down (68.8 deg at fast on the schematic).
+Fix: Rz 2 -> 4 kohm (rppd w 0.5 instead of 1 um, same footprint), whose zero near 10 MHz gives the lead back: 68.9 deg at that crossing (cmfb_loop by hand on its extracted netlist; 69.1 with 4 kohm at w 1 um, 74.3 with 6 kohm).
+
 ## Benches and measurement, open
 
-**At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast.**
+**At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast (sample 5 in the last run).**
 Why: Newton, gmin and source stepping fail on that netlist at cold; on the schematic they converged in the earlier sign-off runs.
-Not fixed: the loop reads negative with 121 dB of DC loop gain and a margin within 3 deg of the schematic's (73.8 against 76.7 deg), and that sample's offset (0.7 mV) lies among the others, so the fallback point is taken as the settled one.
+Not fixed: the loop reads negative with 121 dB of DC loop gain and a margin (79.5 deg) in line with the other corners, and that sample's offset (1.24 mV) lies among the others, so the fallback point is taken as the settled one.
 
 **With mismatch on (signoff sim --samples), cmfb_loop and dcoc_loop can read a loop as positive.**
 Why: the reference copy of the break resistor draws its own mismatch, and near 1e5 of loop gain a 0.1 % difference from the resistor in the loop flips the sign of the result.

@@ -115,4 +115,9 @@ pair to pair, is then about 1.4 ohm and the tap-1 path 5.2 ohm at typical.
 
 `signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
 (Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
-corners. Results: RESULTS_STAGE.
+corners. On this revision it ends SIGNOFF PASS: no DRC error, 110 devices and 23 ports
+matched, and the largest deviation of a step from 1 dB on the extracted stage is 0.002
+(tt), 0.044 (slow), 0.036 (fast) and 0.018 dB (cold) against 0.3 dB. The planted fault
+`channel_short` (tests/faults/channel_short.patch: the outp channel wire drawn 90 um too
+far left, over the outn riser and the ibias wire) is caught by lvs. The chip's figures
+on the extracted stage are in the README and `doc/design_review.rst`.
