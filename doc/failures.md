@@ -85,7 +85,7 @@ Fix: `make netlist` merges parallel fingers into one device each (142 devices); 
 
 **The CMFB phase margin on the extracted stage fell to 65.2 deg at fast and 63.7 deg at the ff/bcs/125 C/3.0 V crossing (row 60, loop budget 65).**
 Why: the drawn stage adds wiring on the outputs and on pgate, which moves the loop's non-dominant poles down (68.8 deg at fast on the schematic).
-Fix: Rz 2 -> 4 kohm (rppd w 0.5 instead of 1 um, same footprint), whose zero near 10 MHz gives the lead back: 68.9 deg at that crossing (cmfb_loop by hand on its extracted netlist; 69.1 with 4 kohm at w 1 um, 74.3 with 6 kohm).
+Fix: Rz 2 -> 4 kohm (rppd w 0.5 instead of 1 um, same footprint), whose zero near 10 MHz restores phase lead: 68.9 deg at that crossing (cmfb_loop by hand on its extracted netlist; 69.1 with 4 kohm at w 1 um, 74.3 with 6 kohm).
 
 ## Benches and measurement, open
 
