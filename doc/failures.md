@@ -77,7 +77,7 @@ Fix: the assembly's via stacks (`jog` in layout/lib.tcl) extend their metals 0.3
 
 **The first extraction read 19.9 MHz of bandwidth at slow, under the layout budget of 20 MHz (row 15).**
 Why: the drawn stage adds about 265 fF of wiring to each output (65 fF of it between outp and outn) and 110 fF to each input, and its inp-outn coupling (24 fF) exceeds its inp-outp coupling (11 fF), which adds Miller capacitance on out1.
-Fix: neutralisation cmim 10.6 -> 12 um (0.225 pF): 22.2 MHz at slow with no peaking (bw bench; 21.4 MHz with 11.4 um).
+Fix: neutralisation cmim 10.6 -> 12 um (0.225 pF): 22.2 MHz at slow with no peaking (signoff run signoff/pga.toml, extracted stage; the bw deck rerun by hand on the extracted netlist read 21.4 MHz with 11.4 um caps).
 
 **The chip benches ran about 20 times slower on the extracted stage than on its schematic.**
 Why: the extraction writes every finger as its own device, 579 devices a stage, and the benches spend their time in the MOS models.
