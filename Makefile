@@ -6,10 +6,13 @@ SIM_BENCHES := steps chain bw hp noise p1db idd
 CROSS_BENCHES := steps hp p1db cmfb_loop dcoc_loop ota_loop
 CROSS_CORNERS := ff_bcs_hot_lv tt_bcs_hot tt_wcs_cold sf fs
 JOBS ?= $(shell nproc)
+# the run that holds the noise spectra of the datasheet's curve (make noise-corners: build/noise)
+NOISE_RUN ?= build/signoff/pga
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 
-.PHONY: deps tools layout netlist sim test pytest signoff steps-thermo crossings plots clean
+.PHONY: deps tools layout netlist sim test pytest signoff steps-thermo crossings mismatch-check plots \
+  datasheet noise-corners histograms snr clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -72,6 +75,25 @@ crossings: deps tools layout netlist
 	$(SIGNOFF) sim crossings/pga_crossings.toml headroom --corner cold --schematic -j $(JOBS) --out build/crossings/headroom
 	@cat build/crossings/headroom/spec/headroom/cold/post.log
 
+# outside CI: code-30 gain and output offset (loop held open, loop closed) at tt, nominal and
+# over 40 mismatch samples, against the model's mismatch sigma
+mismatch-check: deps tools layout netlist
+	$(SIGNOFF) sim records/pga_records.toml mismatch --corner tt --out build/mismatch-nominal
+	$(SIGNOFF) sim records/pga_records.toml mismatch --corner tt --samples 40 -j 3 --out build/mismatch
+	@echo "=== nominal, tt"
+	$(PYTHON) -m pga.spread build/mismatch-nominal --samples 0
+	@echo "=== 40 mismatch samples, tt"
+	$(PYTHON) -m pga.spread build/mismatch --samples 40
+
+# doc/datasheet.md from doc/datasheet.in.md and the last signoff runs, with its curves
+datasheet: deps
+	$(PYTHON) -m pga.datasheet build/signoff/pga doc --noise $(NOISE_RUN)
+
+# the noise spectrum at the four corners (signoff run holds it at slow, the row's corner alone)
+noise-corners: deps tools layout netlist
+	$(SIGNOFF) sim signoff/pga.toml noise --corner tt,slow,fast,cold -j $(JOBS) --out build/noise
+
+# the three main curves alone, from the same run, without the model
 plots: deps
 	$(PYTHON) -m pga.plots build/signoff/pga doc
 

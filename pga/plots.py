@@ -1,4 +1,4 @@
-"""Main curves of the datasheet from a sign-off run: python3 -m pga.plots [RUN] [OUT]."""
+"""Curves of the datasheet from a sign-off run; python3 -m pga.plots [RUN] [OUT] draws three."""
 
 import sys
 from pathlib import Path
@@ -7,11 +7,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from pga import measure as m  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "cold")
+FREF = 1e6
+MODEL_CODES = (0, 10, 20, 30)
 
 
 def netlist_kind(run):
@@ -55,27 +58,32 @@ def response(run, out):
     ax.set_title(f"code 30 (hp and bw benches)\n{netlist_kind(run)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_code30.png", dpi=90)
+    plt.close(fig)
 
 
 def per_code(run, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     for c in CORNERS:
         plots = m.read_raw(run / "spec" / "steps" / c / "steps.raw")
+        if len(plots) != 31:
+            raise m.MeasureError(f"steps.raw at {c} holds {len(plots)} plots, not 31")
         g = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
         a1.plot(range(len(g)), g, ".-", label=c)
-        a2.plot(range(1, len(g)), m.steps_db(g), ".-", label=c)
+        a2.plot(range(1, len(g)), m.steps_db(g) - 1.0, ".-", label=c)
     a1.set_ylabel("gain at 1 MHz (dB)")
-    a2.set_ylabel("step (dB)")
-    a2.axhline(0.7, color="k", lw=0.6)
-    a2.axhline(1.3, color="k", lw=0.6)
-    a2.set_xlabel("code")
+    a2.set_ylabel("step - 1 dB (dB)")
+    a2.axhline(-0.3, color="k", lw=0.6)
+    a2.axhline(0.3, color="k", lw=0.6)
+    a2.set_xlabel("code (step n is code n-1 to n)")
     for a in (a1, a2):
         a.grid(True, alpha=0.3)
     a1.legend()
     kind = netlist_kind(run)
-    a1.set_title(f"gain and adjacent steps (steps bench)\n{kind}", fontsize=8)
+    a1.set_title(f"gain and step error, limits 0.7 .. 1.3 dB a step (steps bench)\n{kind}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "gain_per_code.png", dpi=90)
+    plt.close(fig)
 
 
 def startup(run, out):
@@ -93,6 +101,122 @@ def startup(run, out):
                  f"\n{kind}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "startup_tt.png", dpi=90)
+    plt.close(fig)
+
+
+def chain_codes(run, out):
+    """The chain's response at codes 0, 10, 20, 30 at tt, from the model bench's chain_ac.raw."""
+    path = run / "spec" / "model" / "tt" / "chain_ac.raw"
+    plots = m.read_raw(path)
+    if len(plots) != len(MODEL_CODES):
+        raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(MODEL_CODES)} "
+                             "(codes 0, 10, 20, 30)")
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for code, p in zip(MODEL_CODES, plots):
+        f = np.real(p.vec("frequency"))
+        ax.semilogx(f, m.gain_db(chip_gain(p)), label=f"code {code}")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_ylim(-20, 40)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title(f"codes 0, 10, 20, 30 at tt (model bench, chain .ac)\n{netlist_kind(run)}",
+                 fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "response_codes.png", dpi=90)
+    plt.close(fig)
+
+
+def highpass(run, out):
+    """Gain relative to 1 MHz around the offset loop's high-pass corner, code 30."""
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c in CORNERS:
+        p = m.read_plot(run / "spec" / "hp" / c / "hp.raw")
+        f = np.real(p.vec("frequency"))
+        h = chip_gain(p)
+        rel = m.gain_db(h) - m.gain_db(m.value_at(f, h, FREF))
+        fc, _ = m.highpass_corner(f, h, FREF)
+        line, = ax.semilogx(f, rel, label=f"{c}: {fc / 1e3:.0f} kHz")
+        ax.plot(fc, -m.HALF_POWER_DB, "o", color=line.get_color(), ms=4)
+    ax.axhline(-m.HALF_POWER_DB, color="k", lw=0.6)
+    ax.set_xlim(1e3, 1e7)
+    ax.set_ylim(-25, 3)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain relative to 1 MHz (dB)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title(f"high-pass corner at code 30, limits 50 .. 400 kHz (hp bench)\n"
+                 f"{netlist_kind(run)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "highpass.png", dpi=90)
+    plt.close(fig)
+
+
+def noise_corners(run):
+    """The corners at which the run holds the noise bench's spectrum, in CORNERS order."""
+    found = [c for c in CORNERS if (run / "spec" / "noise" / c / "noise.raw").is_file()]
+    if not found:
+        raise m.MeasureError(f"{run / 'spec' / 'noise'}: no corner holds noise.raw")
+    return found
+
+
+def noise_density(run, out):
+    """Input-referred noise density against frequency, code 30, at the corners the run holds."""
+    corners = noise_corners(run)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c in corners:
+        p = m.read_plot(run / "spec" / "noise" / c / "noise.raw")
+        f = np.real(p.vec("frequency"))
+        vn = np.real(p.vec("inoise_spectrum")) * 1e9
+        line, = ax.loglog(f, vn, label=c)
+        ax.plot(FREF, m.value_at(f, vn, FREF), "o", color=line.get_color(), ms=4)
+    ax.axhline(18, color="k", lw=0.6)
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input noise (nV/rtHz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title(f"input-referred noise, code 30, limit 18 nV/rtHz at 1 MHz, slow (noise bench, "
+                 f"{', '.join(corners)})\n{netlist_kind(run)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "noise.png", dpi=90)
+    plt.close(fig)
+
+
+def compression(run, out):
+    """Output against input amplitude at code 0, 1 MHz; dashed: the small-signal gain less 1 dB."""
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c in CORNERS:
+        plots = m.read_raw(run / "spec" / "p1db" / c / "p1db.raw")
+        if len(plots) < 3:
+            raise m.MeasureError(f"p1db.raw at {c} holds {len(plots)} plots, fewer than 3")
+        a_in, a_out = [], []
+        for p in plots:
+            t = np.real(p.vec("time"))
+            v = p.vars
+            a_in.append(abs(m.tone(t, m.diff(v["v(inp)"], v["v(inn)"]), FREF, 3)))
+            a_out.append(abs(m.tone(t, m.diff(v["v(outp)"], v["v(outn)"]), FREF, 3)))
+        a_in, a_out = np.array(a_in), np.array(a_out)
+        k = np.argsort(a_in)
+        a_in, a_out = a_in[k], a_out[k]
+        p1 = m.p1db(a_in, a_out)
+        line, = ax.plot(a_in, a_out, ".-", label=f"{c}: P1dB {p1:.2f} V")
+        g1 = a_out[0] / a_in[0] * 10 ** (-1 / 20)
+        x = np.array([0.0, a_in[-1]])
+        ax.plot(x, g1 * x, "--", lw=0.6, color=line.get_color())
+        ax.plot(p1, g1 * p1, "o", color=line.get_color(), ms=4)
+    ax.set_xlabel("input amplitude (V peak differential)")
+    ax.set_ylabel("output amplitude (V peak differential)")
+    ax.set_xlim(left=0)
+    ax.set_ylim(bottom=0)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("compression at code 0, 1 MHz, limit P1dB >= 0.35 V (p1db bench)\n"
+                 f"{netlist_kind(run)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "compression.png", dpi=90)
+    plt.close(fig)
 
 
 def main(argv):

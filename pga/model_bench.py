@@ -1,0 +1,559 @@
+"""The model bench: block simulations at signoff's corner, the model built from them, the chain on transistors.
+
+Run by signoff as the command bench `model` (signoff/pga.toml): it reads $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR, prints gain_err_db and thd_dbc with the figures beside
+them, and leaves model.json, params.json and chain_ac.raw in its folder. Any failed
+simulation or unread figure exits non-zero.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from pga import measure, model, netlist
+from pga.model import Buffer, Chip, Geometry, Mos, OffsetLoop, Sigma, Stage
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE_NODES = (["inp", "inn", "outp", "outn", "vdd", "0", "ibias", "vcmo"]
+                 + [f"sel1_{k}" for k in range(1, 16)] + [f"sel2_{k}" for k in range(1, 16)])
+MOS_QUANTITIES = ("gm", "gmb", "gds", "ids", "sid", "sfl", "vgt", "cgg")
+F_GAIN = 1e6          # the gain row's frequency
+F_THD = 2e6           # thd_stretch's tone
+THD_CODE = 15
+THD_OUT_PEAK = 0.5    # V peak differential at the output
+SWEEP_CODES = (0, 10, 20, 30)
+STRING_W = 5e-6       # the string's rppd width; the sheet and head fit uses it
+FIT_LENGTHS = (1e-6, 3e-6, 6e-6)
+
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|unable to find definition|undefined parameter|"
+                    r"unable to open input file|no such command|too (few|many) parameters", re.I | re.M)
+_VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A block simulation that failed or a figure that could not be read."""
+
+
+# simulation
+
+def spiceinit(folder: Path):
+    """ngspice's start-up file in the run folder: the kit's OSDI models, one thread."""
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {p}" for p in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder: Path, name: str, body: str, header: Path, cells: Path) -> dict[str, float]:
+    """Run one deck in the folder; every 'name = value' it prints, or BenchError."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n.include {header}\n.include {cells}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [m.group(0).strip() for m in _ERROR.finditer(log)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {name}.log")
+    values = {m[1].lower(): float(m[2]) for m in _VALUE.finditer(log)}
+    for k, v in values.items():
+        if not math.isfinite(v):
+            raise BenchError(f"{name}: {k} = {v}")
+    return values
+
+
+def need(values: dict[str, float], key: str, where: str) -> float:
+    if key not in values:
+        raise BenchError(f"{where}: no figure {key} in its log")
+    return values[key]
+
+
+# the circuit's devices, found by their nets
+
+class Circuit:
+    """The flattened chip: devices by nets, resistor chains walked through their joins."""
+
+    def __init__(self, cells: dict[str, netlist.Subckt]):
+        self.cells = cells
+        self.devices = netlist.flatten(cells, "pga", "xdut", FIXTURE_NODES)
+        self.refs: dict[str, int] = {}
+        for d in self.devices:
+            for n in self._terminals(d):
+                self.refs[n] = self.refs.get(n, 0) + 1
+
+    @staticmethod
+    def _terminals(d: netlist.Device) -> list[str]:
+        if d.cell in ("rppd", "rhigh", "cap_cmim", "cparasitic"):
+            return d.nodes[:2]
+        return d.nodes[:3]
+
+    def ports(self, inst: str) -> dict[str, str]:
+        """Port name -> chip net of one block instance of the top level."""
+        top = self.cells["pga"]
+        outer = dict(zip(top.ports, FIXTURE_NODES))
+        for i in top.instances:
+            if i.name == inst:
+                sub = self.cells[i.cell]
+                return {p: outer.get(n, n if n in ("0",) else f"xdut.{n}") for p, n in zip(sub.ports, i.nodes)}
+        raise BenchError(f"the top level has no instance {inst}")
+
+    def mos(self, cell: str, where: str, d=None, g=None, s=None) -> netlist.Device:
+        found = [x for x in self.devices if x.cell == cell and x.path.startswith(where + ".")
+                 and (d is None or x.nodes[0] == d) and (g is None or x.nodes[1] == g)
+                 and (s is None or x.nodes[2] == s) and len(set(x.nodes[:3])) > 1]
+        if len(found) != 1:
+            raise BenchError(f"{where}: {len(found)} {cell} with d={d} g={g} s={s}, expected one")
+        return found[0]
+
+    def resistors_at(self, net: str) -> list[netlist.Device]:
+        return [x for x in self.devices if x.cell in ("rppd", "rhigh") and net in x.nodes[:2]
+                and x.nodes[0] != x.nodes[1]]
+
+    def joint(self, net: str) -> bool:
+        """A net that only joins two resistor pieces in series."""
+        return self.refs.get(net, 0) == 2 and len(self.resistors_at(net)) == 2
+
+    def chain(self, start: str, first: netlist.Device | None = None,
+              behind: list[netlist.Device] = ()) -> tuple[list[netlist.Device], str]:
+        """Resistor pieces in series from `start` (not back over `behind`) through joints to the next non-joint net."""
+        pieces, net = [], start
+        nxt = first
+        while True:
+            if nxt is None:
+                options = [r for r in self.resistors_at(net) if r not in pieces and r not in behind]
+                if len(options) != 1:
+                    raise BenchError(f"resistor chain at {net}: {len(options)} ways on")
+                nxt = options[0]
+            pieces.append(nxt)
+            net = nxt.nodes[1] if nxt.nodes[0] == net else nxt.nodes[0]
+            if not self.joint(net):
+                return pieces, net
+            nxt = None
+
+
+def tap_net(net: str) -> tuple[int, str] | None:
+    m = re.search(r"(?:^|[._])t(\d+)([pn])$", net)
+    return (int(m[1]), m[2]) if m else None
+
+
+def find_stage(c: Circuit, inst: str) -> dict:
+    """The devices of one gain stage instance, by the stage's own nets."""
+    pt = c.ports(inst)
+    where = f"xdut.{inst}"
+    pair_p = c.mos("sg13_hv_nmos", where, d=pt["outn"], g=pt["inp"])
+    pair_n = c.mos("sg13_hv_nmos", where, d=pt["outp"], g=pt["inn"])
+    src_p, src_n = pair_p.nodes[2], pair_n.nodes[2]
+    tails = [c.mos("sg13_hv_nmos", where, d=src_p, s="0"), c.mos("sg13_hv_nmos", where, d=src_n, s="0")]
+    sources = [c.mos("sg13_hv_pmos", where, d=pt["outp"], s="vdd"), c.mos("sg13_hv_pmos", where, d=pt["outn"], s="vdd")]
+    loads, sense = [], []
+    for out in (pt["outp"], pt["outn"]):
+        to_vdd = [r for r in c.resistors_at(out) if "vdd" in r.nodes[:2]]
+        if len(to_vdd) != 1:
+            raise BenchError(f"{where}: {len(to_vdd)} load resistors on {out}")
+        loads.append([to_vdd[0]])
+        rest = [r for r in c.resistors_at(out) if r is not to_vdd[0]]
+        if len(rest) != 1:
+            raise BenchError(f"{where}: {len(rest)} sense chains on {out}")
+        sense.append(c.chain(out, rest[0])[0])
+    string, t1 = {}, {}
+    for side, src in (("p", src_p), ("n", src_n)):
+        segs, net, behind = [], src, []
+        for k in range(15, 0, -1):
+            pieces, net = c.chain(net, behind=behind)
+            behind = pieces
+            if tap_net(net) != (k, side):
+                raise BenchError(f"{where}: the string's {side} side reaches {net}, expected tap {k}")
+            segs.append(pieces)
+        string[side], t1[side] = segs, net
+    inner, end = c.chain(t1["p"], behind=string["p"][-1])
+    if tap_net(end) != (1, "n"):
+        raise BenchError(f"{where}: the string's middle runs from t1p to {end}, expected t1n")
+    half = len(inner) // 2
+    if 2 * half != len(inner):
+        raise BenchError(f"{where}: {len(inner)} pieces between t1p and t1n, expected an even count")
+    string["p"].append(inner[:half])
+    string["n"].append(inner[half:][::-1])
+    taps = {}
+    for x in c.devices:
+        if x.cell != "sg13_hv_nmos" or not x.path.startswith(where + "."):
+            continue
+        a, b = tap_net(x.nodes[0]), tap_net(x.nodes[2])
+        if a and b and a[0] == b[0] and {a[1], b[1]} == {"p", "n"}:
+            if a[0] in taps:
+                raise BenchError(f"{where}: two switches on tap {a[0]}")
+            taps[a[0]] = x
+    if sorted(taps) != list(range(1, 16)):
+        raise BenchError(f"{where}: switches found on taps {sorted(taps)}, expected 1..15")
+    return {"ports": pt, "pair": [pair_p, pair_n], "tails": tails, "sources": sources, "loads": loads,
+            "sense": sense, "string": string, "switches": [taps[k] for k in range(1, 16)]}
+
+
+def find_buffer(c: Circuit) -> dict:
+    pt = c.ports("xbuf")
+    w = "xdut.xbuf"
+    return {"ports": pt,
+            "followers": [c.mos("sg13_hv_nmos", w, g=pt["inp"], s=pt["outp"]), c.mos("sg13_hv_nmos", w, g=pt["inn"], s=pt["outn"])],
+            "sinks": [c.mos("sg13_hv_nmos", w, d=pt["outp"], s="0"), c.mos("sg13_hv_nmos", w, d=pt["outn"], s="0")]}
+
+
+def find_loop(c: Circuit) -> dict:
+    pt = c.ports("xdcoc")
+    w = "xdut.xdcoc"
+    aux = [c.mos("sg13_hv_nmos", w, d=pt["corn"]), c.mos("sg13_hv_nmos", w, d=pt["corp"])]
+    s_int, s_ref = aux[0].nodes[2], aux[1].nodes[2]
+    tails = [c.mos("sg13_hv_nmos", w, d=s_int, s="0"), c.mos("sg13_hv_nmos", w, d=s_ref, s="0")]
+    deg, end = c.chain(s_int, [r for r in c.resistors_at(s_int)][0])
+    if end != s_ref:
+        raise BenchError(f"{w}: the aux degeneration runs from {s_int} to {end}")
+    integ, nm = c.chain(pt["senp"])
+    wires = [x for x in c.devices if x.cell == "cparasitic" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
+    caps = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
+    if len(caps) != 1:
+        raise BenchError(f"{w}: {len(caps)} integrator capacitors on {nm}")
+    vint = [n for n in caps[0].nodes[:2] if n != nm][0]
+    gate = aux[0].nodes[1]
+    brk = [r for r in c.resistors_at(gate) if vint in r.nodes[:2]]
+    cf = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and gate in x.nodes[:2]]
+    if len(brk) != 1 or len(cf) != 1:
+        raise BenchError(f"{w}: {len(brk)} resistors from {vint} to the aux gate and {len(cf)} filter capacitors on it")
+    ota = "xdut.xdcoc.xota"
+    cc = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(ota + ".")]
+    if len(cc) != 1:
+        raise BenchError(f"{ota}: {len(cc)} compensation capacitors, expected one")
+    ins = [x for x in c.devices if x.path.startswith(ota + ".") and x.cell == "sg13_hv_pmos" and x.nodes[2] == x.nodes[3]
+           and x.nodes[2] != "vdd"]
+    if len(ins) != 2:
+        raise BenchError(f"{ota}: {len(ins)} input devices (pmos on their own well), expected 2")
+    drains = {x.nodes[0] for x in ins}
+    mirror = [x for x in c.devices if x.path.startswith(ota + ".") and x.cell == "sg13_hv_nmos" and x.nodes[0] in drains
+              and x.nodes[2] == "0"]
+    if len(mirror) != 2:
+        raise BenchError(f"{ota}: {len(mirror)} mirror devices, expected 2")
+    return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "c_int": caps[0],
+            "r_gate": brk, "c_gate": cf[0], "c_c": cc[0], "c_wire_nm": sum(x.number("c") for x in wires),
+            "ota_in": ins, "ota_mirror": mirror}
+
+
+# decks
+
+def fixture(code: int, thermo: int, acmag: float = 1.0) -> str:
+    """The chip in the benches' own fixture (benches/lib/fixture.inc and selects.inc), inlined."""
+    lib = ROOT / "benches" / "lib"
+    top = netlist.strip_includes((ROOT / "cells" / "pga.spice").read_text())
+    fix = netlist.strip_includes((lib / "fixture.inc").read_text())
+    sel = (lib / "selects.inc").read_text()
+    return (f".param code = {code}\n.param thermo = {thermo}\n.param vid_dc = 0\n.param acmag = {acmag}\n"
+            f".param vamp = 0\n.param fin = 1e6\n.param vcm_shift = 0\n"
+            f"vdd vdd 0 {{vdd}}\nibias_src 0 ibias dc 20u\n{top}\n{fix}\n{sel}\n")
+
+
+def op_deck(devices: list[netlist.Device], nets: list[str]) -> str:
+    lines = [fixture(30, 1), ".control", "op", "write op.raw"]
+    for i, d in enumerate(devices):
+        for q in MOS_QUANTITIES:
+            lines += [f"let q = {d.op(q)}", f'echo "d{i}_{q} = $&q"']
+    for i, n in enumerate(nets):
+        lines += [f"let q = v({n})", f'echo "v{i} = $&q"']
+    return "\n".join(lines + [".endc"])
+
+
+def nodesets(raw: Path) -> str:
+    """.nodeset for every node of the operating point: each later .op starts there, not from zero."""
+    p = measure.read_plot(raw)
+    lines = []
+    for name, vec in p.vars.items():
+        m = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if m:
+            lines.append(f".nodeset v({m[1]})={float(np.real(vec[0])):.6g}")
+    if len(lines) < 50:
+        raise BenchError(f"{raw}: {len(lines)} node voltages, too few for the chip")
+    return "\n".join(lines)
+
+
+def values_deck(pieces: list[tuple[str, float, float]], v_at: float, caps: list[tuple[float, float]]) -> str:
+    """Each resistor (cell, w, l) with 10 mV across at v_at, each cmim at 1 V ac: their values at the corner."""
+    lines = [f"vtop top 0 {v_at + 0.005}", f"vbot bot 0 {v_at - 0.005}"]
+    for i, (cell, w, l) in enumerate(pieces):
+        lines += [f"vr{i} top r{i} 0", f"xr{i} r{i} bot 0 {cell} w={w:.4g} l={l:.5g} b=0"]
+    for i, (w, l) in enumerate(caps):
+        lines += [f"vc{i} cin c{i} dc 0 ac 1", f"xc{i} c{i} 0 cap_cmim w={w:.4g} l={l:.4g}"]
+    lines += ["vcin cin 0 dc 0", ".control", "op"]
+    lines += [f'let q = 0.01 / i(vr{i})\necho "r{i} = $&q"' for i in range(len(pieces))]
+    if caps:
+        lines += ["ac lin 1 1e6 1e6"]
+        lines += [f'let q = mag(i(vc{i})) / (2 * pi * 1e6)\necho "c{i} = $&q"' for i in range(len(caps))]
+    return "\n".join(lines + [".endc"])
+
+
+def length_deck(devices: list[netlist.Device], volts: dict[str, float], dl: float) -> str:
+    """Each device at its own operating point with L - dl and L + dl: how its current and gds move with L."""
+    lines = []
+    for i, d in enumerate(devices):
+        dn, gn, sn, bn = d.nodes[:4]
+        for node, tag in ((gn, "g"), (sn, "s"), (bn, "b")):
+            lines.append(f"v{tag}{i} {tag}{i} 0 {volts[node] if node != '0' else 0.0}")
+        size = " ".join(f"{k}={v}" for k, v in d.params.items() if k != "l")
+        for tag, l in (("m", d.number("l") - dl), ("p", d.number("l") + dl)):
+            lines += [f"vd{i}{tag} d{i}{tag} 0 {volts[dn] if dn != '0' else 0.0}",
+                      f"x{i}{tag} d{i}{tag} g{i} s{i} b{i} {d.cell} {size} l={l:.6g}"]
+    lines += [".control", "op"]
+    for i, d in enumerate(devices):
+        for tag in "mp":
+            dev = f"@n.x{i}{tag}.n{d.cell}"
+            lines += [f"let q = -i(vd{i}{tag})", f'echo "id{i}{tag} = $&q"',
+                      f"let q = {dev}[gds]", f'echo "gds{i}{tag} = $&q"']
+    return "\n".join(lines + [".endc"])
+
+
+def stage_sweep_deck(tap: int, v_cm_in: float, v_cm: float, span: float, name: str, points: int = 241) -> str:
+    sel = "\n".join(f"vs{k} s{k} 0 {{vdd * {1 if k == tap else 0}}}" for k in range(1, 16))
+    s = " ".join(f"s{k}" for k in range(1, 16))
+    return (f"vdd vdd 0 {{vdd}}\nvcm vcm 0 {v_cm}\nib 0 ib dc 20u\nvcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
+            f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n{sel}\n"
+            f"xdut inp inn outp outn vdd 0 ib vcm {s} gain_stage\n"
+            f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite {name}.raw v(sig) v(outp) v(outn)\n.endc")
+
+
+def buffer_sweep_deck(v_cm_in: float, span: float, points: int = 241) -> str:
+    return (f"vdd vdd 0 {{vdd}}\nib 0 ib dc 20u\nvcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
+            f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n"
+            f"xdut inp inn outp outn vdd 0 ib out_buffer\ncadc outp outn 2p\n"
+            f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite sweep_buf.raw v(sig) v(outp) v(outn)\n.endc")
+
+
+def chain_deck(vdd: float, start: str) -> str:
+    """The chain on transistors: |H| at 1 MHz at codes 0..30 and the response at a few codes.
+
+    Each code sets the select sources by alter, so each .op starts from the last one.
+    """
+    lines = [fixture(0, 0), start, ".control", "set appendwrite"]
+    for code in model.CODES:
+        t1, t2 = model.partition(code)
+        for stage, tap in ((1, t1), (2, t2)):
+            lines += [f"alter vsel{stage}_{k} dc = {vdd if k == tap else 0}" for k in range(1, 16)]
+        lines += [f"ac lin 1 {F_GAIN} {F_GAIN}", "let q = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+                  f'echo "tran_{code} = $&q"']
+        if code in SWEEP_CODES:
+            lines += ["ac dec 10 1e3 1e9", "write chain_ac.raw v(inp) v(inn) v(outp) v(outn)"]
+    return "\n".join(lines + [".endc"])
+
+
+def noise_deck(start: str) -> str:
+    """.noise at code 30, 1 MHz, as the noise bench runs it."""
+    return "\n".join([fixture(30, 0), start, ".control", f"noise v(outp,outn) vsig lin 1 {F_GAIN} {F_GAIN}",
+                      "setplot noise1", "let q = inoise_spectrum * 1e9", 'echo "noise_tran_nv = $&q"', ".endc"])
+
+
+# the model from the simulations
+
+def mos_of(values: dict[str, float], index: int, d: netlist.Device, where: str) -> Mos:
+    q = {k: need(values, f"d{index}_{k}", where) for k in MOS_QUANTITIES}
+    pmos = d.cell == "sg13_hv_pmos"
+    return Mos(gm=abs(q["gm"]), gmb=abs(q["gmb"]), gds=abs(q["gds"]), ids=abs(q["ids"]), sid=q["sid"], sfl=q["sfl"],
+               ef=1.152 if pmos else 1.0, vgt=abs(q["vgt"]), w=d.number("w"), l=d.number("l"), cgg=abs(q["cgg"]),
+               pmos=pmos)
+
+
+def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[Chip, Geometry, float, dict]:
+    cells = netlist.top_level(ROOT, cells_path)
+    c = Circuit(cells)
+    st = {1: find_stage(c, "xs1"), 2: find_stage(c, "xs2")}
+    bf = find_buffer(c)
+    lp = find_loop(c)
+
+    # operating point, every select high: the string carries no DC current, so each switch sits at its own Vgs
+    mos_list: list[netlist.Device] = []
+    for s in st.values():
+        mos_list += s["pair"] + s["tails"] + s["sources"] + s["switches"]
+    mos_list += bf["followers"] + bf["sinks"] + lp["aux"] + lp["aux_tails"] + lp["ota_in"] + lp["ota_mirror"]
+    nets = ["vdd", "inp", "inn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n",
+            st[1]["pair"][0].nodes[2], "xdut.vcm"]
+    op = simulate(folder, "op", op_deck(mos_list, nets), header, cells_path)
+    mos = {d.path: mos_of(op, i, d, "op") for i, d in enumerate(mos_list)}
+    volts = {k[2:-1]: float(np.real(x[0])) for k, x in measure.read_plot(folder / "op.raw").vars.items()
+             if k.startswith("v(")}
+    dl = Sigma().mos_dl
+    lv = simulate(folder, "lengths", length_deck(mos_list, volts, dl), header, cells_path)
+    for i, d in enumerate(mos_list):
+        m = mos[d.path]
+        idm, idp = need(lv, f"id{i}m", "lengths"), need(lv, f"id{i}p", "lengths")
+        gm_, gp = need(lv, f"gds{i}m", "lengths"), need(lv, f"gds{i}p", "lengths")
+        if abs(idm + idp) > 1e-9:
+            m.dlnid_dl = (idp - idm) / (dl * (idp + idm))
+        m.dlngds_dl = (gp - gm_) / (dl * (gp + gm_))
+        m.dlnid_dw = m.dlngds_dw = 1.0 / d.number("w")
+    v = {n: need(op, f"v{i}", "op") for i, n in enumerate(nets)}
+
+    # resistor and capacitor values at the corner
+    pieces: dict[tuple[str, float, float], None] = {}
+    def key(r):
+        return (r.cell, r.number("w"), r.number("l"))
+    for s in st.values():
+        for r in [*s["loads"][0], *s["loads"][1], *s["sense"][0], *s["sense"][1]]:
+            pieces[key(r)] = None
+        for side in "pn":
+            for seg in s["string"][side]:
+                for r in seg:
+                    pieces[key(r)] = None
+    for r in lp["deg"] + lp["integ"] + lp["r_gate"]:
+        pieces[key(r)] = None
+    for l in FIT_LENGTHS:
+        pieces[("rppd", STRING_W, l)] = None
+    plist = list(pieces)
+    caps = [lp["c_int"], lp["c_gate"], lp["c_c"]]
+    vals = simulate(folder, "values", values_deck(plist, v[st[1]["pair"][0].nodes[2]],
+                                                  [(x.number("w"), x.number("l")) for x in caps]), header, cells_path)
+    r_of = {k: need(vals, f"r{i}", "values") for i, k in enumerate(plist)}
+    c_int, c_gate, c_c = (need(vals, f"c{i}", "values") for i in range(3))
+
+    # the string from its lengths: R = (Rsh / W) L + R_head at the string's width, fitted on three lengths
+    ls = np.array(FIT_LENGTHS)
+    rs = np.array([r_of[("rppd", STRING_W, l)] for l in FIT_LENGTHS])
+    slope, head = np.polyfit(ls, rs, 1)
+    fit_resid = float(np.max(np.abs(np.polyval([slope, head], ls) - rs)))
+    sheet = slope * STRING_W
+
+    def string_piece(r):
+        if r.cell != "rppd" or abs(r.number("w") - STRING_W) > 1e-9:
+            raise BenchError(f"{r.path}: a string piece of {r.cell} w={r.number('w')}, expected rppd w=5u")
+        return slope * r.number("l") + head
+
+    def chain_r(rs_):
+        return sum(r_of[key(r)] for r in rs_)
+
+    fit_err = max(abs(string_piece(r) - r_of[key(r)]) / r_of[key(r)]
+                  for s in st.values() for side in "pn" for seg in s["string"][side] for r in seg)
+
+    sig = Sigma()
+    stages = {}
+    geo = None
+    for n, s in st.items():
+        segs = {side: [sum(string_piece(r) for r in seg) for seg in s["string"][side]] for side in "pn"}
+        stages[n] = Stage(
+            pair=tuple(mos[d.path] for d in s["pair"]), tails=tuple(mos[d.path] for d in s["tails"]),
+            sources=tuple(mos[d.path] for d in s["sources"]),
+            r_load=tuple(chain_r(x) for x in s["loads"]), r_sense=tuple(chain_r(x) for x in s["sense"]),
+            seg_p=segs["p"], seg_n=segs["n"], switches=[mos[d.path] for d in s["switches"]])
+        if geo is None:
+            def pcs(seg):
+                return [(r.number("w"), r.number("l"), slope * r.number("l")) for r in seg]
+
+            def whole(chain_):   # a long piece's head is under 1 %: its whole value is the body
+                return [(r.number("w"), r.number("l"), r_of[key(r)]) for r in chain_]
+            geo = Geometry([pcs(x) for x in s["string"]["p"]], [pcs(x) for x in s["string"]["n"]],
+                           whole(s["loads"][0]), whole(s["sense"][0]))
+    loop = OffsetLoop(r_int=chain_r(lp["integ"]), c_int=c_int, aux=tuple(mos[d.path] for d in lp["aux"]),
+                      aux_tails=tuple(mos[d.path] for d in lp["aux_tails"]), r_deg=chain_r(lp["deg"]),
+                      ota_in=tuple(mos[d.path] for d in lp["ota_in"]), ota_mirror=tuple(mos[d.path] for d in lp["ota_mirror"]),
+                      c_c=c_c, r_gate=chain_r(lp["r_gate"]), c_gate=c_gate,
+                      c_node=lp["c_wire_nm"] + 0.5 * sum(mos[d.path].cgg for d in lp["ota_in"]))
+    g_aux = loop.g_drain()
+    stages[1].g_out = (g_aux, g_aux)
+    chip = Chip(stages[1], stages[2], Buffer(tuple(mos[d.path] for d in bf["followers"]),
+                                             tuple(mos[d.path] for d in bf["sinks"])), loop, temp_c)
+    v_load = v["vdd"] - 0.5 * (v["xdut.out1p"] + v["xdut.out1n"])
+    info = {"rppd_sheet_ohm_sq": sheet, "rppd_head_ohm": head, "fit_resid_ohm": fit_resid,
+            "string_fit_err_rel": fit_err, "c_int_f": c_int, "v": v, "sigma": asdict(sig),
+            "in_cm": [0.5 * (v["inp"] + v["inn"]), 0.5 * (v["xdut.out1p"] + v["xdut.out1n"])],
+            "out2_cm": 0.5 * (v["xdut.out2p"] + v["xdut.out2n"]), "vcm": v["xdut.vcm"]}
+    return chip, geo, v_load, info
+
+
+def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    """DC transfer sweeps of each stage at taps 0 and 15 and of the buffer: input and output, differential."""
+    out = {}
+    for stage, cm_in in ((1, info["in_cm"][0]), (2, info["in_cm"][1])):
+        for tap, span in ((0, 2.0), (15, 0.4)):
+            name = f"sweep_s{stage}_t{tap}"
+            simulate(folder, name, stage_sweep_deck(tap, cm_in, info["vcm"], span, name), header, cells_path)
+            out[f"s{stage}_t{tap}"] = read_sweep(folder / f"{name}.raw")
+    simulate(folder, "sweep_buf", buffer_sweep_deck(info["out2_cm"], 2.0), header, cells_path)
+    out["buf"] = read_sweep(folder / "sweep_buf.raw")
+    return out
+
+
+def read_sweep(raw: Path) -> tuple[np.ndarray, np.ndarray]:
+    p = measure.read_plot(raw)
+    return np.real(p.vec("v(sig)")), np.real(p.vec("v(outp)")) - np.real(p.vec("v(outn)"))
+
+
+def main() -> int:
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells_path = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except KeyError as e:
+        print(f"model bench: {e.args[0]} is not set (signoff sets it)", file=sys.stderr)
+        return 2
+    try:
+        spiceinit(folder)
+        chip, geo, v_load, info = build(folder, header, cells_path, temp_c)
+        a = sweeps(folder, header, cells_path, info)
+        start = nodesets(folder / "op.raw")
+        tran = simulate(folder, "chain", chain_deck(float(os.environ["SIGNOFF_VDD"]), start), header, cells_path)
+        gain_tran = [need(tran, f"tran_{c}", "chain") for c in model.CODES]
+        noise_tran = need(simulate(folder, "noise", noise_deck(start), header, cells_path), "noise_tran_nv", "noise")
+        gain_model = [chip.gain_db(c, F_GAIN) for c in model.CODES]
+        err = [m - t for m, t in zip(gain_model, gain_tran)]
+        worst = int(np.argmax(np.abs(err)))
+        thd, amp = model.thd_model(a, THD_CODE, THD_OUT_PEAK)
+        p1 = model.p1db_model(a, 0)
+        noise = model.input_noise(chip, 30, F_GAIN)
+        noise_nv = {k: math.sqrt(v) * 1e9 for k, v in noise.items()}
+        noise_total = math.sqrt(model.total(noise)) * 1e9
+        sig = Sigma()
+        before = model.offset_before(chip, geo, sig, v_load, 30)
+        after = model.offset_after(chip, sig)
+    except (BenchError, netlist.NetlistError, model.ModelError, measure.MeasureError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+
+    for c in model.CODES:
+        print(f"code {c:2d}: model {gain_model[c]:8.3f} dB, transistors {gain_tran[c]:8.3f} dB, "
+              f"difference {err[c]:+.3f} dB")
+    print(f"rppd at w=5u: sheet {info['rppd_sheet_ohm_sq']:.2f} ohm/sq, head {info['rppd_head_ohm']:.2f} ohm; "
+          f"string pieces from the fit within {100 * info['string_fit_err_rel']:.3f} % of their own simulation")
+    print(f"noise at code 30, 1 MHz (model, nV/rtHz): " + ", ".join(f"{k} {v:.2f}" for k, v in noise_nv.items()))
+    print(f"offset sigma before cancellation, code 30 (model, mV at the output): "
+          + ", ".join(f"{k} {1e3 * v:.2f}" for k, v in before.items()))
+    print(f"offset sigma after cancellation (model, mV at the output): "
+          + ", ".join(f"{k} {1e3 * v:.2f}" for k, v in after.items()))
+    print(f"gain_err_db = {abs(err[worst]):.4f}")
+    print(f"gain_err_code = {worst}")
+    print(f"thd_dbc = {thd:.2f}")
+    print(f"p1db_in_v = {p1:.4f}")
+    print(f"noise_model_nv = {noise_total:.3f}")
+    print(f"noise_tran_nv = {noise_tran:.3f}")
+    print(f"offset_before_sigma_mv = {1e3 * model.rss(before):.3f}")
+    print(f"offset_after_sigma_mv = {1e3 * model.rss(after):.3f}")
+    print(f"f_hp_khz = {chip.f_hp(30) / 1e3:.2f}")
+
+    (folder / "model.json").write_text(json.dumps({
+        "corner": corner, "codes": list(model.CODES), "gain_model_db": gain_model, "gain_tran_db": gain_tran,
+        "gain_err_db": abs(err[worst]), "gain_err_code": worst, "thd_dbc": thd, "thd_in_peak_v": amp,
+        "p1db_in_v": p1, "noise_nv": noise_nv, "noise_total_nv": noise_total, "noise_bench_nv": noise_tran,
+        "offset_before_mv": {k: 1e3 * v for k, v in before.items()}, "offset_before_mv_sigma": 1e3 * model.rss(before),
+        "offset_after_mv": {k: 1e3 * v for k, v in after.items()}, "offset_after_mv_sigma": 1e3 * model.rss(after),
+        "f_hp_khz": chip.f_hp(30) / 1e3, "info": info,
+    }, indent=1))
+    (folder / "params.json").write_text(json.dumps({"chip": asdict(chip), "geometry": asdict(geo),
+                                                    "v_load": v_load}))
+    np.savez(folder / "sweeps.npz", **{k: np.stack(v) for k, v in a.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

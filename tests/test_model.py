@@ -1,0 +1,181 @@
+"""The model against known answers, and block results that are missing or garbled must fail."""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from pga import model, model_bench, netlist, records
+from pga.model import Mos, Stage
+
+BIG = 1e9       # a conductance that makes its resistance vanish
+SMALL = 1e-18   # a conductance that makes its device an open
+RL = 6000.0
+
+
+def ideal_mos(gm=BIG, gds=SMALL) -> Mos:
+    return Mos(gm=gm, gmb=0.0, gds=gds, ids=1e-3, w=1e-4, l=1e-6)
+
+
+def ideal_stage(step_db=1.0, top_db=15.0, scale=1.0, gm=BIG, r_on=0.0) -> Stage:
+    """A stage whose taps give exactly top_db - (15 - k) step_db when 1/gm and Ron vanish."""
+    target = [top_db - (15 - k) * step_db for k in range(16)]      # tap 0..15
+    rd = [2 * RL / 10 ** (g / 20) for g in target]                   # G_k = 2 RL / Rd_k
+    # Rd_k for k >= 1 is the sum of segments 15..k of both sides; tap 0 adds the inner segment
+    half = [rd[15] / 2] + [(rd[k - 1] - rd[k]) / 2 for k in range(15, 1, -1)] + [(rd[0] - rd[1]) / 2]
+    half = [scale * h for h in half]
+    sw = Mos(gm=0.0, gmb=0.0, gds=(1 / r_on if r_on else BIG), ids=0.0, vgt=1.0, w=1e-4, l=1e-6)
+    return Stage((ideal_mos(gm), ideal_mos(gm)), (ideal_mos(), ideal_mos()), (ideal_mos(), ideal_mos()),
+                 (RL, RL), (1e30, 1e30), list(half), list(half), [sw] * 15)
+
+
+def test_designed_ratios_give_their_db():
+    st = ideal_stage()
+    for k in range(16):
+        assert model.db(st.gain(k)) == pytest.approx(k, abs=1e-6)
+
+
+def test_doubling_rd_loses_6_02_db():
+    a, b = ideal_stage(), ideal_stage(scale=2.0)
+    for k in range(16):
+        assert model.db(a.gain(k)) - model.db(b.gain(k)) == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_finite_gm_and_ron_cost_gain_as_the_equation_says():
+    gm, r_on = 0.0125, 12.0
+    st = ideal_stage(gm=gm, r_on=r_on)
+    k = 15
+    rd = st.r_d(k)
+    beyond = sum(st.seg_p[1:]) + sum(st.seg_n[1:])
+    ron_eff = 1 / (1 / r_on + 1 / beyond)
+    expect = 2 * RL / (rd + ron_eff + 2 / gm)
+    assert st.gain(k) == pytest.approx(expect, rel=1e-6)
+
+
+def test_code_partition():
+    assert model.partition(0) == (0, 0)
+    assert model.partition(15) == (0, 15)
+    assert model.partition(16) == (1, 15)
+    assert model.partition(30) == (15, 15)
+    with pytest.raises(model.ModelError):
+        model.partition(31)
+
+
+def test_cubic_fit_recovers_a1_a3():
+    x = np.linspace(-0.5, 0.5, 201)
+    a1, a3 = model.fit_cubic(x, 2.0 * x - 0.4 * x ** 3, 0.5)
+    assert (a1, a3) == (pytest.approx(2.0, rel=1e-9), pytest.approx(-0.4, rel=1e-9))
+
+
+def test_cubic_p1db_and_hd3_from_a_sine():
+    a1, a3 = 1.0, -0.2
+    p1 = model.p1db_in(a1, a3)
+    fund = a1 * p1 + 0.75 * a3 * p1 ** 3
+    assert model.db(fund / (a1 * p1)) == pytest.approx(-1.0, abs=1e-9)
+    amp = 0.3
+    t = np.arange(1024) / 1024
+    x = amp * np.sin(2 * np.pi * t)
+    spec = np.abs(np.fft.rfft(a1 * x + a3 * x ** 3))
+    assert model.hd3_dbc(a1, a3, amp) == pytest.approx(model.db(spec[3] / spec[1]), abs=1e-6)
+
+
+def test_no_compression_fails():
+    with pytest.raises(model.ModelError):
+        model.p1db_in(1.0, 0.1)
+
+
+def test_garbled_sweep_fails():
+    x = np.linspace(-1, 1, 101)
+    y = x.copy()
+    y[50] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_cubic(x, y, 0.5)
+    with pytest.raises(model.ModelError):
+        model.fit_cubic(x, x, 2.0)
+
+
+def test_contributors_sum_in_power():
+    assert model.total({"a": 1e-18, "b": 4e-18}) == pytest.approx(5e-18)
+    st = ideal_stage()
+    kt4 = 4 * model.K_BOLTZMANN * 300.15
+    n = model.stage_noise(st, 15, 1e6, kt4)
+    # with gmb = gds = 0 the string's own noise is 4kT Rd_k at the input
+    assert n["string"] == pytest.approx(kt4 * st.r_d(15), rel=1e-6)
+    assert model.total(n) == pytest.approx(sum(n.values()))
+
+
+def test_mismatch_draws_are_seeded_and_centred():
+    st = ideal_stage(gm=0.0125, r_on=12.0)
+    pieces = [[(5e-6, 2e-6, h * 0.9)] for h in st.seg_p]
+    geo = model.Geometry(pieces, pieces, [(2e-6, 46e-6, RL)], [(1e-6, 464e-6, 1e5)])
+    lp = model.OffsetLoop(3e5, 3.9e-12, (ideal_mos(4.5e-4), ideal_mos(4.5e-4)), (ideal_mos(), ideal_mos()),
+                          4e4, (ideal_mos(7.6e-5), ideal_mos(7.6e-5)), (ideal_mos(), ideal_mos()), 2e-12, 5e3, 1e-12)
+    chip = model.Chip(st, st, model.Buffer((ideal_mos(), ideal_mos()), (ideal_mos(), ideal_mos())), lp)
+    a = model.gain_draws(chip, geo, model.Sigma(), 200, 7)
+    b = model.gain_draws(chip, geo, model.Sigma(), 200, 7)
+    assert np.array_equal(a, b)
+    nominal = np.array([chip.gain_db(c) for c in model.CODES])
+    err = a - nominal
+    assert np.all(np.abs(err.mean(axis=0)) < 4 * err.std(axis=0) / math.sqrt(200) + 1e-6)
+    assert np.all(err.std(axis=0) > 0)
+
+
+def test_missing_block_figure_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.need({"d0_gm": 1e-3}, "d0_gds", "op")
+
+
+def test_failed_simulation_fails(tmp_path):
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "c.spice").write_text("* no cells\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.simulate(tmp_path, "bad", "x1 a 0 nosuchcell\n.op", tmp_path / "h.spice", tmp_path / "c.spice")
+
+
+def test_nan_figure_fails(tmp_path):
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "c.spice").write_text("* no cells\n")
+    body = "r1 a 0 1k\nv1 a 0 1\n.control\nop\nlet q = sqrt(-1 * v(a)) * 0 + 0/0\necho \"q = nan\"\n.endc"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.simulate(tmp_path, "nanq", body, tmp_path / "h.spice", tmp_path / "c.spice")
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        records.load(tmp_path)
+    (tmp_path / "params.json").write_text(json.dumps({"chip": {"stage1": {}}}))
+    np.savez(tmp_path / "sweeps.npz", buf=np.zeros((2, 5)))
+    with pytest.raises(model.ModelError):
+        records.load(tmp_path)
+
+
+STRING = """
+.subckt stage inp inn outp outn vdd vss
+xmip outn inp src_p vss sg13_hv_nmos w=10u l=1u
+xmin outp inn src_n vss sg13_hv_nmos w=10u l=1u
+xr1 src_p t1p vss rppd w=5u l=1u
+xr2 src_n t1n vss rppd w=5u l=1u
+xsw1 t1p s1 t1n vss sg13_hv_nmos w=10u l=0.45u
+.ends
+"""
+
+
+def test_netlist_numbers_and_flattening():
+    assert netlist.spice_number("0.45u") == pytest.approx(0.45e-6)
+    assert netlist.spice_number("2.5meg") == pytest.approx(2.5e6)
+    with pytest.raises(netlist.NetlistError):
+        netlist.spice_number("abc")
+    cells = netlist.read(STRING)
+    devs = netlist.flatten(cells, "stage", "xdut", ["a", "b", "c", "d", "vdd", "0"])
+    pair = [d for d in devs if d.path == "xdut.xmip"][0]
+    assert pair.nodes == ["d", "a", "xdut.src_p", "0"]
+    assert pair.op("gm") == "@n.xdut.xmip.nsg13_hv_nmos[gm]"
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(cells, "stage", "xdut", ["a"])
+
+
+def test_tap_nets_of_both_netlists():
+    assert model_bench.tap_net("xdut.xs1.xdeg.t15p") == (15, "p")
+    assert model_bench.tap_net("xdut.xs1.xdeg_t3n") == (3, "n")
+    assert model_bench.tap_net("xdut.xs1.net_12_3") is None

@@ -82,9 +82,15 @@ What is not met or not built yet is listed, each with its figure and reason, in
     make sim     # the main job at typical: the chain's gain at every code and the key figures
     make test    # measurement tests, then signoff run on every configuration, then signoff/pending
 
-Both build what they need first: `make layout` (the GDS of the drawn stage, under
-build/layout, never committed) and `make netlist` (its extracted netlist with the parallel
-fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
+`make datasheet` writes doc/datasheet.md from doc/datasheet.in.md and the last
+`signoff run` of each configuration, with its curves (pga/datasheet.py); the file is
+generated and never edited by hand. Its noise curve reads the sign-off run, which holds
+the noise spectrum at the slow corner alone; `make noise-corners` simulates it at the four
+corners into build/noise, and `make datasheet NOISE_RUN=build/noise` draws those.
+
+`sim` and `test` build what they need first: `make layout` (the GDS of the drawn stage,
+under build/layout, never committed) and `make netlist` (its extracted netlist with the
+parallel fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
 matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md) and
 `make steps-thermo` (thermometer-coded selects).
 
