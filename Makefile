@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 
 .PHONY: deps tools layout netlist sim test pytest signoff steps-thermo crossings mismatch-check plots \
-  datasheet noise-corners histograms snr clean
+  datasheet noise-corners model-tt histograms snr clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -84,6 +84,19 @@ mismatch-check: deps tools layout netlist
 	$(PYTHON) -m pga.spread build/mismatch-nominal --samples 0
 	@echo "=== 40 mismatch samples, tt"
 	$(PYTHON) -m pga.spread build/mismatch --samples 40
+
+# records on the model (outside CI): the model bench at typical, then its mismatch draws and SNR;
+# tables in build/model, curves in doc/
+MODEL_RUN := build/model/sim/spec/model/tt
+
+model-tt: deps tools layout netlist
+	$(SIGNOFF) sim signoff/pga.toml model --corner tt --out build/model/sim
+
+histograms: model-tt
+	$(PYTHON) -m pga.records histograms $(MODEL_RUN) build/model doc
+
+snr: model-tt
+	$(PYTHON) -m pga.records snr $(MODEL_RUN) build/model doc
 
 # doc/datasheet.md from doc/datasheet.in.md and the last signoff runs, with its curves
 datasheet: deps

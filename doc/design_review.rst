@@ -129,6 +129,36 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - None: the loop reads negative with 121 dB of DC gain and a margin in line with the other corners, and the sample's offset lies among the others (``doc/failures.md``).
      - ``signoff run signoff/pga.toml`` notes.
      - 79.5 deg at cold; that sample 1.24 mV.
+   * - M1. The offset loop lifts the gain at 1 MHz: a model with a first-order high-pass read 0.40 dB under the transistors at code 15 (row model_gain 0.3).
+     - medium
+     - The model carries the loop's T(f): the integrator on the OTA's own gain (gm_in/sCc), the OTA input nodes' capacitance, the aux gates' filters and the bias block's vref impedance from an .ac of that block (C_ref drives vref, 39 kohm with 3.75 pF).
+     - The ``model`` bench at the four corners (gain stage extracted, other blocks schematic).
+     - Largest difference, all at code 15: 0.108 (tt), 0.118 (slow), 0.115 (fast), 0.078 (cold) dB. The model's T(1 MHz) at tt is 0.118 at -103.5 deg, the ``dcoc_loop`` bench's 0.149 at -99.2 deg: the rest of the lift is not modelled.
+   * - M2. With the threshold draw alone the model gave 33 mV of open-loop output offset sigma; the transistors give 151 mV.
+     - medium
+     - The kit draws L once per instance (3 nm, sg13g2_hv_nmos_dl_mm), not scaled by area: on the merged 50-finger pair that moves Vgs by 1.9 mV against 0.47 mV from delvto. The model reads each device's current against L by simulation at its operating point.
+     - ``make mismatch-check`` (40 samples, tt) against the model bench at tt.
+     - Loop held open: 149 mV (model) and 151 mV (transistors); loop closed: 1.34 and 1.40 mV.
+   * - M3. The kit's mismatch libraries draw each resistor's local deviation with mean one sigma (nsmm = gauss(1, 1)), not zero.
+     - low
+     - None in the design (the kit's file). The model's draws are centred; the transistor samples' mean is read as a kit effect.
+     - A deck of rppd and nmos instances over 100 seeds (res_typ_mismatch, mos_tt_mismatch); ``make mismatch-check``.
+     - nsmm_rsh mean 1.006, sigma 0.97 over 200 draws; delvto mean 0. The transistors' code-30 gain sits 0.024 dB under nominal over 40 samples.
+   * - M4. The model's code-30 gain sigma is two thirds of the transistors'.
+     - low
+     - None yet: the model draws every resistor piece, the switches' Ron and the pair's gm; the spread of the loop's lift and of the buffer are not drawn. Reported in the datasheet.
+     - ``make histograms`` against ``make mismatch-check``.
+     - 0.020 dB (model, 4000 draws) against 0.029 dB (40 samples); no correlation of the transistors' gain with their offset state.
+   * - M5. The model's noise read 6 to 8 % under the .noise bench when each device's noise came from its operating-point sid and sfl.
+     - low
+     - Each device's drain noise now comes from a .noise of the device alone at its operating point (0.1 and 1 MHz, white plus 1/f): the gate resistance's noise and the PMOS flicker slope are the kit's own.
+     - The ``model`` bench (noise_model_nv against noise_tran_nv).
+     - 10.76 against 10.79 nV/rtHz at tt, within 1 % at the four corners.
+   * - M6. THD at 0.5 V peak output, 2 MHz, code 15 misses the stretch row at slow.
+     - low (stretch)
+     - None: at slow stage 2's DC transfer at tap 15 compresses at the 0.1 V peak its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V); the binding P1dB row is met (0.57 V). Listed in ``signoff/pending``.
+     - The ``model`` bench at the four corners.
+     - -57.3 (tt), -33.8 (slow), -66.3 (fast), -53.4 (cold) dBc against -50.
 
 Tool traps of the project's notes, checked
 ------------------------------------------
@@ -152,4 +182,9 @@ Tool traps of the project's notes, checked
    * - Magic leaves EXTBlock off rppd and rhigh and nSD off rhigh.
      - ``layout/markers.py`` on every build; the kit's DRC deck and LVS in ``signoff run signoff/gain_stage.toml``.
      - 31 resistor cells marked; DRC clean and LVS matched.
-
+   * - A command bench gets no start-up file from signoff: ngspice without the kit's OSDI models.
+     - The ``model`` bench writes its own ``.spiceinit`` (the kit's OSDI files, one thread) in its run folder.
+     - Every deck of the bench loads the PSP and r3_cmc models.
+   * - Each .ac after an alter or a reset solves the chip's .op again from zero (gmin stepping fails, source stepping about 6 s).
+     - The ``model`` bench sets ``.nodeset`` on every node from its first operating point.
+     - 31 codes and four sweeps in 16 s instead of 215 s, gains unchanged to 0.001 dB.

@@ -7,6 +7,7 @@ import argparse
 import csv
 import hashlib
 import json
+import math
 import re
 import shutil
 import sys
@@ -449,21 +450,26 @@ def table_model_gain(src):
 
 
 def read_csv_table(path, header):
-    """Rows of floats from a CSV file with exactly this header."""
+    """Rows of floats of the named columns from a CSV file whose header holds them all."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as exc:
         raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
     reader = csv.reader(lines)
-    if next(reader, None) != list(header):
-        raise DatasheetError(f"{path}: header is not {','.join(header)}")
+    names = next(reader, None) or []
+    missing = [h for h in header if h not in names]
+    if missing:
+        raise DatasheetError(f"{path}: no column {','.join(missing)}")
+    idx = [names.index(h) for h in header]
     rows = []
     for n, rec in enumerate(reader, start=2):
+        if len(rec) != len(names):
+            raise DatasheetError(f"{path}:{n}: {len(rec)} fields, the header has {len(names)}")
         try:
-            vals = [float(x) for x in rec]
+            vals = [float(rec[i]) for i in idx]
         except ValueError:
             raise DatasheetError(f"{path}:{n}: not numbers: {','.join(rec)}") from None
-        if len(vals) != len(header) or not np.all(np.isfinite(vals)):
+        if not np.all(np.isfinite(vals)):
             raise DatasheetError(f"{path}:{n}: expected {len(header)} finite numbers")
         rows.append(vals)
     if not rows:
@@ -473,18 +479,30 @@ def read_csv_table(path, header):
 
 def table_histograms(src):
     path = src.model_out / "histograms.csv"
-    rows = [[int(c), f"{mu:.3f}", f"{s:.3f}"]
-            for c, mu, s in read_csv_table(path, ("code", "mean_db", "sigma_db"))]
-    return (markdown_table(["code", "mean gain (dB)", "sigma (dB)"], rows)
-            + f"\n\nFrom the model (`make histograms`, {path}).")
+    rows = [[int(c), f"{g:.3f}", f"{mu:+.4f}", f"{s:.4f}"]
+            for c, g, mu, s in read_csv_table(path, ("code", "nominal_db", "mean_db", "sigma_db"))]
+    return (markdown_table(["code", "nominal gain (dB)", "mean error (dB)", "sigma (dB)"], rows)
+            + f"\n\nFrom the model at typical over seeded mismatch draws (`make histograms`, {path}).")
 
 
 def table_snr(src):
+    """Per code: the SNR at a few input levels, and the best SNDR with the level that gives it."""
     path = src.model_out / "snr.csv"
-    rows = [[f"{g:g}", fmt(v), f"{s:.1f}"]
-            for g, v, s in read_csv_table(path, ("gain_db", "vin_peak_v", "snr_db"))]
-    return (markdown_table(["gain (dB)", "input (V peak)", "SNR (dB)"], rows)
-            + f"\n\nFrom the model (`make snr`, {path}).")
+    data = read_csv_table(path, ("code", "gain_db", "vin_peak_v", "noise_out_uv", "snr_db", "sndr_db"))
+    rows = []
+    for code in sorted({int(r[0]) for r in data}):
+        pts = [r for r in data if int(r[0]) == code]
+        gain, noise = pts[0][1], pts[0][3]
+
+        def at(level):
+            near = min(pts, key=lambda r: abs(math.log10(r[2] / level)))
+            return f"{near[4]:.1f}" if abs(math.log10(near[2] / level)) < 0.05 else "-"
+        best = max(pts, key=lambda r: r[5])
+        rows.append([code, f"{gain:.2f}", f"{noise:.0f}", at(1e-3), at(1e-2), at(1e-1),
+                     f"{best[5]:.1f} at {best[2] * 1e3:.0f} mV"])
+    return (markdown_table(["code", "gain (dB)", "output noise (uV rms)", "SNR at 1 mV (dB)",
+                            "SNR at 10 mV", "SNR at 100 mV", "best SNDR (input peak)"], rows)
+            + f"\n\nFrom the model at typical (`make snr`, {path}); input amplitudes are peak differential.")
 
 
 TABLES = {

@@ -7,7 +7,7 @@ equations here are the circuit's, in its names. Differential quantities througho
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -45,9 +45,9 @@ class Mos:
     gmb: float
     gds: float
     ids: float = 0.0
-    sid: float = 0.0        # white drain-current noise, A^2/Hz
+    sid: float = 0.0        # white drain-current noise, A^2/Hz (the device alone, from .noise)
     sfl: float = 0.0        # flicker drain-current noise at 1 Hz, A^2/Hz
-    ef: float = 1.0         # flicker exponent: the kit's efo (1.0 nmos, 1.152 pmos)
+    ef: float = 1.0         # flicker exponent
     vgt: float = 0.0        # Vgs - Vth
     w: float = 0.0          # total width, m
     l: float = 0.0          # length, m
@@ -152,6 +152,20 @@ class OffsetLoop:
     r_gate: float                # the aux gate's filter: xrbrk into xcf_int
     c_gate: float
     c_node: float = 0.0          # each OTA input node to ground: the input device's gate and the wire
+    c_ref: float = 0.0           # the reference side's integrator capacitor (np to vref); 0: same as c_int
+    z_ref_f: list[float] = field(default_factory=list)    # the bias block's vref output impedance against f
+    z_ref_re: list[float] = field(default_factory=list)   # (none: vref an AC ground)
+    z_ref_im: list[float] = field(default_factory=list)
+
+    def z_ref(self, f: float) -> complex:
+        """vref's own impedance at f, interpolated in log f from the bias block's .ac."""
+        if not self.z_ref_f:
+            return 0j
+        lf = math.log10(f)
+        x = np.log10(self.z_ref_f)
+        if not x[0] <= lf <= x[-1]:
+            raise ModelError(f"{f:.3g} Hz is outside vref's impedance sweep")
+        return complex(np.interp(lf, x, self.z_ref_re), np.interp(lf, x, self.z_ref_im))
 
     def gm_aux(self) -> float:
         """Differential aux current per volt between the aux gates: (gm/gm') / (R_deg + 1/gm'i + 1/gm'r)."""
@@ -169,16 +183,34 @@ class OffsetLoop:
         return after_out1 * 2.0 * r_out1 * self.gm_aux() / (2.0 * math.pi * self.r_int * self.c_int)
 
     def integrator(self, f: float) -> complex:
-        """vint per volt of (senp - senn), inverted: A / (1 + sR(C + C_node) + A sRC), A = gm_in / (s Cc) the OTA's own gain."""
+        """-(v(vintg) - v(vrefg)) per volt of (senp - senn): the integrator and both aux-gate filters.
+
+        Nodal equations at nm, np and vref, with vint = A (np - nm), A = gm_in / (s Cc) the OTA's own
+        gain, senp = +1/2 and senn = -1/2:
+          nm:   (senp - nm)/R + sC (vint - nm) - sC_node nm = 0
+          np:   (senn - np)/R + sC_ref (vref - np) - sC_node np = 0
+          vref: sC_ref (np - vref) - vref / Z_ref - vref Y_gate = 0
+        With vref an AC ground this is A / (1 + sR(C + C_node) + A sRC).
+        """
         s = 2j * math.pi * f
         a = 0.5 * (self.ota_in[0].gm + self.ota_in[1].gm) / (s * self.c_c)
-        r, c = self.r_int, self.c_int
-        return a / (1.0 + s * r * (c + self.c_node) + a * s * r * c)
+        r, c, cn = self.r_int, self.c_int, self.c_node
+        cr = self.c_ref or c
+        filt = 1.0 / (1.0 + s * self.r_gate * self.c_gate)
+        z = self.z_ref(f)
+        y_gate = s * self.c_gate * filt
+        m = np.array([[-1 / r - s * c * (a + 1) - s * cn, s * c * a, 0],
+                      [0, -1 / r - s * cr - s * cn, s * cr],
+                      [0, s * cr, -s * cr - y_gate - (1 / z if z else 0)]], complex)
+        rhs = np.array([-0.5 / r, 0.5 / r, 0], complex)
+        if not z:      # vref held: its row becomes vref = 0
+            m[2] = [0, 0, 1]
+        nm, np_, vref = np.linalg.solve(m, rhs)
+        return complex(-(a * (np_ - nm) - vref) * filt)
 
     def loop_gain(self, f: float, after_out1: float, r_out1: float) -> complex:
-        """T(f) = A(out1 -> out) 2 RL'1 Gm_aux H_int(f) / (1 + s R_gate C_gate)."""
-        s = 2j * math.pi * f
-        return after_out1 * 2.0 * r_out1 * self.gm_aux() * self.integrator(f) / (1.0 + s * self.r_gate * self.c_gate)
+        """T(f) = A(out1 -> out) 2 RL'1 Gm_aux H_int(f), H_int with the aux gates' filters."""
+        return after_out1 * 2.0 * r_out1 * self.gm_aux() * self.integrator(f)
 
 
 @dataclass
@@ -239,23 +271,25 @@ def stage_noise(st: Stage, tap: int, f: float, kt4: float) -> dict[str, float]:
 
 
 def loop_noise_current(lp: OffsetLoop, f: float, kt4: float) -> float:
-    """Differential current noise that the offset loop puts on out1, A^2/Hz.
+    """Noise of the offset loop as the difference of the two aux drain currents on out1, A^2/Hz.
 
-    aux tails: S (R/(R + 2/gm'))^2; aux devices: S / (1 + gm'(R + 1/gm'))^2; degeneration:
-    4kT R Gm_aux^2; the integrator's node vint (two resistors through 1/(2 pi f R C), the
-    OTA's input pair and mirror at unity) times Gm_aux.
+    A gate or series voltage v moves the drains by +-v Gm_aux, a difference of 2 v Gm_aux.
+    aux tails: S (R/(R + 2/gm'))^2 each; aux devices: S (2/(1 + gm'(R + 1/gm')))^2 each;
+    degeneration: 4kT R (2 Gm_aux)^2; the integrator's resistors 2 x 4kT R |H_int(f)|^2 and
+    the OTA's input pair and mirror at vint (noise gain one above the loop's crossover),
+    times (2 Gm_aux)^2.
     """
     a, b = lp.aux
     r = lp.r_deg
     split = r / (r + 1.0 / a.gm_src + 1.0 / b.gm_src)
     tails = sum(t.s_id(f) for t in lp.aux_tails) * split ** 2
-    devices = sum(m.s_id(f) / (1.0 + m.gm_src * (r + 1.0 / o.gm_src)) ** 2 for m, o in ((a, b), (b, a)))
-    gma = lp.gm_aux()
-    degen = kt4 * r * gma ** 2
-    integ = 2.0 * kt4 * lp.r_int / (2.0 * math.pi * f * lp.r_int * lp.c_int) ** 2
+    devices = sum(m.s_id(f) * (2.0 / (1.0 + m.gm_src * (r + 1.0 / o.gm_src))) ** 2 for m, o in ((a, b), (b, a)))
+    g2 = (2.0 * lp.gm_aux()) ** 2
+    degen = kt4 * r * g2
+    integ = 2.0 * kt4 * lp.r_int * abs(lp.integrator(f)) ** 2
     gin = 0.5 * (lp.ota_in[0].gm + lp.ota_in[1].gm)
     ota = (sum(m.s_id(f) for m in lp.ota_in) + sum(m.s_id(f) for m in lp.ota_mirror)) / gin ** 2
-    return tails + devices + degen + (integ + ota) * gma ** 2
+    return tails + devices + degen + (integ + ota) * g2
 
 
 def input_noise(chip: Chip, code: int, f: float = 1e6) -> dict[str, float]:

@@ -25,7 +25,7 @@ from pga.model import Buffer, Chip, Geometry, Mos, OffsetLoop, Sigma, Stage
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE_NODES = (["inp", "inn", "outp", "outn", "vdd", "0", "ibias", "vcmo"]
                  + [f"sel1_{k}" for k in range(1, 16)] + [f"sel2_{k}" for k in range(1, 16)])
-MOS_QUANTITIES = ("gm", "gmb", "gds", "ids", "sid", "sfl", "vgt", "cgg")
+MOS_QUANTITIES = ("gm", "gmb", "gds", "ids", "vgt", "cgg")
 F_GAIN = 1e6          # the gain row's frequency
 F_THD = 2e6           # thd_stretch's tone
 THD_CODE = 15
@@ -239,7 +239,11 @@ def find_loop(c: Circuit) -> dict:
               and x.nodes[2] == "0"]
     if len(mirror) != 2:
         raise BenchError(f"{ota}: {len(mirror)} mirror devices, expected 2")
-    return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "c_int": caps[0],
+    _, np_ = c.chain(pt["senn"])
+    cref = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and np_ in x.nodes[:2]]
+    if len(cref) != 1 or pt["vref"] not in cref[0].nodes[:2]:
+        raise BenchError(f"{w}: the reference integrator capacitor from {np_} to {pt['vref']} is not there")
+    return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "c_int": caps[0], "c_ref": cref[0],
             "r_gate": brk, "c_gate": cf[0], "c_c": cc[0], "c_wire_nm": sum(x.number("c") for x in wires),
             "ota_in": ins, "ota_mirror": mirror}
 
@@ -315,6 +319,27 @@ def length_deck(devices: list[netlist.Device], volts: dict[str, float], dl: floa
     return "\n".join(lines + [".endc"])
 
 
+NOISE_F = (1e5, 1e6)
+
+
+def device_noise_deck(devices: list[netlist.Device], volts: dict[str, float]) -> str:
+    """Each device alone at its operating point, its drain on 1 ohm (noiseless): drain noise at 0.1 and 1 MHz."""
+    lines = []
+    for i, d in enumerate(devices):
+        dn, gn, sn, bn = d.nodes[:4]
+        def v(n):
+            return volts[n] if n != "0" else 0.0
+        lines += [f"vg{i} g{i} 0 dc {v(gn)} ac 1", f"vs{i} s{i} 0 {v(sn)}", f"vb{i} b{i} 0 {v(bn)}",
+                  f"vd{i} dd{i} 0 {v(dn)}", f"rd{i} dd{i} d{i} 1 noisy=0",
+                  f"x{i} d{i} g{i} s{i} b{i} {d.cell} " + " ".join(f"{k}={x}" for k, x in d.params.items())]
+    lines += [".control"]
+    for i, d in enumerate(devices):
+        lines += [f"noise v(d{i}) vg{i} dec 1 {NOISE_F[0]} {NOISE_F[1]}", f"setplot noise{2 * i + 1}",
+                  "let q = onoise_spectrum[0]", f'echo "n{i}_lo = $&q"', "let q = onoise_spectrum[1]",
+                  f'echo "n{i}_hi = $&q"', f"let q = @n.x{i}.n{d.cell}[gds]", f'echo "g{i} = $&q"']
+    return "\n".join(lines + [".endc"])
+
+
 def stage_sweep_deck(tap: int, v_cm_in: float, v_cm: float, span: float, name: str, points: int = 241) -> str:
     sel = "\n".join(f"vs{k} s{k} 0 {{vdd * {1 if k == tap else 0}}}" for k in range(1, 16))
     s = " ".join(f"s{k}" for k in range(1, 16))
@@ -322,6 +347,14 @@ def stage_sweep_deck(tap: int, v_cm_in: float, v_cm: float, span: float, name: s
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n{sel}\n"
             f"xdut inp inn outp outn vdd 0 ib vcm {s} gain_stage\n"
             f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite {name}.raw v(sig) v(outp) v(outn)\n.endc")
+
+
+def vref_deck() -> str:
+    """The bias block alone, 1 A AC into vref: the output impedance that the offset loop's reference sees."""
+    return ("vdd vdd 0 {vdd}\nibias_src 0 ibias dc 20u\n"
+            "vo1 ib1 0 1.0\nvo2 ib2 0 1.0\nvo3 ib3 0 1.0\nvo4 ib4 0 1.0\n"
+            "xb ibias vcm vref vcmo ib1 ib2 ib3 ib4 vdd 0 bias\niz 0 vref dc 0 ac 1\n"
+            ".control\nac dec 10 1e2 1e9\nwrite vref.raw v(vref)\n.endc")
 
 
 def buffer_sweep_deck(v_cm_in: float, span: float, points: int = 241) -> str:
@@ -359,9 +392,8 @@ def noise_deck(start: str) -> str:
 def mos_of(values: dict[str, float], index: int, d: netlist.Device, where: str) -> Mos:
     q = {k: need(values, f"d{index}_{k}", where) for k in MOS_QUANTITIES}
     pmos = d.cell == "sg13_hv_pmos"
-    return Mos(gm=abs(q["gm"]), gmb=abs(q["gmb"]), gds=abs(q["gds"]), ids=abs(q["ids"]), sid=q["sid"], sfl=q["sfl"],
-               ef=1.152 if pmos else 1.0, vgt=abs(q["vgt"]), w=d.number("w"), l=d.number("l"), cgg=abs(q["cgg"]),
-               pmos=pmos)
+    return Mos(gm=abs(q["gm"]), gmb=abs(q["gmb"]), gds=abs(q["gds"]), ids=abs(q["ids"]), vgt=abs(q["vgt"]),
+               w=d.number("w"), l=d.number("l"), cgg=abs(q["cgg"]), pmos=pmos)
 
 
 def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[Chip, Geometry, float, dict]:
@@ -392,6 +424,15 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
             m.dlnid_dl = (idp - idm) / (dl * (idp + idm))
         m.dlngds_dl = (gp - gm_) / (dl * (gp + gm_))
         m.dlnid_dw = m.dlngds_dw = 1.0 / d.number("w")
+    # drain noise of each device alone at its operating point, as white plus 1/f through two frequencies
+    nv = simulate(folder, "device_noise", device_noise_deck(mos_list, volts), header, cells_path)
+    f_lo, f_hi = NOISE_F
+    for i, d in enumerate(mos_list):
+        m = mos[d.path]
+        r = 1.0 / (1.0 + need(nv, f"g{i}", "device_noise"))
+        s_lo, s_hi = ((need(nv, f"n{i}_{k}", "device_noise") / r) ** 2 for k in ("lo", "hi"))
+        flicker = max(s_lo - s_hi, 0.0) / (1.0 / f_lo - 1.0 / f_hi)
+        m.sid, m.sfl, m.ef = s_hi - flicker / f_hi, flicker, 1.0
     v = {n: need(op, f"v{i}", "op") for i, n in enumerate(nets)}
 
     # resistor and capacitor values at the corner
@@ -410,11 +451,14 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
     for l in FIT_LENGTHS:
         pieces[("rppd", STRING_W, l)] = None
     plist = list(pieces)
-    caps = [lp["c_int"], lp["c_gate"], lp["c_c"]]
+    caps = [lp["c_int"], lp["c_gate"], lp["c_c"], lp["c_ref"]]
     vals = simulate(folder, "values", values_deck(plist, v[st[1]["pair"][0].nodes[2]],
                                                   [(x.number("w"), x.number("l")) for x in caps]), header, cells_path)
     r_of = {k: need(vals, f"r{i}", "values") for i, k in enumerate(plist)}
-    c_int, c_gate, c_c = (need(vals, f"c{i}", "values") for i in range(3))
+    c_int, c_gate, c_c, c_ref = (need(vals, f"c{i}", "values") for i in range(4))
+    simulate(folder, "vref", vref_deck(), header, cells_path)
+    zp = measure.read_plot(folder / "vref.raw")
+    z_f, z = np.real(zp.vec("frequency")), zp.vec("v(vref)")
 
     # the string from its lengths: R = (Rsh / W) L + R_head at the string's width, fitted on three lengths
     ls = np.array(FIT_LENGTHS)
@@ -456,7 +500,9 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
                       aux_tails=tuple(mos[d.path] for d in lp["aux_tails"]), r_deg=chain_r(lp["deg"]),
                       ota_in=tuple(mos[d.path] for d in lp["ota_in"]), ota_mirror=tuple(mos[d.path] for d in lp["ota_mirror"]),
                       c_c=c_c, r_gate=chain_r(lp["r_gate"]), c_gate=c_gate,
-                      c_node=lp["c_wire_nm"] + 0.5 * sum(mos[d.path].cgg for d in lp["ota_in"]))
+                      c_node=lp["c_wire_nm"] + 0.5 * sum(mos[d.path].cgg for d in lp["ota_in"]), c_ref=c_ref,
+                      z_ref_f=[float(x) for x in z_f], z_ref_re=[float(x) for x in np.real(z)],
+                      z_ref_im=[float(x) for x in np.imag(z)])
     g_aux = loop.g_drain()
     stages[1].g_out = (g_aux, g_aux)
     chip = Chip(stages[1], stages[2], Buffer(tuple(mos[d.path] for d in bf["followers"]),

@@ -266,10 +266,14 @@ def test_histograms_and_snr_tables(tmp_path):
     with pytest.raises(ds.DatasheetError, match="histograms.csv"):
         ds.table_histograms(src)
     src.model_out.mkdir(parents=True)
-    (src.model_out / "histograms.csv").write_text("code,mean_db,sigma_db\n0,0.01,0.02\n"
-                                                  "1,1.005,0.021\n")
-    assert "| 1 | 1.005 | 0.021 |" in ds.table_histograms(src)
-    (src.model_out / "snr.csv").write_text("gain_db,vin_peak_v,snr_db\n30,0.01,abc\n")
+    (src.model_out / "histograms.csv").write_text("code,nominal_db,mean_db,sigma_db\n0,0.01,0.0002,0.015\n"
+                                                  "1,1.005,-0.0001,0.021\n")
+    assert "| 1 | 1.005 | -0.0001 | 0.0210 |" in ds.table_histograms(src)
+    (src.model_out / "snr.csv").write_text("code,gain_db,vin_peak_v,noise_out_uv,snr_db,sndr_db\n"
+                                           "30,30,0.001,1200,40.0,40.0\n30,30,0.01,1200,60.1,55.2\n")
+    assert "| 30 | 30.00 | 1200 | 40.0 | 60.1 | - | 55.2 at 10 mV |" in ds.table_snr(src)
+    (src.model_out / "snr.csv").write_text("code,gain_db,vin_peak_v,noise_out_uv,snr_db,sndr_db\n"
+                                           "30,30,0.01,1200,abc,1\n")
     with pytest.raises(ds.DatasheetError, match="not numbers"):
         ds.table_snr(src)
 

@@ -25,8 +25,10 @@ buffer and the bias block are still schematics with the kit's estimated wire loa
 signoff labels such rows "met on the schematic" because not every block is drawn. From
 `signoff run signoff/pga.toml` on this revision (report in build/signoff/pga/report.json,
 table in build/signoff/pga/spec/table.md). Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V
-125 C; fast ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. Nothing here comes from the
-model, which is not built yet.
+125 C; fast ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The last rows come from the
+model (pga/model.py), whose parameters come from block simulations at the same corner
+in the `model` bench. The full tables, min/typ/max, are in the
+[datasheet](doc/datasheet.md).
 
 | figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
@@ -43,6 +45,11 @@ model, which is not built yet.
 | offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
 | offset-loop margins | code 30 | 91.1 deg, 31.8 dB | 90.8 deg, 31.1 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
 | one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.002 dB from 1 dB | 0.044 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
+| model against transistors | largest gain difference, codes 0..30, 1 MHz | 0.108 dB (code 15) | 0.078 (cold) .. 0.118 (slow) dB | <= 0.3 dB at tt | `model` |
+| THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -57.3 dBc | -33.8 dBc (slow: missed) | stretch <= -50 | `model` |
+| input P1dB, model | code 0, from the chain's cubic | 0.94 V | 0.56 (slow) .. 1.02 (fast) V | (bench row above) | `model` |
+| input noise, model | code 30, 1 MHz, contributors in power | 10.76 nV/rtHz | - | (against `noise`: 10.79) | `model` |
+| output offset sigma, model | code 30; loop held open / closed | 149 / 1.34 mV | - | (transistors, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
 
 Main curves (from the same run; written by `make plots`, pga/plots.py):
 [the code-30 response at the four corners](doc/response_code30.png),
@@ -82,6 +89,13 @@ What is not met or not built yet is listed, each with its figure and reason, in
     make sim     # the main job at typical: the chain's gain at every code and the key figures
     make test    # measurement tests, then signoff run on every configuration, then signoff/pending
 
+Records on the model, outside CI: `make histograms` (the gain error at each code over
+4000 seeded mismatch draws of the model at typical) and `make snr` (SNR against input
+level at 0, 15 and 30 dB), both after `make model-tt` (the model bench at typical into
+build/model/sim); tables in build/model, curves in doc/. `make mismatch-check` runs the
+chip's own 40 mismatch samples at typical (records/pga_records.toml) for the check of the
+model's sigma.
+
 `make datasheet` writes doc/datasheet.md from doc/datasheet.in.md and the last
 `signoff run` of each configuration, with its curves (pga/datasheet.py); the file is
 generated and never edited by hand. Its noise curve reads the sign-off run, which holds
@@ -119,12 +133,16 @@ matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md
   `string.tcl`, `cmfb.tcl` (its three groups) and `lib.tcl` (placing and painting);
   `markers.py`, `merge.py`, `render.py`.
 - `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
-  `plots.py` (the main curves).
-- `tests/` pytest of the measurement code; `tests/cases/` its small decks;
+  `plots.py` (the main curves), `model.py` (the model's equations), `model_bench.py` (the
+  `model` command bench: block simulations, the model, the chain on transistors),
+  `netlist.py` (reads and flattens the netlists), `records.py` (histograms and SNR),
+  `spread.py` (sample statistics), `datasheet.py` (the datasheet's tables and curves).
+- `tests/` pytest of the measurement code, the model and the datasheet generator;
+  `tests/cases/` their small decks and files;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
 - `signoff/` `pga.toml` (the chip), `gain_stage.toml` (the drawn stage), the locked
   `*.limits.toml` copied unchanged, and `pending`. `crossings/` the configuration of the
-  crossings, run outside CI.
-- `doc/` `design_review.rst` (review cases), `failures.md` (design failures, cause and
-  fix), `blocks.md` (block design notes), `gain_stage_layout.md`, `crossings.md`, and the
-  PNGs.
+  crossings, run outside CI; `records/` the mismatch check's configuration, also outside CI.
+- `doc/` `datasheet.md` (generated from `datasheet.in.md`), `design_review.rst` (review
+  cases), `failures.md` (design failures, cause and fix), `blocks.md` (block design
+  notes), `gain_stage_layout.md`, `crossings.md`, and the PNGs.

@@ -64,54 +64,155 @@ corners:
 
 ## The model
 
-The model (pga/model.py) gives the gain at each code from resistor ratios, switch
-resistance and mismatch, the offset before and after cancellation, the input noise by
-contributor and a third-order coefficient for compression. It takes its parameters from
-block simulations at the same corner and is compared with the transistors at every code.
+`pga/model.py` gives the gain at each code from resistor ratios, switch resistance and
+mismatch, the offset before and after cancellation, the input noise by contributor, and
+a third-order coefficient for compression. It takes every parameter from block
+simulations at the same corner, made by the command bench `model`
+(`pga/model_bench.py`, in `signoff/pga.toml`): the chip's operating point with every
+select high (gm, gmb, gds, Vgs - Vth and the gate capacitance of each device; each
+switch's on-resistance at Vds = 0, where the string carries no DC current),
+the value at the corner of every resistor piece and capacitor in the netlist (the string
+from its segment lengths with the rppd sheet and head resistance fitted on three lengths
+at its 5 um width), each device's current against its length (the kit draws L per
+instance), each device's drain noise from a .noise of the device alone at its operating
+point (0.1 and 1 MHz, taken as white plus 1/f), the bias block's vref impedance from an
+.ac of that block, and DC transfer sweeps of each stage at taps 0 and 15 and of the
+buffer. In the same command it runs the chain's .ac at codes 0 to 30 on transistors (gain stage
+extracted, other blocks schematic) and compares.
+
+Per stage, with gm' = gm + gmb + gds the conductance that a source node sees into a
+device,
+
+    G_k = (gm/gm') (RL'p + RL'n) / (Rd_k + Ron_k + 1/gm'p + 1/gm'n)
+        = (gm/gm') RL' / (Rd_k/2 + Ron_k/2 + 1/gm')            per side,
+
+where Rd_k is the string from the p source to the n source through tap k, Ron_k the
+switch in parallel with the string beyond its taps (both shunted by the two tails in
+series), and RL' the load in parallel with the sense resistor, the PMOS source, the
+offset loop's aux drain (stage 1) and the degenerated pair's own output resistance. The
+chain is H = G1 G2 A_buf / (1 + T(f)) with the code partition of the selects, A_buf =
+gm/(gm + gmb + gds + gds_sink), and T the offset loop's gain: A(out1 -> out) 2 RL'1
+Gm_aux H_int(f), where H_int is the difference of the two aux gates per volt of output,
+solved from the nodal equations at the integrator's nodes nm and np and at vref, through
+both gates' filters R_gate C_gate, on the OTA's own gain A = gm_in / (s Cc); with vref
+held it is A / (1 + sR(C + C_node) + A sRC) / (1 + s R_gate C_gate). T gives the high-pass corner
+and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 kohm with
+3.75 pF) turn T past -90 degrees, a lift of the gain at 1 MHz.
 
 {{table model}}
 
 {{table model_gain}}
 
+The largest difference sits at code 15 at every corner, the model low by 0.08 to 0.12 dB:
+the offset loop lifts the gain at 1 MHz more than the model's T gives. At tt the model's
+T(1 MHz) is 0.118 at -103.5 degrees; the `dcoc_loop` bench's Norton injection on
+transistors gives 0.149 at -99.2 degrees (signoff run, tt). With the loop held open
+(`make mismatch-check`, nominal, tt) the code-30 gain is 30.014 dB on transistors and
+30.031 dB in the model; closed, 30.291 and 30.212 dB.
+
+Input noise by contributor (code 30, 1 MHz, model, summed in power) against the `noise`
+bench's .noise on transistors:
+
 {{table model_noise}}
+
+Each device's noise is its own drain noise from the .noise of the device alone;
+resistors give 4kT/R. The model leaves out the resistors' flicker noise, the CMFB
+amplifier (common mode only) and the bias block; it reads within about 1 % of the .noise
+bench at tt (the `model` table above gives both at each corner).
+
+Offset at the output, code 30, one sigma (model): before cancellation, with the loop
+held open and the aux gates equal, 149 mV at tt, of which stage 1's pair gives 144 mV
+(the kit's 3 nm length draw on the merged 50-finger pair moves its Vgs by 1.9 mV, the
+threshold draw by 0.47 mV), stage 2's pair 24 mV, stage 1's PMOS sources 21 mV and the
+aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and its mirror
+(0.79 mV), since the loop holds outp - outn at the OTA's input offset.
+
+### Mismatch: the 31-code histograms
 
 {{table histograms}}
 
 {{figure histograms}}
 
+The model's sigma checked once against transistors (`make mismatch-check`: the chip's
+own fixed-seed mismatch samples, `signoff sim records/pga_records.toml mismatch --corner
+tt --samples 40`, gain stage extracted, other blocks schematic):
+
+| figure, code 30, tt | model, one sigma | transistors, 40 samples: sigma (mean - nominal) |
+|---|---|---|
+| gain at 1 MHz | 0.020 dB | 0.029 dB (-0.024 dB) |
+| output offset, loop held open | 149 mV | 151 mV (+8 mV) |
+| output offset, loop closed | 1.34 mV | 1.40 mV (-0.35 mV) |
+
+The offsets agree within the sampling error of 40 samples (about 11 % on a sigma). The
+gain sigma does not: the model gives two thirds of the transistors' spread. The model
+leaves out the spread of the offset loop's lift at 1 MHz (rhigh, cmim, the OTA's gm and
+the aux pair set T) and what the cancelled offset does to the stages' operating points.
+The kit's mismatch libraries draw every resistor's local deviation with mean one sigma,
+not zero (nsmm_rsh, nsmm_w, nsmm_l = gauss(1, 1) in resistors_mod_mismatch.lib, measured
+over 100 seeds); the transistors' mean gain therefore sits 0.024 dB under nominal, while
+the model's draws are centred.
+
+### SNR against input level
+
 {{table snr}}
 
 {{figure snr}}
+
+Noise is the model's input-referred density (white and flicker parts of each device)
+times |H(f)|^2 integrated over 0.4 to 15 MHz (the high-pass row's top to the bandwidth
+row); the output-stage poles are left out. The signal and HD3 come from the chain's
+cubic, each block fitted over the amplitude that reaches it.
+
+THD at 0.5 V peak differential output, 2 MHz, code 15 (the stretch row thd_stretch, from
+the cubic): -57.3 dBc at tt, -66.3 at fast, -53.4 at cold, and -33.8 dBc at slow, where it
+misses -50: at slow, stage 2's DC transfer at tap 15 already compresses at the 0.1 V peak
+its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V).
 
 ## Application notes
 
 ### Input drive and common mode
 
-The inputs are DC-coupled gates. The driver must hold the input common mode within
-VCMO +- 0.1 V, taking it from the vcmo pin, which carries no DC load.
+The inputs are DC-coupled gates (stage 1's pair, with its neutralisation capacitors). The
+driver must hold the input common mode within VCMO +- 0.1 V, taking it from the vcmo pin
+(vcm through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
+50 ohm each; the noise figures leave that source's own noise out. The `headroom` crossing
+(doc/crossings.md) runs the cold corner at VCMO - 0.1 V.
 
 ### Input DC
 
-The offset-cancellation loop removes at most +-5 mV of differential DC at the input,
-together with the chip's own offset. Larger input DC must be removed before the chip.
+The chip is DC-coupled and its offset loop cancels both its own offset and the input's
+differential DC, up to +-5 mV of input DC (the `offset` bench runs every sample at +5 and
+-5 mV). The loop's range is set at stage 1's output: about +-225 mV there against
++-120 mV needed for 5 sigma of the chip's offset plus 5 mV times stage 1's gain
+(doc/blocks.md). Larger input DC must be removed before the chip.
 
 ### The ADC load
 
-The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss.
+The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss,
+the load of every bench; the bandwidth row is judged into it. The outputs are NMOS source
+followers on 0.63 mA sinks, at about vcm minus one Vgs. The benches load them with
+capacitance only; a resistive ADC input was not simulated.
 
 ### Gain selects
 
-The selects are static. Each stage takes one-hot selects: s{n}_k high sets stage n to
-k dB, and none high sets 0 dB. Code c sets stage 2 to min(c, 15) and stage 1 to
-max(c - 15, 0). Thermometer-coded selects (every select up to k high) are not a
-supported code, but give nearly the tap gain because the switches of the lower taps
-short segments that the highest switch already bypasses (`make steps-thermo`,
-doc/design_review.rst, DR7).
+The selects are static CMOS levels (0 or vdd). Each stage takes one-hot selects: s{n}_k
+high sets stage n to k dB, and none high sets 0 dB. Code c sets stage 2 to min(c, 15) and
+stage 1 to max(c - 15, 0). Thermometer-coded selects (every select up to k high) are not
+a supported code; they give the tap gain within +0.01 dB at tt (`make steps-thermo`, gain
+stage extracted: +0.000 to +0.009 dB against one-hot), because the switches of the lower
+taps only shunt the string beyond the highest switch, which is already in parallel with
+its 1 % Ron (doc/design_review.rst, DR7). A change of code is a step in the gain; the
+offset loop re-settles within its time constant (f_HP 83 to 164 kHz).
 
 ### Power-up
 
-The chip needs no sequencing: from a supply ramp the chain settles within the start-up
-time of the electrical characteristics (the start-up curve above).
+The chip has no power-down. The `chain` bench, from which the start-up row comes,
+ramps the supply and the 20 uA bias current together from zero over 1 us, with the
+selects at their full level from the start (through 1 kohm each); other sequences were not
+simulated. From that ramp the chain passes a 1 MHz tone at
+code 30 within the start-up time of the electrical characteristics (2.6 to 3.8 us over the
+corners, row startup, limit 50 us); the offset loop settles within a few of its time
+constants after that (the start-up curve above).
 
 ## The drawn gain stage
 

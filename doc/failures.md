@@ -87,6 +87,24 @@ Fix: `make netlist` merges parallel fingers into one device each (142 devices); 
 Why: the drawn stage adds wiring on the outputs and on pgate, which moves the loop's non-dominant poles down (68.8 deg at fast on the schematic).
 Fix: Rz 2 -> 4 kohm (rppd w 0.5 instead of 1 um, same footprint), whose zero near 10 MHz restores phase lead: 68.9 deg at that crossing (cmfb_loop by hand on its extracted netlist; 69.1 with 4 kohm at w 1 um, 74.3 with 6 kohm).
 
+## Model
+
+**The first model read 0.40 dB under the transistors at code 15 (row model_gain 0.3).**
+Why: it took the offset loop as a first-order high-pass (0.07 dB of droop at 1 MHz), while on transistors the loop's gain at 1 MHz lags past -90 degrees and lifts the gain by about 0.28 dB at code 30.
+Fix: the model's T(f) carries the OTA's own gain in the integrator, the aux gates' filters and the bias block's vref impedance: 0.108 dB at tt, 0.078 to 0.118 dB over the corners (model bench, signoff sim).
+
+**The model's open-loop offset sigma was 33 mV against 151 mV on transistors.**
+Why: it took the kit's threshold draw alone; the kit also draws each instance's L by 3 nm, which on the 0.45 um pair moves Vgs four times more.
+Fix: the model reads each device's current against L at its operating point (149 mV against 151 mV, make mismatch-check).
+
+**The model's input noise read 6 to 8 % under the .noise bench.**
+Why: it used the operating point's sid and sfl with the kit's flicker exponents; a .noise of single devices showed the nmos 40 % above that (the gate resistance's noise) and the pmos between the two exponents.
+Fix: each device's drain noise from its own .noise at 0.1 and 1 MHz (10.76 against 10.79 nV/rtHz at tt).
+
+**The model bench first took 4.5 minutes a corner.**
+Why: every .ac after an alter solved the chip's operating point from zero, through source stepping.
+Fix: `.nodeset` on every node from the bench's first operating point (16 s for the 31 codes).
+
 ## Benches and measurement, open
 
 **At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast (sample 5 in the last run).**
