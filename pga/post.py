@@ -9,6 +9,8 @@ import numpy as np
 from pga import measure as m
 
 FREF = 1e6  # the specification's reference frequency for gain, bandwidth and noise
+FTHD = 2e6  # the THD row's tone
+THD_OUT = 0.5  # the THD row's output, V peak differential
 
 
 def run_dir():
@@ -147,6 +149,20 @@ def norton_runs(plots, a, b, ref="rref"):
     return f, t
 
 
+def thd():
+    p = m.read_plot(run_dir() / "thd.raw")
+    t = np.real(p.vars["time"])
+    v = p.vars
+    vout = m.diff(v["v(outp)"], v["v(outn)"])
+    vin = m.diff(v["v(inp)"], v["v(inn)"])
+    a_out = abs(m.tone(t, vout, FTHD, 20))
+    a_in = abs(m.tone(t, vin, FTHD, 20))
+    print(f"tone: {a_in * 1e3:.2f} mV peak in, {a_out:.4f} V peak out ({m.gain_db(a_out / a_in):.2f} dB)")
+    if abs(a_out - THD_OUT) > 0.05 * THD_OUT:
+        raise m.MeasureError(f"output tone {a_out:.4f} V peak, not {THD_OUT} V +- 5 %")
+    fig("thd_dbc", m.thd_dbc(t, vout, FTHD, 20))
+
+
 def cmfb_loop():
     plots = raw_plots("cmfb_loop", 4)
     pms = []
@@ -228,7 +244,7 @@ def headroom():
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
-    "headroom": headroom, "stage_steps": stage_steps,
+    "headroom": headroom, "stage_steps": stage_steps, "thd": thd,
 }
 
 
