@@ -18,13 +18,15 @@ ac lin 1 2e6 2e6
 let g = mag(v(outp) - v(outn)) / mag(v(sig))
 let a = 0.5 / g
 echo "small-signal gain at 2 MHz: $&g"
-alterparam vamp = $&a
+set amp = $&a
+alterparam vamp = $amp
 alterparam acmag = 0
 reset
 * the tone again from the output that it gave, since the chain compresses a little at 0.5 V
 tran 2.5n 10u 0 2.5n
-meas tran vpp pp v(outp,outn) from=8u to=10u
-let a = a * 1.0 / vpp
+let vout = v(outp) - v(outn)
+meas tran vpp pp vout from=8u to=10u
+let a = $amp * 1.0 / vpp
 echo "output after the small-signal estimate: $&vpp V peak to peak"
 alterparam vamp = $&a
 reset
