@@ -15,7 +15,7 @@ ibias_src 0 ibias dc 20u
 * the kick
 * vint starts 0.3 v off vref on the side of each polarity, so that a wrong-signed loop runs away
 * instead of resting on its balanced point; 40 us is 20 loop time constants at the slowest corner.
-.ic v(xdut.xdcoc.vint) = {0.5*vdd + vkick}
+.ic v(xdut.xdcoc.vint) = {7/15*vdd + vkick}
 
 .control
 set appendwrite

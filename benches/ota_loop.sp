@@ -1,8 +1,9 @@
 ota_loop: phase margin of the offset loop's Miller OTA in its own loop (row ota_pm)
 vdd vdd 0 {vdd}
 ibias_src 0 ibias dc 20u
-vcmin cmin 0 {0.37*vdd}
-vrefin vrefin 0 {0.5*vdd}
+* the chip's levels: the outputs' common mode about 0.25 vdd (0.74 v at 3.0 v), vref 7/15 vdd
+vcmin cmin 0 {0.25*vdd}
+vrefin vrefin 0 {7/15*vdd}
 
 * the integrator around the OTA, broken by vinj between the output (y) and C (x)
 xota np nm out vdd 0 ibias miller_ota

@@ -5,15 +5,19 @@ vdd vdd 0 {vdd}
 .include ../cells/gain_stage.spice
 
 * references
-* vcm as the bias block gives it: 0.7 vdd from about 33 kohm, decoupled by 3.75 pf
-vref_src vcm_src 0 {0.7*vdd}
-rvcm vcm_src vcm 33k
-cvcm vcm 0 3.75p
+* stage 1's place in the chip: its own vcm1 (2/3 vdd from 35 kohm), the input at vcmo (11/15 vdd),
+* and stage 2 as its load with vcm2 (0.6 vdd from 38 kohm), each decoupled by 3.75 pf as the bias block does
+vcm1_src vcm1_src 0 {2/3*vdd}
+rvcm1 vcm1_src vcm1 35k
+cvcm1 vcm1 0 3.75p
+vcm2_src vcm2_src 0 {0.6*vdd}
+rvcm2 vcm2_src vcm2 38k
+cvcm2 vcm2 0 3.75p
 ibias_dut 0 ib_dut dc 20u
 ibias_load 0 ib_load dc 20u
 
-* input driver at the stage's common mode
-ecm   drv_cm 0 vcm 0 1
+* input driver at vcmo
+vcmo  drv_cm 0 {11/15*vdd}
 vsig  sig 0 dc 0 ac 1
 esigp drv_p drv_cm sig 0 0.5
 esign drv_n drv_cm sig 0 -0.5
@@ -53,8 +57,8 @@ vsel15 sel15_src 0 {vdd*((abs(tap - 15) < 0.5) ? 1 : 0)}
 rsel15 sel15_src sel15 1k
 
 * the stage, and the next stage as its load at tap 15
-xdut inp inn outp outn vdd 0 ib_dut vcm sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 gain_stage
-xload outp outn loadp loadn vdd 0 ib_load vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd gain_stage
+xdut inp inn outp outn vdd 0 ib_dut vcm1 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 gain_stage
+xload outp outn loadp loadn vdd 0 ib_load vcm2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd gain_stage
 cloadp loadp 0 0.1p
 cloadn loadn 0 0.1p
 

@@ -6,9 +6,9 @@ xmf_p  vdd inp outp vss sg13_hv_nmos w=60u l=0.45u ng=6   $ gm 4.6 ms at 0.63 ma
 xmf_n  vdd inn outn vss sg13_hv_nmos w=60u l=0.45u ng=6
 
 * current sinks
-xmb_dio ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1   $ nmos bias unit: 20 ua
-xmb_p   outp ibias vss vss sg13_hv_nmos w=120u l=1u ng=12 $ 30 units: 0.63 ma; vdsat 0.27 v against vds 0.99 v cold
-xmb_n   outn ibias vss vss sg13_hv_nmos w=120u l=1u ng=12
+xmb_dio ibias ibias vss vss sg13_hv_nmos w=8u l=1u ng=2   $ 20 ua at half the sinks' usual density: vdsat 0.7 x
+xmb_p   outp ibias vss vss sg13_hv_nmos w=240u l=1u ng=24 $ 30 x the diode: 0.63 ma; room for the 0.25 v swing at 0.64 v output cm, slow
+xmb_n   outn ibias vss vss sg13_hv_nmos w=240u l=1u ng=24
 
 * estimated wire loads
 xcw_p outp vss cparasitic c=40f   $ ~200 um of metal2 to the pad

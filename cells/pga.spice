@@ -9,12 +9,12 @@
 + s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s2_8 s2_9 s2_10 s2_11 s2_12 s2_13 s2_14 s2_15
 
 * bias and references
-xbias ibias vcm vref vcmo ib_gs1 ib_gs2 ib_dcoc ib_buf vdd vss bias
+xbias ibias vcm1 vcm2 vref vcmo ib_gs1 ib_gs2 ib_dcoc ib_buf vdd vss bias
 
 * signal path
-xs1 inp inn out1p out1n vdd vss ib_gs1 vcm
+xs1 inp inn out1p out1n vdd vss ib_gs1 vcm1
 + s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 s1_8 s1_9 s1_10 s1_11 s1_12 s1_13 s1_14 s1_15  gain_stage
-xs2 out1p out1n out2p out2n vdd vss ib_gs2 vcm
+xs2 out1p out1n out2p out2n vdd vss ib_gs2 vcm2
 + s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s2_8 s2_9 s2_10 s2_11 s2_12 s2_13 s2_14 s2_15  gain_stage
 xbuf out2p out2n outp outn vdd vss ib_buf out_buffer
 

@@ -217,11 +217,13 @@ def dcoc_loop():
 
 
 def headroom():
-    plots = raw_plots("headroom", 2, "code 0, code 30")
+    plots = raw_plots("headroom", 3, "code 0, code 15, code 30")
     worst = {"tail": [], "pmos": [], "switch": []}
-    for code, p in zip((0, 30), plots):
+    # the on-switches of each run: none at code 0, stage 2's tap 15 at code 15, both at code 30
+    on = {0: (), 15: ("xs2",), 30: ("xs1", "xs2")}
+    for (code, f0), p in zip(((0, 1e6), (15, 2e6), (30, 1e6)), plots):
         t = np.real(p.vars["time"])
-        window = t >= t[-1] - 2 / FREF
+        window = t >= t[-1] - 2 / f0
         if window.sum() < 20:
             raise m.MeasureError("headroom.raw: fewer than 20 points in the last two periods")
         names = sorted(k for k in p.vars if k.startswith("v(@n."))
@@ -231,8 +233,8 @@ def headroom():
             device = k[len("v(@n."):].split(".nsg13")[0]
             low = float(np.min(np.real(p.vars[k])[window]))
             kind = "switch" if "[vgt]" in k else ("pmos" if "pmos" in k else "tail")
-            if kind == "switch" and code == 0:
-                continue  # no switch is on at code 0
+            if kind == "switch" and device.split(".")[1] not in on[code]:
+                continue
             what = "vgs - vth" if kind == "switch" else "vds - vdsat"
             print(f"code {code:2d}: {device:24s} {what} at least {low:.3f} V")
             worst[kind].append(low)
