@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 K_BOLTZMANN = 1.380649e-23
 CODES = range(31)
@@ -225,12 +226,17 @@ class Chip:
     def kt4(self) -> float:
         return 4.0 * K_BOLTZMANN * (self.temp_c + 273.15)
 
-    def gain(self, code: int, f: float = 1e6) -> float:
-        """|H(code, f)| = G1 G2 A_buf / |1 + T(f)|: the offset loop's high-pass, and its lift where T lags past 90 deg."""
+    def loop_return(self, code: int, f: float) -> complex:
+        """1 + T(f) at a code: T = A(out1 -> out) 2 RL'1 Gm_aux H_int(f)."""
         t1, t2 = partition(code)
         after = self.stage2.gain(t2) * self.buffer.gain()
         r1 = 0.5 * (self.stage1.r_out(0, t1) + self.stage1.r_out(1, t1))
-        return self.stage1.gain(t1) * after / abs(1.0 + self.loop.loop_gain(f, after, r1))
+        return 1.0 + self.loop.loop_gain(f, after, r1)
+
+    def gain(self, code: int, f: float = 1e6) -> float:
+        """|H(code, f)| = G1 G2 A_buf / |1 + T(f)|: the offset loop's high-pass, and its lift where T lags past 90 deg."""
+        t1, t2 = partition(code)
+        return self.stage1.gain(t1) * self.stage2.gain(t2) * self.buffer.gain() / abs(self.loop_return(code, f))
 
     def gain_db(self, code: int, f: float = 1e6) -> float:
         return db(self.gain(code, f))
@@ -354,37 +360,25 @@ def hd3_dbc(a1: float, a3: float, amp_in: float) -> float:
     return db(h3 / h1)
 
 
-def amp_for_output(a1: float, a3: float, out_peak: float) -> float:
-    """Input peak amplitude whose fundamental reaches out_peak: the root of |a1 A + 3/4 a3 A^3| = out_peak."""
-    amp = out_peak / abs(a1)
-    for _ in range(60):
-        fund = a1 * amp + 0.75 * a3 * amp ** 3
-        slope = a1 + 2.25 * a3 * amp ** 2
-        step = (abs(fund) - out_peak) / (abs(slope) if slope else 1.0)
-        amp -= step
-        if abs(step) < 1e-12:
-            return amp
-    raise ModelError(f"no input amplitude reaches {out_peak} V peak (compression first)")
-
-
 Sweeps = dict[str, tuple[np.ndarray, np.ndarray]]   # "s1_t0", "s2_t15", "buf": (input, output), differential
 
 
-def chain_cubic(sw: Sweeps, code: int, amp_in: float) -> tuple[float, float]:
-    """a1, a3 of the chain at a code: each block's cubic fitted over the amplitude that reaches it."""
+def chain_cubic(sw: Sweeps, code: int, amp_in: float, hold: dict[str, float] | None = None) -> tuple[float, float]:
+    """a1, a3 of the chain at a code: each block's cubic fitted over the amplitude that reaches it (curve_at_tone)."""
     t1, t2 = partition(code)
     blocks, amp, out = (f"s1_t{t1}", f"s2_t{t2}", "buf"), amp_in, []
     for b in blocks:
-        a1, a3 = fit_cubic(*sw[b], amp)
+        a1, a3 = fit_cubic(*curve_at_tone(sw, b, hold), amp)
         out.append((a1, a3))
         amp = abs(a1 * amp + a3 * amp ** 3)
     return cascade(*out)
 
 
-def p1db_model(sw: Sweeps, code: int = 0, lo: float = 0.05, hi: float = 1.5) -> float:
+def p1db_model(sw: Sweeps, code: int = 0, lo: float = 0.05, hi: float = 1.5,
+               hold: dict[str, float] | None = None) -> float:
     """Input P1dB from the chain's cubic fitted over the P1dB amplitude itself: the root of P1dB(A) = A, by bisection."""
     def excess(amp):
-        c1, c3 = chain_cubic(sw, code, amp)
+        c1, c3 = chain_cubic(sw, code, amp, hold)
         return (p1db_in(c1, c3) if c1 * c3 < 0 else math.inf) - amp
 
     if not excess(lo) > 0 > excess(hi):
@@ -395,16 +389,136 @@ def p1db_model(sw: Sweeps, code: int = 0, lo: float = 0.05, hi: float = 1.5) -> 
     return 0.5 * (lo + hi)
 
 
-def thd_model(sw: Sweeps, code: int, out_peak: float) -> tuple[float, float]:
-    """HD3 in dBc at an output peak, and the input peak that gives it, from the chain's cubic."""
-    amp = 0.05
-    for _ in range(40):
-        c1, c3 = chain_cubic(sw, code, amp)
-        new = amp_for_output(c1, c3, out_peak)
-        if abs(new - amp) < 1e-9:
-            break
-        amp = new
-    return hd3_dbc(c1, c3, amp), amp
+# distortion
+
+THD_HARMONICS = 5       # the 2nd to the 5th over the fundamental, as the thd bench counts them
+PERIOD_POINTS = 1024    # samples of one period of the tone
+
+
+class Transfer:
+    """A block's measured DC transfer, differential in to out: a cubic spline through its sweep, zero at zero input."""
+
+    def __init__(self, x: np.ndarray, y: np.ndarray, name: str = "block"):
+        x = np.asarray(x, float)
+        y = np.asarray(y, float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 8:
+            raise ModelError(f"{name}: a DC sweep of {x.size} inputs and {y.size} outputs, need 8 or more of each")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise ModelError(f"{name}: a DC sweep that is not finite")
+        if np.any(np.diff(x) <= 0) or not x[0] < 0.0 < x[-1]:
+            raise ModelError(f"{name}: the sweep's input must rise through zero")
+        self.name = name
+        self.lo, self.hi = float(x[0]), float(x[-1])
+        self._spline = CubicSpline(x, y)
+        self._y0 = float(self._spline(0.0))
+
+    def __call__(self, v: np.ndarray) -> np.ndarray:
+        v = np.asarray(v, float)
+        if v.min() < self.lo or v.max() > self.hi:
+            raise ModelError(f"{self.name}: {np.max(np.abs(v)):.3g} V peak is outside its sweep "
+                             f"({self.lo:.3g} .. {self.hi:.3g} V)")
+        return self._spline(v) - self._y0
+
+    def slope(self) -> float:
+        """Small-signal gain: the transfer's slope at zero input."""
+        return float(self._spline(0.0, 1))
+
+
+def harmonics(wave: np.ndarray, n: int = THD_HARMONICS) -> np.ndarray:
+    """Complex peak amplitudes of harmonics 1..n of one period sampled evenly."""
+    wave = np.asarray(wave, float)
+    if wave.size < 4 * n:
+        raise ModelError(f"{wave.size} samples a period are too few for {n} harmonics")
+    return np.fft.rfft(wave)[1:n + 1] * 2.0 / wave.size
+
+
+def thd_of(c: np.ndarray) -> float:
+    """THD in dBc from harmonic amplitudes 1..n: 10 log10(sum |c_k|^2, k >= 2, over |c_1|^2)."""
+    a = np.abs(np.asarray(c))
+    ratio = np.sum(a[1:] ** 2) / a[0] ** 2
+    if not ratio > 0:
+        raise ModelError("the harmonics are exactly zero: THD has no dB value")
+    return float(10.0 * np.log10(ratio))
+
+
+def tone_through(blocks: list[Transfer], amp_in: float, points: int = PERIOD_POINTS) -> np.ndarray:
+    """One period at the last block's output for amp_in sin(wt) at the first block's input."""
+    v = amp_in * np.sin(2.0 * np.pi * np.arange(points) / points)
+    for b in blocks:
+        v = b(v)
+    return v
+
+
+def amp_for_fundamental(blocks: list[Transfer], out_peak: float) -> float:
+    """Input peak whose fundamental at the last block's output is out_peak, by bisection."""
+    gain = abs(np.prod([b.slope() for b in blocks]))
+    first = blocks[0]
+    lo, hi = 0.0, min(4.0 * out_peak / gain, 0.999 * first.hi, -0.999 * first.lo)
+
+    def fund(a):
+        try:
+            return abs(harmonics(tone_through(blocks, a))[0])
+        except ModelError:
+            return math.inf           # a later block driven past its sweep: checked at the end
+    if not fund(hi) > out_peak:
+        raise ModelError(f"no input within the sweeps reaches {out_peak} V peak at the output")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if fund(mid) < out_peak else (lo, mid)
+    amp = 0.5 * (lo + hi)
+    reached = abs(harmonics(tone_through(blocks, amp))[0])     # a block past its sweep raises here
+    if abs(reached - out_peak) > 1e-6 * out_peak:
+        raise ModelError(f"no input within the sweeps reaches {out_peak} V peak at the output")
+    return amp
+
+
+def curve_at_tone(sw: Sweeps, name: str, hold: dict[str, float] | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """A block's DC transfer as a tone sees it: for a stage with hold, y_held + w (y_closed - y_held).
+
+    y_closed is the stage's DC transfer with its CMFB closed (the output CM held at vcm at
+    every input), y_held the one with pgate held at its operating point (the CM free). The CM
+    that the outputs' even orders make moves at twice the tone, where the CMFB holds only the
+    fraction w = |T_cm / (1 + T_cm)| of it (hold[name]). Without hold, or for the buffer, the
+    sweep itself.
+    """
+    if name not in sw:
+        raise ModelError(f"no DC sweep of {name}")
+    if hold is None or name == "buf":
+        return sw[name]
+    if f"{name}_held" not in sw or name not in hold:
+        raise ModelError(f"{name}: no sweep with its CMFB held, or no CM hold at the tone")
+    (xc, yc), (xh, yh), w = sw[name], sw[f"{name}_held"], hold[name]
+    if np.shape(xc) != np.shape(xh) or not np.allclose(xc, xh, rtol=0, atol=1e-9):
+        raise ModelError(f"{name}: its two DC sweeps are not on the same inputs")
+    if not 0.0 <= w <= 2.0:
+        raise ModelError(f"{name}: a CM hold of {w:.3g} is not a loop's |T / (1 + T)|")
+    yc, yh = np.asarray(yc, float), np.asarray(yh, float)
+    return np.asarray(xc, float), yh + w * (yc - yh)
+
+
+def chain_blocks(sw: Sweeps, code: int, hold: dict[str, float] | None = None) -> list[Transfer]:
+    """The blocks in the signal path at a code, each as its measured DC transfer at the tone (curve_at_tone)."""
+    t1, t2 = partition(code)
+    return [Transfer(*curve_at_tone(sw, n, hold), name=n) for n in (f"s1_t{t1}", f"s2_t{t2}", "buf")]
+
+
+def thd_model(sw: Sweeps, code: int, out_peak: float, loop_return=None,
+              hold: dict[str, float] | None = None) -> tuple[float, float]:
+    """THD in dBc at an output peak, and the input peak that gives it: the tone through each block's DC transfer.
+
+    Harmonics 2..5 by FFT of one period. hold: each stage's CM hold at the tone's second
+    harmonic (curve_at_tone; its magnitude only, the phase of the CMFB's correction is left
+    out); none: the transfers with the CMFB closed. loop_return(n) is 1 + T at n times the
+    tone: the offset loop divides each harmonic by it, and the input must be |1 + T(f)|
+    larger for the same output.
+    """
+    blocks = chain_blocks(sw, code, hold)
+    amp = amp_for_fundamental(blocks, out_peak)
+    c = harmonics(tone_through(blocks, amp))
+    if loop_return is not None:
+        c[1:] = c[1:] / np.array([loop_return(n) for n in range(2, c.size + 1)])
+        amp *= abs(loop_return(1))
+    return thd_of(c), amp
 
 
 # mismatch

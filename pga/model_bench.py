@@ -1,9 +1,10 @@
 """The model bench: block simulations at signoff's corner, the model built from them, the chain on transistors.
 
 Run by signoff as the command bench `model` (signoff/pga.toml): it reads $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST and $SIGNOFF_DIR, prints gain_err_db and thd_dbc with the figures beside
-them, and leaves model.json, params.json and chain_ac.raw in its folder. Any failed
-simulation or unread figure exits non-zero.
+$SIGNOFF_NETLIST, $SIGNOFF_DIR and $PDK_ROOT, prints gain_err_db and thd_dbc with the
+figures beside them, and leaves model.json, params.json, sweeps.npz and chain_ac.raw in its
+folder. Each block's DC sweep takes its bias current from the bias block, as in the chip.
+Any failed simulation, unread figure or missing setting exits non-zero with one line.
 """
 
 from __future__ import annotations
@@ -28,6 +29,8 @@ FIXTURE_NODES = (["inp", "inn", "outp", "outn", "vdd", "0", "ibias", "vcmo"]
 MOS_QUANTITIES = ("gm", "gmb", "gds", "ids", "vgt", "cgg")
 F_GAIN = 1e6          # the gain row's frequency
 F_THD = 2e6           # thd_stretch's tone
+F_P1DB = 1e6          # the p1db bench's tone
+HOLD_F = (2 * F_P1DB, 2 * F_THD)   # the tones' second harmonics: where the CMFB's hold on the CM is read
 THD_CODE = 15
 THD_OUT_PEAK = 0.5    # V peak differential at the output
 SWEEP_CODES = (0, 10, 20, 30)
@@ -48,6 +51,8 @@ class BenchError(Exception):
 
 def spiceinit(folder: Path):
     """ngspice's start-up file in the run folder: the kit's OSDI models, one thread."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set: the kit's OSDI models are found under it")
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     if not osdi:
         raise BenchError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
@@ -340,13 +345,47 @@ def device_noise_deck(devices: list[netlist.Device], volts: dict[str, float]) ->
     return "\n".join(lines + [".endc"])
 
 
-def stage_sweep_deck(tap: int, v_cm_in: float, v_cm: float, span: float, name: str, points: int = 241) -> str:
+BIAS_PORTS = ("ib1", "ib2", "ib3", "ib4")   # the bias block's outputs: stage 1, stage 2, offset loop, buffer
+
+
+def bias_source(port: str) -> str:
+    """The bias block from its 20 uA, as in the chip: the block under test takes `port`, the other outputs a 1 V sink."""
+    sinks = "\n".join(f"vo_{p} {p} 0 1.0" for p in BIAS_PORTS if p != port)
+    return (f"ibias_src 0 ibias dc 20u\n{sinks}\n"
+            f"xbias ibias vcm vref vcmo {' '.join(BIAS_PORTS)} vdd 0 bias\n")
+
+
+def cm_response(name: str) -> list[str]:
+    """Control lines: the output CM per ampere into each output at each frequency of HOLD_F, as name_re_i, name_im_i."""
+    out = []
+    for i, f in enumerate(HOLD_F):
+        out += [f"ac lin 1 {f} {f}", "let c = (v(outp) + v(outn)) / 2",
+                "let q = real(c)", f'echo "{name}_re_{i} = $&q"', "let q = imag(c)", f'echo "{name}_im_{i} = $&q"']
+    return out
+
+
+def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: str, points: int) -> str:
+    """One gain stage, its bias current and vcm from the bias block: its DC transfer with the CMFB closed and held.
+
+    First the CMFB closed (the output common mode held at vcm at every input) and the CM
+    response to equal currents into both outputs at the tones' second harmonics; then
+    pgate held at its operating point through 1 mohm (the CMFB open) and both again. The
+    ratio of the two CM responses is 1 / (1 + T_cm).
+    """
     sel = "\n".join(f"vs{k} s{k} 0 {{vdd * {1 if k == tap else 0}}}" for k in range(1, 16))
     s = " ".join(f"s{k}" for k in range(1, 16))
-    return (f"vdd vdd 0 {{vdd}}\nvcm vcm 0 {v_cm}\nib 0 ib dc 20u\nvcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
+    ib = BIAS_PORTS[stage - 1]
+    sweep = f"dc vid {-span} {span} {2 * span / (points - 1)}"
+    return (f"vdd vdd 0 {{vdd}}\n{bias_source(ib)}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n{sel}\n"
-            f"xdut inp inn outp outn vdd 0 ib vcm {s} gain_stage\n"
-            f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite {name}.raw v(sig) v(outp) v(outn)\n.endc")
+            f"xdut inp inn outp outn vdd 0 {ib} vcm {s} gain_stage\n"
+            ".param vpg = 0 rpg = 1e15\nvpg pgh 0 {vpg}\nrpg xdut.pgate pgh {rpg}\n"
+            "icmp 0 outp dc 0 ac 1\nicmn 0 outn dc 0 ac 1\n"
+            + "\n".join([".control", sweep, f"write {name}.raw v(sig) v(outp) v(outn)", "op",
+                       "let vp = v(xdut.pgate)", 'echo "pgate = $&vp"', "alterparam vpg = $&vp", *cm_response("cm_closed"),
+                       "alterparam rpg = 1m", "reset", sweep,
+                       f"write {name}_held.raw v(sig) v(outp) v(outn)", *cm_response("cm_held"),
+                       ".endc"]))
 
 
 def vref_deck() -> str:
@@ -357,10 +396,11 @@ def vref_deck() -> str:
             ".control\nac dec 10 1e2 1e9\nwrite vref.raw v(vref)\n.endc")
 
 
-def buffer_sweep_deck(v_cm_in: float, span: float, points: int = 241) -> str:
-    return (f"vdd vdd 0 {{vdd}}\nib 0 ib dc 20u\nvcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
+def buffer_sweep_deck(v_cm_in: float, span: float, points: int) -> str:
+    """The output buffer, its bias current from the bias block, into the ADC load: differential DC transfer."""
+    return (f"vdd vdd 0 {{vdd}}\n{bias_source('ib4')}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n"
-            f"xdut inp inn outp outn vdd 0 ib out_buffer\ncadc outp outn 2p\n"
+            f"xdut inp inn outp outn vdd 0 ib4 out_buffer\ncadc outp outn 2p\n"
             f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite sweep_buf.raw v(sig) v(outp) v(outn)\n.endc")
 
 
@@ -515,17 +555,36 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
     return chip, geo, v_load, info
 
 
-def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> dict[str, tuple[np.ndarray, np.ndarray]]:
-    """DC transfer sweeps of each stage at taps 0 and 15 and of the buffer: input and output, differential."""
-    out = {}
+SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 15 spans about 100 points of each
+
+
+SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 15 spans about 100 points of each
+
+
+def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> tuple[model.Sweeps, dict[float, dict[str, float]]]:
+    """DC transfer sweeps of each stage at taps 0 and 15 (CMFB closed, and held as "_held") and of the buffer.
+
+    Also each stage's CM hold at each frequency of HOLD_F, |T_cm / (1 + T_cm)|, from the ratio
+    of its CM responses with the CMFB closed and held: {f: {block: hold}}.
+    """
+    out, hold = {}, {}
     for stage, cm_in in ((1, info["in_cm"][0]), (2, info["in_cm"][1])):
         for tap, span in ((0, 2.0), (15, 0.4)):
             name = f"sweep_s{stage}_t{tap}"
-            simulate(folder, name, stage_sweep_deck(tap, cm_in, info["vcm"], span, name), header, cells_path)
-            out[f"s{stage}_t{tap}"] = read_sweep(folder / f"{name}.raw")
-    simulate(folder, "sweep_buf", buffer_sweep_deck(info["out2_cm"], 2.0), header, cells_path)
+            points = int(round(2 * span / SWEEP_STEP[tap])) + 1
+            v = simulate(folder, name, stage_sweep_deck(stage, tap, cm_in, span, name, points), header, cells_path)
+            key = f"s{stage}_t{tap}"
+            out[key] = read_sweep(folder / f"{name}.raw")
+            out[f"{key}_held"] = read_sweep(folder / f"{name}_held.raw")
+            for i, f in enumerate(HOLD_F):
+                closed = complex(need(v, f"cm_closed_re_{i}", name), need(v, f"cm_closed_im_{i}", name))
+                held = complex(need(v, f"cm_held_re_{i}", name), need(v, f"cm_held_im_{i}", name))
+                if held == 0:
+                    raise BenchError(f"{name}: no common-mode response at {f:g} Hz with the CMFB held")
+                hold.setdefault(f, {})[key] = abs(1.0 - closed / held)
+    simulate(folder, "sweep_buf", buffer_sweep_deck(info["out2_cm"], 2.0, 1601), header, cells_path)
     out["buf"] = read_sweep(folder / "sweep_buf.raw")
-    return out
+    return out, hold
 
 
 def read_sweep(raw: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -544,10 +603,16 @@ def main() -> int:
     except KeyError as e:
         print(f"model bench: {e.args[0]} is not set (signoff sets it)", file=sys.stderr)
         return 2
+    except ValueError as e:
+        print(f"model bench: a corner setting that is not a number ({e})", file=sys.stderr)
+        return 2
+    if not os.environ.get("PDK_ROOT"):
+        print("model bench: PDK_ROOT is not set (the IHP SG13G2 kit's folder)", file=sys.stderr)
+        return 2
     try:
         spiceinit(folder)
         chip, geo, v_load, info = build(folder, header, cells_path, temp_c)
-        a = sweeps(folder, header, cells_path, info)
+        a, hold = sweeps(folder, header, cells_path, info)
         start = nodesets(folder / "op.raw")
         tran = simulate(folder, "chain", chain_deck(float(os.environ["SIGNOFF_VDD"]), start), header, cells_path)
         gain_tran = [need(tran, f"tran_{c}", "chain") for c in model.CODES]
@@ -555,8 +620,13 @@ def main() -> int:
         gain_model = [chip.gain_db(c, F_GAIN) for c in model.CODES]
         err = [m - t for m, t in zip(gain_model, gain_tran)]
         worst = int(np.argmax(np.abs(err)))
-        thd, amp = model.thd_model(a, THD_CODE, THD_OUT_PEAK)
-        p1 = model.p1db_model(a, 0)
+
+        def loop(n):
+            return chip.loop_return(THD_CODE, n * F_THD)
+        thd, amp = model.thd_model(a, THD_CODE, THD_OUT_PEAK, loop, hold[2 * F_THD])
+        thd_closed, _ = model.thd_model(a, THD_CODE, THD_OUT_PEAK, loop)
+        p1 = model.p1db_model(a, 0, hold=hold[2 * F_P1DB])
+        p1_closed = model.p1db_model(a, 0)
         noise = model.input_noise(chip, 30, F_GAIN)
         noise_nv = {k: math.sqrt(v) * 1e9 for k, v in noise.items()}
         noise_total = math.sqrt(model.total(noise)) * 1e9
@@ -579,6 +649,12 @@ def main() -> int:
           + ", ".join(f"{k} {1e3 * v:.2f}" for k, v in after.items()))
     print(f"gain_err_db = {abs(err[worst]):.4f}")
     print(f"gain_err_code = {worst}")
+    print(f"THD at {THD_OUT_PEAK} V peak, {F_THD / 1e6:g} MHz, code {THD_CODE} (model): {thd:.2f} dBc with each stage's "
+          f"CM hold at {2 * F_THD / 1e6:g} MHz (" + ", ".join(f"{k} {v:.3f}" for k, v in hold[2 * F_THD].items()) + "), "
+          f"{thd_closed:.2f} dBc with the CM held at every frequency; {1e3 * amp:.2f} mV peak in")
+    print(f"input P1dB at code 0, {F_P1DB / 1e6:g} MHz (model): {p1:.4f} V with each stage's CM hold at "
+          f"{2 * F_P1DB / 1e6:g} MHz (" + ", ".join(f"{k} {v:.3f}" for k, v in hold[2 * F_P1DB].items()) + "), "
+          f"{p1_closed:.4f} V with the CM held at every frequency")
     print(f"thd_dbc = {thd:.2f}")
     print(f"p1db_in_v = {p1:.4f}")
     print(f"noise_model_nv = {noise_total:.3f}")
@@ -590,6 +666,8 @@ def main() -> int:
     (folder / "model.json").write_text(json.dumps({
         "corner": corner, "codes": list(model.CODES), "gain_model_db": gain_model, "gain_tran_db": gain_tran,
         "gain_err_db": abs(err[worst]), "gain_err_code": worst, "thd_dbc": thd, "thd_in_peak_v": amp,
+        "thd_cm_closed_dbc": thd_closed, "p1db_cm_closed_v": p1_closed,
+        "cm_hold": {f"{f:g}": h for f, h in hold.items()},
         "p1db_in_v": p1, "noise_nv": noise_nv, "noise_total_nv": noise_total, "noise_bench_nv": noise_tran,
         "offset_before_mv": {k: 1e3 * v for k, v in before.items()}, "offset_before_mv_sigma": 1e3 * model.rss(before),
         "offset_after_mv": {k: 1e3 * v for k, v in after.items()}, "offset_after_mv_sigma": 1e3 * model.rss(after),

@@ -2,6 +2,10 @@
 
 import json
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +16,7 @@ from pga.model import Mos, Stage
 BIG = 1e9       # a conductance that makes its resistance vanish
 SMALL = 1e-18   # a conductance that makes its device an open
 RL = 6000.0
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def ideal_mos(gm=BIG, gds=SMALL) -> Mos:
@@ -179,3 +184,108 @@ def test_tap_nets_of_both_netlists():
     assert model_bench.tap_net("xdut.xs1.xdeg.t15p") == (15, "p")
     assert model_bench.tap_net("xdut.xs1.xdeg_t3n") == (3, "n")
     assert model_bench.tap_net("xdut.xs1.net_12_3") is None
+
+
+# distortion
+
+def straight(span=1.0, points=401, gain=1.0):
+    x = np.linspace(-span, span, points)
+    return x, gain * x
+
+
+def chain_of(stage2, stage1=None, buf=None) -> dict:
+    """Sweeps of code 15's blocks: stage 1 at tap 0, stage 2 at tap 15, the buffer."""
+    return {"s1_t0": stage1 or straight(), "s2_t15": stage2, "buf": buf or straight(2.0, 801)}
+
+
+def test_harmonics_of_a_sine_are_its_peak_amplitudes():
+    t = np.arange(model.PERIOD_POINTS) / model.PERIOD_POINTS
+    c = model.harmonics(0.3 * np.sin(2 * np.pi * t) + 0.01 * np.cos(2 * np.pi * 3 * t))
+    assert abs(c[0]) == pytest.approx(0.3, rel=1e-12)
+    assert abs(c[2]) == pytest.approx(0.01, rel=1e-12)
+    assert model.thd_of(c) == pytest.approx(20 * math.log10(0.01 / 0.3), abs=1e-9)
+
+
+def test_a_cubic_gives_its_known_thd_and_input():
+    a1, a3, out = 6.0, -4.0, 0.5
+    x = np.linspace(-0.4, 0.4, 801)
+    thd, amp = model.thd_model(chain_of((x, a1 * x + a3 * x ** 3)), 15, out)
+    # y = a1 A sin + a3 A^3 (3 sin - sin 3wt) / 4: fundamental a1 A + 3/4 a3 A^3, third a3 A^3 / 4
+    assert a1 * amp + 0.75 * a3 * amp ** 3 == pytest.approx(out, rel=1e-6)
+    assert thd == pytest.approx(20 * math.log10(abs(a3) * amp ** 3 / 4 / out), abs=0.01)
+    # the sign matters: an expanding cubic reaches the output with a smaller input
+    _, amp_up = model.thd_model(chain_of((x, a1 * x - a3 * x ** 3)), 15, out)
+    assert amp_up < out / a1 < amp
+    # a factor of two on a3 is 6.02 dB (at nearly the same input)
+    thd2, _ = model.thd_model(chain_of((x, a1 * x + 2 * a3 * x ** 3)), 15, out)
+    assert thd2 - thd == pytest.approx(6.02, abs=0.1)
+
+
+def test_an_even_order_and_the_offset_loop_give_their_known_thd():
+    b, out = 0.2, 0.5
+    x = np.linspace(-2, 2, 1601)
+    sw = chain_of(straight(0.4, 801, 5.0), buf=(x, x + b * x ** 2))
+    thd, amp = model.thd_model(sw, 15, out)
+    # x + b x^2 at peak A: second harmonic b A^2 / 2 over the fundamental A
+    assert thd == pytest.approx(20 * math.log10(b * out / 2), abs=0.01)
+    assert amp == pytest.approx(out / 5.0, rel=1e-6)
+    # a loop with 1 + T = 2 at every harmonic halves each one, and needs twice the input
+    thd_l, amp_l = model.thd_model(sw, 15, out, lambda n: 2.0)
+    assert thd_l - thd == pytest.approx(-6.02, abs=0.01)
+    assert amp_l == pytest.approx(2 * amp, rel=1e-9)
+
+
+def test_the_cm_hold_weighs_the_two_sweeps():
+    x = np.linspace(-0.4, 0.4, 801)
+    closed, held = (x, 6 * x - 4 * x ** 3), (x, 6 * x - 1 * x ** 3)
+    sw = chain_of(closed)
+    sw["s2_t15_held"] = held
+    sw["s1_t0_held"] = sw["s1_t0"]
+    for w, a3 in ((0.0, -1.0), (1.0, -4.0), (0.25, -1.75)):
+        _, y = model.curve_at_tone(sw, "s2_t15", {"s1_t0": w, "s2_t15": w})
+        assert np.allclose(y, 6 * x + a3 * x ** 3, atol=1e-12)
+    thd_free, _ = model.thd_model(sw, 15, 0.5, hold={"s1_t0": 0.0, "s2_t15": 0.0})
+    thd_closed, _ = model.thd_model(sw, 15, 0.5)
+    assert thd_closed - thd_free == pytest.approx(20 * math.log10(4), abs=0.15)
+
+
+def test_missing_or_garbled_block_results_fail():
+    x = np.linspace(-0.4, 0.4, 801)
+    good = chain_of((x, 6 * x - 4 * x ** 3))
+    with pytest.raises(model.ModelError):                 # no buffer sweep
+        model.thd_model({k: v for k, v in good.items() if k != "buf"}, 15, 0.5)
+    bad = dict(good)
+    y = 6 * x - 4 * x ** 3
+    y[400] = np.nan
+    bad["s2_t15"] = (x, y)
+    with pytest.raises(model.ModelError):                 # a NaN in a sweep
+        model.thd_model(bad, 15, 0.5)
+    bad["s2_t15"] = (x[::-1], 6 * x[::-1])
+    with pytest.raises(model.ModelError):                 # inputs not rising
+        model.thd_model(bad, 15, 0.5)
+    bad["s2_t15"] = (x[:5], 6 * x[:5])
+    with pytest.raises(model.ModelError):                 # too short
+        model.thd_model(bad, 15, 0.5)
+    with pytest.raises(model.ModelError):                 # the output needs more than the sweep spans
+        model.thd_model(chain_of((x, 0.5 * x)), 15, 0.5)
+    with pytest.raises(model.ModelError):                 # a hold without the held sweep
+        model.thd_model(good, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
+    held = dict(good, s1_t0_held=good["s1_t0"], s2_t15_held=(x[:-1], 6 * x[:-1]))
+    with pytest.raises(model.ModelError):                 # two sweeps on different inputs
+        model.thd_model(held, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
+    with pytest.raises(model.ModelError):                 # a hold missing for a stage
+        model.thd_model(dict(held, s2_t15_held=good["s2_t15"]), 15, 0.5, hold={"s2_t15": 0.3})
+
+
+def test_model_bench_without_the_kit_stops_with_one_line(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env.update(SIGNOFF_HEADER=str(tmp_path / "h.spice"), SIGNOFF_NETLIST=str(tmp_path / "c.spice"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_VDD="3.3", PYTHONPATH=str(ROOT))
+    for pdk in (None, str(tmp_path / "no_kit")):
+        if pdk:
+            env["PDK_ROOT"] = pdk
+        done = subprocess.run([sys.executable, "-m", "pga.model_bench"], cwd=ROOT, env=env,
+                              capture_output=True, text=True, timeout=60)
+        assert done.returncode != 0
+        assert "Traceback" not in done.stderr
+        assert len(done.stderr.strip().splitlines()) == 1 and "model bench:" in done.stderr
