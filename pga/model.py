@@ -374,21 +374,6 @@ def chain_cubic(sw: Sweeps, code: int, amp_in: float, hold: dict[str, float] | N
     return cascade(*out)
 
 
-def p1db_model(sw: Sweeps, code: int = 0, lo: float = 0.05, hi: float = 1.5,
-               hold: dict[str, float] | None = None) -> float:
-    """Input P1dB from the chain's cubic fitted over the P1dB amplitude itself: the root of P1dB(A) = A, by bisection."""
-    def excess(amp):
-        c1, c3 = chain_cubic(sw, code, amp, hold)
-        return (p1db_in(c1, c3) if c1 * c3 < 0 else math.inf) - amp
-
-    if not excess(lo) > 0 > excess(hi):
-        raise ModelError(f"no P1dB between {lo} and {hi} V from the chain's cubic")
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        lo, hi = (mid, hi) if excess(mid) > 0 else (lo, mid)
-    return 0.5 * (lo + hi)
-
-
 # distortion
 
 THD_HARMONICS = 5       # the 2nd to the 5th over the fundamental, as the thd bench counts them
@@ -473,27 +458,27 @@ def amp_for_fundamental(blocks: list[Transfer], out_peak: float) -> float:
 
 
 def curve_at_tone(sw: Sweeps, name: str, hold: dict[str, float] | None = None) -> tuple[np.ndarray, np.ndarray]:
-    """A block's DC transfer as a tone sees it: for a stage with hold, y_held + w (y_closed - y_held).
+    """A block's DC transfer as a tone sees it: for a stage with hold, y_open + w (y_closed - y_open).
 
     y_closed is the stage's DC transfer with its CMFB closed (the output CM held at vcm at
-    every input), y_held the one with pgate held at its operating point (the CM free). The CM
-    that the outputs' even orders make moves at twice the tone, where the CMFB holds only the
-    fraction w = |T_cm / (1 + T_cm)| of it (hold[name]). Without hold, or for the buffer, the
-    sweep itself.
+    every input), y_open the one with the CMFB open, pgate held at its operating point (the
+    CM free). The CM that the outputs' even orders make moves at twice the tone, where the
+    CMFB holds only the fraction w = |T_cm / (1 + T_cm)| of it (hold[name]). Without hold, or
+    for the buffer, the sweep itself.
     """
     if name not in sw:
         raise ModelError(f"no DC sweep of {name}")
     if hold is None or name == "buf":
         return sw[name]
-    if f"{name}_held" not in sw or name not in hold:
-        raise ModelError(f"{name}: no sweep with its CMFB held, or no CM hold at the tone")
-    (xc, yc), (xh, yh), w = sw[name], sw[f"{name}_held"], hold[name]
-    if np.shape(xc) != np.shape(xh) or not np.allclose(xc, xh, rtol=0, atol=1e-9):
+    if f"{name}_open" not in sw or name not in hold:
+        raise ModelError(f"{name}: no sweep with its CMFB open, or no CM hold at the tone")
+    (xc, yc), (xo, yo), w = sw[name], sw[f"{name}_open"], hold[name]
+    if np.shape(xc) != np.shape(xo) or not np.allclose(xc, xo, rtol=0, atol=1e-9):
         raise ModelError(f"{name}: its two DC sweeps are not on the same inputs")
     if not 0.0 <= w <= 2.0:
         raise ModelError(f"{name}: a CM hold of {w:.3g} is not a loop's |T / (1 + T)|")
-    yc, yh = np.asarray(yc, float), np.asarray(yh, float)
-    return np.asarray(xc, float), yh + w * (yc - yh)
+    yc, yo = np.asarray(yc, float), np.asarray(yo, float)
+    return np.asarray(xc, float), yo + w * (yc - yo)
 
 
 def chain_blocks(sw: Sweeps, code: int, hold: dict[str, float] | None = None) -> list[Transfer]:
@@ -519,6 +504,31 @@ def thd_model(sw: Sweeps, code: int, out_peak: float, loop_return=None,
         c[1:] = c[1:] / np.array([loop_return(n) for n in range(2, c.size + 1)])
         amp *= abs(loop_return(1))
     return thd_of(c), amp
+
+
+def p1db_model(sw: Sweeps, code: int = 0, hold: dict[str, float] | None = None) -> float:
+    """Input P1dB: the input peak whose fundamental through each block's DC transfer is 1 dB under A times the small-signal gain."""
+    blocks = chain_blocks(sw, code, hold)
+    gain = abs(np.prod([b.slope() for b in blocks]))
+    first = blocks[0]
+    lo, hi = 0.0, 0.999 * min(first.hi, -first.lo)
+    target = 10.0 ** (-1.0 / 20.0)
+
+    def ratio(a):
+        try:
+            return abs(harmonics(tone_through(blocks, a))[0]) / (a * gain)
+        except ModelError:
+            return 0.0                # a later block driven past its sweep: checked at the end
+    if not ratio(hi) < target:
+        raise ModelError(f"the chain compresses less than 1 dB within its first block's sweep (+-{hi:.3g} V)")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if ratio(mid) > target else (lo, mid)
+    amp = 0.5 * (lo + hi)
+    reached = abs(harmonics(tone_through(blocks, amp))[0]) / (amp * gain)   # a block past its sweep raises here
+    if abs(reached - target) > 1e-6:
+        raise ModelError("no 1 dB compression point within the sweeps")
+    return amp
 
 
 # mismatch

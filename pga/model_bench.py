@@ -365,7 +365,7 @@ def cm_response(name: str) -> list[str]:
 
 
 def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: str, points: int) -> str:
-    """One gain stage, its bias current and vcm from the bias block: its DC transfer with the CMFB closed and held.
+    """One gain stage, its bias current and vcm from the bias block: its DC transfer with the CMFB closed and open.
 
     First the CMFB closed (the output common mode held at vcm at every input) and the CM
     response to equal currents into both outputs at the tones' second harmonics; then
@@ -384,7 +384,7 @@ def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: st
             + "\n".join([".control", sweep, f"write {name}.raw v(sig) v(outp) v(outn)", "op",
                        "let vp = v(xdut.pgate)", 'echo "pgate = $&vp"', "alterparam vpg = $&vp", *cm_response("cm_closed"),
                        "alterparam rpg = 1m", "reset", sweep,
-                       f"write {name}_held.raw v(sig) v(outp) v(outn)", *cm_response("cm_held"),
+                       f"write {name}_open.raw v(sig) v(outp) v(outn)", *cm_response("cm_open"),
                        ".endc"]))
 
 
@@ -558,14 +558,11 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
 SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 15 spans about 100 points of each
 
 
-SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 15 spans about 100 points of each
-
-
 def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> tuple[model.Sweeps, dict[float, dict[str, float]]]:
-    """DC transfer sweeps of each stage at taps 0 and 15 (CMFB closed, and held as "_held") and of the buffer.
+    """DC transfer sweeps of each stage at taps 0 and 15 (CMFB closed, and open as "_open") and of the buffer.
 
     Also each stage's CM hold at each frequency of HOLD_F, |T_cm / (1 + T_cm)|, from the ratio
-    of its CM responses with the CMFB closed and held: {f: {block: hold}}.
+    of its CM responses with the CMFB closed and open: {f: {block: hold}}.
     """
     out, hold = {}, {}
     for stage, cm_in in ((1, info["in_cm"][0]), (2, info["in_cm"][1])):
@@ -575,13 +572,13 @@ def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> tuple[mo
             v = simulate(folder, name, stage_sweep_deck(stage, tap, cm_in, span, name, points), header, cells_path)
             key = f"s{stage}_t{tap}"
             out[key] = read_sweep(folder / f"{name}.raw")
-            out[f"{key}_held"] = read_sweep(folder / f"{name}_held.raw")
+            out[f"{key}_open"] = read_sweep(folder / f"{name}_open.raw")
             for i, f in enumerate(HOLD_F):
                 closed = complex(need(v, f"cm_closed_re_{i}", name), need(v, f"cm_closed_im_{i}", name))
-                held = complex(need(v, f"cm_held_re_{i}", name), need(v, f"cm_held_im_{i}", name))
-                if held == 0:
-                    raise BenchError(f"{name}: no common-mode response at {f:g} Hz with the CMFB held")
-                hold.setdefault(f, {})[key] = abs(1.0 - closed / held)
+                opened = complex(need(v, f"cm_open_re_{i}", name), need(v, f"cm_open_im_{i}", name))
+                if opened == 0:
+                    raise BenchError(f"{name}: no common-mode response at {f:g} Hz with the CMFB open")
+                hold.setdefault(f, {})[key] = abs(1.0 - closed / opened)
     simulate(folder, "sweep_buf", buffer_sweep_deck(info["out2_cm"], 2.0, 1601), header, cells_path)
     out["buf"] = read_sweep(folder / "sweep_buf.raw")
     return out, hold
@@ -625,8 +622,8 @@ def main() -> int:
             return chip.loop_return(THD_CODE, n * F_THD)
         thd, amp = model.thd_model(a, THD_CODE, THD_OUT_PEAK, loop, hold[2 * F_THD])
         thd_closed, _ = model.thd_model(a, THD_CODE, THD_OUT_PEAK, loop)
-        p1 = model.p1db_model(a, 0, hold=hold[2 * F_P1DB])
-        p1_closed = model.p1db_model(a, 0)
+        p1 = model.p1db_model(a, 0)
+        p1_hold = model.p1db_model(a, 0, hold[2 * F_P1DB])
         noise = model.input_noise(chip, 30, F_GAIN)
         noise_nv = {k: math.sqrt(v) * 1e9 for k, v in noise.items()}
         noise_total = math.sqrt(model.total(noise)) * 1e9
@@ -651,10 +648,10 @@ def main() -> int:
     print(f"gain_err_code = {worst}")
     print(f"THD at {THD_OUT_PEAK} V peak, {F_THD / 1e6:g} MHz, code {THD_CODE} (model): {thd:.2f} dBc with each stage's "
           f"CM hold at {2 * F_THD / 1e6:g} MHz (" + ", ".join(f"{k} {v:.3f}" for k, v in hold[2 * F_THD].items()) + "), "
-          f"{thd_closed:.2f} dBc with the CM held at every frequency; {1e3 * amp:.2f} mV peak in")
-    print(f"input P1dB at code 0, {F_P1DB / 1e6:g} MHz (model): {p1:.4f} V with each stage's CM hold at "
-          f"{2 * F_P1DB / 1e6:g} MHz (" + ", ".join(f"{k} {v:.3f}" for k, v in hold[2 * F_P1DB].items()) + "), "
-          f"{p1_closed:.4f} V with the CM held at every frequency")
+          f"{thd_closed:.2f} dBc with the CMFB holding the CM at every frequency; {1e3 * amp:.2f} mV peak in")
+    print(f"input P1dB at code 0, {F_P1DB / 1e6:g} MHz (model): {p1:.4f} V through the DC transfers, {p1_hold:.4f} V "
+          f"with each stage's CM hold at {2 * F_P1DB / 1e6:g} MHz ("
+          + ", ".join(f"{k} {v:.3f}" for k, v in hold[2 * F_P1DB].items()) + ")")
     print(f"thd_dbc = {thd:.2f}")
     print(f"p1db_in_v = {p1:.4f}")
     print(f"noise_model_nv = {noise_total:.3f}")
@@ -666,7 +663,7 @@ def main() -> int:
     (folder / "model.json").write_text(json.dumps({
         "corner": corner, "codes": list(model.CODES), "gain_model_db": gain_model, "gain_tran_db": gain_tran,
         "gain_err_db": abs(err[worst]), "gain_err_code": worst, "thd_dbc": thd, "thd_in_peak_v": amp,
-        "thd_cm_closed_dbc": thd_closed, "p1db_cm_closed_v": p1_closed,
+        "thd_cm_closed_dbc": thd_closed, "p1db_cm_hold_v": p1_hold,
         "cm_hold": {f"{f:g}": h for f, h in hold.items()},
         "p1db_in_v": p1, "noise_nv": noise_nv, "noise_total_nv": noise_total, "noise_bench_nv": noise_tran,
         "offset_before_mv": {k: 1e3 * v for k, v in before.items()}, "offset_before_mv_sigma": 1e3 * model.rss(before),

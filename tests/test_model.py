@@ -237,10 +237,10 @@ def test_an_even_order_and_the_offset_loop_give_their_known_thd():
 
 def test_the_cm_hold_weighs_the_two_sweeps():
     x = np.linspace(-0.4, 0.4, 801)
-    closed, held = (x, 6 * x - 4 * x ** 3), (x, 6 * x - 1 * x ** 3)
+    closed, opened = (x, 6 * x - 4 * x ** 3), (x, 6 * x - 1 * x ** 3)
     sw = chain_of(closed)
-    sw["s2_t15_held"] = held
-    sw["s1_t0_held"] = sw["s1_t0"]
+    sw["s2_t15_open"] = opened
+    sw["s1_t0_open"] = sw["s1_t0"]
     for w, a3 in ((0.0, -1.0), (1.0, -4.0), (0.25, -1.75)):
         _, y = model.curve_at_tone(sw, "s2_t15", {"s1_t0": w, "s2_t15": w})
         assert np.allclose(y, 6 * x + a3 * x ** 3, atol=1e-12)
@@ -268,13 +268,13 @@ def test_missing_or_garbled_block_results_fail():
         model.thd_model(bad, 15, 0.5)
     with pytest.raises(model.ModelError):                 # the output needs more than the sweep spans
         model.thd_model(chain_of((x, 0.5 * x)), 15, 0.5)
-    with pytest.raises(model.ModelError):                 # a hold without the held sweep
+    with pytest.raises(model.ModelError):                 # a hold without the open sweep
         model.thd_model(good, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
-    held = dict(good, s1_t0_held=good["s1_t0"], s2_t15_held=(x[:-1], 6 * x[:-1]))
+    opened = dict(good, s1_t0_open=good["s1_t0"], s2_t15_open=(x[:-1], 6 * x[:-1]))
     with pytest.raises(model.ModelError):                 # two sweeps on different inputs
-        model.thd_model(held, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
+        model.thd_model(opened, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
     with pytest.raises(model.ModelError):                 # a hold missing for a stage
-        model.thd_model(dict(held, s2_t15_held=good["s2_t15"]), 15, 0.5, hold={"s2_t15": 0.3})
+        model.thd_model(dict(opened, s2_t15_open=good["s2_t15"]), 15, 0.5, hold={"s2_t15": 0.3})
 
 
 def test_model_bench_without_the_kit_stops_with_one_line(tmp_path):
@@ -289,3 +289,13 @@ def test_model_bench_without_the_kit_stops_with_one_line(tmp_path):
         assert done.returncode != 0
         assert "Traceback" not in done.stderr
         assert len(done.stderr.strip().splitlines()) == 1 and "model bench:" in done.stderr
+
+
+def test_a_cubic_gives_its_known_p1db():
+    a1, a3 = 1.1, -0.3
+    x = np.linspace(-2, 2, 1601)
+    sw = {"s1_t0": (x, a1 * x + a3 * x ** 3), "s2_t0": straight(2.0, 801), "buf": straight(2.0, 801)}
+    assert model.p1db_model(sw, 0) == pytest.approx(model.p1db_in(a1, a3), rel=1e-6)
+    sw["s1_t0"] = (x, a1 * x - a3 * x ** 3)             # an expanding block never compresses
+    with pytest.raises(model.ModelError):
+        model.p1db_model(sw, 0)
