@@ -72,8 +72,8 @@ crossings: deps tools layout netlist
 	  $(SIGNOFF) sim crossings/pga_crossings.toml $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c; \
 	  $(SIGNOFF) sim crossings/pga_crossings.toml offset --corner $$c --samples 3 -j $(JOBS) --out build/crossings/$$c-offset; \
 	done
-	$(SIGNOFF) sim crossings/pga_crossings.toml headroom --corner cold --schematic -j $(JOBS) --out build/crossings/headroom
-	@cat build/crossings/headroom/spec/headroom/cold/post.log
+	$(SIGNOFF) sim crossings/pga_crossings.toml headroom --corner slow,cold --schematic -j $(JOBS) --out build/crossings/headroom
+	@cat build/crossings/headroom/spec/headroom/slow/post.log build/crossings/headroom/spec/headroom/cold/post.log
 
 # outside CI: code-30 gain and output offset (loop held open, loop closed) at tt, nominal and
 # over 40 mismatch samples, against the model's mismatch sigma

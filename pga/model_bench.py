@@ -352,7 +352,7 @@ def bias_source(port: str) -> str:
     """The bias block from its 20 uA, as in the chip: the block under test takes `port`, the other outputs a 1 V sink."""
     sinks = "\n".join(f"vo_{p} {p} 0 1.0" for p in BIAS_PORTS if p != port)
     return (f"ibias_src 0 ibias dc 20u\n{sinks}\n"
-            f"xbias ibias vcm vref vcmo {' '.join(BIAS_PORTS)} vdd 0 bias\n")
+            f"xbias ibias vcm1 vcm2 vref vcmo {' '.join(BIAS_PORTS)} vdd 0 bias\n")
 
 
 def cm_response(name: str) -> list[str]:
@@ -365,7 +365,7 @@ def cm_response(name: str) -> list[str]:
 
 
 def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: str, points: int) -> str:
-    """One gain stage, its bias current and vcm from the bias block: its DC transfer with the CMFB closed and open.
+    """One gain stage, its bias current and vcm1 or vcm2 from the bias block: DC transfer, CMFB closed and open.
 
     First the CMFB closed (the output common mode held at vcm at every input) and the CM
     response to equal currents into both outputs at the tones' second harmonics; then
@@ -378,7 +378,7 @@ def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: st
     sweep = f"dc vid {-span} {span} {2 * span / (points - 1)}"
     return (f"vdd vdd 0 {{vdd}}\n{bias_source(ib)}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n{sel}\n"
-            f"xdut inp inn outp outn vdd 0 {ib} vcm {s} gain_stage\n"
+            f"xdut inp inn outp outn vdd 0 {ib} vcm{stage} {s} gain_stage\n"
             ".param vpg = 0 rpg = 1e15\nvpg pgh 0 {vpg}\nrpg xdut.pgate pgh {rpg}\n"
             "icmp 0 outp dc 0 ac 1\nicmn 0 outn dc 0 ac 1\n"
             + "\n".join([".control", sweep, f"write {name}.raw v(sig) v(outp) v(outn)", "op",
@@ -392,7 +392,7 @@ def vref_deck() -> str:
     """The bias block alone, 1 A AC into vref: the output impedance that the offset loop's reference sees."""
     return ("vdd vdd 0 {vdd}\nibias_src 0 ibias dc 20u\n"
             "vo1 ib1 0 1.0\nvo2 ib2 0 1.0\nvo3 ib3 0 1.0\nvo4 ib4 0 1.0\n"
-            "xb ibias vcm vref vcmo ib1 ib2 ib3 ib4 vdd 0 bias\niz 0 vref dc 0 ac 1\n"
+            "xb ibias vcm1 vcm2 vref vcmo ib1 ib2 ib3 ib4 vdd 0 bias\niz 0 vref dc 0 ac 1\n"
             ".control\nac dec 10 1e2 1e9\nwrite vref.raw v(vref)\n.endc")
 
 
@@ -449,7 +449,7 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
         mos_list += s["pair"] + s["tails"] + s["sources"] + s["switches"]
     mos_list += bf["followers"] + bf["sinks"] + lp["aux"] + lp["aux_tails"] + lp["ota_in"] + lp["ota_mirror"]
     nets = ["vdd", "inp", "inn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n",
-            st[1]["pair"][0].nodes[2], "xdut.vcm"]
+            st[1]["pair"][0].nodes[2], "xdut.vcm1", "xdut.vcm2"]
     op = simulate(folder, "op", op_deck(mos_list, nets), header, cells_path)
     mos = {d.path: mos_of(op, i, d, "op") for i, d in enumerate(mos_list)}
     volts = {k[2:-1]: float(np.real(x[0])) for k, x in measure.read_plot(folder / "op.raw").vars.items()
@@ -551,7 +551,7 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
     info = {"rppd_sheet_ohm_sq": sheet, "rppd_head_ohm": head, "fit_resid_ohm": fit_resid,
             "string_fit_err_rel": fit_err, "c_int_f": c_int, "v": v, "sigma": asdict(sig),
             "in_cm": [0.5 * (v["inp"] + v["inn"]), 0.5 * (v["xdut.out1p"] + v["xdut.out1n"])],
-            "out2_cm": 0.5 * (v["xdut.out2p"] + v["xdut.out2n"]), "vcm": v["xdut.vcm"]}
+            "out2_cm": 0.5 * (v["xdut.out2p"] + v["xdut.out2n"]), "vcm": (v["xdut.vcm1"], v["xdut.vcm2"])}
     return chip, geo, v_load, info
 
 

@@ -13,7 +13,7 @@ ratio tracks over process and temperature.
  (DC-coupled,      ▲ corp/corn                            (NMOS source         │
   CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
                    └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm (0.7 VDD), vref (VDD/2), VCMO
+ bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
  code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
 ```
 
@@ -81,7 +81,7 @@ What is not met or not built yet is listed, each with its figure and reason, in
 | inp, inn | analog in | DC-coupled gates; common mode VCMO +- 0.1 V; differential DC at most +-5 mV |
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
-| vcmo | ref out | the chain's common mode (0.7 VDD) for the input driver; no DC load |
+| vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
 | s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
 
 ## Commands

@@ -115,15 +115,72 @@ The OTA: DC gain 107 dB (tt), 102 (slow), 110 (fast), 106 (cold); unity gain int
 
 ## Output buffer (cells/out_buffer.spice)
 
-Two NMOS source followers, each sunk by a 30-unit mirror from the block's 20 uA. Gain
-0.86 (body effect), output CM 1.24 V at typical and 0.99 V at the cold corner, 2 x 0.63 mA
-plus 20 uA = 1.29 mA at typical (operating points of the idd bench's deck, schematic).
-Pole 193 MHz into 4.2 pF a side (first-cut schematic run, tt).
+Two NMOS source followers, each sunk by a 30-unit mirror from the block's 20 uA. The
+mirror's diode (8u/1u) runs at half the density of a 4u/1u unit, so the sinks' Vdsat is
+about 0.7 times that of the other blocks' mirrors: the output CM fell from 0.99 V to
+0.74 V at 3.0 V when stage 2's CM moved to 0.6 VDD, and the sinks must keep room under
+the 0.25 V peak a side of the THD tone. Gain 0.86 (body effect), output CM 0.96 V at
+typical and 0.74 V at the slow and cold corners, 2 x 0.63 mA plus 20 uA at typical
+(operating points, `signoff sim` of a scratch .op deck, schematic). Pole about 190 MHz
+into 4.2 pF a side (first-cut schematic run, tt).
 
 ## Bias (cells/bias.spice)
 
 IBIAS feeds an NMOS diode; an NMOS copy feeds a PMOS diode whose four copies source
-20 uA into each block's own NMOS diode. One rppd divider of ten equal units gives
-vcm = 0.7 VDD and vref = 0.5 VDD (21 uA at 3.3 V); vcmo is vcm through 1.1 kohm for the
-input driver. Own current 41 uA; with the four outputs 0.12 mA. The block is not
-self-biased: it starts with the supply and the reference current (chain bench).
+20 uA into each block's own NMOS diode. One rppd divider of fifteen equal units gives
+vcmo's tap at 11/15 VDD, stage 1's common mode vcm1 = 2/3 VDD, stage 2's vcm2 = 0.6 VDD
+and vref = 7/15 VDD (21 uA at 3.3 V); vcmo is its tap through 1.1 kohm for the input
+driver. Own current 41 uA; with the four outputs 0.12 mA. The block is not self-biased:
+it starts with the supply and the reference current (chain bench). Why the three levels
+differ is in the section on the common modes below.
+
+## Common modes at 3.0 V (revision C)
+
+THD at 0.5 V peak differential output, 2 MHz and code 15 is set by stage 2, which swings
+0.3 V peak a side at its output, and at 125 C by its PMOS sources. With one common mode
+at 0.7 VDD (2.1 V at 3.0 V) they kept 0.9 V of Vsd, and the `thd` bench read -36.0 dBc at
+slow (-53.6 at tt). Their Vdsat is 0.62 V at slow and 0.46 V at cold, and the tails' 0.76 V
+and 0.58 V (operating points, schematic), so the stack has its least room at slow, at
+both ends.
+
+The levels were chosen from runs of the `thd` deck (extracted gain stage) and the
+`headroom` deck (schematic) at slow and cold, with each level forced by an ideal source in
+place of the divider in a scratch configuration outside the repository. One common mode
+for both stages, at VDD - V_top:
+
+| V_top at 3.0 V | THD slow, dBc | THD cold, dBc | P1dB slow, V | tails at slow, V beyond Vdsat |
+|---|---|---|---|---|
+| 0.9 (0.7 VDD) | -34.9 | -50.3 | - | - |
+| 1.0 | -42.9 | -58.4 | 0.87 | 0.08 |
+| 1.1 | -51.5 | -62.3 | 1.10 | 0.00 |
+| 1.2 | -56.9 | -63.7 | 1.19 | -0.08 |
+
+A single level that gives the PMOS sources their room leaves stage 2's tails, one Vgs under
+stage 1's output, in triode at the P1dB tone's peak (code 0, input at VCMO - 0.1 V). The
+levels are therefore split: stage 1's outputs (vcm1, stage 2's input) sit high enough for
+stage 2's tails, stage 2's outputs (vcm2) low enough for its PMOS sources, and vcmo above
+vcm1 for stage 1's tails. Stage 2's pair then sets the upper limit on vcm1: its Vds is
+vcm2 - vcm1 + Vgs, and the third harmonic at its output grows as that shrinks. Third
+harmonic at slow with vcmo at 2.2 V (same runs, per node):
+
+| vcm1, vcm2 at 3.0 V | HD3 at out1, dBc | HD3 at out2, dBc | THD at the pins, dBc |
+|---|---|---|---|
+| 2.1, 1.8 | -59.8 | -48.5 | -47.4 |
+| 2.0, 1.8 | -65.6 | -53.2 | -51.4 |
+| 1.9, 1.8 | -69.5 | -56.3 | -53.8 |
+| 1.8, 1.8 | -71.8 | -58.3 | -55.3 |
+| 2.0, 1.9 | -65.3 | -51.0 | -49.9 |
+| 1.9, 1.7 | -66.4 | -54.6 | -51.2 |
+
+At slow vcm1 has a window of about 70 mV: from 1.96 V, where stage 2's tails keep 0.1 V
+beyond Vdsat at the P1dB tone's peak, to about 2.03 V, where THD crosses -50 dBc. Both
+ends lie at the slow corner, and cold sits inside them, so a level that tracks the PMOS
+sources' Vdsat (a replica of the PMOS source, which moves about 0.16 V between hot and
+cold) would add nothing at 3.0 V. A fixed ratio of VDD holds the window and gives every
+level more room at 3.6 V. The divider sets vcmo, vcm1 and vcm2 at 11/15, 2/3 and 0.6 VDD
+(2.2, 2.0 and 1.8 V at 3.0 V).
+
+The buffer's output CM follows vcm2 down to 0.74 V at 3.0 V, and the offset loop's OTA
+(PMOS input) now sees its inputs there: its tail keeps 1.36 V of Vsd at slow, and its phase
+margin in the `ota_loop` bench, rerun at the new input level (0.25 VDD), is 74.3..82.6 deg
+over the four corners. The aux pair's gates sit at vref = 7/15 VDD (1.4 V at 3.0 V).

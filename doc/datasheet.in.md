@@ -14,7 +14,7 @@ temperature.
  (DC-coupled,      ▲ corp/corn                            (NMOS source         │
   CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
                    └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm (0.7 VDD), vref (VDD/2), VCMO
+ bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
  code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
 ```
 
@@ -34,7 +34,7 @@ temperature.
 | inp, inn | analog in | DC-coupled gates; common mode VCMO +- 0.1 V; differential DC at most +-5 mV |
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
-| vcmo | ref out | the chain's common mode (0.7 VDD) for the input driver; no DC load |
+| vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
 | s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
 
 ## Electrical characteristics
@@ -174,7 +174,7 @@ its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V).
 
 The inputs are DC-coupled gates (stage 1's pair, with its neutralisation capacitors). The
 driver must hold the input common mode within VCMO +- 0.1 V, taking it from the vcmo pin
-(vcm through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
+(a tap of the bias block's divider through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
 50 ohm each; the noise figures leave that source's own noise out. The `headroom` crossing
 (doc/crossings.md) runs the cold corner at VCMO - 0.1 V.
 
@@ -190,7 +190,8 @@ differential DC, up to +-5 mV of input DC (the `offset` bench runs every sample 
 
 The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss,
 the load of every bench; the bandwidth row is judged into it. The outputs are NMOS source
-followers on 0.63 mA sinks, at about vcm minus one Vgs. The benches load them with
+followers on 0.63 mA sinks, at stage 2's common mode (0.6 VDD) minus one Vgs: about 0.74 V at
+3.0 V and 0.96 V at 3.3 V (operating point, schematic, typical and slow corners). The benches load them with
 capacitance only; a resistive ADC input was not simulated.
 
 ### Gain selects

@@ -105,6 +105,16 @@ Fix: each device's drain noise from its own .noise at 0.1 and 1 MHz (10.76 again
 Why: every .ac after an alter solved the chip's operating point from zero, through source stepping.
 Fix: `.nodeset` on every node from the bench's first operating point (16 s for the 31 codes).
 
+## Revision C: THD at the slow corner
+
+**THD at 0.5 V peak differential output, 2 MHz, code 15 read -36.0 dBc at slow on transistors (`thd` bench; stretch -50).**
+Why: with one common mode at 0.7 VDD, stage 2's PMOS sources had 0.9 V of Vsd at 3.0 V and 125 C against a Vdsat of 0.62 V and the tone's 0.3 V peak a side.
+Fix: attempt 1, one common mode lowered to VDD - 1.2 V: -56.9 dBc at slow, but stage 2's tails went 0.08 V into triode at the P1dB tone's peak at slow (scratch runs, doc/blocks.md).
+
+**Attempt 2, split common modes (vcmo 0.75, stage 1 0.667, stage 2 0.583 VDD), read -49.8 dBc at slow and -55.8 at fast (was -63.7).**
+Why: stage 2's pair runs at Vds = vcm2 - vcm1 + Vgs, and 1/12 VDD between the levels left it 0.35 V at the tone's peak; its third harmonic rose as the PMOS sources' fell.
+Fix: attempt 3, 15 units (11/15, 2/3, 0.6 VDD) and buffer sinks at half density: -58.3 (tt), -51.9 (slow), -59.3 (fast), -60.4 dBc (cold), every tail and source at least 0.14 V beyond Vdsat at slow.
+
 ## Benches and measurement, open
 
 **At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast (sample 5 in the last run).**
