@@ -58,6 +58,34 @@ the PMOS sources give the loop a gain of about 10, so the crossover stays near 2
 Cc = 4.5 pF instead of tens of pF. Its offset moves only the output CM. Cc is drawn as
 four 27.35 um cmim units (4.57 pF), because the kit's generator draws at most 30 um.
 
+Revision C input noise (architecture, section 8). At 1 MHz, code 30, slow corner, by
+contributor (the noise bench's deck with each device's output noise, drawn stage
+extracted, revision B sizes): PMOS sources 7.52, tails 6.54, string 6.32, offset loop
+3.26, pair 3.24, loads 2.23, switches 0.79 nV/rtHz, 12.89 in all. The output-side
+currents (PMOS sources, tails, loads, offset loop) reach the input through the stage's
+Gm = 1/((1 + eta) Rd/2 + 1/gm + ...), and the string's own noise reaches it times
+1 + eta, the pair's body effect (1.19 hot: 3.1 nV/rtHz from each 313 ohm quarter of
+Rd_15 against its own 2.6). The sources' noise at fixed current goes as I/Vdsat, and
+3.0 V has no volts left for it once THD is mended:
+
+| lever, alone to 12 nV/rtHz at slow | needs | volts at slow / cold |
+|---|---|---|
+| PMOS sources longer or narrower | gm x 0.61 | Vdsat +0.40 / +0.30 V |
+| PMOS sources on rppd degeneration | 1.2 kohm | +0.45 / +0.5 V |
+| tails longer or on rppd | gm x 0.48 | +0.84 / +0.64 V |
+| offset loop removed altogether | - | not enough alone (12.47) |
+| spare with the PMOS-replica vcm, revision B sizes | - | -0.01 / +0.24 V |
+
+(Spare: PMOS margin at the THD tone's peak plus stage 1's tail margin at the P1dB tone's
+peak, less 0.1 V each; vcm forced to 3.0 V - Vdsat_P - 0.4 V in a scratch copy, 1.97 V at
+slow and 2.13 V at cold.) The loads and the string instead are shortened together
+(RL 0.75 x, string lengths 0.72 x): the code-30 gain stays, Gm at tap 15 rises, and every
+contribution above but the pair's falls: 10.29 nV/rtHz at slow. It costs no volts: the
+loads carry 55 uA more of the tail current at typical, the PMOS sources less (0.67 mA),
+and their Vdsat falls 15 mV. The rppd heads' resistance does not scale with length, so
+the short segments fall less (0.80 x at tap 14, 0.73 x at tap 15) and the steps spread;
+the taps are re-solved when the stage is redrawn.
+
 ## Offset loop (cells/dcoc.spice, miller_ota.spice)
 
 An rhigh/cmim integrator on one Miller OTA senses the chip outputs. Its output vint
