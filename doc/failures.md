@@ -20,7 +20,7 @@ Fix: tails, reference and CMFB sinks at L = 12 um: 12.3 nV/rtHz for the stage, 1
 **Input noise at slow 12.89 nV/rtHz against the stretch row's 12 (noise bench, extracted stage).**
 Why: the PMOS sources and the tails (56.6 and 42.8 of 166 nV^2/Hz) are referred to the input through the stage's Gm at tap 15, and at fixed current each needs more Vdsat than 3.0 V has once THD is mended (+0.40 and +0.84 V at slow for 12 alone; doc/blocks.md, gain stage).
 Fix: loads (RL 0.75 x) and string (lengths 0.72 x) shortened together: 10.29 nV/rtHz at slow, code-30 gain 30.25 dB at tt and 29.50 at slow, steps 0.90 .. 1.12 dB, bandwidth 28.9 MHz, CMFB margin 77.8 deg, P1dB 0.65 V, f_HP 63 kHz (worst corners; signoff sim on the drawn stage's extraction with the new lengths written into it, before the redraw).
-Also tried: the pair in isolation boxes with its bulk on its sources (kit's isolbox, no body effect; RL 0.85 x for the gain): 11.47 nV/rtHz at slow, and 0.17 V more for the tails at slow, but two boxes split the pair's common centroid; with the shortened resistors as well, 9.27 (deck only).
+Also tried: the pair in isolation boxes with its bulk on its sources (kit's isolbox, no body effect; RL 0.85 x for the gain): 11.47 nV/rtHz at slow, and 0.17 V more for the tails at slow, but two boxes split the pair's common centroid; with the shortened resistors as well (RL 0.64 x), 9.27 nV/rtHz at slow, 36.8 MHz, CMFB margin 80.8 deg.
 
 **First tap guess 2.3 dB low at tap 15.**
 Why: the gain's constant term was about 0.3 kohm (pair gds times RL' plus body effect), not the nominal 1/gm of 83 ohm.
