@@ -526,6 +526,9 @@ FIGURES = {
     "response_codes": ("chip", plots.chain_codes, ("model",),
                        "Response of the chain at codes 0, 10, 20 and 30 at tt "
                        "(chain_ac.raw of the model bench)."),
+    "response_corners": ("chip", plots.response_corners, ("response",),
+                         "Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, "
+                         "with each curve's peaking over its gain at 1 MHz."),
     "highpass": ("chip", plots.highpass, ("hp",),
                  "Gain relative to 1 MHz around the offset loop's high-pass corner, code 30, "
                  "at the four corners; the dots mark the -3 dB corners."),

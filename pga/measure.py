@@ -320,6 +320,19 @@ def bandwidth_3db(f, h, fref):
     return 10.0 ** _cross(lf, d, k[0], ref - HALF_POWER_DB)
 
 
+def peaking(f, h, fref):
+    """(peak, f_peak): the largest |h| at or above fref in dB over |h(fref)| (0 when none is higher)."""
+    f, h = _pair(f, h, "peaking: h")
+    fref = _in_range(f, fref, "peaking: fref")
+    db = gain_db(h)
+    ref = np.interp(np.log10(fref), np.log10(f), db)
+    up = f > fref
+    if not np.any(up) or db[up].max() <= ref:
+        return 0.0, float(fref)
+    k = int(np.argmax(np.where(up, db, -np.inf)))
+    return float(db[k] - ref), float(f[k])
+
+
 def highpass_corner(f, h, fref):
     """(fc, phase(fc) - phase(fref) in deg), fc the highest f < fref 3.0103 dB under |h(fref)|."""
     f, h = _pair(f, h, "highpass_corner: h")

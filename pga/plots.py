@@ -15,6 +15,7 @@ from pga import measure as m  # noqa: E402
 CORNERS = ("tt", "slow", "fast", "cold")
 FREF = 1e6
 MODEL_CODES = (0, 10, 20, 30)
+RESPONSE_CODES = (0, 15, 30)  # the response bench's codes, in its order
 
 
 def netlist_kind(run):
@@ -124,6 +125,36 @@ def chain_codes(run, out):
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_codes.png", dpi=90)
+    plt.close(fig)
+
+
+def response_corners(run, out):
+    """The chain's response at codes 0, 15, 30, one panel a corner, from the response bench."""
+    fig, axes = plt.subplots(2, 2, figsize=(7.5, 5.4), sharex=True, sharey=True)
+    for ax, c in zip(axes.ravel(), CORNERS):
+        path = run / "spec" / "response" / c / "response.raw"
+        plots = m.read_raw(path)
+        if len(plots) != len(RESPONSE_CODES):
+            raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(RESPONSE_CODES)} "
+                                 "(codes 0, 15, 30)")
+        for code, p in zip(RESPONSE_CODES, plots):
+            f = np.real(p.vec("frequency"))
+            h = chip_gain(p)
+            peak, _ = m.peaking(f, h, FREF)
+            ax.semilogx(f, m.gain_db(h), label=f"code {code}: peak {peak:.2f} dB")
+        ax.set_title(c, fontsize=8)
+        ax.set_xlim(1e5, 5e8)
+        ax.set_ylim(-15, 35)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7, loc="lower left")
+    for ax in axes[1]:
+        ax.set_xlabel("frequency (Hz)")
+    for ax in axes[:, 0]:
+        ax.set_ylabel("gain (dB)")
+    fig.suptitle("codes 0, 15, 30 at the four corners, peaking over the gain at 1 MHz "
+                 f"(response bench)\n{netlist_kind(run)}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "response_corners.png", dpi=90)
     plt.close(fig)
 
 

@@ -11,6 +11,7 @@ from pga import measure as m
 FREF = 1e6  # the specification's reference frequency for gain, bandwidth and noise
 FTHD = 2e6  # the THD row's tone
 THD_OUT = 0.5  # the THD row's output, V peak differential
+RESPONSE_CODES = (0, 15, 30)  # the response bench's codes, in its order
 
 
 def run_dir():
@@ -67,6 +68,20 @@ def bw():
     h = chip_gain(p)
     print(f"gain at 1 MHz: {m.gain_db(m.value_at(f, h, FREF)):.3f} dB")
     fig("bw_mhz", m.bandwidth_3db(f, h, FREF) / 1e6)
+
+
+def response():
+    plots = raw_plots("response", len(RESPONSE_CODES), "codes 0, 15, 30")
+    peaks = []
+    for code, p in zip(RESPONSE_CODES, plots):
+        f = np.real(p.vars["frequency"])
+        h = chip_gain(p)
+        peak, f_peak = m.peaking(f, h, FREF)
+        print(f"code {code:2d}: {m.gain_db(m.value_at(f, h, FREF)):.3f} dB at 1 MHz, peak "
+              f"{peak:.3f} dB at {f_peak / 1e6:.1f} MHz, -3 dB at "
+              f"{m.bandwidth_3db(f, h, FREF) / 1e6:.1f} MHz")
+        peaks.append(peak)
+    fig("peak_db", max(peaks))
 
 
 def hp():
@@ -244,7 +259,7 @@ def headroom():
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
-    "headroom": headroom, "stage_steps": stage_steps, "thd": thd,
+    "headroom": headroom, "stage_steps": stage_steps, "thd": thd, "response": response,
 }
 
 

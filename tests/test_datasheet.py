@@ -261,6 +261,34 @@ def test_response_at_four_codes_is_drawn(tmp_path):
     assert "(response_codes.png)" in text and str(src.chip) in text
 
 
+def lay_response(src, tmp_path, corners=("tt", "slow", "fast", "cold")):
+    run_deck("response.sp", tmp_path)
+    for c in corners:
+        folder = src.chip / "spec" / "response" / c
+        folder.mkdir(parents=True)
+        shutil.copy(tmp_path / "response.raw", folder / "response.raw")
+        (folder / "cells.spice").write_text(CHIP_CELLS.format(bench="response"))
+    (src.chip / "netlists").mkdir(exist_ok=True)
+    (src.chip / "netlists" / "gain_stage.spice").write_text("")
+    (src.chip / "netlists" / "bias.schematic.spice").write_text("")
+
+
+def test_response_at_three_codes_and_four_corners_is_drawn(tmp_path):
+    src = lay_runs(tmp_path)
+    lay_response(src, tmp_path)
+    text = ds.fill("{{figure response_corners}}\n", src)
+    png = src.doc / "response_corners.png"
+    assert png.read_bytes()[:4] == b"\x89PNG"
+    assert "(response_corners.png)" in text and "`response`" in text and CHIP_LABEL in text
+
+
+def test_response_missing_at_a_corner_fails(tmp_path):
+    src = lay_runs(tmp_path)
+    lay_response(src, tmp_path, corners=("tt", "slow", "fast"))
+    with pytest.raises(ds.DatasheetError, match="cold"):
+        ds.fill("{{figure response_corners}}\n", src)
+
+
 def test_histograms_and_snr_tables(tmp_path):
     src = lay_runs(tmp_path)
     with pytest.raises(ds.DatasheetError, match="histograms.csv"):

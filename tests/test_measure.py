@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from pga.measure import (
     HALF_POWER_DB, LoopSignError, MeasureError, Plot, bandwidth_3db, check_hp_phase, diff,
-    gain_db, gain_margin, highpass_corner, middlebrook, norton_loop_gain, p1db,
+    gain_db, gain_margin, highpass_corner, middlebrook, norton_loop_gain, p1db, peaking,
     phase_margin, read_plot, read_raw, settle_time, step_error_db, step_extremes, steps_db,
     thd_dbc,
     tone, unity_gain_freq, value_at, worst)
@@ -178,6 +178,36 @@ def test_bandwidth_never_reached_fails():
         bandwidth_3db(f, 1.0 / (1 + 1j * f / 1e7), 1e3)
     with pytest.raises(MeasureError):
         highpass_corner(f, 1.0 / (1 + 1j * f / 1e7), 1e5)
+
+
+def second_order_lowpass(f, f0, q, gain=2.0):
+    s = 1j * f / f0
+    return gain / (s * s + s / q + 1)
+
+
+def test_peaking_of_a_second_order_lowpass():
+    f = np.logspace(4, 9, 2001)
+    q = 1.0
+    peak, f_peak = peaking(f, second_order_lowpass(f, 50e6, q), 1e6)
+    # |h| peaks at gain q / sqrt(1 - 1/4q^2) (1.249 dB over the gain) at f0 sqrt(1 - 1/2q^2)
+    top = 2.0 * q / np.sqrt(1 - 1 / (4 * q * q))
+    want = 20 * np.log10(top / abs(second_order_lowpass(1e6, 50e6, q)))
+    assert peak == pytest.approx(want, abs=2e-3)
+    assert f_peak == pytest.approx(50e6 * np.sqrt(1 - 1 / (2 * q * q)), rel=1e-2)
+
+
+def test_peaking_of_a_response_that_only_falls_is_zero():
+    f = np.logspace(4, 9, 201)
+    assert peaking(f, second_order_lowpass(f, 50e6, 0.5), 1e6) == (0.0, 1e6)
+    assert peaking(f, 3.0 / (1 + 1j * f / 1e7), 1e6)[0] == 0.0
+
+
+def test_peaking_reads_only_above_fref_and_fails_outside_the_sweep():
+    f = np.logspace(4, 9, 201)
+    h = bandpass(f) * (1 + 0.5 * np.exp(-np.log10(f / 3e4) ** 2 / 0.01))  # a bump at 30 kHz
+    assert peaking(f, h, 1e6)[0] < 0.01
+    with pytest.raises(MeasureError):
+        peaking(f, h, 2e9)
 
 
 def dcoc_highpass(f, sense, a_fwd=10.0, fc=140e3):

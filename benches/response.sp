@@ -1,0 +1,24 @@
+response: the chain's small-signal response at codes 0, 15 and 30 into the ADC load (peaking, printed)
+.param code = 0
+.param thermo = 0
+.param vid_dc = 0
+.param acmag = 1
+.param vamp = 0
+.param fin = 1e6
+.param vcm_shift = 0
+
+vdd vdd 0 {vdd}
+ibias_src 0 ibias dc 20u
+.include ../cells/pga.spice
+.include lib/fixture.inc
+
+.control
+set appendwrite
+foreach c 0 15 30
+  alterparam code = $c
+  reset
+  ac dec 40 1e5 5e8
+  write response.raw v(inp) v(inn) v(outp) v(outn)
+end
+.endc
+.end

@@ -54,6 +54,8 @@ corners:
 
 {{figure response_codes}}
 
+{{figure response_corners}}
+
 {{figure highpass}}
 
 {{figure noise}}
