@@ -8,11 +8,14 @@ CROSS_CORNERS := ff_bcs_hot_lv tt_bcs_hot tt_wcs_cold sf fs
 JOBS ?= $(shell nproc)
 # the run that holds the noise spectra of the datasheet's curve (make noise-corners: build/noise)
 NOISE_RUN ?= build/signoff/pga
+# the run of the response bench at the four corners, which signoff run leaves out (no row judges
+# it): make response-corners
+RESPONSE_RUN ?= build/response
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 
 .PHONY: deps tools layout netlist sim test pytest signoff steps-thermo crossings mismatch-check plots \
-  datasheet noise-corners model-tt histograms snr clean
+  datasheet noise-corners response-corners model-tt histograms snr clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -100,11 +103,15 @@ snr: model-tt
 
 # doc/datasheet.md from doc/datasheet.in.md and the last signoff runs, with its curves
 datasheet: deps
-	$(PYTHON) -m pga.datasheet build/signoff/pga doc --noise $(NOISE_RUN)
+	$(PYTHON) -m pga.datasheet build/signoff/pga doc --noise $(NOISE_RUN) --response $(RESPONSE_RUN)
 
 # the noise spectrum at the four corners (signoff run holds it at slow, the row's corner alone)
 noise-corners: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml noise --corner tt,slow,fast,cold -j $(JOBS) --out build/noise
+
+# the response at codes 0, 15 and 30 at the four corners, with its largest peaking (peak_db)
+response-corners: deps tools layout netlist
+	$(SIGNOFF) sim signoff/pga.toml response --corner tt,slow,fast,cold -j $(JOBS) --out build/response
 
 # the three main curves alone, from the same run, without the model
 plots: deps

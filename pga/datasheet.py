@@ -1,6 +1,8 @@
 """The datasheet: doc/datasheet.in.md filled with tables and curves from the last sign-off runs.
 
-python3 -m pga.datasheet [RUN] [DOC]; RUN defaults to build/signoff/pga, DOC to doc.
+python3 -m pga.datasheet [RUN] [DOC]; RUN defaults to build/signoff/pga, DOC to doc. The response
+bench, which no row judges, is not in a sign-off run: its curve reads make response-corners'
+run (build/response).
 """
 
 import argparse
@@ -54,6 +56,7 @@ class Sources:
     chip_limits: Path
     stage_limits: Path
     drawn: Path | None = None  # where curves are drawn before they move to doc
+    response: Path = Path("build/response")
 
 
 def read_json(path):
@@ -526,7 +529,7 @@ FIGURES = {
     "response_codes": ("chip", plots.chain_codes, ("model",),
                        "Response of the chain at codes 0, 10, 20 and 30 at tt "
                        "(chain_ac.raw of the model bench)."),
-    "response_corners": ("chip", plots.response_corners, ("response",),
+    "response_corners": ("response", plots.response_corners, ("response",),
                          "Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, "
                          "with each curve's peaking over its gain at 1 MHz."),
     "highpass": ("chip", plots.highpass, ("hp",),
@@ -558,7 +561,7 @@ def figure(name, src):
         return f"![{caption}]({png.name})\n\n*{caption} Made by {draw}.*"
     out = src.drawn or src.doc
     png = out / f"{name}.png"
-    run = src.chip if which == "chip" else src.noise
+    run = {"chip": src.chip, "noise": src.noise, "response": src.response}[which]
     try:
         draw(run, out)
     except (m.MeasureError, KeyError, OSError) as exc:
@@ -606,6 +609,8 @@ def main(argv):
     ap.add_argument("doc", nargs="?", default="doc", type=Path)
     ap.add_argument("--stage", type=Path, help="the gain stage's run (default: RUN/../gain_stage)")
     ap.add_argument("--noise", type=Path, help="the run holding the noise spectra (default: RUN)")
+    ap.add_argument("--response", type=Path, default=Path("build/response"),
+                    help="the run of the response bench at the four corners (make response-corners)")
     ap.add_argument("--model-out", type=Path, default=Path("build/model"),
                     help="where make histograms and make snr leave their tables")
     ap.add_argument("--limits", type=Path, default=Path("signoff/pga.limits.toml"))
@@ -615,7 +620,8 @@ def main(argv):
     args = ap.parse_args(argv[1:])
     src = Sources(chip=args.run, stage=args.stage or args.run.parent / "gain_stage",
                   noise=args.noise or args.run, model_out=args.model_out, doc=args.doc,
-                  chip_limits=args.limits, stage_limits=args.stage_limits)
+                  chip_limits=args.limits, stage_limits=args.stage_limits,
+                  response=args.response)
     template = args.template or args.doc / "datasheet.in.md"
     output = args.output or args.doc / "datasheet.md"
     try:

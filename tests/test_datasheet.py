@@ -39,7 +39,8 @@ def lay_runs(tmp_path):
     return ds.Sources(chip=root / "pga", stage=root / "gain_stage", noise=root / "pga",
                       model_out=tmp_path / "build" / "model", doc=doc,
                       chip_limits=CASE / "pga.limits.toml",
-                      stage_limits=CASE / "gain_stage.limits.toml")
+                      stage_limits=CASE / "gain_stage.limits.toml",
+                      response=tmp_path / "build" / "response")
 
 
 def rows_by_parameter(src):
@@ -264,13 +265,13 @@ def test_response_at_four_codes_is_drawn(tmp_path):
 def lay_response(src, tmp_path, corners=("tt", "slow", "fast", "cold")):
     run_deck("response.sp", tmp_path)
     for c in corners:
-        folder = src.chip / "spec" / "response" / c
+        folder = src.response / "spec" / "response" / c
         folder.mkdir(parents=True)
         shutil.copy(tmp_path / "response.raw", folder / "response.raw")
         (folder / "cells.spice").write_text(CHIP_CELLS.format(bench="response"))
-    (src.chip / "netlists").mkdir(exist_ok=True)
-    (src.chip / "netlists" / "gain_stage.spice").write_text("")
-    (src.chip / "netlists" / "bias.schematic.spice").write_text("")
+    (src.response / "netlists").mkdir()
+    (src.response / "netlists" / "gain_stage.spice").write_text("")
+    (src.response / "netlists" / "bias.schematic.spice").write_text("")
 
 
 def test_response_at_three_codes_and_four_corners_is_drawn(tmp_path):
@@ -280,6 +281,7 @@ def test_response_at_three_codes_and_four_corners_is_drawn(tmp_path):
     png = src.doc / "response_corners.png"
     assert png.read_bytes()[:4] == b"\x89PNG"
     assert "(response_corners.png)" in text and "`response`" in text and CHIP_LABEL in text
+    assert str(src.response) in text
 
 
 def test_response_missing_at_a_corner_fails(tmp_path):

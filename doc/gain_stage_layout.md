@@ -45,9 +45,17 @@ Switch k sits in the channel under its taps t{k}p and t{k}n, and its gate runs d
 its select pin in Metal3. A dummy piece ends each row. The halves of a segment are not
 split between the rows, as the plan suggested: a split would cross the switch channel
 in every joint (30 crossings in the tap-1 path) and make the two chains cross once per
-segment. With the p and n halves of each segment at the same x, a gradient along the
-rows scales every Rd_k by one factor, and a gradient across the rows raises one side
-and lowers the other by the same amount, which cancels in Rd_k = p + n. The kit's
+segment. With the p and n halves of each segment at the same x, a gradient across the
+rows raises one side and lowers the other by the same amount, which cancels in
+Rd_k = p + n: it leaves one factor on every Rd_k and an imbalance between p and n. A
+gradient along the rows acts on p and n alike but on each segment by its own x, so it
+moves the steps a little. By the drawn positions (segment 15 centred 16 um from the row's
+start, the inner segment at 189 um; each segment taken at its halves' length-weighted
+centre, with G_k = RL'/(Rd_k/2 + 0.23 kohm)), 0.5 % per 100 um along the rows moves a
+stage's steps by at most 0.004 dB (step 0 to 1; 0.002 dB on average, 0.001 dB at 14 to 15)
+and its 15 dB span by 0.033 dB. The same gradient across the rows (23 um between the row
+centres) puts the factor 1 +- 0.0006 on every Rd_k (every tap 0.004 dB, every step
+0.0002 dB) and leaves 0.11 % between the p and n halves. The kit's
 generator centres each piece, so a length that is an odd multiple of 5 nm is drawn as
 two halves 5 nm apart (for example 5.150 and 5.160 um for segment 15); every segment's
 total equals the schematic's.
