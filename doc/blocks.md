@@ -59,29 +59,33 @@ Cc = 4.5 pF instead of tens of pF. Its offset moves only the output CM. Cc is dr
 four 27.35 um cmim units (4.57 pF), because the kit's generator draws at most 30 um.
 
 Response at the low codes (the `response` bench of signoff/pga.toml, .ac at codes 0, 15
-and 30 into the ADC load, both stages the extracted layout and the other blocks
-schematic; the experiments are that deck with one element changed). At code 0 the chain
-peaks 0.80 (tt), 1.00 (slow), 0.82 (fast) and 1.04 dB (cold) near 45 MHz. The cause is
-the fifteen tap switches, all off at tap 0: their drain and source capacitance hangs on
-every tap node and, above some tens of MHz, bypasses the segments between each tap and
-the middle of the 8.44 kohm string, so the degeneration falls and the stage gain rises. With the switch
+and 30 into the ADC load, both stages the extracted layout and the other blocks schematic;
+the experiments are that deck with one element changed). At code 0 the chain peaks 0.80
+(tt), 1.00 (slow), 0.82 (fast) and 1.04 dB (cold) near 45 MHz. The cause is the fifteen
+tap switches, all off at tap 0: their drain and source capacitance hangs on every tap node
+and, above some tens of MHz, bypasses the segments between each tap and the middle of the
+8.44 kohm string, so the degeneration falls and the stage gain rises. With the switch
 devices removed (code 0 needs none) the peaking is 0.00 dB at all four corners. Stage 1
 does not show it, because stage 2's input capacitance loads out1 (out1 over the input
 peaks 0.001 dB at tt); stage 2 drives only the buffer's gates, and out2 over the input
-peaks 1.09 dB at 59 MHz (tt), which the buffer's pole into the ADC load takes to 0.80 dB at the pins. The other
-suspects do not move it: without the neutralisation cmim 0.83 / 1.04 / 0.84 / 1.08 dB,
-with the aux gates held at AC ground 0.87 (tt) / 1.09 dB (cold), with pgate held 0.80 /
-1.04 dB, and an ideal buffer (gain 0.86, no pole) or no ADC load raise it (1.32 / 1.52
-and 1.06 / 1.26 dB at tt / cold). At code 15 the chain peaks 0.10 / 0.21 / 0.17 / 0.52 dB
-(cold: 15.5 MHz, out1 itself 1.68 dB at 22 MHz), and there the neutralisation is the
-cause: stage 2 at tap 15, with its cmim 1.7 times its Cgd, presents out1 with a smaller
-Miller load than at tap 0, and stage 1 at tap 0 peaks into it; without the cmim 0.004 dB
-at cold, with 10.6 um cmim 0.030 dB, at the cost of code 30's bandwidth (13.4 and 20.9 MHz
-at cold against 23.9). Code 30 peaks at most 0.09 dB (fast). The smallest fix found is
-one cmim of 5.6 x 5.6 um (about 50 fF) across out2p and out2n, between stage 2 and the
-buffer: code 0 peaks 0.22 / 0.38 / 0.28 / 0.37 dB and code 15 0.10 / 0.09 / 0.17 / 0.38
-dB, while the bw deck at code 30 reads 22.9 / 21.0 / 24.4 / 22.5 MHz against 24.1 / 22.2 /
-25.4 / 23.9 MHz as drawn. A 5 um cmim (about 40 fF) leaves 0.49 dB at slow and cold.
+peaks 1.09 dB at 59 MHz (tt), which the buffer's pole into the ADC load takes to 0.80 dB
+at the pins. The other suspects do not move it: without the neutralisation cmim 0.83 /
+1.04 / 0.84 / 1.08 dB, with the aux gates held at AC ground 0.87 (tt) / 1.09 dB (cold),
+with pgate held 0.80 / 1.04 dB, and an ideal buffer (gain 0.86, no pole) or no ADC load
+raise it (1.32 / 1.52 and 1.06 / 1.26 dB at tt / cold). At code 15 the chain peaks 0.10 /
+0.21 / 0.17 / 0.52 dB (cold: 15.5 MHz, out1 itself 1.68 dB at 22 MHz), and there the
+neutralisation is the cause: stage 2 at tap 15, with its cmim 1.7 times its Cgd, presents
+out1 with a smaller Miller load than at tap 0, and stage 1 at tap 0 peaks into it; without
+the cmim 0.004 dB at cold, with 10.6 um cmim 0.030 dB, at the cost of code 30's bandwidth
+(13.4 and 20.9 MHz at cold against 23.9). Code 30 peaks at most 0.09 dB (fast). The
+smallest fix found is one cmim of 5.6 x 5.6 um (about 50 fF) across out2p and out2n,
+between stage 2 and the buffer: code 0 peaks 0.22 / 0.38 / 0.28 / 0.37 dB and code 15 0.10
+/ 0.09 / 0.17 / 0.38 dB, while the bw deck at code 30 reads 22.9 / 21.0 / 24.4 / 22.5 MHz
+against 24.1 / 22.2 / 25.4 / 23.9 MHz as drawn. A 5 um cmim (about 40 fF) leaves 0.49 dB
+at slow and cold. The same deck at every code 0..30 at cold finds code 0 the largest (1.04
+dB), then codes 15 (0.52), 14 (0.26) and 16 (0.16 dB), every other code at most 0.09 dB;
+with the 5.6 um cmim the largest is 0.38 dB (code 15). Codes 0 and 15, the worst, are the
+bench's. The fix is not in the cells yet: as drawn, code 0 peaks over 1 dB at cold.
 
 ## Offset loop (cells/dcoc.spice, miller_ota.spice)
 

@@ -54,8 +54,8 @@ From signoff/pga.limits.toml.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Smallest adjacent gain step | codes 0 to 30, 1 MHz | 0.9527 (slow) | 0.9969 | 1.002 (cold) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
-| Largest adjacent gain step | codes 0 to 30, 1 MHz | 1.017 (slow) | 1.028 | 1.054 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9527 (slow) | 0.9969 | 1.002 (cold) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| Largest adjacent gain step | every code of the chip, 1 MHz | 1.017 (slow) | 1.028 | 1.054 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
 | -3 dB bandwidth | at code 30 into 2 pF differential | 22.23 (slow) | 24.06 | 25.42 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
 | Input-referred noise | at 1 MHz, code 30; slow only | - | - | 12.89 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | transistors (gain stage extracted, other blocks schematic) | `noise` |
 | Input 1 dB compression | peak differential, code 0, 1 MHz | 0.5709 (slow) | 0.9815 | 1.093 (fast) | V | >= 0.35 | transistors (gain stage extracted, other blocks schematic) | `p1db` |
@@ -69,7 +69,7 @@ From signoff/pga.limits.toml.
 | Phase margin of the integrator's Miller OTA in its own loop |  | 74.33 (fast) | 76.48 | 82.61 (cold) | deg | >= 60 | schematic | `ota_loop` |
 | Phase margin of the offset-cancellation loop | at code 30 | 90.81 (slow) | 91.07 | 91.19 (fast) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
 | Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 31.06 (slow) | 31.83 | 36.3 (cold) | dB | >= 10 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
-| Largest model-to-transistor gain difference over codes 0 to 30 | tt only | - | 0.1076 | - | dB | <= 0.3 at tt | model | `model` |
+| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.1076 | - | dB | <= 0.3 at tt | model | `model` |
 | Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.002165 (tt) | 0.002165 | 0.04436 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
 
 Min and max over the corners, each with its corner, and typ at tt. From the run build/signoff/pga (signoff 1.6c, verdict PASS), and for the one gain stage from the run build/signoff/gain_stage (signoff 1.6c, verdict PASS).
@@ -87,6 +87,10 @@ Min and max over the corners, each with its corner, and typ at tt. From the run 
 ![Response of the chain at codes 0, 10, 20 and 30 at tt (chain_ac.raw of the model bench).](response_codes.png)
 
 *Response of the chain at codes 0, 10, 20 and 30 at tt (chain_ac.raw of the model bench). Bench `model` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
+
+![Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz.](response_corners.png)
+
+*Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz. Bench `response` of the run build/response, transistors (gain stage extracted, other blocks schematic).*
 
 ![Gain relative to 1 MHz around the offset loop's high-pass corner, code 30, at the four corners; the dots mark the -3 dB corners.](highpass.png)
 
