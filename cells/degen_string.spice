@@ -2,7 +2,7 @@
 .subckt degen_string sp sn s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss
 
 * p side, source end first
-xrseg15pa sp seg15p_ab vss rppd w=5u l=5.155u b=0 $ 563.6 ohm a segment, solved on the loaded stage; halves a/b for the common centroid
+xrseg15pa sp seg15p_ab vss rppd w=5u l=5.155u b=0 $ 563.6 ohm a segment, solved on the loaded stage; halves a/b side by side in the p row, the n halves facing them
 xrseg15pb seg15p_ab t15p vss rppd w=5u l=5.155u b=0
 xrseg14pa t15p seg14p_ab vss rppd w=5u l=0.640u b=0 $ 94.5 ohm
 xrseg14pb seg14p_ab t14p vss rppd w=5u l=0.640u b=0
