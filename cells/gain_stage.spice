@@ -25,15 +25,15 @@ xcnn inn outn cap_cmim w=12u l=12u
 xdeg src_p src_n s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss degen_string
 
 * loads
-xrlp vdd outp vss rppd w=2u l=34.5u b=0 $ rl 4.5 kohm, 0.75 x with the string at 0.72 x: same gain, input noise at slow 12.9 -> 10.3 nv/rthz
-xrln vdd outn vss rppd w=2u l=34.5u b=0
+xrlp vdd outp vss rppd w=2u l=38.5u b=0 $ rl 5.0 kohm: with the string at 0.8 x revision b's, same gain and more gm at tap 15 (input noise); 0.8 keeps segment 14's halves at the rppd's 0.5 um
+xrln vdd outn vss rppd w=2u l=38.5u b=0
 
 * pmos current sources
 xmpp outp pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32 $ 0.67 ma at typical; l 4u halves gds, so ro >> rl at 3.0 v, 125 c
 xmpn outn pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32
 
 * cm sense
-xrsp outp cm vss rppd w=1u l=464u b=0 $ 120 kohm = 27 x rl: 1.9 % differential load
+xrsp outp cm vss rppd w=1u l=464u b=0 $ 120 kohm = 24 x rl: 2.1 % differential load
 xrsn outn cm vss rppd w=1u l=464u b=0
 xcsp outp cm cap_cmim w=4u l=4u $ 24 ff: flat sense to the cmfb crossover
 xcsn outn cm cap_cmim w=4u l=4u

@@ -203,16 +203,18 @@ proc draw_core {} {
   rect metal3 174.5 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
 
   # loads
-  set r [place sg13g2::rppd xrl 74.0 88.5 w 2 l 46 bar 0 nx 4]
+  # the top heads stay at the vdd strap; the bottom heads rise by what the loads lost (46 -> 38.5 um)
+  set dy [expr {46.0 - 38.5}]
+  set r [place sg13g2::rppd xrl 74.0 [expr {88.5 + $dy}] w 2 l 38.5 bar 0 nx 4]
   set rp [dict get $r pins]
   foreach i {0 3} {
     set hx [lindex [dict get $rp R1_$i] 0]
     rect metal1 [expr {$hx - 0.93}] 136.4 [expr {$hx + 0.93}] 137.4
     rect metal2 [expr {$hx - 0.93}] 135.5 [expr {$hx + 0.93}] 137.4
     rect via1 [expr {$hx - 0.9}] 136.8 [expr {$hx + 0.9}] 137.35
-    rect metal1 [expr {$hx - 0.93}] 87.6 [expr {$hx + 0.93}] 88.6
-    rect metal2 [expr {$hx - 0.93}] 87.6 [expr {$hx + 0.93}] 89.4
-    rect via1 [expr {$hx - 0.9}] 87.65 [expr {$hx + 0.9}] 88.2
+    rect metal1 [expr {$hx - 0.93}] [expr {87.6 + $dy}] [expr {$hx + 0.93}] [expr {88.6 + $dy}]
+    rect metal2 [expr {$hx - 0.93}] [expr {87.6 + $dy}] [expr {$hx + 0.93}] [expr {89.4 + $dy}]
+    rect via1 [expr {$hx - 0.9}] [expr {87.65 + $dy}] [expr {$hx + 0.9}] [expr {88.2 + $dy}]
   }
   foreach i {1 2} {
     set hx [lindex [dict get $rp R1_$i] 0]
@@ -222,11 +224,11 @@ proc draw_core {} {
   rect metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 137.85 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
   set h1 [lindex [dict get $rp R2_1] 0]
   set h2 [lindex [dict get $rp R2_2] 0]
-  rect metal2 [expr {$h1 - 0.93}] 84.0 [expr {$h1 + 0.93}] 89.4
+  rect metal2 [expr {$h1 - 0.93}] 84.0 [expr {$h1 + 0.93}] [expr {89.4 + $dy}]
   rect metal2 [expr {$h1 - 0.93}] 84.0 112.0 85.0
-  rect metal2 [expr {$h2 - 0.93}] 85.5 [expr {$h2 + 0.93}] 89.4
+  rect metal2 [expr {$h2 - 0.93}] 85.5 [expr {$h2 + 0.93}] [expr {89.4 + $dy}]
   rect metal2 [expr {$h2 - 0.93}] 85.5 105.0 86.4
-  rect metal1 78.0 81.0 80.5 88.5
+  rect metal1 78.0 81.0 80.5 [expr {88.5 + $dy}]
 
   # outputs and gates
   rect metal3 107.0 84.0 112.0 141.0
