@@ -27,10 +27,10 @@ xma_int   corn vintg src_int vss sg13_hv_nmos w=40u l=1u ng=4  $ 36 ua, gm 0.45 
 xma_ref   corp vrefg src_ref vss sg13_hv_nmos w=40u l=1u ng=4
 
 * aux degeneration
-xrd_i1    src_int deg_i   vss rppd w=1u l=38.8u b=0  $ 10 kohm unit, 40 kohm in all: f_hp 139 khz with r and c above
-xrd_i2    deg_i   deg_mid vss rppd w=1u l=38.8u b=0
-xrd_r2    deg_mid deg_r   vss rppd w=1u l=38.8u b=0
-xrd_r1    deg_r   src_ref vss rppd w=1u l=38.8u b=0
+xrd_i1    src_int deg_i   vss rppd w=1u l=31.3u b=0  $ 8 kohm unit, 32 kohm in all: f_hp ~125 khz at tt with the stage loads of 38.5 um
+xrd_i2    deg_i   deg_mid vss rppd w=1u l=31.3u b=0
+xrd_r2    deg_mid deg_r   vss rppd w=1u l=31.3u b=0
+xrd_r1    deg_r   src_ref vss rppd w=1u l=31.3u b=0
 
 * aux tails
 xmt_int   src_int ibias vss vss sg13_hv_nmos w=7u l=1u ng=1  $ 1.75 x the ota's 4u/1u diode: 35 ua; vdsat 0.27 v

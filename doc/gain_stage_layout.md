@@ -8,10 +8,10 @@ script draws three groups as cells and joins them in a routing channel:
 | group (file, cell) | devices | size |
 |---|---|---|
 | `layout/core.tcl`, `gs_core` | input pair, split tails and their reference diode, loads, neutralisation cmim, reference cmim | 185.0 x 141.0 um |
-| `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 204.0 x 47.9 um |
+| `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 195.0 x 47.9 um |
 | `layout/cmfb.tcl`, `gs_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 407.0 x 250.7 um (0.102 mm2) over its bounding box. Every device
+The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box. Every device
 comes from the kit's generator, and `layout/markers.py` adds the resistor markers that
 Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh with the
 Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
@@ -31,7 +31,7 @@ alternate A and B (ABABA, then BABAB on the next row), 40 + 40 fingers, with the
 reference diode in a middle row between two five-finger dummies and a one-finger
 dummy at each row end.
 
-**Loads.** One rppd group of four straight 2 um x 46 um resistors in one guard ring:
+**Loads.** One rppd group of four straight 2 um x 38.5 um resistors in one guard ring:
 dummy, xrlp, xrln, dummy. The loads are side by side, not split into ABBA halves,
 because a split adds contact-head resistance that the schematic does not have (about
 1 % of RL).
@@ -49,7 +49,7 @@ segment. With the p and n halves of each segment at the same x, a gradient acros
 rows raises one side and lowers the other by the same amount, which cancels in
 Rd_k = p + n: it leaves one factor on every Rd_k and an imbalance between p and n. A
 gradient along the rows acts on p and n alike but on each segment by its own x, so it
-moves the steps a little. By the drawn positions (segment 15 centred 16 um from the row's
+moves the steps a little. By the drawn positions (revision B's string: segment 15 centred 16 um from the row's
 start, the inner segment at 189 um; each segment taken at its halves' length-weighted
 centre, with G_k = RL'/(Rd_k/2 + 0.23 kohm)), 0.5 % per 100 um along the rows moves a
 stage's steps by at most 0.004 dB (step 0 to 1; 0.002 dB on average, 0.001 dB at 14 to 15)
@@ -57,8 +57,8 @@ and its 15 dB span by 0.033 dB. The same gradient across the rows (23 um between
 centres) puts the factor 1 +- 0.0006 on every Rd_k (every tap 0.004 dB, every step
 0.0002 dB) and leaves 0.11 % between the p and n halves. The kit's
 generator centres each piece, so a length that is an odd multiple of 5 nm is drawn as
-two halves 5 nm apart (for example 5.150 and 5.160 um for segment 15); every segment's
-total equals the schematic's.
+two halves 5 nm apart (for example 0.510 and 0.520 um for segment 14, whose halves sit at
+the rppd's 0.5 um minimum length); every segment's total equals the schematic's.
 
 **PMOS sources.** Two rows of 34 fingers (10 um x 4 um) in one NWell with a 1 um ntap
 ring; the drains run ABBA on one row and BAAB on the other, with a dummy finger (every
@@ -104,28 +104,36 @@ The rppd head contacts and the switch Ron belong to the device models and are le
 
 | tap | metal, ohm | tap | metal, ohm | tap | metal, ohm |
 |---|---|---|---|---|---|
-| 15 | 0.60 | 10 | 2.36 | 5 | 3.37 |
-| 14 | 1.00 | 9 | 2.67 | 4 | 3.59 |
-| 13 | 1.38 | 8 | 2.90 | 3 | 3.89 |
-| 12 | 1.74 | 7 | 3.09 | 2 | 3.94 |
-| 11 | 2.07 | 6 | 3.29 | 1 | 4.37 |
+| 15 | 0.56 | 10 | 2.32 | 5 | 3.30 |
+| 14 | 0.96 | 9 | 2.63 | 4 | 3.49 |
+| 13 | 1.34 | 8 | 2.86 | 3 | 3.77 |
+| 12 | 1.70 | 7 | 3.05 | 2 | 3.80 |
+| 11 | 2.03 | 6 | 3.23 | 1 | 4.19 |
 
-Every path is under 0.5 % of Rd_15 (5.65 ohm) at typical. The tap paths grow towards
-tap 1, where Rd_1 is 7.4 kohm, so the largest is 0.06 % of its own Rd. The kit gives no
-temperature coefficient for its metals in the files read; with an assumed 0.35 %/K,
-tap 15 reads about 0.8 ohm and tap 1 about 5.9 ohm at 125 C (0.08 % of Rd_1, about
-0.007 dB). The source routes from the pair to the string pins add 0.23 ohm (src_p) and
-0.32 ohm (src_n) inside `gs_core`, and the straps between the core and the string 0.12
-ohm a side (1.35 squares of Metal3), by the same sheet values. The whole tap-15 path,
-pair to pair, is then about 1.4 ohm and the tap-1 path 5.2 ohm at typical.
+The figures of revision B's string were computed joint by joint as above. Revision C
+shortened every segment (0.8 times the lengths) but kept the joints, the switches and
+the channel between the rows, so its rows are only 2 to 7 um shorter, since the gaps
+between the pieces are set by the switches' widths. The table above scales each of
+revision B's figures by the ratio of its tap's drawn distance from the row's start (the
+script's own placement, computed again for the new lengths), which the metal in each
+path follows. Every path is under 0.5 % of Rd_15 (4.75 ohm) at typical. The tap paths
+grow towards tap 1, where Rd_1 is 6.3 kohm, so the largest is 0.07 % of its own Rd. The
+kit gives no temperature coefficient for its metals in the files read; with an assumed
+0.35 %/K, tap 15 reads about 0.8 ohm and tap 1 about 5.7 ohm at 125 C (0.09 % of Rd_1,
+about 0.008 dB). The source routes from the pair to the string pins add 0.23 ohm (src_p)
+and 0.32 ohm (src_n) inside `gs_core`, and the straps between the core and the string
+0.12 ohm a side (1.35 squares of Metal3), by the same sheet values. The whole tap-15
+path, pair to pair, is then about 1.4 ohm and the tap-1 path 5.0 ohm at typical.
 
 ## Checks
 
 `signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
 (Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
 corners. On this revision it ends SIGNOFF PASS: no DRC error, 110 devices and 23 ports
-matched, and the largest deviation of a step from 1 dB on the extracted stage is 0.002
-(tt), 0.044 (slow), 0.036 (fast) and 0.018 dB (cold) against 0.3 dB. The planted fault
+matched, and the largest deviation of a step from 1 dB on the extracted stage is 0.043
+(tt), 0.083 (slow), 0.042 (fast) and 0.019 dB (cold) against 0.3 dB. The bench loads
+the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 as its
+load); the taps are solved for the chain, where one string serves both stages. The planted fault
 `channel_short` (tests/faults/channel_short.patch: the outp channel wire drawn 90 um too
 far left, over the outn riser and the ibias wire) is caught by lvs. The chip's figures
 on the extracted stage are in the README and `doc/design_review.rst`.
