@@ -8,9 +8,9 @@ CROSS_CORNERS := ff_bcs_hot_lv tt_bcs_hot tt_wcs_cold sf fs
 JOBS ?= $(shell nproc)
 # the run that holds the noise spectra of the datasheet's curve (make noise-corners: build/noise)
 NOISE_RUN ?= build/signoff/pga
-# the run of the response bench at the four corners, which signoff run leaves out (no row judges
-# it): make response-corners
-RESPONSE_RUN ?= build/response
+# the run that holds the response at the four corners: the sign-off run (row response_peak), or
+# make response-corners alone (build/response)
+RESPONSE_RUN ?= build/signoff/pga
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SRC := $(wildcard layout/*.tcl) layout/markers.py
 

@@ -158,7 +158,43 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - low (stretch)
      - None: at slow stage 2's DC transfer at tap 15 compresses at the 0.1 V peak its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V); the binding P1dB row is met (0.57 V). Listed in ``signoff/pending``.
      - The ``model`` bench at the four corners.
-     - -57.3 (tt), -33.8 (slow), -66.3 (fast), -53.4 (cold) dBc against -50.
+     - Revision B: -57.3 (tt), -33.8 (slow), -66.3 (fast), -53.4 (cold) dBc against -50. Revision C: met at every corner (R7).
+
+   * - R7. THD on transistors missed -50 dBc at slow (-36.0) and at cold (-50.6), and the model erred by 1.3 to 3.9 dB, reading cold met.
+     - medium (stretch)
+     - A transistor bench ``thd`` and the project's stretch row ``thd_tran``. The common modes split for the 3.0 V stack: stage 1 at 2/3 VDD, stage 2 at 0.6 VDD, vcmo at 11/15 VDD from one divider (a PMOS-source replica would add nothing: both limits on stage 1's level lie at slow, ``doc/blocks.md``); buffer sinks at half density. The model's THD now comes from each block's DC transfer with the bias block's currents and the CMFB's hold at the harmonics.
+     - ``thd`` and ``model`` at every corner; the ``headroom`` bench at slow and cold (``make crossings``).
+     - Transistors -58.7 (tt), -53.0 (slow), -59.5 (fast), -61.2 (cold) dBc; model -59.3, -53.9, -60.0, -61.7 dBc, within 0.9 dB of them (``signoff run``, gain stage extracted). Headroom in ``doc/crossings.md``. Three attempts in ``doc/failures.md``.
+   * - R8. Neither stretch row had a recorded attempt (noise 12.89 nV/rtHz at slow, THD above).
+     - medium (stretch)
+     - THD as in R7. Noise: each lever costed in volts at slow and cold (P3); the loads (46 -> 38.5 um) and the string (0.8 x) shortened together, which keeps the gain and raises the stage's Gm at tap 15 at no cost in volts; taps solved again on the chain and the stage redrawn.
+     - ``noise`` at slow; ``signoff run signoff/gain_stage.toml`` (DRC, LVS, stage_steps).
+     - Noise 11.36 nV/rtHz at slow (stretch 12: met), 9.46 at tt. Both stretch rows met; ``signoff/pending`` holds neither. Attempts in ``doc/failures.md``.
+   * - R9. Code 0 peaked +0.79 dB near 50 MHz, and no bench looked at any code but 30 above 1 MHz.
+     - low
+     - Cause found by removing one element at a time: the fifteen tap switches, all off at code 0, whose capacitance bypasses the string's inner segments above some tens of MHz; at code 15 the neutralisation, through the smaller Miller load of stage 2 at tap 15. No circuit change: with revision C's shorter string every peak is under 1 dB. A ``response`` bench and the project's row ``response_peak`` (at most 1 dB).
+     - ``response`` (codes 0, 15, 30) at every corner.
+     - Largest peak (code 0) 0.54 (tt), 0.60 (slow), 0.61 (fast), 0.80 dB (cold); code 15 at most 0.39 dB (cold), code 30 0.10 dB (``make response-corners`` on this revision, stage extracted). Revision B read 1.04 dB at cold. The curve is in the datasheet.
+   * - R10. The string's drawing (p and n halves in facing rows) departed from the plan's common centroid, and its comment said otherwise.
+     - low
+     - None in the layout: a cross-row gradient cancels in Rd_k = p + n. By the drawn positions, 0.5 % per 100 um along the rows moves a step by at most 0.004 dB (0.002 dB on average) and the 15 dB span by 0.033 dB; across the rows it leaves one factor 1 +- 0.0006 on every Rd_k and 0.11 % between the p and n halves. The comment in ``degen_string.spice`` now describes the drawing.
+     - Arithmetic from ``layout/string.tcl`` (``doc/gain_stage_layout.md``); ``stage_steps``.
+     - One stage's steps within 0.083 dB of 1 dB at the four corners (``signoff run signoff/gain_stage.toml``).
+   * - R11. ``pga/model_bench.py`` without PDK_ROOT ended in a Python traceback.
+     - low
+     - It stops with one line and exit status 2.
+     - ``tests/test_model.py``.
+     - Passes.
+   * - P3. The noise lever had no headroom left at 3.0 V.
+     - medium
+     - Each lever costed in volts at slow and cold before sizing (``doc/blocks.md``): PMOS sources +0.40 / +0.30 V, tails +0.84 / +0.64 V for 12 nV/rtHz alone, against no spare volts at slow. The lever taken costs none: the resistors in the gain ratio shortened together.
+     - ``noise`` at slow, ``headroom`` at slow and cold.
+     - 11.36 nV/rtHz at slow; every tail, PMOS source and switch keeps at least 0.1 V beyond saturation under both tones at slow and cold (``doc/crossings.md``).
+   * - C1. The new levels and sizes leave some operating points at the fast corner to ngspice's transient fallback.
+     - low
+     - None: the fallback's point is the designed one (at 3.6 V stage 2's outputs at 2.160 V = 0.6 VDD, the buffer's at 1.180 V, read from the steps deck's operating point alone), and every figure at fast lies in line with the other corners. ``gminsteps``, ``srcsteps`` and ``itl6`` did not make source stepping converge there.
+     - ``signoff run`` notes.
+     - steps, bw, hp, p1db, thd at fast and dcoc_loop at cold use it (``doc/failures.md``).
 
 Tool traps of the project's notes, checked
 ------------------------------------------

@@ -1,8 +1,8 @@
 """The datasheet: doc/datasheet.in.md filled with tables and curves from the last sign-off runs.
 
 python3 -m pga.datasheet [RUN] [DOC]; RUN defaults to build/signoff/pga, DOC to doc. The response
-bench, which no row judges, is not in a sign-off run: its curve reads make response-corners'
-run (build/response).
+curve reads --response: make response-corners' run (build/response), or the sign-off run, which
+holds the response bench at the four corners too.
 """
 
 import argparse

@@ -32,24 +32,26 @@ in the `model` bench. The full tables, min/typ/max, are in the
 
 | figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
-| adjacent gain step | 1 MHz, codes 0..30 | 0.997 .. 1.028 dB | 0.953 (slow) .. 1.054 (fast) dB | 0.7 .. 1.3 dB | `steps` |
-| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.28 dB | 29.32 (slow) .. 30.44 (fast) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
-| -3 dB bandwidth | code 30, 2 pF diff load | 24.1 MHz | 22.2 MHz (slow) | >= 15 MHz | `bw` |
-| input-referred noise | 1 MHz, code 30 | - | 12.9 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: missed) | `noise` (.noise) |
-| input P1dB | code 0, 1 MHz | 0.98 V peak diff | 0.57 V (slow) | >= 0.35 V | `p1db` (transient) |
-| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 3.12 mV | 3.12 mV (tt) | <= 25 mV | `offset` |
-| high-pass corner | code 30 | 127 kHz | 83 (cold) .. 164 (fast) kHz | 50 .. 400 kHz | `hp` |
-| supply current | 3.3 V, code 30 | 5.47 mA | - | <= 6 mA at tt | `idd` |
-| start-up | from a 1 us supply ramp | 2.7 us | 3.8 us (cold) | <= 50 us | `chain` |
-| CMFB phase margin | code 30, each stage in the chip | 75.0 deg | 71.3 deg (fast) | >= 60 deg | `cmfb_loop` |
+| adjacent gain step | 1 MHz, codes 0..30 | 0.957 .. 1.029 dB | 0.915 (slow) .. 1.063 (fast) dB | 0.7 .. 1.3 dB | `steps` |
+| gain at code 30 | 1 MHz tone, transient from a supply ramp | 29.97 dB | 29.50 (slow) .. 30.23 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
+| -3 dB bandwidth | code 30, 2 pF diff load | 27.6 MHz | 25.6 MHz (slow) | >= 15 MHz | `bw` |
+| input-referred noise | 1 MHz, code 30 | - | 11.36 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: met) | `noise` (.noise) |
+| input P1dB | code 0, 1 MHz | 0.84 V peak diff | 0.81 V (fast) | >= 0.35 V | `p1db` (transient) |
+| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 2.15 mV | 2.34 mV (slow) | <= 25 mV | `offset` |
+| high-pass corner | code 30 | 127 kHz | 83 (cold) .. 163 (fast) kHz | 50 .. 400 kHz | `hp` |
+| supply current | 3.3 V, code 30 | 5.45 mA | - | <= 6 mA at tt | `idd` |
+| start-up | from a 1 us supply ramp | 3.7 us | 4.8 us (cold) | <= 50 us | `chain` |
+| CMFB phase margin | code 30, each stage in the chip | 78.6 deg | 75.8 deg (fast) | >= 60 deg | `cmfb_loop` |
 | offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
-| offset-loop margins | code 30 | 91.1 deg, 31.8 dB | 90.8 deg, 31.1 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
-| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.002 dB from 1 dB | 0.044 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
-| model against transistors | largest gain difference, codes 0..30, 1 MHz | 0.108 dB (code 15) | 0.078 (cold) .. 0.118 (slow) dB | <= 0.3 dB at tt | `model` |
-| THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -57.3 dBc | -33.8 dBc (slow: missed) | stretch <= -50 | `model` |
-| input P1dB, model | code 0, from the chain's cubic | 0.94 V | 0.56 (slow) .. 1.02 (fast) V | (bench row above) | `model` |
-| input noise, model | code 30, 1 MHz, contributors in power | 10.76 nV/rtHz | - | (against `noise`: 10.79) | `model` |
-| output offset sigma, model | code 30; loop held open / closed | 149 / 1.34 mV | - | (transistors, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
+| offset-loop margins | code 30 | 91.0 deg, 32.2 dB | 90.9 deg, 31.0 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
+| THD | 0.5 V peak diff out, 2 MHz, code 15 | -58.7 dBc | -53.0 dBc (slow) | stretch <= -50 (project row) | `thd` (transient) |
+| response peaking | codes 0, 15, 30, above the 1 MHz gain | 0.54 dB | 0.80 dB (cold, code 0) | <= 1 dB (project row) | `response` (`make response-corners`) |
+| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.043 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
+| model against transistors | largest gain difference, codes 0..30, 1 MHz | 0.096 dB (code 15) | 0.070 (cold) .. 0.114 (slow) dB | <= 0.3 dB at tt | `model` |
+| THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -59.3 dBc | -53.9 dBc (slow) | stretch <= -50 | `model` |
+| input P1dB, model | code 0, the tone through each block's DC transfer | 0.85 V | 0.82 (fast) .. 0.95 (cold) V | (bench row above) | `model` |
+| input noise, model | code 30, 1 MHz, contributors in power | 9.43 nV/rtHz | 11.32 (slow) | (against `noise`: 9.46, 11.36) | `model` |
+| output offset sigma, model | code 30; loop held open / closed | 144 / 1.34 mV | - | (transistors, revision B, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
 
 Main curves (from the same run; written by `make plots`, pga/plots.py):
 [the code-30 response at the four corners](doc/response_code30.png),
@@ -63,7 +65,7 @@ The crossings of the specification's ranges (outside CI) are in
 ## The drawn gain stage
 
 `layout/gain_stage.tcl` draws one gain stage on the kit's Magic device generators:
-407 x 251 um (0.102 mm2). `signoff run signoff/gain_stage.toml` holds it to the kit's
+398 x 251 um (0.100 mm2). `signoff run signoff/gain_stage.toml` holds it to the kit's
 DRC deck, an LVS match and the one-stage step row at the four corners; it ends SIGNOFF
 PASS on this revision. Arrangement, metal in the tap paths and the extracted netlist:
 [doc/gain_stage_layout.md](doc/gain_stage_layout.md).
@@ -100,7 +102,9 @@ model's sigma.
 `signoff run` of each configuration, with its curves (pga/datasheet.py); the file is
 generated and never edited by hand. Its noise curve reads the sign-off run, which holds
 the noise spectrum at the slow corner alone; `make noise-corners` simulates it at the four
-corners into build/noise, and `make datasheet NOISE_RUN=build/noise` draws those.
+corners into build/noise, and `make datasheet NOISE_RUN=build/noise` draws those. The
+response at codes 0, 15 and 30 comes from the sign-off run (row response_peak), or from
+`make response-corners` alone (build/response) with `RESPONSE_RUN=build/response`.
 
 `sim` and `test` build what they need first: `make layout` (the GDS of the drawn stage,
 under build/layout, never committed) and `make netlist` (its extracted netlist with the

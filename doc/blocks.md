@@ -11,22 +11,28 @@ chip-level figures of the same quantities are in the README table and in
 The stage gain is G_k = RL'/(Rd_k/2 + 1/gm), with every resistor in the ratio (loads,
 string, CM sense) an rppd, so that the ratio tracks over process and temperature. The
 pair's output conductance (gds 0.36 mS at L = 0.45 um) adds to 1/gm: the fitted
-constant term is about 0.23 kohm (1/gm plus RL'/(gm ro)), not the nominal 83 ohm. The
-taps were therefore solved on the loaded stage (stage 1 loaded by a copy of the stage at
-tap 15, the aux-pair drains and 30 fF) by a per-tap Newton step, three iterations, at
-typical: every code lies within 0.001 dB of 0.7 + k dB. Rd_15 is 1.13 kohm and Rd_0
-8.44 kohm without Ron. The layout rounds every segment length to the 5 nm grid (at most
-0.6 % of the shortest half, 0.64 um).
+constant term is about 0.23 kohm (1/gm plus RL'/(gm ro)), not the nominal 83 ohm. In
+revision B the taps were solved on the loaded stage by a per-tap Newton step. Revision C
+(loads 38.5 um, string 0.8 times as long, for input noise) solves them on the chain at
+typical (schematic), because one string now serves two stages at different common modes
+and the offset loop lifts the 1 MHz gain more at the higher codes: the chain's `steps`
+deck with stage 1's and stage 2's outputs saved gives each stage's gain per tap, and a
+least-squares step on the errors of all 31 codes moves each tap's Rd, four iterations.
+At typical every code then lies within -0.067..+0.090 dB of c dB and the steps within
+0.959..1.027 dB on the schematic. Rd_15 is 0.95 kohm and Rd_0 7.15 kohm without Ron.
+Segment 14's halves (0.515 um) sit just above the rppd's 0.5 um minimum length, which
+sets how short the string can be. The layout rounds every segment length to the 5 nm grid.
 
 | block port | direction | level and load |
 |---|---|---|
-| inp, inn | in | pair gates, CM = vcm +- 0.1 V; Cgd 0.13 pF each, neutralised by 0.17 pF cross-coupled cmim |
+| inp, inn | in | pair gates, CM = vcmo +- 0.1 V (stage 1) or stage 1's vcm1; Cgd 0.13 pF each, neutralised by 0.225 pF cross-coupled cmim |
 | outp, outn | out | outp is the drain of the inn device; CM = vcm; load: the next stage or the buffer, plus the aux pair on stage 1 |
 | ibias | in | 20 uA into the 6.75u/12u reference diode, 1.43 V at typical |
-| vcm | in | 0.7 VDD, gate load only |
+| vcm | in | vcm1 = 2/3 VDD (stage 1) or vcm2 = 0.6 VDD (stage 2), gate load only |
 | s1..s15 | in | 0 / vdd, one-hot; s_k high sets k dB (plus 0.7 dB), none sets 0.7 dB |
 
-Switch widths scale as 1/Rd_k, so Ron_k stays about 1 % of Rd_k on every tap and a Ron
+Switch widths scale as 1/Rd_k, so Ron_k stays about 1 % of revision B's Rd_k (1.2 % of
+revision C's) on every tap and a Ron
 drift over corners moves all codes by nearly the same ratio. Ron_15 is 11 ohm at typical
 and 9 ohm cold; hot it rises about 50 %.
 
@@ -58,7 +64,7 @@ the PMOS sources give the loop a gain of about 10, so the crossover stays near 2
 Cc = 4.5 pF instead of tens of pF. Its offset moves only the output CM. Cc is drawn as
 four 27.35 um cmim units (4.57 pF), because the kit's generator draws at most 30 um.
 
-Revision C input noise (architecture, section 8). At 1 MHz, code 30, slow corner, by
+Input noise at the slow corner. At 1 MHz, code 30, by
 contributor (the noise bench's deck with each device's output noise, drawn stage
 extracted, revision B sizes): PMOS sources 7.52, tails 6.54, string 6.32, offset loop
 3.26, pair 3.24, loads 2.23, switches 0.79 nV/rtHz, 12.89 in all. The output-side
@@ -79,41 +85,47 @@ Rd_15 against its own 2.6). The sources' noise at fixed current goes as I/Vdsat,
 (Spare: PMOS margin at the THD tone's peak plus stage 1's tail margin at the P1dB tone's
 peak, less 0.1 V each; vcm forced to 3.0 V - Vdsat_P - 0.4 V in a scratch copy, 1.97 V at
 slow and 2.13 V at cold.) The loads and the string instead are shortened together
-(RL 0.75 x, string lengths 0.72 x): the code-30 gain stays, Gm at tap 15 rises, and every
-contribution above but the pair's falls: 10.29 nV/rtHz at slow. It costs no volts: the
-loads carry 55 uA more of the tail current at typical, the PMOS sources less (0.67 mA),
-and their Vdsat falls 15 mV. The rppd heads' resistance does not scale with length, so
-the short segments fall less (0.80 x at tap 14, 0.73 x at tap 15) and the steps spread;
-the taps are re-solved when the stage is redrawn.
+(revision C: RL 5.0 kohm from 38.5 um loads, string lengths 0.8 x): the code-30 gain
+stays, Gm at tap 15 rises, and every contribution above but the pair's falls. At slow, by
+the model bench's contributors (`signoff run` on this revision, redrawn stage extracted):
+PMOS sources 6.29, tails 5.45, string 5.72, offset loop 2.72, pair 3.19, loads 2.10,
+stage 2 1.83, switches 0.82, buffer 0.26 nV/rtHz, 11.32 in all against 11.36 from the
+noise bench (stretch 12). It costs no volts: the loads carry more of the tail current,
+the PMOS sources less, and their Vdsat falls. The rppd heads' resistance does not scale
+with length, so the short segments fall less than the long ones; the taps were solved
+again for the new lengths. A first try at 0.72 x (10.29 nV/rtHz at slow) left segment
+14's halves at 0.435 um, under the rppd's 0.5 um minimum length, which the layout
+cannot draw (`doc/failures.md`).
 
 Response at the low codes (the `response` bench of signoff/pga.toml, .ac at codes 0, 15
 and 30 into the ADC load, both stages the extracted layout and the other blocks schematic;
-the experiments are that deck with one element changed). At code 0 the chain peaks 0.80
-(tt), 1.00 (slow), 0.82 (fast) and 1.04 dB (cold) near 45 MHz. The cause is the fifteen
-tap switches, all off at tap 0: their drain and source capacitance hangs on every tap node
-and, above some tens of MHz, bypasses the segments between each tap and the middle of the
-8.44 kohm string, so the degeneration falls and the stage gain rises. With the switch
-devices removed (code 0 needs none) the peaking is 0.00 dB at all four corners. Stage 1
-does not show it, because stage 2's input capacitance loads out1 (out1 over the input
-peaks 0.001 dB at tt); stage 2 drives only the buffer's gates, and out2 over the input
-peaks 1.09 dB at 59 MHz (tt), which the buffer's pole into the ADC load takes to 0.80 dB
-at the pins. The other suspects do not move it: without the neutralisation cmim 0.83 /
-1.04 / 0.84 / 1.08 dB, with the aux gates held at AC ground 0.87 (tt) / 1.09 dB (cold),
-with pgate held 0.80 / 1.04 dB, and an ideal buffer (gain 0.86, no pole) or no ADC load
-raise it (1.32 / 1.52 and 1.06 / 1.26 dB at tt / cold). At code 15 the chain peaks 0.10 /
-0.21 / 0.17 / 0.52 dB (cold: 15.5 MHz, out1 itself 1.68 dB at 22 MHz), and there the
-neutralisation is the cause: stage 2 at tap 15, with its cmim 1.7 times its Cgd, presents
-out1 with a smaller Miller load than at tap 0, and stage 1 at tap 0 peaks into it; without
-the cmim 0.004 dB at cold, with 10.6 um cmim 0.030 dB, at the cost of code 30's bandwidth
-(13.4 and 20.9 MHz at cold against 23.9). Code 30 peaks at most 0.09 dB (fast). The
-smallest fix found is one cmim of 5.6 x 5.6 um (about 50 fF) across out2p and out2n,
-between stage 2 and the buffer: code 0 peaks 0.22 / 0.38 / 0.28 / 0.37 dB and code 15 0.10
-/ 0.09 / 0.17 / 0.38 dB, while the bw deck at code 30 reads 22.9 / 21.0 / 24.4 / 22.5 MHz
-against 24.1 / 22.2 / 25.4 / 23.9 MHz as drawn. A 5 um cmim (about 40 fF) leaves 0.49 dB
-at slow and cold. The same deck at every code 0..30 at cold finds code 0 the largest (1.04
-dB), then codes 15 (0.52), 14 (0.26) and 16 (0.16 dB), every other code at most 0.09 dB;
-with the 5.6 um cmim the largest is 0.38 dB (code 15). Codes 0 and 15, the worst, are the
-bench's. The fix is not in the cells yet: as drawn, code 0 peaks over 1 dB at cold.
+the experiments are that deck with one element changed, on revision B's stage). At code 0
+the chain peaked 0.80 (tt), 1.00 (slow), 0.82 (fast) and 1.04 dB (cold) near 45 MHz. The
+cause is the fifteen tap switches, all off at tap 0: their drain and source capacitance
+hangs on every tap node and, above some tens of MHz, bypasses the segments between each
+tap and the middle of the 8.44 kohm string, so the degeneration falls and the stage gain
+rises. With the switch devices removed (code 0 needs none) the peaking is 0.00 dB at all
+four corners. Stage 1 does not show it, because stage 2's input capacitance loads out1
+(out1 over the input peaks 0.001 dB at tt); stage 2 drives only the buffer's gates, and
+out2 over the input peaks 1.09 dB at 59 MHz (tt), which the buffer's pole into the ADC
+load takes to 0.80 dB at the pins. The other suspects do not move it: without the
+neutralisation cmim 0.83 / 1.04 / 0.84 / 1.08 dB, with the aux gates held at AC ground
+0.87 (tt) / 1.09 dB (cold), with pgate held 0.80 / 1.04 dB, and an ideal buffer (gain
+0.86, no pole) or no ADC load raise it (1.32 / 1.52 and 1.06 / 1.26 dB at tt / cold). At
+code 15 the chain peaks 0.10 / 0.21 / 0.17 / 0.52 dB (cold: 15.5 MHz, out1 itself 1.68 dB
+at 22 MHz), and there the neutralisation is the cause: stage 2 at tap 15, with its cmim
+1.7 times its Cgd, presents out1 with a smaller Miller load than at tap 0, and stage 1 at
+tap 0 peaks into it; without the cmim 0.004 dB at cold, with 10.6 um cmim 0.030 dB, at the
+cost of code 30's bandwidth (13.4 and 20.9 MHz at cold against 23.9). Code 30 peaks at
+most 0.09 dB (fast). The smallest fix found on revision B was one cmim of 5.6 x 5.6 um
+(about 50 fF) across out2p and out2n, between stage 2 and the buffer: code 0 peaked 0.22 /
+0.38 / 0.28 / 0.37 dB and code 15 0.10 / 0.09 / 0.17 / 0.38 dB, while the bw deck at code
+30 read 22.9 / 21.0 / 24.4 / 22.5 MHz against 24.1 / 22.2 / 25.4 / 23.9 MHz without it.
+Revision C's shorter string (7.15 kohm at tap 0 against 8.44) moves the switches' bypass
+up in frequency, and the chain no longer needs the cmim: code 0 peaks 0.54 (tt), 0.60
+(slow), 0.61 (fast) and 0.80 dB (cold), code 15 at most 0.39 dB (cold) and code 30 at most
+0.10 dB (`make response-corners` on this revision). The project's row `response_peak`
+holds the largest of the three codes under 1 dB at every corner.
 
 ## Offset loop (cells/dcoc.spice, miller_ota.spice)
 
@@ -218,7 +230,7 @@ levels are therefore split: stage 1's outputs (vcm1, stage 2's input) sit high e
 stage 2's tails, stage 2's outputs (vcm2) low enough for its PMOS sources, and vcmo above
 vcm1 for stage 1's tails. Stage 2's pair then sets the upper limit on vcm1: its Vds is
 vcm2 - vcm1 + Vgs, and the third harmonic at its output grows as that shrinks. Third
-harmonic at slow with vcmo at 2.2 V (same runs, per node):
+harmonic at slow with vcmo at 2.2 V (same runs, per node; revision B's stage and buffer):
 
 | vcm1, vcm2 at 3.0 V | HD3 at out1, dBc | HD3 at out2, dBc | THD at the pins, dBc |
 |---|---|---|---|
@@ -235,7 +247,10 @@ ends lie at the slow corner, and cold sits inside them, so a level that tracks t
 sources' Vdsat (a replica of the PMOS source, which moves about 0.16 V between hot and
 cold) would add nothing at 3.0 V. A fixed ratio of VDD holds the window and gives every
 level more room at 3.6 V. The divider sets vcmo, vcm1 and vcm2 at 11/15, 2/3 and 0.6 VDD
-(2.2, 2.0 and 1.8 V at 3.0 V).
+(2.2, 2.0 and 1.8 V at 3.0 V). With the buffer's sinks at half density and the redrawn
+stage, the `thd` bench reads -58.7 (tt), -53.0 (slow), -59.5 (fast) and -61.2 dBc (cold),
+and the model -59.3, -53.9, -60.0 and -61.7 dBc (`signoff run` on this revision, stage
+extracted). The headroom under both tones is in `doc/crossings.md`.
 
 The buffer's output CM follows vcm2 down to 0.74 V at 3.0 V, and the offset loop's OTA
 (PMOS input) now sees its inputs there: its tail keeps 1.36 V of Vsd at slow, and its phase

@@ -19,8 +19,12 @@ Fix: tails, reference and CMFB sinks at L = 12 um: 12.3 nV/rtHz for the stage, 1
 
 **Input noise at slow 12.89 nV/rtHz against the stretch row's 12 (noise bench, extracted stage).**
 Why: the PMOS sources and the tails (56.6 and 42.8 of 166 nV^2/Hz) are referred to the input through the stage's Gm at tap 15, and at fixed current each needs more Vdsat than 3.0 V has once THD is mended (+0.40 and +0.84 V at slow for 12 alone; doc/blocks.md, gain stage).
-Fix: loads (RL 0.75 x) and string (lengths 0.72 x) shortened together: 10.29 nV/rtHz at slow, code-30 gain 30.25 dB at tt and 29.50 at slow, steps 0.90 .. 1.12 dB, bandwidth 28.9 MHz, CMFB margin 77.8 deg, P1dB 0.65 V, f_HP 63 kHz (worst corners; signoff sim on the drawn stage's extraction with the new lengths written into it, before the redraw).
-Also tried: the pair in isolation boxes with its bulk on its sources (kit's isolbox, no body effect; RL 0.85 x for the gain): 11.47 nV/rtHz at slow, and 0.17 V more for the tails at slow, but two boxes split the pair's common centroid; with the shortened resistors as well (RL 0.64 x), 9.27 nV/rtHz at slow, 36.8 MHz, CMFB margin 80.8 deg.
+Fix: attempt 1, loads (RL 0.75 x) and string (lengths 0.72 x) shortened together: 10.29 nV/rtHz at slow, steps 0.90 .. 1.12 dB, bandwidth 28.9 MHz, CMFB margin 77.8 deg, P1dB 0.65 V, f_HP 63 kHz (worst corners; the old extraction with the new lengths written into it).
+Attempt 2, not taken: the pair in isolation boxes with its bulk on its sources (kit's isolbox, no body effect; RL 0.85 x for the gain): 11.47 nV/rtHz at slow, and 0.17 V more for the tails at slow, but two boxes split the pair's common centroid; with the shortened resistors as well (RL 0.64 x), 9.27 nV/rtHz at slow, 36.8 MHz, CMFB margin 80.8 deg.
+
+**At the redraw segment 14's halves (0.435 um) fell under the rppd's 0.5 um minimum length, and LVS failed (the generator draws 0.5 um).**
+Why: the step between taps 15 and 14 needs about 12 % of Rd_15/2 + 1/gm', and 0.72 x the string left 73 ohm for it, 80 ohm being the least that two 0.5 um halves give.
+Fix: attempt 3, string 0.8 x and loads 38.5 um, taps solved again on the chain at typical: 11.36 nV/rtHz at slow (stretch 12: met), steps 0.915 .. 1.063 dB, code-30 gain 29.50 dB at slow (signoff run, redrawn stage extracted); f_HP fell with RL', so the aux degeneration went from 40 to 32 kohm (126.5 kHz at tt).
 
 **First tap guess 2.3 dB low at tap 15.**
 Why: the gain's constant term was about 0.3 kohm (pair gds times RL' plus body effect), not the nominal 1/gm of 83 ohm.
@@ -121,6 +125,10 @@ Why: stage 2's pair runs at Vds = vcm2 - vcm1 + Vgs, and 1/12 VDD between the le
 Fix: attempt 3, 15 units (11/15, 2/3, 0.6 VDD) and buffer sinks at half density: -58.3 (tt), -51.9 (slow), -59.3 (fast), -60.4 dBc (cold), every tail and source at least 0.14 V beyond Vdsat at slow.
 
 ## Benches and measurement, open
+
+**After the revision C redraw, source stepping fails at the fast corner in the steps, bw, hp, p1db and thd decks, and in dcoc_loop at cold (signoff run notes); the transient fallback gives their operating points.**
+Why: not found. `gminsteps=50 srcsteps=50`, `srcsteps=200` and `itl1=5000 itl6=500` on a copy of the steps deck at fast all failed the same way.
+Not fixed: the fallback's point is the designed one (stage 2's outputs at 2.160 V = 0.6 VDD at 3.6 V, the buffer's at 1.180 V), and every figure at fast lies in line with the other corners.
 
 **At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast (sample 5 in the last run).**
 Why: Newton, gmin and source stepping fail on that netlist at cold; on the schematic they converged in the earlier sign-off runs.
