@@ -165,10 +165,14 @@ times |H(f)|^2 integrated over 0.4 to 15 MHz (the high-pass row's top to the ban
 row); the output-stage poles are left out. The signal and HD3 come from the chain's
 cubic, each block fitted over the amplitude that reaches it.
 
-THD at 0.5 V peak differential output, 2 MHz, code 15 (the stretch row thd_stretch, from
-the cubic): -57.3 dBc at tt, -66.3 at fast, -53.4 at cold, and -33.8 dBc at slow, where it
-misses -50: at slow, stage 2's DC transfer at tap 15 already compresses at the 0.1 V peak
-its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V).
+THD at 0.5 V peak differential output, 2 MHz, code 15 (the stretch row thd_stretch) comes
+from a separate path of the model: the 0.5 V tone taken back through the buffer's and each
+stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
+by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
+offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
+transient (`thd` bench): -58.7 (tt), -53.0 (slow), -59.5 (fast) and -61.2 dBc (cold),
+within 0.9 dB of the model at each corner (`signoff run signoff/pga.toml` on this
+revision, gain stage extracted).
 
 ## Application notes
 
@@ -178,7 +182,7 @@ The inputs are DC-coupled gates (stage 1's pair, with its neutralisation capacit
 driver must hold the input common mode within VCMO +- 0.1 V, taking it from the vcmo pin
 (a tap of the bias block's divider through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
 50 ohm each; the noise figures leave that source's own noise out. The `headroom` crossing
-(doc/crossings.md) runs the cold corner at VCMO - 0.1 V.
+(doc/crossings.md) runs the slow and cold corners at VCMO - 0.1 V.
 
 ### Input DC
 

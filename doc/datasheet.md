@@ -15,7 +15,7 @@ temperature.
  (DC-coupled,      ▲ corp/corn                            (NMOS source         │
   CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
                    └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm (0.7 VDD), vref (VDD/2), VCMO
+ bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
  code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
 ```
 
@@ -35,7 +35,7 @@ temperature.
 | inp, inn | analog in | DC-coupled gates; common mode VCMO +- 0.1 V; differential DC at most +-5 mV |
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
-| vcmo | ref out | the chain's common mode (0.7 VDD) for the input driver; no DC load |
+| vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
 | s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
 
 ## Electrical characteristics
@@ -54,23 +54,23 @@ From signoff/pga.limits.toml.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9527 (slow) | 0.9969 | 1.002 (cold) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
-| Largest adjacent gain step | every code of the chip, 1 MHz | 1.017 (slow) | 1.028 | 1.054 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
-| -3 dB bandwidth | at code 30 into 2 pF differential | 22.23 (slow) | 24.06 | 25.42 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
-| Input-referred noise | at 1 MHz, code 30; slow only | - | - | 12.89 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | transistors (gain stage extracted, other blocks schematic) | `noise` |
-| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.5709 (slow) | 0.9815 | 1.093 (fast) | V | >= 0.35 | transistors (gain stage extracted, other blocks schematic) | `p1db` |
-| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.001344 (tt) | 1.281 | 3.122 (tt) | mV | <= 25 | transistors (gain stage extracted, other blocks schematic) | `offset` |
-| High-pass corner | at code 30 | 82.6 (cold) | 126.8 | 164.2 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
-| Supply current | at 3.3 V; tt only | - | 5.473 | - | mA | <= 6 at tt | transistors (gain stage extracted, other blocks schematic) | `idd` |
-| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -66.29 (fast) | -57.32 | -33.77 (slow) | dBc | <= -50 (stretch) | model | `model` |
-| Whole-chain gain | at code 30, 1 MHz, transient | 29.32 (slow) | 30.27 | 30.44 (fast) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | transistors (gain stage extracted, other blocks schematic) | `chain` |
-| Time from the end of the supply ramp until the output is settled |  | 2.583 (fast) | 2.747 | 3.818 (cold) | us | <= 50 | transistors (gain stage extracted, other blocks schematic) | `chain` |
-| Phase margin of the gain stage's common-mode loop |  | 71.28 (fast) | 74.96 | 79.52 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `cmfb_loop` |
-| Phase margin of the integrator's Miller OTA in its own loop |  | 74.33 (fast) | 76.48 | 82.61 (cold) | deg | >= 60 | schematic | `ota_loop` |
-| Phase margin of the offset-cancellation loop | at code 30 | 90.81 (slow) | 91.07 | 91.19 (fast) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
-| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 31.06 (slow) | 31.83 | 36.3 (cold) | dB | >= 10 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
-| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.1076 | - | dB | <= 0.3 at tt | model | `model` |
-| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.002165 (tt) | 0.002165 | 0.04436 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
+| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.915 (slow) | 0.9572 | 0.9805 (cold) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| Largest adjacent gain step | every code of the chip, 1 MHz | 0.9998 (slow) | 1.029 | 1.063 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| -3 dB bandwidth | at code 30 into 2 pF differential | 25.55 (slow) | 27.62 | 29.16 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
+| Input-referred noise | at 1 MHz, code 30; slow only | - | - | 11.36 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | transistors (gain stage extracted, other blocks schematic) | `noise` |
+| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8146 (fast) | 0.8443 | 0.9407 (cold) | V | >= 0.35 | transistors (gain stage extracted, other blocks schematic) | `p1db` |
+| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.00957 (tt) | 1.005 | 2.34 (slow) | mV | <= 25 | transistors (gain stage extracted, other blocks schematic) | `offset` |
+| High-pass corner | at code 30 | 83.44 (cold) | 126.5 | 162.7 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
+| Supply current | at 3.3 V; tt only | - | 5.454 | - | mA | <= 6 at tt | transistors (gain stage extracted, other blocks schematic) | `idd` |
+| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -61.72 (cold) | -59.29 | -53.88 (slow) | dBc | <= -50 (stretch) | model | `model` |
+| Whole-chain gain | at code 30, 1 MHz, transient | 29.5 (slow) | 29.97 | 30.23 (cold) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | transistors (gain stage extracted, other blocks schematic) | `chain` |
+| Time from the end of the supply ramp until the output is settled |  | 2.781 (fast) | 3.674 | 4.823 (cold) | us | <= 50 | transistors (gain stage extracted, other blocks schematic) | `chain` |
+| Phase margin of the gain stage's common-mode loop |  | 75.79 (fast) | 78.57 | 82.2 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `cmfb_loop` |
+| Phase margin of the integrator's Miller OTA in its own loop |  | 74.34 (fast) | 76.48 | 82.6 (cold) | deg | >= 60 | schematic | `ota_loop` |
+| Phase margin of the offset-cancellation loop | at code 30 | 90.85 (slow) | 91.03 | 91.16 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
+| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 30.95 (slow) | 32.17 | 36.61 (cold) | dB | >= 10 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
+| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.0959 | - | dB | <= 0.3 at tt | model | `model` |
+| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01907 (cold) | 0.04257 | 0.08279 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
 
 Min and max over the corners, each with its corner, and typ at tt. From the run build/signoff/pga (signoff 1.6c, verdict PASS), and for the one gain stage from the run build/signoff/gain_stage (signoff 1.6c, verdict PASS).
 
@@ -147,46 +147,46 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 
 | corner | largest gain difference, model to transistors (dB) | THD (dBc) | input P1dB (V) | noise, model (nV/rtHz) | noise, noise bench (nV/rtHz) | offset sigma before cancellation (mV) | offset sigma after (mV) |
 |---|---|---|---|---|---|---|---|
-| `tt` | 0.1076 | -57.32 | 0.9447 | 10.76 | 10.79 | 149.5 | 1.335 |
-| `slow` | 0.1182 | -33.77 | 0.5581 | 12.86 | 12.89 | 106.9 | 1.359 |
-| `fast` | 0.1146 | -66.29 | 1.017 | 9.077 | 9.097 | 180.3 | 1.315 |
-| `cold` | 0.07796 | -53.43 | 0.8591 | 10.54 | 10.56 | 123.6 | 1.307 |
+| `tt` | 0.09586 | -59.29 | 0.8541 | 9.427 | 9.459 | 144.2 | 1.336 |
+| `slow` | 0.1136 | -53.88 | 0.8813 | 11.32 | 11.36 | 107.6 | 1.36 |
+| `fast` | 0.1024 | -60 | 0.8197 | 7.938 | 7.964 | 172.5 | 1.316 |
+| `cold` | 0.06967 | -61.72 | 0.9496 | 9.176 | 9.201 | 120.1 | 1.307 |
 
 Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, verdict PASS); conditions as in the rows model_gain, thd_stretch, p1db, noise and offset of the electrical characteristics.
 
 | code | model (dB) | transistors (dB) | difference (dB) |
 |---|---|---|---|
-| 0 | 0.025 | 0.031 | -0.006 |
-| 1 | 1.031 | 1.038 | -0.007 |
-| 2 | 2.038 | 2.048 | -0.010 |
-| 3 | 3.045 | 3.058 | -0.013 |
-| 4 | 4.052 | 4.070 | -0.018 |
-| 5 | 5.061 | 5.084 | -0.023 |
-| 6 | 6.072 | 6.100 | -0.028 |
-| 7 | 7.083 | 7.117 | -0.035 |
-| 8 | 8.095 | 8.137 | -0.042 |
-| 9 | 9.109 | 9.158 | -0.049 |
-| 10 | 10.124 | 10.181 | -0.058 |
-| 11 | 11.138 | 11.205 | -0.067 |
-| 12 | 12.156 | 12.232 | -0.076 |
-| 13 | 13.171 | 13.257 | -0.086 |
-| 14 | 14.187 | 14.284 | -0.097 |
-| 15 | 15.204 | 15.312 | -0.108 |
-| 16 | 16.204 | 16.309 | -0.105 |
-| 17 | 17.204 | 17.307 | -0.103 |
-| 18 | 18.204 | 18.305 | -0.101 |
-| 19 | 19.204 | 19.303 | -0.099 |
-| 20 | 20.204 | 20.302 | -0.098 |
-| 21 | 21.205 | 21.301 | -0.096 |
-| 22 | 22.205 | 22.300 | -0.095 |
-| 23 | 23.206 | 23.299 | -0.093 |
-| 24 | 24.208 | 24.299 | -0.091 |
-| 25 | 25.209 | 25.299 | -0.090 |
-| 26 | 26.209 | 26.297 | -0.088 |
-| 27 | 27.212 | 27.298 | -0.086 |
-| 28 | 28.211 | 28.295 | -0.084 |
-| 29 | 29.211 | 29.292 | -0.081 |
-| 30 | 30.212 | 30.291 | -0.079 |
+| 0 | -0.018 | -0.014 | -0.005 |
+| 1 | 0.961 | 0.967 | -0.007 |
+| 2 | 1.964 | 1.973 | -0.009 |
+| 3 | 2.968 | 2.980 | -0.012 |
+| 4 | 3.971 | 3.987 | -0.016 |
+| 5 | 4.975 | 4.996 | -0.021 |
+| 6 | 5.978 | 6.004 | -0.026 |
+| 7 | 6.982 | 7.013 | -0.031 |
+| 8 | 7.987 | 8.024 | -0.037 |
+| 9 | 8.993 | 9.037 | -0.044 |
+| 10 | 9.999 | 10.050 | -0.052 |
+| 11 | 11.006 | 11.066 | -0.059 |
+| 12 | 12.013 | 12.081 | -0.068 |
+| 13 | 13.019 | 13.096 | -0.077 |
+| 14 | 14.026 | 14.112 | -0.086 |
+| 15 | 15.045 | 15.141 | -0.096 |
+| 16 | 16.004 | 16.098 | -0.094 |
+| 17 | 17.001 | 17.093 | -0.092 |
+| 18 | 17.997 | 18.088 | -0.091 |
+| 19 | 18.993 | 19.082 | -0.089 |
+| 20 | 19.988 | 20.076 | -0.088 |
+| 21 | 20.982 | 21.068 | -0.087 |
+| 22 | 21.974 | 22.059 | -0.085 |
+| 23 | 22.967 | 23.051 | -0.084 |
+| 24 | 23.960 | 24.043 | -0.083 |
+| 25 | 24.951 | 25.032 | -0.081 |
+| 26 | 25.942 | 26.022 | -0.079 |
+| 27 | 26.932 | 27.010 | -0.078 |
+| 28 | 27.920 | 27.995 | -0.076 |
+| 29 | 28.908 | 28.981 | -0.074 |
+| 30 | 29.907 | 29.979 | -0.071 |
 
 Model bench at tt, run build/signoff/pga; the transistors are transistors (gain stage extracted, other blocks schematic).
 
@@ -202,18 +202,18 @@ bench's .noise on transistors:
 
 | contributor | input-referred (nV/rtHz) | share of the power (%) |
 |---|---|---|
-| PMOS sources | 6.19 | 33.1 |
-| tails | 5.627 | 27.4 |
-| string | 5.061 | 22.1 |
-| offset loop | 2.674 | 6.2 |
-| pair | 2.585 | 5.8 |
-| loads | 1.797 | 2.8 |
-| stage 2 | 1.676 | 2.4 |
-| switches | 0.5222 | 0.2 |
-| buffer | 0.1919 | 0.0 |
-| total | 10.76 | 100.0 |
+| PMOS sources | 5.216 | 30.6 |
+| tails | 4.756 | 25.5 |
+| string | 4.643 | 24.3 |
+| pair | 2.589 | 7.5 |
+| offset loop | 2.322 | 6.1 |
+| loads | 1.685 | 3.2 |
+| stage 2 | 1.486 | 2.5 |
+| switches | 0.547 | 0.3 |
+| buffer | 0.2002 | 0.0 |
+| total | 9.427 | 100.0 |
 
-Model bench at tt, run build/signoff/pga; the noise bench reads 10.79 nV/rtHz there.
+Model bench at tt, run build/signoff/pga; the noise bench reads 9.459 nV/rtHz there.
 
 Each device's noise is its own drain noise from the .noise of the device alone;
 resistors give 4kT/R. The model leaves out the resistors' flicker noise, the CMFB
@@ -231,37 +231,37 @@ aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and i
 
 | code | nominal gain (dB) | mean error (dB) | sigma (dB) |
 |---|---|---|---|
-| 0 | 0.025 | +0.0002 | 0.0154 |
-| 1 | 1.031 | +0.0001 | 0.0155 |
-| 2 | 2.038 | +0.0001 | 0.0156 |
-| 3 | 3.045 | +0.0001 | 0.0158 |
-| 4 | 4.052 | +0.0001 | 0.0159 |
-| 5 | 5.061 | +0.0001 | 0.0160 |
-| 6 | 6.072 | +0.0001 | 0.0162 |
-| 7 | 7.083 | +0.0002 | 0.0163 |
-| 8 | 8.095 | +0.0002 | 0.0165 |
-| 9 | 9.109 | +0.0003 | 0.0167 |
-| 10 | 10.123 | +0.0002 | 0.0169 |
-| 11 | 11.138 | +0.0003 | 0.0171 |
-| 12 | 12.156 | +0.0002 | 0.0173 |
-| 13 | 13.171 | +0.0002 | 0.0175 |
-| 14 | 14.187 | +0.0002 | 0.0177 |
-| 15 | 15.204 | +0.0002 | 0.0179 |
-| 16 | 16.204 | +0.0002 | 0.0181 |
-| 17 | 17.204 | +0.0002 | 0.0181 |
-| 18 | 18.204 | +0.0002 | 0.0182 |
-| 19 | 19.204 | +0.0003 | 0.0182 |
-| 20 | 20.204 | +0.0003 | 0.0183 |
-| 21 | 21.205 | +0.0003 | 0.0184 |
-| 22 | 22.205 | +0.0003 | 0.0185 |
-| 23 | 23.206 | +0.0004 | 0.0186 |
-| 24 | 24.208 | +0.0004 | 0.0187 |
-| 25 | 25.209 | +0.0003 | 0.0189 |
-| 26 | 26.209 | +0.0003 | 0.0189 |
-| 27 | 27.212 | +0.0003 | 0.0192 |
-| 28 | 28.212 | +0.0002 | 0.0193 |
-| 29 | 29.211 | +0.0002 | 0.0195 |
-| 30 | 30.212 | +0.0003 | 0.0197 |
+| 0 | -0.018 | +0.0002 | 0.0171 |
+| 1 | 0.961 | +0.0002 | 0.0172 |
+| 2 | 1.964 | +0.0001 | 0.0173 |
+| 3 | 2.968 | +0.0001 | 0.0175 |
+| 4 | 3.971 | +0.0001 | 0.0176 |
+| 5 | 4.975 | +0.0001 | 0.0177 |
+| 6 | 5.978 | +0.0001 | 0.0179 |
+| 7 | 6.982 | +0.0002 | 0.0180 |
+| 8 | 7.987 | +0.0002 | 0.0183 |
+| 9 | 8.993 | +0.0003 | 0.0184 |
+| 10 | 9.999 | +0.0002 | 0.0186 |
+| 11 | 11.006 | +0.0003 | 0.0188 |
+| 12 | 12.013 | +0.0002 | 0.0189 |
+| 13 | 13.019 | +0.0002 | 0.0192 |
+| 14 | 14.026 | +0.0002 | 0.0193 |
+| 15 | 15.045 | +0.0002 | 0.0196 |
+| 16 | 16.004 | +0.0002 | 0.0197 |
+| 17 | 17.001 | +0.0003 | 0.0198 |
+| 18 | 17.997 | +0.0002 | 0.0198 |
+| 19 | 18.993 | +0.0003 | 0.0199 |
+| 20 | 19.988 | +0.0003 | 0.0200 |
+| 21 | 20.982 | +0.0004 | 0.0201 |
+| 22 | 21.974 | +0.0004 | 0.0201 |
+| 23 | 22.967 | +0.0004 | 0.0202 |
+| 24 | 23.960 | +0.0004 | 0.0204 |
+| 25 | 24.951 | +0.0004 | 0.0205 |
+| 26 | 25.942 | +0.0003 | 0.0206 |
+| 27 | 26.932 | +0.0003 | 0.0209 |
+| 28 | 27.920 | +0.0002 | 0.0209 |
+| 29 | 28.907 | +0.0003 | 0.0211 |
+| 30 | 29.907 | +0.0003 | 0.0213 |
 
 From the model at typical over seeded mismatch draws (`make histograms`, build/model/histograms.csv).
 
@@ -292,9 +292,9 @@ the model's draws are centred.
 
 | code | gain (dB) | output noise (uV rms) | SNR at 1 mV (dB) | SNR at 10 mV | SNR at 100 mV | best SNDR (input peak) |
 |---|---|---|---|---|---|---|
-| 0 | 0.03 | 320 | 7.0 | 26.6 | 47.1 | 55.8 at 350 mV |
-| 15 | 15.20 | 1374 | 9.4 | 29.0 | 49.4 | 47.9 at 102 mV |
-| 30 | 30.21 | 1282 | 25.0 | 44.5 | - | 48.4 at 18 mV |
+| 0 | -0.02 | 269 | 8.4 | 28.0 | 48.5 | 57.8 at 350 mV |
+| 15 | 15.05 | 1148 | 10.8 | 30.4 | 50.8 | 49.9 at 102 mV |
+| 30 | 29.91 | 1083 | 26.1 | 45.7 | - | 50.3 at 20 mV |
 
 From the model at typical (`make snr`, build/model/snr.csv); input amplitudes are peak differential.
 
@@ -307,10 +307,14 @@ times |H(f)|^2 integrated over 0.4 to 15 MHz (the high-pass row's top to the ban
 row); the output-stage poles are left out. The signal and HD3 come from the chain's
 cubic, each block fitted over the amplitude that reaches it.
 
-THD at 0.5 V peak differential output, 2 MHz, code 15 (the stretch row thd_stretch, from
-the cubic): -57.3 dBc at tt, -66.3 at fast, -53.4 at cold, and -33.8 dBc at slow, where it
-misses -50: at slow, stage 2's DC transfer at tap 15 already compresses at the 0.1 V peak
-its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V).
+THD at 0.5 V peak differential output, 2 MHz, code 15 (the stretch row thd_stretch) comes
+from a separate path of the model: the 0.5 V tone taken back through the buffer's and each
+stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
+by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
+offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
+transient (`thd` bench): -58.7 (tt), -53.0 (slow), -59.5 (fast) and -61.2 dBc (cold),
+within 0.9 dB of the model at each corner (`signoff run signoff/pga.toml` on this
+revision, gain stage extracted).
 
 ## Application notes
 
@@ -318,9 +322,9 @@ its input needs (incremental gain 5.90 at zero, 4.61 at 0.1 V).
 
 The inputs are DC-coupled gates (stage 1's pair, with its neutralisation capacitors). The
 driver must hold the input common mode within VCMO +- 0.1 V, taking it from the vcmo pin
-(vcm through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
+(a tap of the bias block's divider through 1.1 kohm), which carries no DC load. Every bench drives the inputs through
 50 ohm each; the noise figures leave that source's own noise out. The `headroom` crossing
-(doc/crossings.md) runs the cold corner at VCMO - 0.1 V.
+(doc/crossings.md) runs the slow and cold corners at VCMO - 0.1 V.
 
 ### Input DC
 
@@ -334,7 +338,8 @@ differential DC, up to +-5 mV of input DC (the `offset` bench runs every sample 
 
 The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss,
 the load of every bench; the bandwidth row is judged into it. The outputs are NMOS source
-followers on 0.63 mA sinks, at about vcm minus one Vgs. The benches load them with
+followers on 0.63 mA sinks, at stage 2's common mode (0.6 VDD) minus one Vgs: about 0.74 V at
+3.0 V and 0.96 V at 3.3 V (operating point, schematic, typical and slow corners). The benches load them with
 capacitance only; a resistive ADC input was not simulated.
 
 ### Gain selects
