@@ -29,7 +29,7 @@ xrlp vdd outp vss rppd w=2u l=38.5u b=0 $ rl 5.0 kohm: with the string at 0.8 x 
 xrln vdd outn vss rppd w=2u l=38.5u b=0
 
 * pmos current sources
-xmpp outp pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32 $ 0.67 ma at typical; l 4u halves gds, so ro >> rl at 3.0 v, 125 c
+xmpp outp pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32 $ 0.59 ma at typical (stage 2); l 4u halves gds, so ro >> rl at 3.0 v, 125 c
 xmpn outn pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32
 
 * cm sense
