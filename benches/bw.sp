@@ -1,4 +1,4 @@
-bw: -3 dB bandwidth at code 30 into the ADC load (row bw)
+bw: -3 dB bandwidth at codes 30 and 45 into the ADC load (rows bw, bw45)
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
@@ -13,7 +13,12 @@ ibias_src 0 ibias dc 20u
 .include lib/fixture.inc
 
 .control
-ac dec 40 1e5 1e9
-write bw.raw v(inp) v(inn) v(outp) v(outn)
+set appendwrite
+foreach c 30 45
+  alterparam code = $c
+  reset
+  ac dec 40 1e5 1e9
+  write bw.raw v(inp) v(inn) v(outp) v(outn)
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-hp: high-pass corner of the offset loop at code 30 (row hp)
+hp: high-pass corner of the offset loop at codes 15, 30 and 45 (rows hp, hp45, hp45_track)
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
@@ -13,7 +13,12 @@ ibias_src 0 ibias dc 20u
 .include lib/fixture.inc
 
 .control
-ac dec 40 1e3 1e7
-write hp.raw v(inp) v(inn) v(outp) v(outn)
+set appendwrite
+foreach c 15 30 45
+  alterparam code = $c
+  reset
+  ac dec 40 1e3 1e7
+  write hp.raw v(inp) v(inn) v(outp) v(outn)
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-offset: output offset after cancellation at code 30, one mismatch sample (row offset)
+offset: output offset after cancellation at codes 30 and 45, one mismatch sample (rows offset, offset45)
 .param code = 30
 .param thermo = 0
 .param vid_dc = 5m
@@ -19,15 +19,18 @@ ibias_src 0 ibias dc 20u
 
 .control
 set appendwrite
-alterparam vid_dc = 0.005
-alterparam vkick = 0.3
-reset
-tran 10n 40u 0 50n
-write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
-alterparam vid_dc = -0.005
-alterparam vkick = -0.3
-reset
-tran 10n 40u 0 50n
-write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
+foreach c 30 45
+  alterparam code = $c
+  alterparam vid_dc = 0.005
+  alterparam vkick = 0.3
+  reset
+  tran 10n 40u 0 50n
+  write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
+  alterparam vid_dc = -0.005
+  alterparam vkick = -0.3
+  reset
+  tran 10n 40u 0 50n
+  write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-response: the chain's small-signal response at codes 0, 15 and 30 into the ADC load (peaking, printed)
+response: the chain's small-signal response at codes 0, 15, 30 and 45 into the ADC load (peaking, printed)
 .param code = 0
 .param thermo = 0
 .param vid_dc = 0
@@ -14,7 +14,7 @@ ibias_src 0 ibias dc 20u
 
 .control
 set appendwrite
-foreach c 0 15 30
+foreach c 0 15 30 45
   alterparam code = $c
   reset
   ac dec 40 1e5 5e8

@@ -1,4 +1,4 @@
-steps: gain at 1 MHz at every code 0..30 (rows step_min, step_max)
+steps: gain at 1 MHz at every code 0..45 (rows step_min, step_max)
 .param code = 0
 .param thermo = 0
 .param vid_dc = 0
@@ -15,7 +15,7 @@ ibias_src 0 ibias dc 20u
 .control
 set appendwrite
 let c = 0
-while c <= 30
+while c <= 45
   alterparam code = $&c
   reset
   ac lin 1 1e6 1e6

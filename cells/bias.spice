@@ -1,5 +1,5 @@
 * bias: 20 ua to each block from ibias; vcmo, the stages' common modes and vref from one rppd divider
-.subckt bias ibias vcm1 vcm2 vref vcmo ib_gs1 ib_gs2 ib_dcoc ib_buf vdd vss
+.subckt bias ibias vcm1 vcm2 vref vcmo ib_gs1 ib_gs2 ib_gs3 ib_dcoc ib_buf vdd vss
 
 * reference input
 xmn_ref  ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1   $ nmos bias unit: vov ~0.25 v at 20 ua
@@ -9,6 +9,7 @@ xmn_cp   pdiode ibias vss vss sg13_hv_nmos w=4u l=1u ng=1
 xmp_dio  pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ l 2u for output resistance and matching
 xmp_gs1  ib_gs1 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xmp_gs2  ib_gs2 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+xmp_gs3  ib_gs3 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xmp_dcoc ib_dcoc pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xmp_buf  ib_buf pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xcd_pd   pdiode vdd cap_cmim w=10u l=10u                     $ 0.15 pf against supply steps on the gate line

@@ -2,6 +2,7 @@
 .include miller_ota.spice
 
 .subckt dcoc senp senn vref corp corn vdd vss ibias
++ s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 s3_8 s3_9 s3_10 s3_11 s3_12 s3_13 s3_14 s3_15
 
 * integrating amplifier
 xota      np nm vint vdd vss ibias miller_ota                 $ unity gain ~5 mhz, far above the loop's 0.14 mhz

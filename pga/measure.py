@@ -299,6 +299,15 @@ def value_at(f, y, f0):
     return float(np.interp(l0, lf, y))
 
 
+def ratio_error(value, reference):
+    """value / reference - 1: how far value lies from reference, as a fraction of it."""
+    v = _scalar(value, "ratio_error: value")
+    r = _scalar(reference, "ratio_error: reference")
+    if r == 0:
+        raise MeasureError("ratio_error: a zero reference")
+    return v / r - 1.0
+
+
 def diff(vp, vn):
     """The differential quantity vp - vn (a swapped pair reads 180 degrees away)."""
     return np.asarray(vp) - np.asarray(vn)

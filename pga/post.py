@@ -11,7 +11,9 @@ from pga import measure as m
 FREF = 1e6  # the specification's reference frequency for gain, bandwidth and noise
 FTHD = 2e6  # the THD row's tone
 THD_OUT = 0.5  # the THD row's output, V peak differential
-RESPONSE_CODES = (0, 15, 30)  # the response bench's codes, in its order
+CODES = range(46)  # every code of the chip
+RESPONSE_CODES = (0, 15, 30, 45)  # the response bench's codes, in its order
+HP_CODES = (15, 30, 45)  # the hp bench's codes, in its order
 
 
 def run_dir():
@@ -42,7 +44,7 @@ def chip_gain(plot):
 
 
 def steps():
-    plots = raw_plots("steps", 31, "codes 0..30")
+    plots = raw_plots("steps", len(CODES), "codes 0..45")
     gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
     for code, g in enumerate(gains):
         print(f"code {code:2d}: {g:7.3f} dB at 1 MHz")
@@ -63,15 +65,16 @@ def stage_steps():
 
 
 def bw():
-    p = m.read_plot(run_dir() / "bw.raw")
-    f = np.real(p.vars["frequency"])
-    h = chip_gain(p)
-    print(f"gain at 1 MHz: {m.gain_db(m.value_at(f, h, FREF)):.3f} dB")
-    fig("bw_mhz", m.bandwidth_3db(f, h, FREF) / 1e6)
+    plots = raw_plots("bw", 2, "codes 30, 45")
+    for name, code, p in (("bw_mhz", 30, plots[0]), ("bw45_mhz", 45, plots[1])):
+        f = np.real(p.vars["frequency"])
+        h = chip_gain(p)
+        print(f"code {code}: gain at 1 MHz {m.gain_db(m.value_at(f, h, FREF)):.3f} dB")
+        fig(name, m.bandwidth_3db(f, h, FREF) / 1e6)
 
 
 def response():
-    plots = raw_plots("response", len(RESPONSE_CODES), "codes 0, 15, 30")
+    plots = raw_plots("response", len(RESPONSE_CODES), "codes 0, 15, 30, 45")
     peaks = []
     for code, p in zip(RESPONSE_CODES, plots):
         f = np.real(p.vars["frequency"])
@@ -85,13 +88,20 @@ def response():
 
 
 def hp():
-    p = m.read_plot(run_dir() / "hp.raw")
-    f = np.real(p.vars["frequency"])
-    h = chip_gain(p)
-    fc, phase = m.highpass_corner(f, h, FREF)
-    print(f"phase at the corner, relative to 1 MHz: {phase:.1f} deg (must be 45 +- 15)")
-    m.check_hp_phase(phase)
-    fig("hp_khz", fc / 1e3)
+    plots = raw_plots("hp", len(HP_CODES), "codes 15, 30, 45")
+    corners = {}
+    for code, p in zip(HP_CODES, plots):
+        f = np.real(p.vars["frequency"])
+        h = chip_gain(p)
+        fc, phase = m.highpass_corner(f, h, FREF)
+        print(f"code {code}: corner {fc / 1e3:.2f} kHz, phase there relative to 1 MHz {phase:.1f} deg"
+              " (must be 45 +- 15)")
+        m.check_hp_phase(phase)
+        corners[code] = fc
+    fig("hp_khz", corners[30] / 1e3)
+    fig("hp15_khz", corners[15] / 1e3)
+    fig("hp45_khz", corners[45] / 1e3)
+    fig("hp45_track_pct", 100 * abs(m.ratio_error(corners[45], corners[30])))
 
 
 def p1db():
@@ -110,7 +120,13 @@ def p1db():
 
 
 def offset():
-    plots = raw_plots("offset", 2, "+5 mV, -5 mV")
+    plots = raw_plots("offset", 4, "codes 30 and 45, each +5 mV and -5 mV")
+    offset_at(30, plots[:2], "")
+    offset_at(45, plots[2:], "45")
+
+
+def offset_at(code, plots, tag):
+    """Output offset and vint - vref, the worse of the two input polarities, at one code."""
     offsets, vints = [], []
     for pol, p in zip(("+5 mV", "-5 mV"), plots):
         t = np.real(p.vars["time"])
@@ -120,11 +136,11 @@ def offset():
             raise m.MeasureError("offset.raw: fewer than 5 points in the last 2 us")
         vod = np.mean(m.diff(v["v(outp)"], v["v(outn)"])[window])
         vint = np.mean(m.diff(v["v(xdut.xdcoc.vint)"], v["v(xdut.vref)"])[window])
-        print(f"input DC {pol}: output offset {vod * 1e3:.3f} mV, vint - vref {vint:.4f} V")
+        print(f"code {code}, input DC {pol}: output offset {vod * 1e3:.3f} mV, vint - vref {vint:.4f} V")
         offsets.append(vod * 1e3)
         vints.append(vint)
-    fig("offset_mv", abs(m.worst(offsets)))
-    fig("vint_v", abs(m.worst(vints)))
+    fig(f"offset{tag}_mv", abs(m.worst(offsets)))
+    fig(f"vint{tag}_v", abs(m.worst(vints)))
 
 
 def chain():

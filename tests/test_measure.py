@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from pga.measure import (
     HALF_POWER_DB, LoopSignError, MeasureError, Plot, bandwidth_3db, check_hp_phase, diff,
-    gain_db, gain_margin, highpass_corner, middlebrook, norton_loop_gain, p1db, peaking,
+    gain_db, gain_margin, highpass_corner, ratio_error, middlebrook, norton_loop_gain, p1db, peaking,
     phase_margin, read_plot, read_raw, settle_time, step_error_db, step_extremes, steps_db,
     thd_dbc,
     tone, unity_gain_freq, value_at, worst)
@@ -61,6 +61,18 @@ def test_value_at_outside_sweep_fails(f0):
     f = np.logspace(3, 8, 51)
     with pytest.raises(MeasureError):
         value_at(f, f, f0)
+
+
+def test_ratio_error_in_both_orders_and_signs():
+    assert ratio_error(120.0, 100.0) == pytest.approx(0.2)
+    assert ratio_error(100.0, 120.0) == pytest.approx(-1 / 6)
+    assert ratio_error(-50.0, -100.0) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("value, ref", [(1.0, 0.0), (float("nan"), 1.0), (1.0, "x")])
+def test_ratio_error_refuses_bad_inputs(value, ref):
+    with pytest.raises(MeasureError):
+        ratio_error(value, ref)
 
 
 def test_diff_swapped_pair_reads_180_degrees():

@@ -15,11 +15,12 @@ cadc   outp outn 2p
 cpinp  outp 0 0.2p
 cpinn  outn 0 0.2p
 
-* the 30 tap selects from `code`
+* the 45 tap selects from `code`
 .include selects.inc
 
 * the chip
 xdut inp inn outp outn vdd 0 ibias vcmo
 + sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 sel1_8 sel1_9 sel1_10 sel1_11 sel1_12 sel1_13 sel1_14 sel1_15
 + sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6 sel2_7 sel2_8 sel2_9 sel2_10 sel2_11 sel2_12 sel2_13 sel2_14 sel2_15
++ sel3_1 sel3_2 sel3_3 sel3_4 sel3_5 sel3_6 sel3_7 sel3_8 sel3_9 sel3_10 sel3_11 sel3_12 sel3_13 sel3_14 sel3_15
 + pga

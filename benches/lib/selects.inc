@@ -1,8 +1,10 @@
 * tap selects
-* Stage 2 takes min(code, 15) and stage 1 max(code - 15, 0), one-hot; thermo = 1 sets every
-* select up to the tap instead (the unsupported several-high case). Each is driven through 1 kohm.
+* Code c sets stage 2 to min(c, 15), stage 1 to min(max(c - 15, 0), 15) and stage 3 to
+* max(c - 30, 0), one-hot; thermo = 1 sets every select up to the tap instead (the unsupported
+* several-high case). Each is driven through 1 kohm.
 .param c2 = {min(code, 15)}
-.param c1 = {max(code - 15, 0)}
+.param c1 = {min(max(code - 15, 0), 15)}
+.param c3 = {max(code - 30, 0)}
 vsel1_1 sel1_1_src 0 {vdd*((thermo > 0.5) ? ((c1 >= 1) ? 1 : 0) : ((abs(c1 - 1) < 0.5) ? 1 : 0))}
 rsel1_1 sel1_1_src sel1_1 1k
 vsel1_2 sel1_2_src 0 {vdd*((thermo > 0.5) ? ((c1 >= 2) ? 1 : 0) : ((abs(c1 - 2) < 0.5) ? 1 : 0))}
@@ -63,3 +65,33 @@ vsel2_14 sel2_14_src 0 {vdd*((thermo > 0.5) ? ((c2 >= 14) ? 1 : 0) : ((abs(c2 - 
 rsel2_14 sel2_14_src sel2_14 1k
 vsel2_15 sel2_15_src 0 {vdd*((thermo > 0.5) ? ((c2 >= 15) ? 1 : 0) : ((abs(c2 - 15) < 0.5) ? 1 : 0))}
 rsel2_15 sel2_15_src sel2_15 1k
+vsel3_1 sel3_1_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 1) ? 1 : 0) : ((abs(c3 - 1) < 0.5) ? 1 : 0))}
+rsel3_1 sel3_1_src sel3_1 1k
+vsel3_2 sel3_2_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 2) ? 1 : 0) : ((abs(c3 - 2) < 0.5) ? 1 : 0))}
+rsel3_2 sel3_2_src sel3_2 1k
+vsel3_3 sel3_3_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 3) ? 1 : 0) : ((abs(c3 - 3) < 0.5) ? 1 : 0))}
+rsel3_3 sel3_3_src sel3_3 1k
+vsel3_4 sel3_4_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 4) ? 1 : 0) : ((abs(c3 - 4) < 0.5) ? 1 : 0))}
+rsel3_4 sel3_4_src sel3_4 1k
+vsel3_5 sel3_5_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 5) ? 1 : 0) : ((abs(c3 - 5) < 0.5) ? 1 : 0))}
+rsel3_5 sel3_5_src sel3_5 1k
+vsel3_6 sel3_6_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 6) ? 1 : 0) : ((abs(c3 - 6) < 0.5) ? 1 : 0))}
+rsel3_6 sel3_6_src sel3_6 1k
+vsel3_7 sel3_7_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 7) ? 1 : 0) : ((abs(c3 - 7) < 0.5) ? 1 : 0))}
+rsel3_7 sel3_7_src sel3_7 1k
+vsel3_8 sel3_8_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 8) ? 1 : 0) : ((abs(c3 - 8) < 0.5) ? 1 : 0))}
+rsel3_8 sel3_8_src sel3_8 1k
+vsel3_9 sel3_9_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 9) ? 1 : 0) : ((abs(c3 - 9) < 0.5) ? 1 : 0))}
+rsel3_9 sel3_9_src sel3_9 1k
+vsel3_10 sel3_10_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 10) ? 1 : 0) : ((abs(c3 - 10) < 0.5) ? 1 : 0))}
+rsel3_10 sel3_10_src sel3_10 1k
+vsel3_11 sel3_11_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 11) ? 1 : 0) : ((abs(c3 - 11) < 0.5) ? 1 : 0))}
+rsel3_11 sel3_11_src sel3_11 1k
+vsel3_12 sel3_12_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 12) ? 1 : 0) : ((abs(c3 - 12) < 0.5) ? 1 : 0))}
+rsel3_12 sel3_12_src sel3_12 1k
+vsel3_13 sel3_13_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 13) ? 1 : 0) : ((abs(c3 - 13) < 0.5) ? 1 : 0))}
+rsel3_13 sel3_13_src sel3_13 1k
+vsel3_14 sel3_14_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 14) ? 1 : 0) : ((abs(c3 - 14) < 0.5) ? 1 : 0))}
+rsel3_14 sel3_14_src sel3_14 1k
+vsel3_15 sel3_15_src 0 {vdd*((thermo > 0.5) ? ((c3 >= 15) ? 1 : 0) : ((abs(c3 - 15) < 0.5) ? 1 : 0))}
+rsel3_15 sel3_15_src sel3_15 1k
