@@ -1,4 +1,4 @@
-hp: high-pass corner of the offset loop at codes 15, 30 and 45 (rows hp, hp45, hp45_track)
+hp: high-pass corner of the offset loop against code, 0..45 in steps of 5 (rows hp, hp45, hp45_track)
 .param code = 30
 .param thermo = 0
 .param vid_dc = 0
@@ -14,7 +14,7 @@ ibias_src 0 ibias dc 20u
 
 .control
 set appendwrite
-foreach c 15 30 45
+foreach c 0 5 10 15 20 25 30 35 40 45
   alterparam code = $c
   reset
   ac dec 40 1e3 1e7

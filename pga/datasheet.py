@@ -24,7 +24,7 @@ from pga import measure as m
 from pga import plots
 
 CORNERS = plots.CORNERS
-CODES = list(range(31))
+CODES = list(plots.CODES)
 PLACEHOLDER = re.compile(r"^\{\{(table|figure) ([a-z0-9_]+)\}\}$")
 MODEL_KEYS = ("corner", "codes", "gain_model_db", "gain_tran_db", "gain_err_db", "thd_dbc",
               "p1db_in_v", "noise_nv", "noise_total_nv", "noise_bench_nv",
@@ -55,6 +55,7 @@ class Sources:
     doc: Path
     chip_limits: Path
     stage_limits: Path
+    chip_config: Path = Path("signoff/pga.toml")
     drawn: Path | None = None  # where curves are drawn before they move to doc
     response: Path = Path("build/response")
 
@@ -68,18 +69,25 @@ def read_json(path):
         raise DatasheetError(f"{path}: not JSON ({exc})") from None
 
 
-def read_limits(path):
-    """Corners and rows of a locked limits file."""
+def read_toml(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as exc:
         raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
     except tomllib.TOMLDecodeError as exc:
         raise DatasheetError(f"{path}: not TOML ({exc})") from None
+
+
+def read_limits(path, rows_path=None):
+    """Corners and rows of a locked limits file; with rows_path, the rows of that file instead.
+
+    rows_path is a configuration that includes the limits file and adds the project's own rows.
+    """
+    data = read_toml(path)
     corners = data.get("corner", [])
-    rows = data.get("spec", [])
+    rows = data.get("spec", []) if rows_path is None else read_toml(rows_path).get("spec", [])
     if not corners or not rows:
-        raise DatasheetError(f"{path}: no [[corner]] or no [[spec]]")
+        raise DatasheetError(f"{rows_path or path}: no [[corner]] or no [[spec]]")
     names = [c["name"] for c in corners]
     for row in rows:
         for key in ("name", "figure", "unit", "about"):
@@ -295,9 +303,9 @@ def min_typ_max(vals, row_corners, limit_row):
     return f"{fmt(lo.value)} ({lo.corner})", typ, f"{fmt(hi.value)} ({hi.corner})", note
 
 
-def electrical_rows(run, limits_path, label_of=source_label):
-    """One table row per figure of a run's locked rows, as a list of cell lists."""
-    corners, rows = read_limits(limits_path)
+def electrical_rows(run, limits_path, label_of=source_label, rows_path=None):
+    """One table row per figure of a run's locked rows (or rows_path's own), as a list of cell lists."""
+    corners, rows = read_limits(limits_path, rows_path)
     all_corners = [c["name"] for c in corners]
     report = read_report(run)
     values = read_values(run, all_corners)
@@ -363,6 +371,16 @@ def table_electrical(src):
     return markdown_table(header, rows) + "\n\n" + caption
 
 
+def table_project(src):
+    rows = electrical_rows(src.chip, src.chip_limits, rows_path=src.chip_config)
+    header = ["parameter", "conditions", "min", "typ", "max", "unit", "limit", "source",
+              "bench"]
+    chip = read_report(src.chip)
+    caption = (f"The project's own rows ({src.chip_config}), judged in the same run "
+               f"{run_words(src.chip, chip)}.{changed_words((src.chip, chip))}")
+    return markdown_table(header, rows) + "\n\n" + caption
+
+
 def table_corners(src):
     corners, _ = read_limits(src.chip_limits)
     stage, _ = read_limits(src.stage_limits)
@@ -386,10 +404,10 @@ def read_model(run, corner):
     if data["corner"] != corner:
         raise DatasheetError(f"{path}: says corner {data['corner']}, lies in {corner}")
     if list(data["codes"]) != CODES:
-        raise DatasheetError(f"{path}: codes are not 0..30")
+        raise DatasheetError(f"{path}: codes are not 0..{CODES[-1]}")
     for key in ("gain_model_db", "gain_tran_db"):
         if len(data[key]) != len(CODES):
-            raise DatasheetError(f"{path}: {key} has {len(data[key])} values, not 31")
+            raise DatasheetError(f"{path}: {key} has {len(data[key])} values, not {len(CODES)}")
     if not isinstance(data["noise_nv"], dict) or not data["noise_nv"]:
         raise DatasheetError(f"{path}: noise_nv is not a table of contributors")
     numbers = [data[k] for k in MODEL_KEYS[2:] if k != "noise_nv"]
@@ -511,6 +529,7 @@ def table_snr(src):
 TABLES = {
     "electrical": table_electrical,
     "corners": table_corners,
+    "project": table_project,
     "model": table_model,
     "model_noise": table_model_noise,
     "model_gain": table_model_gain,
@@ -524,17 +543,19 @@ FIGURES = {
                       "Gain at 1 MHz and the error of each adjacent step from 1 dB against "
                       "code, at the four corners."),
     "response_code30": ("chip", plots.response, ("hp", "bw"),
-                        "Response at code 30 at the four corners, hp bench below 100 kHz and "
-                        "bw bench above."),
+                        "Response at codes 30 and 45 at the four corners, hp bench below 100 kHz "
+                        "and bw bench above."),
     "response_codes": ("chip", plots.chain_codes, ("model",),
-                       "Response of the chain at codes 0, 10, 20 and 30 at tt "
+                       "Response of the chain at the model bench's sweep codes at tt "
                        "(chain_ac.raw of the model bench)."),
     "response_corners": ("response", plots.response_corners, ("response",),
-                         "Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, "
+                         "Response at codes 0, 15, 30 and 45 at each corner, 100 kHz to 500 MHz, "
                          "with each curve's peaking over its gain at 1 MHz."),
     "highpass": ("chip", plots.highpass, ("hp",),
-                 "Gain relative to 1 MHz around the offset loop's high-pass corner, code 30, "
-                 "at the four corners; the dots mark the -3 dB corners."),
+                 "Gain relative to 1 MHz around the offset loop's high-pass corner, codes 30 and "
+                 "45, at the four corners; the dots mark the -3 dB corners."),
+    "highpass_codes": ("chip", plots.highpass_codes, ("hp",),
+                       "The high-pass corner against code at the four corners."),
     "noise": ("noise", plots.noise_density, ("noise",),
               "Input-referred noise density against frequency at code 30; the dots mark "
               "1 MHz, where the noise row is judged."),
@@ -615,12 +636,14 @@ def main(argv):
                     help="where make histograms and make snr leave their tables")
     ap.add_argument("--limits", type=Path, default=Path("signoff/pga.limits.toml"))
     ap.add_argument("--stage-limits", type=Path, default=Path("signoff/gain_stage.limits.toml"))
+    ap.add_argument("--config", type=Path, default=Path("signoff/pga.toml"),
+                    help="the chip's configuration, whose own rows make the project table")
     ap.add_argument("--template", type=Path, help="default: DOC/datasheet.in.md")
     ap.add_argument("--output", type=Path, help="default: DOC/datasheet.md")
     args = ap.parse_args(argv[1:])
     src = Sources(chip=args.run, stage=args.stage or args.run.parent / "gain_stage",
                   noise=args.noise or args.run, model_out=args.model_out, doc=args.doc,
-                  chip_limits=args.limits, stage_limits=args.stage_limits,
+                  chip_limits=args.limits, stage_limits=args.stage_limits, chip_config=args.config,
                   response=args.response)
     template = args.template or args.doc / "datasheet.in.md"
     output = args.output or args.doc / "datasheet.md"

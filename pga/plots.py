@@ -14,8 +14,10 @@ from pga import measure as m  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "cold")
 FREF = 1e6
-MODEL_CODES = (0, 10, 20, 30)
-RESPONSE_CODES = (0, 15, 30)  # the response bench's codes, in its order
+CODES = range(46)  # every code of the chip, the steps bench's order
+RESPONSE_CODES = (0, 15, 30, 45)  # the response bench's codes, in its order
+HP_CODES = tuple(range(0, 46, 5))  # the hp bench's codes, in its order
+BW_CODES = (30, 45)  # the bw bench's codes, in its order
 
 
 def netlist_kind(run):
@@ -40,23 +42,39 @@ def chip_gain(p):
     return m.diff(v["v(outp)"], v["v(outn)"]) / m.diff(v["v(inp)"], v["v(inn)"])
 
 
+def bench_plots(run, bench, corner, codes):
+    """The .ac plots of a bench that sweeps codes, one per code in its order."""
+    path = run / "spec" / bench / corner / f"{bench}.raw"
+    plots = m.read_raw(path)
+    if len(plots) != len(codes):
+        raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(codes)} (codes "
+                             f"{', '.join(str(c) for c in codes)})")
+    return dict(zip(codes, plots))
+
+
 def response(run, out):
+    """Codes 30 (solid) and 45 (dashed) at the four corners: hp bench below 100 kHz, bw above."""
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for c in CORNERS:
-        f_parts, h_parts = [], []
-        for bench, keep in (("hp", lambda f: f < 1e5), ("bw", lambda f: f >= 1e5)):
-            p = m.read_plot(run / "spec" / bench / c / f"{bench}.raw")
-            f = np.real(p.vars["frequency"])
-            k = keep(f)
-            f_parts.append(f[k])
-            h_parts.append(chip_gain(p)[k])
-        ax.semilogx(np.concatenate(f_parts), m.gain_db(np.concatenate(h_parts)), label=c)
+        low, high = bench_plots(run, "hp", c, HP_CODES), bench_plots(run, "bw", c, BW_CODES)
+        color = None
+        for code, style in ((30, "-"), (45, "--")):
+            f_parts, h_parts = [], []
+            for p, keep in ((low[code], lambda f: f < 1e5), (high[code], lambda f: f >= 1e5)):
+                f = np.real(p.vars["frequency"])
+                k = keep(f)
+                f_parts.append(f[k])
+                h_parts.append(chip_gain(p)[k])
+            line, = ax.semilogx(np.concatenate(f_parts), m.gain_db(np.concatenate(h_parts)), style,
+                                color=color, label=c if code == 30 else None)
+            color = line.get_color()
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB)")
-    ax.set_ylim(10, 35)
+    ax.set_ylim(10, 50)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
-    ax.set_title(f"code 30 (hp and bw benches)\n{netlist_kind(run)}", fontsize=8)
+    ax.set_title(f"codes 30 (solid) and 45 (dashed) (hp and bw benches)\n{netlist_kind(run)}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_code30.png", dpi=90)
     plt.close(fig)
@@ -66,8 +84,8 @@ def per_code(run, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     for c in CORNERS:
         plots = m.read_raw(run / "spec" / "steps" / c / "steps.raw")
-        if len(plots) != 31:
-            raise m.MeasureError(f"steps.raw at {c} holds {len(plots)} plots, not 31")
+        if len(plots) != len(CODES):
+            raise m.MeasureError(f"steps.raw at {c} holds {len(plots)} plots, not {len(CODES)}")
         g = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
         a1.plot(range(len(g)), g, ".-", label=c)
         a2.plot(range(1, len(g)), m.steps_db(g) - 1.0, ".-", label=c)
@@ -106,22 +124,24 @@ def startup(run, out):
 
 
 def chain_codes(run, out):
-    """The chain's response at codes 0, 10, 20, 30 at tt, from the model bench's chain_ac.raw."""
+    """The chain's response at the model bench's sweep codes at tt, from its chain_ac.raw."""
+    from pga.model_bench import SWEEP_CODES
     path = run / "spec" / "model" / "tt" / "chain_ac.raw"
     plots = m.read_raw(path)
-    if len(plots) != len(MODEL_CODES):
-        raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(MODEL_CODES)} "
-                             "(codes 0, 10, 20, 30)")
+    words = ", ".join(str(c) for c in SWEEP_CODES)
+    if len(plots) != len(SWEEP_CODES):
+        raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(SWEEP_CODES)} "
+                             f"(codes {words})")
     fig, ax = plt.subplots(figsize=(6, 3.6))
-    for code, p in zip(MODEL_CODES, plots):
+    for code, p in zip(SWEEP_CODES, plots):
         f = np.real(p.vec("frequency"))
         ax.semilogx(f, m.gain_db(chip_gain(p)), label=f"code {code}")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB)")
-    ax.set_ylim(-20, 40)
+    ax.set_ylim(-20, 55)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title(f"codes 0, 10, 20, 30 at tt (model bench, chain .ac)\n{netlist_kind(run)}",
+    ax.set_title(f"codes {words} at tt (model bench, chain .ac)\n{netlist_kind(run)}",
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_codes.png", dpi=90)
@@ -129,29 +149,24 @@ def chain_codes(run, out):
 
 
 def response_corners(run, out):
-    """The chain's response at codes 0, 15, 30, one panel a corner, from the response bench."""
+    """The chain's response at codes 0, 15, 30, 45, one panel a corner, from the response bench."""
     fig, axes = plt.subplots(2, 2, figsize=(7.5, 5.4), sharex=True, sharey=True)
     for ax, c in zip(axes.ravel(), CORNERS):
-        path = run / "spec" / "response" / c / "response.raw"
-        plots = m.read_raw(path)
-        if len(plots) != len(RESPONSE_CODES):
-            raise m.MeasureError(f"{path} holds {len(plots)} plots, not {len(RESPONSE_CODES)} "
-                                 "(codes 0, 15, 30)")
-        for code, p in zip(RESPONSE_CODES, plots):
+        for code, p in bench_plots(run, "response", c, RESPONSE_CODES).items():
             f = np.real(p.vec("frequency"))
             h = chip_gain(p)
             peak, _ = m.peaking(f, h, FREF)
             ax.semilogx(f, m.gain_db(h), label=f"code {code}: peak {peak:.2f} dB")
         ax.set_title(c, fontsize=8)
         ax.set_xlim(1e5, 5e8)
-        ax.set_ylim(-15, 35)
+        ax.set_ylim(-15, 50)
         ax.grid(True, which="both", alpha=0.3)
         ax.legend(fontsize=7, loc="lower left")
     for ax in axes[1]:
         ax.set_xlabel("frequency (Hz)")
     for ax in axes[:, 0]:
         ax.set_ylabel("gain (dB)")
-    fig.suptitle("codes 0, 15, 30 at the four corners, peaking over the gain at 1 MHz "
+    fig.suptitle("codes 0, 15, 30, 45 at the four corners, peaking over the gain at 1 MHz "
                  f"(response bench)\n{netlist_kind(run)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response_corners.png", dpi=90)
@@ -159,16 +174,20 @@ def response_corners(run, out):
 
 
 def highpass(run, out):
-    """Gain relative to 1 MHz around the offset loop's high-pass corner, code 30."""
+    """Gain relative to 1 MHz around the offset loop's high-pass corner, codes 30 and 45."""
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for c in CORNERS:
-        p = m.read_plot(run / "spec" / "hp" / c / "hp.raw")
-        f = np.real(p.vec("frequency"))
-        h = chip_gain(p)
-        rel = m.gain_db(h) - m.gain_db(m.value_at(f, h, FREF))
-        fc, _ = m.highpass_corner(f, h, FREF)
-        line, = ax.semilogx(f, rel, label=f"{c}: {fc / 1e3:.0f} kHz")
-        ax.plot(fc, -m.HALF_POWER_DB, "o", color=line.get_color(), ms=4)
+        plots = bench_plots(run, "hp", c, HP_CODES)
+        color = None
+        for code, style in ((30, "-"), (45, "--")):
+            p = plots[code]
+            f = np.real(p.vec("frequency"))
+            h = chip_gain(p)
+            rel = m.gain_db(h) - m.gain_db(m.value_at(f, h, FREF))
+            fc, _ = m.highpass_corner(f, h, FREF)
+            line, = ax.semilogx(f, rel, style, color=color, label=f"{c}, code {code}: {fc / 1e3:.0f} kHz")
+            color = line.get_color()
+            ax.plot(fc, -m.HALF_POWER_DB, "o", color=color, ms=4)
     ax.axhline(-m.HALF_POWER_DB, color="k", lw=0.6)
     ax.set_xlim(1e3, 1e7)
     ax.set_ylim(-25, 3)
@@ -176,10 +195,33 @@ def highpass(run, out):
     ax.set_ylabel("gain relative to 1 MHz (dB)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    ax.set_title(f"high-pass corner at code 30, limits 50 .. 400 kHz (hp bench)\n"
-                 f"{netlist_kind(run)}", fontsize=8)
+    ax.set_title(f"high-pass corner at codes 30 (solid) and 45 (dashed), limits 50 .. 400 kHz "
+                 f"(hp bench)\n{netlist_kind(run)}", fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "highpass.png", dpi=90)
+    plt.close(fig)
+
+
+def highpass_codes(run, out):
+    """The high-pass corner against code at the four corners, from the hp bench."""
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    for c in CORNERS:
+        corners = []
+        for code, p in bench_plots(run, "hp", c, HP_CODES).items():
+            fc, _ = m.highpass_corner(np.real(p.vec("frequency")), chip_gain(p), FREF)
+            corners.append(fc / 1e3)
+        ax.plot(HP_CODES, corners, ".-", label=c)
+    ax.axhspan(50, 400, color="k", alpha=0.06)
+    ax.set_xlabel("code")
+    ax.set_ylabel("high-pass corner (kHz)")
+    ax.set_yscale("log")
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("high-pass corner against code; shaded: the 50 .. 400 kHz window of codes 30 "
+                 f"and 45 (hp bench)\n{netlist_kind(run)}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "highpass_codes.png", dpi=90)
     plt.close(fig)
 
 

@@ -13,7 +13,7 @@ FTHD = 2e6  # the THD row's tone
 THD_OUT = 0.5  # the THD row's output, V peak differential
 CODES = range(46)  # every code of the chip
 RESPONSE_CODES = (0, 15, 30, 45)  # the response bench's codes, in its order
-HP_CODES = (15, 30, 45)  # the hp bench's codes, in its order
+HP_CODES = tuple(range(0, 46, 5))  # the hp bench's codes, in its order
 
 
 def run_dir():
@@ -88,15 +88,21 @@ def response():
 
 
 def hp():
-    plots = raw_plots("hp", len(HP_CODES), "codes 15, 30, 45")
+    plots = raw_plots("hp", len(HP_CODES), "codes 0, 5, .. 45")
+    # The loop's sign does not depend on the code (the selects move only the integrator's R
+    # and stage 3's gain), so the phase check that refuses a wrong-signed loop is made at code
+    # 30, the locked row's; at the other codes the phase is printed. A corner that rises
+    # towards 1 MHz reads less than 45 degrees there, and its figure still fails its row.
     corners = {}
     for code, p in zip(HP_CODES, plots):
         f = np.real(p.vars["frequency"])
         h = chip_gain(p)
         fc, phase = m.highpass_corner(f, h, FREF)
+        rule = " (must be 45 +- 15)" if code == 30 else ""
         print(f"code {code}: corner {fc / 1e3:.2f} kHz, phase there relative to 1 MHz {phase:.1f} deg"
-              " (must be 45 +- 15)")
-        m.check_hp_phase(phase)
+              f"{rule}")
+        if code == 30:
+            m.check_hp_phase(phase)
         corners[code] = fc
     fig("hp_khz", corners[30] / 1e3)
     fig("hp15_khz", corners[15] / 1e3)

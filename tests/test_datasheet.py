@@ -63,6 +63,23 @@ def test_row_over_four_corners(tmp_path):
                    "1.02 (fast)", "dB", ">= 0.7", CHIP_LABEL, "`steps`"]
 
 
+def test_project_rows_come_from_the_configuration(tmp_path):
+    src = lay_runs(tmp_path)
+    src.chip_config = CASE / "pga.toml"
+    rows = ds.electrical_rows(src.chip, src.chip_limits, rows_path=src.chip_config)
+    assert [r[0] for r in rows] == ["High-pass corner"]
+    assert rows[0][1:7] == ["at code 45", "85 (cold)", "131", "170 (fast)", "kHz", "50 .. 400"]
+    assert "pga.toml" in ds.table_project(src)
+
+
+def test_project_configuration_without_rows_fails(tmp_path):
+    src = lay_runs(tmp_path)
+    src.chip_config = tmp_path / "empty.toml"
+    src.chip_config.write_text('include = "x.toml"\n')
+    with pytest.raises(ds.DatasheetError, match="no \\[\\[spec\\]\\]"):
+        ds.table_project(src)
+
+
 def test_row_with_min_last_and_two_limits(tmp_path):
     src = lay_runs(tmp_path)
     row = rows_by_parameter(src)["High-pass corner"]
@@ -274,7 +291,7 @@ def lay_response(src, tmp_path, corners=("tt", "slow", "fast", "cold")):
     (src.response / "netlists" / "bias.schematic.spice").write_text("")
 
 
-def test_response_at_three_codes_and_four_corners_is_drawn(tmp_path):
+def test_response_at_four_codes_and_four_corners_is_drawn(tmp_path):
     src = lay_runs(tmp_path)
     lay_response(src, tmp_path)
     text = ds.fill("{{figure response_corners}}\n", src)

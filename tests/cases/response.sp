@@ -1,6 +1,6 @@
-response: a chain of known response at codes 0, 15, 30, as the response bench's response.raw
+response: a chain of known response at codes 0, 15, 30, 45, as the response bench's response.raw
 * gain 10^(code/20) through a second-order low-pass at 50 MHz whose q is 1 at code 0 and 0.5
-* at codes 15 and 30: code 0 peaks 1.25 dB near 35 MHz, the others not. Run: ngspice -b response.sp
+* at codes 15, 30 and 45: code 0 peaks 1.25 dB near 35 MHz, the others not. Run: ngspice -b response.sp
 .param code = 0
 .param q = {code < 1 ? 1 : 0.5}
 
@@ -17,7 +17,7 @@ eoutn outn 0 n2 0 -0.5
 .control
 set num_threads=1
 set appendwrite
-foreach c 0 15 30
+foreach c 0 15 30 45
   alterparam code = $c
   reset
   ac dec 40 1e5 5e8
