@@ -15,6 +15,8 @@ ibias_src 0 ibias dc 20u
 * the kick
 * vint starts 0.3 v off vref on the side of each polarity, so that a wrong-signed loop runs away
 * instead of resting on its balanced point; 40 us is 20 loop time constants at the slowest corner.
+* Nothing but the settling moves, so the step is let grow to 250 ns (the offsets read the same
+* to 1 nv as with 50 ns at tt, in a seventh of the time).
 .ic v(xdut.xdcoc.vint) = {7/15*vdd + vkick}
 
 .control
@@ -24,12 +26,12 @@ foreach c 30 45
   alterparam vid_dc = 0.005
   alterparam vkick = 0.3
   reset
-  tran 10n 40u 0 50n
+  tran 50n 40u 0 250n
   write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
   alterparam vid_dc = -0.005
   alterparam vkick = -0.3
   reset
-  tran 10n 40u 0 50n
+  tran 50n 40u 0 250n
   write offset.raw v(outp) v(outn) v(xdut.xdcoc.vint) v(xdut.vref)
 end
 .endc
