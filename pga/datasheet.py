@@ -381,6 +381,33 @@ def table_project(src):
     return markdown_table(header, rows) + "\n\n" + caption
 
 
+def steps_gains(run, corner):
+    """Gain at 1 MHz at every code, from the steps bench's raw file at one corner."""
+    path = Path(run) / "spec" / "steps" / corner / "steps.raw"
+    try:
+        got = m.read_raw(path)
+    except m.MeasureError as exc:
+        raise DatasheetError(str(exc)) from None
+    if len(got) != len(CODES):
+        raise DatasheetError(f"{path}: {len(got)} plots, not {len(CODES)} (codes 0..{CODES[-1]})")
+    return [float(m.gain_db(plots.chip_gain(p))[0]) for p in got]
+
+
+def table_codes(src):
+    """Per code: each stage's tap and the chain's gain at 1 MHz at the four corners."""
+    from pga.model import partition
+    gains = {c: steps_gains(src.chip, c) for c in CORNERS}
+    rows = []
+    for code in CODES:
+        taps = partition(code)
+        rows.append([code, *taps, *(f"{gains[c][code]:.2f}" for c in CORNERS)])
+    header = ["code", "stage 1 tap", "stage 2 tap", "stage 3 tap",
+              *(f"gain at {c} (dB)" for c in CORNERS)]
+    return (markdown_table(header, rows) + f"\n\nGain at 1 MHz from the `steps` bench of the run "
+            f"{src.chip}, {source_label(src.chip, 'steps')}; tap k of a stage is its select s_k "
+            "high, tap 0 none.")
+
+
 def table_corners(src):
     corners, _ = read_limits(src.chip_limits)
     stage, _ = read_limits(src.stage_limits)
@@ -529,6 +556,7 @@ def table_snr(src):
 TABLES = {
     "electrical": table_electrical,
     "corners": table_corners,
+    "codes": table_codes,
     "project": table_project,
     "model": table_model,
     "model_noise": table_model_noise,

@@ -80,6 +80,30 @@ def test_project_configuration_without_rows_fails(tmp_path):
         ds.table_project(src)
 
 
+def lay_steps(src, tmp_path, corners=("tt", "slow", "fast", "cold")):
+    run_deck("steps.sp", tmp_path)
+    for c in corners:
+        shutil.copy(tmp_path / "steps.raw", src.chip / "spec" / "steps" / c / "steps.raw")
+
+
+def test_code_table_gives_the_partition_and_the_gains(tmp_path):
+    src = lay_runs(tmp_path)
+    lay_steps(src, tmp_path)
+    table = ds.table_codes(src)
+    assert "| 0 | 0 | 0 | 0 | 0.00 | 0.00 | 0.00 | 0.00 |" in table
+    assert "| 15 | 0 | 15 | 0 | 15.15 |" in table
+    assert "| 16 | 1 | 15 | 0 | 16.16 |" in table
+    assert "| 31 | 15 | 15 | 1 | 31.31 |" in table
+    assert "| 45 | 15 | 15 | 15 | 45.45 |" in table
+
+
+def test_code_table_with_a_corner_missing_fails(tmp_path):
+    src = lay_runs(tmp_path)
+    lay_steps(src, tmp_path, corners=("tt", "slow", "fast"))
+    with pytest.raises(ds.DatasheetError, match="cold"):
+        ds.table_codes(src)
+
+
 def test_row_with_min_last_and_two_limits(tmp_path):
     src = lay_runs(tmp_path)
     row = rows_by_parameter(src)["High-pass corner"]
