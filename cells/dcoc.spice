@@ -12,7 +12,7 @@ xota      np nm vint vdd vss ibias miller_ota                 $ unity gain ~5 mh
 * gain g2 g3 abuf / r_k, and with it the high-pass corner, stays put over codes 30..45.
 xr_sp1    senp sen_midp vss rhigh w=1u l=101u b=0  $ 150 kohm unit, two in series: r_0 299 kohm to tap 0; w 1u keeps the width tolerance small
 xr_sp2    sen_midp rt0p vss rhigh w=1u l=101u b=0
-xr_p1     rt0p rt1p vss rhigh w=1u l=24.565u b=0  $ segment k: r_0 (10^(k/20) - 10^((k-1)/20)), 36.5 kohm; l from r = 1478 ohm/um l + 160 ohm
+xr_p1     rt0p rt1p vss rhigh w=1u l=24.565u b=0  $ 36.5 kohm = r_0 (10^(k/20) - 10^((k-1)/20)) for segment k; l from the kit's 1478 ohm/um + 160 ohm
 xr_p2     rt1p rt2p vss rhigh w=1u l=27.575u b=0  $ 40.9 kohm
 xr_p3     rt2p rt3p vss rhigh w=1u l=30.955u b=0  $ 45.9 kohm
 xr_p4     rt3p rt4p vss rhigh w=1u l=34.745u b=0  $ 51.5 kohm
@@ -49,8 +49,14 @@ xr_n14a   rt13n seg14_midn vss rhigh w=1u l=55u b=0
 xr_n14b   seg14_midn rt14n vss rhigh w=1u l=55u b=0
 xr_n15a   rt14n seg15_midn vss rhigh w=1u l=61.725u b=0
 xr_n15b   seg15_midn rt15n vss rhigh w=1u l=61.725u b=0
-xc_int    nm vint cap_cmim w=51u l=51u               $ 3.9 pf: r_0 c 1.17 us; bottom plate on vint, the driven node
-xc_ref    np vref cap_cmim w=51u l=51u
+xc_int1   nm vint cap_cmim w=25.47u l=25.47u  $ 3.9 pf as four units under the generator's 30 um: r_0 c 1.17 us; bottom plate on vint, the driven node
+xc_int2   nm vint cap_cmim w=25.47u l=25.47u
+xc_int3   nm vint cap_cmim w=25.47u l=25.47u
+xc_int4   nm vint cap_cmim w=25.47u l=25.47u
+xc_ref1   np vref cap_cmim w=25.47u l=25.47u
+xc_ref2   np vref cap_cmim w=25.47u l=25.47u
+xc_ref3   np vref cap_cmim w=25.47u l=25.47u
+xc_ref4   np vref cap_cmim w=25.47u l=25.47u
 
 * tap switches
 xswp0     rt0p sel0 nm vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ron 1.0 kohm at tt, 1.6 kohm at slow: 0.5 % of r_0; one size for every tap

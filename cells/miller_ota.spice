@@ -21,7 +21,8 @@ xmn_cs    out stage1_out vss vss sg13_hv_nmos w=48u l=8u ng=8  $ 6 x the mirror 
 xmp_cs    out pbias vdd vdd sg13_hv_pmos w=30u l=2u ng=6       $ 3 units: 69 ua; vdsat 0.37 v sets the top of the swing
 
 * miller compensation
-xcc       stage1_out comp_mid cap_cmim w=37u l=37u             $ 2.05 pf: pm 75 deg in the integrator (1.35 pf gave 62)
+xcc1      stage1_out comp_mid cap_cmim w=26.15u l=26.15u       $ 2.05 pf as two units under the generator's 30 um: pm 75 deg in the integrator (1.35 pf gave 62)
+xcc2      stage1_out comp_mid cap_cmim w=26.15u l=26.15u
 xrz       comp_mid out vss rppd w=1u l=30u b=0                 $ 7.9 kohm > 1/gm_cs: zero in the left half plane
 
 * estimated wire loads
