@@ -102,7 +102,7 @@ xrpu5     pu4 pu5 vss rppd w=1u l=100u b=0
 xrpu6     pu5 pu6 vss rppd w=1u l=100u b=0
 xrpu7     pu6 pu7 vss rppd w=1u l=100u b=0
 xrpu8     pu7 sel0 vss rppd w=1u l=100u b=0
-xmnor1    sel0 s3_1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sel0 under 10 mv while its select is high
+xmnor1    sel0 s3_1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sel0 at 30 mv or less while its select is high (slow): the tap-0 switch is off
 xmnor2    sel0 s3_2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmnor3    sel0 s3_3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmnor4    sel0 s3_4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
