@@ -119,3 +119,9 @@ plots: deps
 
 clean:
 	rm -rf build
+
+# the third stage's taps solved on the chain at typical (schematic), written into
+# cells/degen_string3.spice; rerun after any change to the chain's currents or loads
+.PHONY: taps
+taps: deps tools
+	$(PYTHON) -m pga.taps
