@@ -195,12 +195,13 @@ def thd():
 
 
 def cmfb_loop():
-    plots = raw_plots("cmfb_loop", 4)
+    plots = raw_plots("cmfb_loop", 6, "runs v and i of stages 1, 2 and 3")
     pms = []
-    for n, stage, pair in ((1, "xs1", plots[0:2]), (2, "xs2", plots[2:4])):
+    for n in (1, 2, 3):
+        stage = f"xs{n}"
         a = f"v(xdut.{stage}.cmfb_out)"
         b = f"v(xdut.{stage}.pgate)"
-        f, t = norton_runs(pair, a, b, ref=f"rref{n}")
+        f, t = norton_runs(plots[2 * n - 2:2 * n], a, b, ref=f"rref{n}")
         pm = m.phase_margin(f, t)
         fu = m.unity_gain_freq(f, t)
         print(f"stage {stage}: DC loop gain {m.gain_db(t[0]):.1f} dB, unity gain at"
@@ -248,18 +249,19 @@ def dcoc_loop():
 
 
 def headroom():
-    plots = raw_plots("headroom", 3, "code 0, code 15, code 30")
+    plots = raw_plots("headroom", 4, "code 0, code 15, code 30, code 45")
     worst = {"tail": [], "pmos": [], "switch": []}
-    # the on-switches of each run: none at code 0, stage 2's tap 15 at code 15, both at code 30
-    on = {0: (), 15: ("xs2",), 30: ("xs1", "xs2")}
-    for (code, f0), p in zip(((0, 1e6), (15, 2e6), (30, 1e6)), plots):
+    # the on-switches of each run: none at code 0, stage 2's tap 15 at code 15, stages 1 and 2's
+    # at code 30, every stage's at code 45
+    on = {0: (), 15: ("xs2",), 30: ("xs1", "xs2"), 45: ("xs1", "xs2", "xs3")}
+    for (code, f0), p in zip(((0, 1e6), (15, 2e6), (30, 1e6), (45, 1e6)), plots):
         t = np.real(p.vars["time"])
         window = t >= t[-1] - 2 / f0
         if window.sum() < 20:
             raise m.MeasureError("headroom.raw: fewer than 20 points in the last two periods")
         names = sorted(k for k in p.vars if k.startswith("v(@n."))
-        if len(names) != 14:
-            raise m.MeasureError(f"headroom.raw: {len(names)} device vectors, not 14")
+        if len(names) != 19:
+            raise m.MeasureError(f"headroom.raw: {len(names)} device vectors, not 19")
         for k in names:
             device = k[len("v(@n."):].split(".nsg13")[0]
             low = float(np.min(np.real(p.vars[k])[window]))
