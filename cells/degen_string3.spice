@@ -2,88 +2,88 @@
 .subckt degen_string3 sp sn s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss
 
 * p side, source end first
-xrseg15pa sp seg15p_ab vss rppd w=5u l=4.300u b=0 $ 474.7 ohm a segment, solved on the chain at every code; halves a/b side by side in the p row, the n halves facing them
-xrseg15pb seg15p_ab t15p vss rppd w=5u l=4.300u b=0
-xrseg14pa t15p seg14p_ab vss rppd w=5u l=0.515u b=0 $ 81.5 ohm
-xrseg14pb seg14p_ab t14p vss rppd w=5u l=0.515u b=0
-xrseg13pa t14p seg13p_ab vss rppd w=5u l=0.600u b=0 $ 90.3 ohm
-xrseg13pb seg13p_ab t13p vss rppd w=5u l=0.600u b=0
-xrseg12pa t13p seg12p_ab vss rppd w=5u l=0.705u b=0 $ 101.2 ohm
-xrseg12pb seg12p_ab t12p vss rppd w=5u l=0.705u b=0
-xrseg11pa t12p seg11p_ab vss rppd w=5u l=0.825u b=0 $ 113.7 ohm
-xrseg11pb seg11p_ab t11p vss rppd w=5u l=0.825u b=0
-xrseg10pa t11p seg10p_ab vss rppd w=5u l=0.960u b=0 $ 127.7 ohm
-xrseg10pb seg10p_ab t10p vss rppd w=5u l=0.960u b=0
-xrseg9pa t10p seg9p_ab vss rppd w=5u l=1.110u b=0 $ 143.3 ohm
-xrseg9pb seg9p_ab t9p vss rppd w=5u l=1.110u b=0
-xrseg8pa t9p seg8p_ab vss rppd w=5u l=1.280u b=0 $ 161.0 ohm
-xrseg8pb seg8p_ab t8p vss rppd w=5u l=1.280u b=0
-xrseg7pa t8p seg7p_ab vss rppd w=5u l=1.470u b=0 $ 180.7 ohm
-xrseg7pb seg7p_ab t7p vss rppd w=5u l=1.470u b=0
-xrseg6pa t7p seg6p_ab vss rppd w=5u l=1.680u b=0 $ 202.5 ohm
-xrseg6pb seg6p_ab t6p vss rppd w=5u l=1.680u b=0
-xrseg5pa t6p seg5p_ab vss rppd w=5u l=1.925u b=0 $ 228.0 ohm
-xrseg5pb seg5p_ab t5p vss rppd w=5u l=1.925u b=0
-xrseg4pa t5p seg4p_ab vss rppd w=5u l=2.195u b=0 $ 256.0 ohm
-xrseg4pb seg4p_ab t4p vss rppd w=5u l=2.195u b=0
-xrseg3pa t4p seg3p_ab vss rppd w=5u l=2.500u b=0 $ 287.7 ohm
-xrseg3pb seg3p_ab t3p vss rppd w=5u l=2.500u b=0
-xrseg2pa t3p seg2p_ab vss rppd w=5u l=2.850u b=0 $ 324.1 ohm
-xrseg2pb seg2p_ab t2p vss rppd w=5u l=2.850u b=0
-xrseg1pa t2p seg1p_ab vss rppd w=5u l=3.250u b=0 $ 365.6 ohm
-xrseg1pb seg1p_ab t1p vss rppd w=5u l=3.250u b=0
-xrinnerpa t1p innerp_ab vss rppd w=5u l=3.925u b=0 $ 435.7 ohm
-xrinnerpb innerp_ab mid vss rppd w=5u l=3.925u b=0
+xrseg15pa sp seg15p_ab vss rppd w=2u l=3.885u b=0 $ 1074.1 ohm a segment, solved on the chain at codes 30..45 (make taps); halves a/b side by side in the p row, the n halves facing them
+xrseg15pb seg15p_ab t15p vss rppd w=2u l=3.885u b=0
+xrseg14pa t15p seg14p_ab vss rppd w=2u l=0.715u b=0 $ 254.8 ohm
+xrseg14pb seg14p_ab t14p vss rppd w=2u l=0.715u b=0
+xrseg13pa t14p seg13p_ab vss rppd w=2u l=0.760u b=0 $ 266.4 ohm
+xrseg13pb seg13p_ab t13p vss rppd w=2u l=0.760u b=0
+xrseg12pa t13p seg12p_ab vss rppd w=2u l=0.830u b=0 $ 284.5 ohm
+xrseg12pb seg12p_ab t12p vss rppd w=2u l=0.830u b=0
+xrseg11pa t12p seg11p_ab vss rppd w=2u l=0.925u b=0 $ 309.1 ohm
+xrseg11pb seg11p_ab t11p vss rppd w=2u l=0.925u b=0
+xrseg10pa t11p seg10p_ab vss rppd w=2u l=1.040u b=0 $ 338.8 ohm
+xrseg10pb seg10p_ab t10p vss rppd w=2u l=1.040u b=0
+xrseg9pa t10p seg9p_ab vss rppd w=2u l=1.170u b=0 $ 372.4 ohm
+xrseg9pb seg9p_ab t9p vss rppd w=2u l=1.170u b=0
+xrseg8pa t9p seg8p_ab vss rppd w=2u l=1.330u b=0 $ 413.7 ohm
+xrseg8pb seg8p_ab t8p vss rppd w=2u l=1.330u b=0
+xrseg7pa t8p seg7p_ab vss rppd w=2u l=1.515u b=0 $ 461.6 ohm
+xrseg7pb seg7p_ab t7p vss rppd w=2u l=1.515u b=0
+xrseg6pa t7p seg6p_ab vss rppd w=2u l=1.720u b=0 $ 514.5 ohm
+xrseg6pb seg6p_ab t6p vss rppd w=2u l=1.720u b=0
+xrseg5pa t6p seg5p_ab vss rppd w=2u l=1.965u b=0 $ 577.9 ohm
+xrseg5pb seg5p_ab t5p vss rppd w=2u l=1.965u b=0
+xrseg4pa t5p seg4p_ab vss rppd w=2u l=2.225u b=0 $ 645.1 ohm
+xrseg4pb seg4p_ab t4p vss rppd w=2u l=2.225u b=0
+xrseg3pa t4p seg3p_ab vss rppd w=2u l=2.545u b=0 $ 727.8 ohm
+xrseg3pb seg3p_ab t3p vss rppd w=2u l=2.545u b=0
+xrseg2pa t3p seg2p_ab vss rppd w=2u l=2.920u b=0 $ 824.7 ohm
+xrseg2pb seg2p_ab t2p vss rppd w=2u l=2.920u b=0
+xrseg1pa t2p seg1p_ab vss rppd w=2u l=3.310u b=0 $ 925.5 ohm
+xrseg1pb seg1p_ab t1p vss rppd w=2u l=3.310u b=0
+xrinnerpa t1p innerp_ab vss rppd w=2u l=4.170u b=0 $ 1147.7 ohm
+xrinnerpb innerp_ab mid vss rppd w=2u l=4.170u b=0
 
 * n side
-xrseg15na sn seg15n_ab vss rppd w=5u l=4.300u b=0
-xrseg15nb seg15n_ab t15n vss rppd w=5u l=4.300u b=0
-xrseg14na t15n seg14n_ab vss rppd w=5u l=0.515u b=0
-xrseg14nb seg14n_ab t14n vss rppd w=5u l=0.515u b=0
-xrseg13na t14n seg13n_ab vss rppd w=5u l=0.600u b=0
-xrseg13nb seg13n_ab t13n vss rppd w=5u l=0.600u b=0
-xrseg12na t13n seg12n_ab vss rppd w=5u l=0.705u b=0
-xrseg12nb seg12n_ab t12n vss rppd w=5u l=0.705u b=0
-xrseg11na t12n seg11n_ab vss rppd w=5u l=0.825u b=0
-xrseg11nb seg11n_ab t11n vss rppd w=5u l=0.825u b=0
-xrseg10na t11n seg10n_ab vss rppd w=5u l=0.960u b=0
-xrseg10nb seg10n_ab t10n vss rppd w=5u l=0.960u b=0
-xrseg9na t10n seg9n_ab vss rppd w=5u l=1.110u b=0
-xrseg9nb seg9n_ab t9n vss rppd w=5u l=1.110u b=0
-xrseg8na t9n seg8n_ab vss rppd w=5u l=1.280u b=0
-xrseg8nb seg8n_ab t8n vss rppd w=5u l=1.280u b=0
-xrseg7na t8n seg7n_ab vss rppd w=5u l=1.470u b=0
-xrseg7nb seg7n_ab t7n vss rppd w=5u l=1.470u b=0
-xrseg6na t7n seg6n_ab vss rppd w=5u l=1.680u b=0
-xrseg6nb seg6n_ab t6n vss rppd w=5u l=1.680u b=0
-xrseg5na t6n seg5n_ab vss rppd w=5u l=1.925u b=0
-xrseg5nb seg5n_ab t5n vss rppd w=5u l=1.925u b=0
-xrseg4na t5n seg4n_ab vss rppd w=5u l=2.195u b=0
-xrseg4nb seg4n_ab t4n vss rppd w=5u l=2.195u b=0
-xrseg3na t4n seg3n_ab vss rppd w=5u l=2.500u b=0
-xrseg3nb seg3n_ab t3n vss rppd w=5u l=2.500u b=0
-xrseg2na t3n seg2n_ab vss rppd w=5u l=2.850u b=0
-xrseg2nb seg2n_ab t2n vss rppd w=5u l=2.850u b=0
-xrseg1na t2n seg1n_ab vss rppd w=5u l=3.250u b=0
-xrseg1nb seg1n_ab t1n vss rppd w=5u l=3.250u b=0
-xrinnerna t1n innern_ab vss rppd w=5u l=3.925u b=0
-xrinnernb innern_ab mid vss rppd w=5u l=3.925u b=0
+xrseg15na sn seg15n_ab vss rppd w=2u l=3.885u b=0
+xrseg15nb seg15n_ab t15n vss rppd w=2u l=3.885u b=0
+xrseg14na t15n seg14n_ab vss rppd w=2u l=0.715u b=0
+xrseg14nb seg14n_ab t14n vss rppd w=2u l=0.715u b=0
+xrseg13na t14n seg13n_ab vss rppd w=2u l=0.760u b=0
+xrseg13nb seg13n_ab t13n vss rppd w=2u l=0.760u b=0
+xrseg12na t13n seg12n_ab vss rppd w=2u l=0.830u b=0
+xrseg12nb seg12n_ab t12n vss rppd w=2u l=0.830u b=0
+xrseg11na t12n seg11n_ab vss rppd w=2u l=0.925u b=0
+xrseg11nb seg11n_ab t11n vss rppd w=2u l=0.925u b=0
+xrseg10na t11n seg10n_ab vss rppd w=2u l=1.040u b=0
+xrseg10nb seg10n_ab t10n vss rppd w=2u l=1.040u b=0
+xrseg9na t10n seg9n_ab vss rppd w=2u l=1.170u b=0
+xrseg9nb seg9n_ab t9n vss rppd w=2u l=1.170u b=0
+xrseg8na t9n seg8n_ab vss rppd w=2u l=1.330u b=0
+xrseg8nb seg8n_ab t8n vss rppd w=2u l=1.330u b=0
+xrseg7na t8n seg7n_ab vss rppd w=2u l=1.515u b=0
+xrseg7nb seg7n_ab t7n vss rppd w=2u l=1.515u b=0
+xrseg6na t7n seg6n_ab vss rppd w=2u l=1.720u b=0
+xrseg6nb seg6n_ab t6n vss rppd w=2u l=1.720u b=0
+xrseg5na t6n seg5n_ab vss rppd w=2u l=1.965u b=0
+xrseg5nb seg5n_ab t5n vss rppd w=2u l=1.965u b=0
+xrseg4na t5n seg4n_ab vss rppd w=2u l=2.225u b=0
+xrseg4nb seg4n_ab t4n vss rppd w=2u l=2.225u b=0
+xrseg3na t4n seg3n_ab vss rppd w=2u l=2.545u b=0
+xrseg3nb seg3n_ab t3n vss rppd w=2u l=2.545u b=0
+xrseg2na t3n seg2n_ab vss rppd w=2u l=2.920u b=0
+xrseg2nb seg2n_ab t2n vss rppd w=2u l=2.920u b=0
+xrseg1na t2n seg1n_ab vss rppd w=2u l=3.310u b=0
+xrseg1nb seg1n_ab t1n vss rppd w=2u l=3.310u b=0
+xrinnerna t1n innern_ab vss rppd w=2u l=4.170u b=0
+xrinnernb innern_ab mid vss rppd w=2u l=4.170u b=0
 
 * tap switches
-xsw15 t15p s15 t15n vss sg13_hv_nmos w=222u l=0.45u ng=22 $ ron ~1.4 % of rd_k on every tap (2.5 kohm*um at vgs 2 v): w goes as 1/rd_k
-xsw14 t14p s14 t14n vss sg13_hv_nmos w=190u l=0.45u ng=19
-xsw13 t13p s13 t13n vss sg13_hv_nmos w=164u l=0.45u ng=16
-xsw12 t12p s12 t12n vss sg13_hv_nmos w=142u l=0.45u ng=14
-xsw11 t11p s11 t11n vss sg13_hv_nmos w=123u l=0.45u ng=12
-xsw10 t10p s10 t10n vss sg13_hv_nmos w=107u l=0.45u ng=11
-xsw9 t9p s9 t9n vss sg13_hv_nmos w=94u l=0.45u ng=9
-xsw8 t8p s8 t8n vss sg13_hv_nmos w=82u l=0.45u ng=8
-xsw7 t7p s7 t7n vss sg13_hv_nmos w=72u l=0.45u ng=7
-xsw6 t6p s6 t6n vss sg13_hv_nmos w=63u l=0.45u ng=6
-xsw5 t5p s5 t5n vss sg13_hv_nmos w=56u l=0.45u ng=6
-xsw4 t4p s4 t4n vss sg13_hv_nmos w=49u l=0.45u ng=5
-xsw3 t3p s3 t3n vss sg13_hv_nmos w=43u l=0.45u ng=4
-xsw2 t2p s2 t2n vss sg13_hv_nmos w=38u l=0.45u ng=4
-xsw1 t1p s1 t1n vss sg13_hv_nmos w=34u l=0.45u ng=3
+xsw15 t15p s15 t15n vss sg13_hv_nmos w=74u l=0.45u ng=7
+xsw14 t14p s14 t14n vss sg13_hv_nmos w=63u l=0.45u ng=6
+xsw13 t13p s13 t13n vss sg13_hv_nmos w=55u l=0.45u ng=6
+xsw12 t12p s12 t12n vss sg13_hv_nmos w=47u l=0.45u ng=5
+xsw11 t11p s11 t11n vss sg13_hv_nmos w=41u l=0.45u ng=4
+xsw10 t10p s10 t10n vss sg13_hv_nmos w=36u l=0.45u ng=4
+xsw9 t9p s9 t9n vss sg13_hv_nmos w=31u l=0.45u ng=3
+xsw8 t8p s8 t8n vss sg13_hv_nmos w=27u l=0.45u ng=3
+xsw7 t7p s7 t7n vss sg13_hv_nmos w=24u l=0.45u ng=2
+xsw6 t6p s6 t6n vss sg13_hv_nmos w=21u l=0.45u ng=2
+xsw5 t5p s5 t5n vss sg13_hv_nmos w=19u l=0.45u ng=2
+xsw4 t4p s4 t4n vss sg13_hv_nmos w=16u l=0.45u ng=2
+xsw3 t3p s3 t3n vss sg13_hv_nmos w=14u l=0.45u ng=1
+xsw2 t2p s2 t2n vss sg13_hv_nmos w=13u l=0.45u ng=1
+xsw1 t1p s1 t1n vss sg13_hv_nmos w=11u l=0.45u ng=1
 
 .ends degen_string3

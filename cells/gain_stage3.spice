@@ -1,46 +1,47 @@
 * gain_stage3: third gain stage, degenerated nmos pair with split tails, tapped rppd string and rppd loads, cmfb-driven pmos sources
 .subckt gain_stage3 inp inn outp outn vdd vss ibias vcm s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 .include degen_string3.spice
-.include cmfb_amp.spice
+.include cmfb_amp3.spice
 
 * bias reference
-xmref ibias ibias vss vss sg13_hv_nmos w=6.75u l=12u ng=1 $ 20 ua unit; long l puts every copy at a large vov
+xmref ibias ibias vss vss sg13_hv_nmos w=6u l=4u ng=1 $ 20 ua unit; l 4u: the tails' density, vdsat small for the input's trough
 xcref ibias vss cap_cmim w=18u l=18u $ 0.5 pf: filters reference noise
 
 * split tails
-xmtp src_p ibias vss vss sg13_hv_nmos w=270u l=12u ng=40 $ 40 units: 0.8 ma; l 12u for low gm (noise), vdsat fits the cold headroom
-xmtn src_n ibias vss vss sg13_hv_nmos w=270u l=12u ng=40
+xmtp src_p ibias vss vss sg13_hv_nmos w=108u l=4u ng=18 $ 18 units: 0.36 ma; low density for vdsat, its noise is referred through 30 db
+xmtn src_n ibias vss vss sg13_hv_nmos w=108u l=4u ng=18
 
 * input pair
 * outp is the drain of the inn device: the stage is non-inverting by naming.
-xmip outn inp src_p vss sg13_hv_nmos w=500u l=0.45u ng=50 $ gm 12 ms at 0.8 ma (gm/id 15): 1/gm 83 ohm
-xmin outp inn src_n vss sg13_hv_nmos w=500u l=0.45u ng=50
-
-* neutralisation
-* Each gate to the opposite drain: the previous stage sees (cgd + cn) + g(cgd - cn), not cgd(1 + g).
-xcnp inp outp cap_cmim w=12u l=12u $ 0.225 pf, 1.7 x the pair's cgd: also cancels the drawn stage's own inp-outn coupling
-xcnn inn outn cap_cmim w=12u l=12u
+* No neutralisation: at tap 0 the stage's miller gain is near one, and the narrow pair's 2 cgd is the smaller load on stage 2.
+xmip outn inp src_p vss sg13_hv_nmos w=240u l=0.45u ng=24 $ gm 5.5 ms at 0.36 ma; 0.48 x stage 2's width for its input capacitance
+xmin outp inn src_n vss sg13_hv_nmos w=240u l=0.45u ng=24
 
 * degeneration string
 xdeg src_p src_n s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss degen_string3
 
 * loads
-xrlp vdd outp vss rppd w=2u l=38.5u b=0 $ rl 5.0 kohm: with the string at 0.8 x revision b's, same gain and more gm at tap 15 (input noise); 0.8 keeps segment 14's halves at the rppd's 0.5 um
-xrln vdd outn vss rppd w=2u l=38.5u b=0
+xrlp vdd outp vss rppd w=2u l=88u b=0 $ rl 11.4 kohm: gm rl' about 50; no higher, since the tails' and pmos noise at tap 0 and the code-45 pole go as rl'
+xrln vdd outn vss rppd w=2u l=88u b=0
 
 * pmos current sources
-xmpp outp pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32 $ 0.59 ma at typical (stage 2); l 4u halves gds, so ro >> rl at 3.0 v, 125 c
-xmpn outn pgate vdd vdd sg13_hv_pmos w=320u l=4u ng=32
+xmpp outp pgate vdd vdd sg13_hv_pmos w=100u l=4u ng=10 $ 0.25 ma at typical; narrow for a large vdsat (less noise current, less drain capacitance), 0.2 v left at slow under the thd tone
+xmpn outn pgate vdd vdd sg13_hv_pmos w=100u l=4u ng=10
 
 * cm sense
-xrsp outp cm vss rppd w=1u l=464u b=0 $ 120 kohm = 24 x rl: 2.1 % differential load
-xrsn outn cm vss rppd w=1u l=464u b=0
-xcsp outp cm cap_cmim w=4u l=4u $ 24 ff: flat sense to the cmfb crossover
-xcsn outn cm cap_cmim w=4u l=4u
+xrsp outp cm vss rppd w=0.5u l=440u b=0 $ 230 kohm = 20 x rl: 2.5 % differential load
+xrsn outn cm vss rppd w=0.5u l=440u b=0
+xcsp outp cm cap_cmim w=2.8u l=2.8u $ 12 ff: the sense's rc as in the gain stage
+xcsn outn cm cap_cmim w=2.8u l=2.8u
 
 * cmfb amplifier
 * xrbrk is the only element between cmfb_out and pgate: the loop bench breaks the loop there.
-xcmfb cm vcm cmfb_out vdd vss ibias cmfb_amp
+xcmfb cm vcm cmfb_out vdd vss ibias cmfb_amp3
 xrbrk cmfb_out pgate vss rppd w=2u l=2u b=0 $ ~0.3 kohm gate isolation, pole far above crossover; w, l fixed by the loop bench
+
+* estimated wire loads
+xcw_pg pgate vss cparasitic c=20f $ ~100 um from the cmfb amplifier to the pmos gates
+xcw_sp src_p vss cparasitic c=10f $ ~50 um from the tails to the string
+xcw_sn src_n vss cparasitic c=10f
 
 .ends gain_stage3
