@@ -2,17 +2,30 @@
 .subckt bias ibias vcm1 vcm2 vref vcmo ib_gs1 ib_gs2 ib_gs3 ib_dcoc ib_buf vdd vss
 
 * reference input
-xmn_ref  ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1   $ nmos bias unit: vov ~0.25 v at 20 ua
-xmn_cp   pdiode ibias vss vss sg13_hv_nmos w=4u l=1u ng=1
+* Self-biased cascode: the 26 kohm drop sets the bottom device's vds and the cascode's gate, so
+* every copy's bottom device sits at the reference's vds whatever its output voltage.
+xrn_ref  ibias   ngate   vss rppd w=0.5u l=50u b=0          $ 26 kohm: 0.53 v: the bottom devices 0.1 v or more beyond vdsat
+xmn_cas  ngate   ibias   nmid    vss sg13_hv_nmos w=4u l=1u ng=1
+xmn_ref  nmid    ngate   vss     vss sg13_hv_nmos w=4u l=1u ng=1   $ nmos bias unit: vov ~0.25 v at 20 ua
+xmn_ccp  pcas    ibias   nmid_cp vss sg13_hv_nmos w=4u l=1u ng=1
+xmn_cp   nmid_cp ngate   vss     vss sg13_hv_nmos w=4u l=1u ng=1
 
-* pmos diode and outputs
-xmp_dio  pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2  $ l 2u for output resistance and matching
-xmp_gs1  ib_gs1 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xmp_gs2  ib_gs2 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xmp_gs3  ib_gs3 pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xmp_dcoc ib_dcoc pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xmp_buf  ib_buf pdiode vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xcd_pd   pdiode vdd cap_cmim w=10u l=10u                     $ 0.15 pf against supply steps on the gate line
+* pmos reference and outputs
+* The same self-biased cascode: pgate drives the mirror devices, pcas their cascodes.
+xrp_ref  pgate   pcas    vss rppd w=0.5u l=50u b=0          $ 26 kohm
+xmp_cas  pgate   pcas    pmid    vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_dio  pmid    pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2  $ l 2u for output resistance and matching
+xmp_cgs1 ib_gs1  pcas    m_gs1   vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_gs1  m_gs1   pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2
+xmp_cgs2 ib_gs2  pcas    m_gs2   vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_gs2  m_gs2   pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2
+xmp_cgs3 ib_gs3  pcas    m_gs3   vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_gs3  m_gs3   pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2
+xmp_cdcoc ib_dcoc pcas   m_dcoc  vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_dcoc m_dcoc  pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2
+xmp_cbuf ib_buf  pcas    m_buf   vdd sg13_hv_pmos w=10u l=1u ng=2
+xmp_buf  m_buf   pgate   vdd     vdd sg13_hv_pmos w=10u l=2u ng=2
+xcd_pd   pgate vdd cap_cmim w=10u l=10u                     $ 0.15 pf against supply steps on the gate line
 
 * reference divider
 * Fifteen equal units: vdd -4- vcmo_tap -1- vcm1 -1- vcm2 -2- vref -7- vss (0.733, 0.667, 0.6, 0.467 vdd).

@@ -274,10 +274,35 @@ def headroom():
     fig("switch_overdrive_v", min(worst["switch"]))
 
 
+IBIAS = 20e-6  # the bias input, A
+BIAS_OUTPUTS = ("gs1", "gs2", "gs3", "dcoc", "buf")  # the bias block's outputs
+
+
+def copy_errors_pct(currents, ref=IBIAS):
+    """Each copy's deviation from ref in percent, and the largest magnitude among them."""
+    if not currents:
+        raise m.MeasureError("no block currents")
+    dev = {}
+    for name, i in currents.items():
+        i = m._scalar(i, f"current of {name}")
+        dev[name] = (abs(i) / ref - 1) * 100
+    return dev, abs(m.worst(list(dev.values())))
+
+
+def bias_out():
+    plot = raw_plots("bias_out", 1, "one operating point")[0]
+    currents = {name: np.real(plot.vec(f"i(vm_{name})")[0]) for name in BIAS_OUTPUTS}
+    dev, err = copy_errors_pct(currents)
+    for name in BIAS_OUTPUTS:
+        print(f"ib_{name}: {abs(currents[name]) * 1e6:7.3f} uA, {dev[name]:+6.2f} %")
+    fig("err_pct", err)
+
+
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
     "headroom": headroom, "stage_steps": stage_steps, "thd": thd, "response": response,
+    "bias_out": bias_out,
 }
 
 
