@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 K_BOLTZMANN = 1.380649e-23
-CODES = range(31)
+CODES = range(46)
 TAPS = 15
 
 
@@ -31,11 +31,11 @@ def db(x: float) -> float:
     return 20.0 * math.log10(abs(x))
 
 
-def partition(code: int) -> tuple[int, int]:
-    """The chip's code partition (benches/lib/selects.inc): stage 1 tap, stage 2 tap."""
-    if not 0 <= code <= 30:
-        raise ModelError(f"code {code} outside 0..30")
-    return max(code - TAPS, 0), min(code, TAPS)
+def partition(code: int) -> tuple[int, int, int]:
+    """The chip's code partition (benches/lib/selects.inc): the taps of stages 1, 2 and 3."""
+    if not 0 <= code <= 3 * TAPS:
+        raise ModelError(f"code {code} outside 0..{3 * TAPS}")
+    return min(max(code - TAPS, 0), TAPS), min(code, TAPS), max(code - 2 * TAPS, 0)
 
 
 @dataclass
@@ -140,9 +140,13 @@ class Buffer:
 
 @dataclass
 class OffsetLoop:
-    """The offset loop: differential integrator on the Miller OTA, into the degenerated aux pair on out1."""
+    """The offset loop: differential integrator on the Miller OTA, into the degenerated aux pair on out1.
 
-    r_int: float                 # each integrator resistor (senp to nm, senn to np)
+    Each integrator resistor is a string tapped by stage 3's selects: R_int,k is the string from
+    senp to its tap k and that tap's switch, so that G3,k / R_int,k holds the corner at every code.
+    """
+
+    r_int: list[float]           # each integrator resistor (senp to nm, senn to np) at stage 3's taps 0..15
     c_int: float                 # each integrator capacitor
     aux: tuple[Mos, Mos]         # xma_int (drains out1n), xma_ref (drains out1p)
     aux_tails: tuple[Mos, Mos]
@@ -157,6 +161,35 @@ class OffsetLoop:
     z_ref_f: list[float] = field(default_factory=list)    # the bias block's vref output impedance against f
     z_ref_re: list[float] = field(default_factory=list)   # (none: vref an AC ground)
     z_ref_im: list[float] = field(default_factory=list)
+    y_f: list[float] = field(default_factory=list)         # the string's admittances against f, at each tap:
+    y21_re: list[list[float]] = field(default_factory=list)  # y21 from senp to the OTA input, y22 at the OTA input
+    y21_im: list[list[float]] = field(default_factory=list)  # (none: a plain resistor R_int,k)
+    y22_re: list[list[float]] = field(default_factory=list)
+    y22_im: list[list[float]] = field(default_factory=list)
+
+    def __post_init__(self):
+        if len(self.r_int) != TAPS + 1 or not all(r > 0 for r in self.r_int):
+            raise ModelError(f"the integrator resistor needs {TAPS + 1} positive values, one a stage-3 tap")
+        if self.y_f and not all(len(y) == TAPS + 1 and all(len(v) == len(self.y_f) for v in y)
+                                for y in (self.y21_re, self.y21_im, self.y22_re, self.y22_im)):
+            raise ModelError(f"the string's admittances need {TAPS + 1} taps over {len(self.y_f)} frequencies")
+
+    def string_y(self, f: float, tap3: int) -> tuple[complex, complex]:
+        """y21, y22 of the integrator string at stage 3's tap (currents into it at senp and the OTA input).
+
+        A plain resistor gives -1/R, 1/R; the string's own capacitance to the substrate and its
+        switches' lag both, interpolated in log f from the string's .ac."""
+        r = self.r_int[tap3]
+        if not self.y_f:
+            return complex(-1.0 / r), complex(1.0 / r)
+        lf = math.log10(f)
+        x = np.log10(self.y_f)
+        if not x[0] <= lf <= x[-1]:
+            raise ModelError(f"{f:.3g} Hz is outside the string's admittance sweep")
+
+        def at(re, im):
+            return complex(np.interp(lf, x, re[tap3]), np.interp(lf, x, im[tap3]))
+        return at(self.y21_re, self.y21_im), at(self.y22_re, self.y22_im)
 
     def z_ref(self, f: float) -> complex:
         """vref's own impedance at f, interpolated in log f from the bias block's .ac."""
@@ -179,45 +212,48 @@ class OffsetLoop:
         a = self.aux[0]
         return a.gds / (1.0 + a.gm_src * (self.r_deg + 1.0 / self.aux[1].gm_src))
 
-    def f_hp(self, after_out1: float, r_out1: float) -> float:
-        """High-pass corner: loop gain crossing, A(out1 -> out) * 2 RL'1 * Gm_aux / (2 pi R C)."""
-        return after_out1 * 2.0 * r_out1 * self.gm_aux() / (2.0 * math.pi * self.r_int * self.c_int)
+    def f_hp(self, after_out1: float, r_out1: float, tap3: int = 0) -> float:
+        """High-pass corner: loop gain crossing, A(out1 -> out) * 2 RL'1 * Gm_aux / (2 pi R_int,k C)."""
+        return after_out1 * 2.0 * r_out1 * self.gm_aux() / (2.0 * math.pi * self.r_int[tap3] * self.c_int)
 
-    def integrator(self, f: float) -> complex:
+    def integrator(self, f: float, tap3: int = 0) -> complex:
         """-(v(vintg) - v(vrefg)) per volt of (senp - senn): the integrator and both aux-gate filters.
 
         Nodal equations at nm, np and vref, with vint = A (np - nm), A = gm_in / (s Cc) the OTA's own
         gain, senp = +1/2 and senn = -1/2:
-          nm:   (senp - nm)/R + sC (vint - nm) - sC_node nm = 0
-          np:   (senn - np)/R + sC_ref (vref - np) - sC_node np = 0
+          nm:   -(y21 senp + y22 nm) + sC (vint - nm) - sC_node nm = 0
+          np:   -(y21 senn + y22 np) + sC_ref (vref - np) - sC_node np = 0
           vref: sC_ref (np - vref) - vref / Z_ref - vref Y_gate = 0
-        With vref an AC ground this is A / (1 + sR(C + C_node) + A sRC).
+        y21, y22 are the string's at stage 3's tap (string_y; -1/R and 1/R for a plain resistor).
+        With vref an AC ground and a plain R this is A / (1 + sR(C + C_node) + A sRC).
         """
         s = 2j * math.pi * f
         a = 0.5 * (self.ota_in[0].gm + self.ota_in[1].gm) / (s * self.c_c)
-        r, c, cn = self.r_int, self.c_int, self.c_node
+        c, cn = self.c_int, self.c_node
         cr = self.c_ref or c
         filt = 1.0 / (1.0 + s * self.r_gate * self.c_gate)
         z = self.z_ref(f)
         y_gate = s * self.c_gate * filt
-        m = np.array([[-1 / r - s * c * (a + 1) - s * cn, s * c * a, 0],
-                      [0, -1 / r - s * cr - s * cn, s * cr],
+        y21, y22 = self.string_y(f, tap3)
+        m = np.array([[-y22 - s * c * (a + 1) - s * cn, s * c * a, 0],
+                      [0, -y22 - s * cr - s * cn, s * cr],
                       [0, s * cr, -s * cr - y_gate - (1 / z if z else 0)]], complex)
-        rhs = np.array([-0.5 / r, 0.5 / r, 0], complex)
+        rhs = np.array([0.5 * y21, -0.5 * y21, 0], complex)
         if not z:      # vref held: its row becomes vref = 0
             m[2] = [0, 0, 1]
         nm, np_, vref = np.linalg.solve(m, rhs)
         return complex(-(a * (np_ - nm) - vref) * filt)
 
-    def loop_gain(self, f: float, after_out1: float, r_out1: float) -> complex:
+    def loop_gain(self, f: float, after_out1: float, r_out1: float, tap3: int = 0) -> complex:
         """T(f) = A(out1 -> out) 2 RL'1 Gm_aux H_int(f), H_int with the aux gates' filters."""
-        return after_out1 * 2.0 * r_out1 * self.gm_aux() * self.integrator(f)
+        return after_out1 * 2.0 * r_out1 * self.gm_aux() * self.integrator(f, tap3)
 
 
 @dataclass
 class Chip:
     stage1: Stage
     stage2: Stage
+    stage3: Stage
     buffer: Buffer
     loop: OffsetLoop
     temp_c: float = 27.0
@@ -226,25 +262,29 @@ class Chip:
     def kt4(self) -> float:
         return 4.0 * K_BOLTZMANN * (self.temp_c + 273.15)
 
+    def after_out1(self, code: int) -> float:
+        """A(out1 -> out) = G2 G3 A_buf: the forward gain that the offset loop sees from stage 1's output."""
+        _, t2, t3 = partition(code)
+        return self.stage2.gain(t2) * self.stage3.gain(t3) * self.buffer.gain()
+
+    def r_out1(self, code: int) -> float:
+        t1 = partition(code)[0]
+        return 0.5 * (self.stage1.r_out(0, t1) + self.stage1.r_out(1, t1))
+
     def loop_return(self, code: int, f: float) -> complex:
-        """1 + T(f) at a code: T = A(out1 -> out) 2 RL'1 Gm_aux H_int(f)."""
-        t1, t2 = partition(code)
-        after = self.stage2.gain(t2) * self.buffer.gain()
-        r1 = 0.5 * (self.stage1.r_out(0, t1) + self.stage1.r_out(1, t1))
-        return 1.0 + self.loop.loop_gain(f, after, r1)
+        """1 + T(f) at a code: T = G2 G3 A_buf 2 RL'1 Gm_aux H_int(f), H_int at stage 3's tap."""
+        return 1.0 + self.loop.loop_gain(f, self.after_out1(code), self.r_out1(code), partition(code)[2])
 
     def gain(self, code: int, f: float = 1e6) -> float:
-        """|H(code, f)| = G1 G2 A_buf / |1 + T(f)|: the offset loop's high-pass, and its lift where T lags past 90 deg."""
-        t1, t2 = partition(code)
-        return self.stage1.gain(t1) * self.stage2.gain(t2) * self.buffer.gain() / abs(self.loop_return(code, f))
+        """|H(code, f)| = G1 G2 G3 A_buf / |1 + T(f)|: the offset loop's high-pass, and its lift where T lags past 90 deg."""
+        t1 = partition(code)[0]
+        return self.stage1.gain(t1) * self.after_out1(code) / abs(self.loop_return(code, f))
 
     def gain_db(self, code: int, f: float = 1e6) -> float:
         return db(self.gain(code, f))
 
     def f_hp(self, code: int) -> float:
-        t1, t2 = partition(code)
-        r1 = 0.5 * (self.stage1.r_out(0, t1) + self.stage1.r_out(1, t1))
-        return self.loop.f_hp(self.stage2.gain(t2) * self.buffer.gain(), r1)
+        return self.loop.f_hp(self.after_out1(code), self.r_out1(code), partition(code)[2])
 
 
 # noise
@@ -276,7 +316,7 @@ def stage_noise(st: Stage, tap: int, f: float, kt4: float) -> dict[str, float]:
     return out
 
 
-def loop_noise_current(lp: OffsetLoop, f: float, kt4: float) -> float:
+def loop_noise_current(lp: OffsetLoop, f: float, kt4: float, tap3: int = 0) -> float:
     """Noise of the offset loop as the difference of the two aux drain currents on out1, A^2/Hz.
 
     A gate or series voltage v moves the drains by +-v Gm_aux, a difference of 2 v Gm_aux.
@@ -292,24 +332,29 @@ def loop_noise_current(lp: OffsetLoop, f: float, kt4: float) -> float:
     devices = sum(m.s_id(f) * (2.0 / (1.0 + m.gm_src * (r + 1.0 / o.gm_src))) ** 2 for m, o in ((a, b), (b, a)))
     g2 = (2.0 * lp.gm_aux()) ** 2
     degen = kt4 * r * g2
-    integ = 2.0 * kt4 * lp.r_int * abs(lp.integrator(f)) ** 2
+    integ = 2.0 * kt4 * lp.r_int[tap3] * abs(lp.integrator(f, tap3)) ** 2
     gin = 0.5 * (lp.ota_in[0].gm + lp.ota_in[1].gm)
     ota = (sum(m.s_id(f) for m in lp.ota_in) + sum(m.s_id(f) for m in lp.ota_mirror)) / gin ** 2
     return tails + devices + degen + (integ + ota) * g2
 
 
 def input_noise(chip: Chip, code: int, f: float = 1e6) -> dict[str, float]:
-    """Input-referred noise density by contributor, V^2/Hz: stage 1 by part, then the later stages and the loop."""
-    t1, t2 = partition(code)
+    """Input-referred noise density by contributor, V^2/Hz: stage 1 by part, then the later stages and the loop.
+
+    Stage 2's input noise over G1^2, stage 3's over (G1 G2)^2, the buffer's over (G1 G2 G3)^2;
+    the loop's current on out1 over stage 1's Gm^2, with the integrator resistor at stage 3's tap.
+    """
+    t1, t2, t3 = partition(code)
     kt4 = chip.kt4
-    s1, s2 = chip.stage1, chip.stage2
-    g1 = s1.gain(t1)
+    s1, s2, s3 = chip.stage1, chip.stage2, chip.stage3
+    g1, g2 = s1.gain(t1), s2.gain(t2)
     out = stage_noise(s1, t1, f, kt4)
     out["stage 2"] = sum(stage_noise(s2, t2, f, kt4).values()) / g1 ** 2
+    out["stage 3"] = sum(stage_noise(s3, t3, f, kt4).values()) / (g1 * g2) ** 2
     bf = chip.buffer
     buf = sum((fo.s_id(f) + si.s_id(f)) / fo.gm ** 2 for fo, si in zip(bf.followers, bf.sinks))
-    out["buffer"] = buf / (g1 * s2.gain(t2)) ** 2
-    out["offset loop"] = loop_noise_current(chip.loop, f, kt4) / s1.gm_eff(t1) ** 2
+    out["buffer"] = buf / (g1 * g2 * s3.gain(t3)) ** 2
+    out["offset loop"] = loop_noise_current(chip.loop, f, kt4, t3) / s1.gm_eff(t1) ** 2
     return out
 
 
@@ -360,13 +405,18 @@ def hd3_dbc(a1: float, a3: float, amp_in: float) -> float:
     return db(h3 / h1)
 
 
-Sweeps = dict[str, tuple[np.ndarray, np.ndarray]]   # "s1_t0", "s2_t15", "buf": (input, output), differential
+Sweeps = dict[str, tuple[np.ndarray, np.ndarray]]   # "s1_t0", "s2_t15", "s3_t0", "buf": (input, output), differential
+
+
+def path_blocks(code: int) -> tuple[str, ...]:
+    """The sweeps that a tone passes at a code: each stage at its tap, then the buffer."""
+    t1, t2, t3 = partition(code)
+    return f"s1_t{t1}", f"s2_t{t2}", f"s3_t{t3}", "buf"
 
 
 def chain_cubic(sw: Sweeps, code: int, amp_in: float, hold: dict[str, float] | None = None) -> tuple[float, float]:
     """a1, a3 of the chain at a code: each block's cubic fitted over the amplitude that reaches it (curve_at_tone)."""
-    t1, t2 = partition(code)
-    blocks, amp, out = (f"s1_t{t1}", f"s2_t{t2}", "buf"), amp_in, []
+    blocks, amp, out = path_blocks(code), amp_in, []
     for b in blocks:
         a1, a3 = fit_cubic(*curve_at_tone(sw, b, hold), amp)
         out.append((a1, a3))
@@ -483,8 +533,7 @@ def curve_at_tone(sw: Sweeps, name: str, hold: dict[str, float] | None = None) -
 
 def chain_blocks(sw: Sweeps, code: int, hold: dict[str, float] | None = None) -> list[Transfer]:
     """The blocks in the signal path at a code, each as its measured DC transfer at the tone (curve_at_tone)."""
-    t1, t2 = partition(code)
-    return [Transfer(*curve_at_tone(sw, n, hold), name=n) for n in (f"s1_t{t1}", f"s2_t{t2}", "buf")]
+    return [Transfer(*curve_at_tone(sw, n, hold), name=n) for n in path_blocks(code)]
 
 
 def thd_model(sw: Sweeps, code: int, out_peak: float, loop_return=None,
@@ -627,46 +676,54 @@ def draw_stage(st: Stage, geo: Geometry, sig: Sigma, rng: np.random.Generator) -
                  [switch(m) for m in st.switches], st.g_out)
 
 
-def gain_draws(chip: Chip, geo: Geometry, sig: Sigma, draws: int, seed: int, f: float = 1e6) -> np.ndarray:
-    """Gain in dB at codes 0..30 over seeded mismatch draws: array (draws, 31)."""
+Geometries = tuple[Geometry, Geometry, Geometry]     # stages 1, 2 and 3
+
+
+def gain_draws(chip: Chip, geos: Geometries, sig: Sigma, draws: int, seed: int, f: float = 1e6) -> np.ndarray:
+    """Gain in dB at every code over seeded mismatch draws: array (draws, codes)."""
     rng = np.random.default_rng(seed)
     out = np.empty((draws, len(CODES)))
+    stages = (chip.stage1, chip.stage2, chip.stage3)
     for i in range(draws):
-        c = Chip(draw_stage(chip.stage1, geo, sig, rng), draw_stage(chip.stage2, geo, sig, rng),
-                 chip.buffer, chip.loop, chip.temp_c)
+        s1, s2, s3 = (draw_stage(st, geo, sig, rng) for st, geo in zip(stages, geos))
+        c = Chip(s1, s2, s3, chip.buffer, chip.loop, chip.temp_c)
         out[i] = [c.gain_db(code, f) for code in CODES]
     return out
 
 
-def offset_before(chip: Chip, geo: Geometry, sig: Sigma, v_load: float, code: int = 30) -> dict[str, float]:
+def offset_before(chip: Chip, geos: Geometries, sig: Sigma, v_load: tuple[float, float, float],
+                  code: int = 30) -> dict[str, float]:
     """Output offset sigma before cancellation by contributor, V (the loop held open, its aux gates equal).
 
     pair: sqrt(2) sigma_Vgs at the input; tails: sqrt(2) sigma_I R_s/2 gm'/gm at the input; loads:
     V_RL sigma_RL/RL RL'/RL at the stage output; PMOS sources: sqrt(2) sigma_I RL'; aux pair: its
     tails' and its own current draws on out1; buffer: the followers' Vgs and the sinks' current
-    over gm. Stage 1 terms times G1 G2 A_buf, stage 2's times G2 A_buf, the buffer's times A_buf.
-    The CMFB amplifier's own offset moves only the common mode.
+    over gm. Stage 1 terms times G1 G2 G3 A_buf, stage 2's times G2 G3 A_buf, stage 3's times G3 A_buf,
+    the buffer's times A_buf; v_load is each stage's load voltage. The CMFB amplifier's own offset
+    moves only the common mode.
     """
-    t1, t2 = partition(code)
-    s1, s2, bf, lp = chip.stage1, chip.stage2, chip.buffer, chip.loop
+    t1, t2, t3 = partition(code)
+    s1, s2, s3, bf, lp = chip.stage1, chip.stage2, chip.stage3, chip.buffer, chip.loop
     ab = bf.gain()
     r2 = math.sqrt(2.0)
     out: dict[str, float] = {}
 
-    def stage_terms(st: Stage, tap: int, after: float, name: str):
+    def stage_terms(st: Stage, tap: int, after: float, name: str, geo: Geometry, v_rl: float):
         g = st.gain(tap)
         p, t, src = st.pair[0], st.tails[0], st.sources[0]
         rl = st.r_out(0, tap)
         out[f"{name} pair"] = g * after * r2 * sig.vgs(p)
         out[f"{name} tails"] = g * after * r2 * sig.current(t) * t.ids * st.r_s(tap) / 2.0 * p.gm_src / p.gm
-        out[f"{name} loads"] = after * r2 * v_load * geo.sigma_chain(geo.load, sig) / st.r_load[0] * rl / st.r_load[0]
+        out[f"{name} loads"] = after * r2 * v_rl * geo.sigma_chain(geo.load, sig) / st.r_load[0] * rl / st.r_load[0]
         out[f"{name} PMOS sources"] = after * r2 * sig.current(src) * src.ids * rl
 
-    stage_terms(s1, t1, s2.gain(t2) * ab, "stage 1")
-    stage_terms(s2, t2, ab, "stage 2")
+    g3 = s3.gain(t3)
+    stage_terms(s1, t1, s2.gain(t2) * g3 * ab, "stage 1", geos[0], v_load[0])
+    stage_terms(s2, t2, g3 * ab, "stage 2", geos[1], v_load[1])
+    stage_terms(s3, t3, ab, "stage 3", geos[2], v_load[2])
     a, t = lp.aux[0], lp.aux_tails[0]
     di_aux = r2 * math.hypot(sig.current(t) * t.ids, sig.vgs(a) * lp.gm_aux())
-    out["aux pair"] = di_aux * s1.r_out(0, t1) * s2.gain(t2) * ab
+    out["aux pair"] = di_aux * s1.r_out(0, t1) * chip.after_out1(code)
     fo, si = bf.followers[0], bf.sinks[0]
     out["buffer"] = r2 * math.hypot(sig.vgs(fo), sig.current(si) * si.ids / fo.gm) * ab
     return out
@@ -705,7 +762,8 @@ def chip_from_dict(d: dict) -> Chip:
     lp = dict(d["loop"])
     for k in ("aux", "aux_tails", "ota_in", "ota_mirror"):
         lp[k] = pair(lp[k])
-    return Chip(stage(d["stage1"]), stage(d["stage2"]),
+    lp["r_int"] = list(lp["r_int"])
+    return Chip(stage(d["stage1"]), stage(d["stage2"]), stage(d["stage3"]),
                 Buffer(pair(d["buffer"]["followers"]), pair(d["buffer"]["sinks"])), OffsetLoop(**lp), d["temp_c"])
 
 
@@ -713,3 +771,10 @@ def geometry_from_dict(d: dict) -> Geometry:
     def pcs(x):
         return [tuple(p) for p in x]
     return Geometry([pcs(s) for s in d["seg_p"]], [pcs(s) for s in d["seg_n"]], pcs(d["load"]), pcs(d["sense"]))
+
+
+def geometries_from_list(d: list) -> Geometries:
+    """The three stages' geometries from their asdict() forms, stage 1 first."""
+    if not isinstance(d, list) or len(d) != 3:
+        raise ModelError("the geometry needs one entry for each of the three stages")
+    return tuple(geometry_from_dict(x) for x in d)

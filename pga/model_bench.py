@@ -25,7 +25,8 @@ from pga.model import Buffer, Chip, Geometry, Mos, OffsetLoop, Sigma, Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE_NODES = (["inp", "inn", "outp", "outn", "vdd", "0", "ibias", "vcmo"]
-                 + [f"sel1_{k}" for k in range(1, 16)] + [f"sel2_{k}" for k in range(1, 16)])
+                 + [f"sel{n}_{k}" for n in (1, 2, 3) for k in range(1, 16)])
+STAGES = {1: ("xs1", "gain_stage"), 2: ("xs2", "gain_stage"), 3: ("xs3", "gain_stage3")}   # instance, cell
 MOS_QUANTITIES = ("gm", "gmb", "gds", "ids", "vgt", "cgg")
 F_GAIN = 1e6          # the gain row's frequency
 F_THD = 2e6           # thd_stretch's tone
@@ -211,6 +212,37 @@ def find_buffer(c: Circuit) -> dict:
             "sinks": [c.mos("sg13_hv_nmos", w, d=pt["outp"], s="0"), c.mos("sg13_hv_nmos", w, d=pt["outn"], s="0")]}
 
 
+def integrator_string(c: Circuit, where: str, sen: str, side: str) -> tuple[list[list[netlist.Device]], str, list]:
+    """The integrator resistor from sen to the OTA input: the pieces up to each of stage 3's taps, the OTA
+    input's net, and the tap switches.
+
+    A string tapped by stage 3's selects runs sen -> rt0 -> rt1 ... -> rt15, with switch k from
+    rt<k> to the OTA input; a plain chain (no taps) is the same resistor at every tap, with no switch.
+    """
+    pieces, net = c.chain(sen)
+    if not re.search(rf"(?:^|[._])rt0{side}$", net):
+        return [pieces] * (model.TAPS + 1), net, []
+    upto, tap_nets, behind = [list(pieces)], [net], pieces
+    for k in range(1, model.TAPS + 1):
+        more, net = c.chain(net, behind=behind)
+        if not re.search(rf"(?:^|[._])rt{k}{side}$", net):
+            raise BenchError(f"{where}: the integrator string's {side} side reaches {net}, expected rt{k}{side}")
+        upto.append(upto[-1] + more)
+        tap_nets.append(net)
+        behind = more
+    switches, ends = [], set()
+    for k, tn in enumerate(tap_nets):
+        found = [x for x in c.devices if x.cell == "sg13_hv_nmos" and x.path.startswith(where + ".")
+                 and tn in (x.nodes[0], x.nodes[2])]
+        if len(found) != 1:
+            raise BenchError(f"{where}: {len(found)} switches on {tn}, expected one")
+        switches.append(found[0])
+        ends.add(found[0].nodes[2] if found[0].nodes[0] == tn else found[0].nodes[0])
+    if len(ends) != 1:
+        raise BenchError(f"{where}: the {side} side's tap switches end on {sorted(ends)}, not on one OTA input")
+    return upto, ends.pop(), switches
+
+
 def find_loop(c: Circuit) -> dict:
     pt = c.ports("xdcoc")
     w = "xdut.xdcoc"
@@ -220,7 +252,7 @@ def find_loop(c: Circuit) -> dict:
     deg, end = c.chain(s_int, [r for r in c.resistors_at(s_int)][0])
     if end != s_ref:
         raise BenchError(f"{w}: the aux degeneration runs from {s_int} to {end}")
-    integ, nm = c.chain(pt["senp"])
+    integ, nm, switches = integrator_string(c, w, pt["senp"], "p")
     wires = [x for x in c.devices if x.cell == "cparasitic" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
     caps = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
     if len(caps) != 1:
@@ -244,11 +276,12 @@ def find_loop(c: Circuit) -> dict:
               and x.nodes[2] == "0"]
     if len(mirror) != 2:
         raise BenchError(f"{ota}: {len(mirror)} mirror devices, expected 2")
-    _, np_ = c.chain(pt["senn"])
+    _, np_, _ = integrator_string(c, w, pt["senn"], "n")
     cref = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and np_ in x.nodes[:2]]
     if len(cref) != 1 or pt["vref"] not in cref[0].nodes[:2]:
         raise BenchError(f"{w}: the reference integrator capacitor from {np_} to {pt['vref']} is not there")
-    return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "c_int": caps[0], "c_ref": cref[0],
+    return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "switches": switches,
+            "nm": nm, "c_int": caps[0], "c_ref": cref[0],
             "r_gate": brk, "c_gate": cf[0], "c_c": cc[0], "c_wire_nm": sum(x.number("c") for x in wires),
             "ota_in": ins, "ota_mirror": mirror}
 
@@ -267,7 +300,8 @@ def fixture(code: int, thermo: int, acmag: float = 1.0) -> str:
 
 
 def op_deck(devices: list[netlist.Device], nets: list[str]) -> str:
-    lines = [fixture(30, 1), ".control", "op", "write op.raw"]
+    """The chip at code 45 with every select up to the tap high, so that every stage's switches are on."""
+    lines = [fixture(45, 1), ".control", "op", "write op.raw"]
     for i, d in enumerate(devices):
         for q in MOS_QUANTITIES:
             lines += [f"let q = {d.op(q)}", f'echo "d{i}_{q} = $&q"']
@@ -324,6 +358,54 @@ def length_deck(devices: list[netlist.Device], volts: dict[str, float], dl: floa
     return "\n".join(lines + [".endc"])
 
 
+def switch_deck(devices: list[netlist.Device], volts: dict[str, float], gate: str) -> str:
+    """Each switch alone, its gate at the net `gate`, drain and source at its source's operating point: gds."""
+    lines = []
+    for i, d in enumerate(devices):
+        dn, gn, sn, bn = d.nodes[:4]
+        def v(n):
+            return volts[n] if n != "0" else 0.0
+        lines += [f"vg{i} g{i} 0 {v(gate)}", f"vs{i} s{i} 0 {v(sn)}", f"vd{i} d{i} 0 {v(sn)}", f"vb{i} b{i} 0 {v(bn)}",
+                  f"x{i} d{i} g{i} s{i} b{i} {d.cell} " + " ".join(f"{k}={x}" for k, x in d.params.items())]
+    lines += [".control", "op"]
+    for i, d in enumerate(devices):
+        lines += [f"let q = @n.x{i}.n{d.cell}[gds]", f'echo "g{i} = $&q"']
+    return "\n".join(lines + [".endc"])
+
+
+Y_SWEEP = (1e2, 1e9, 10)    # Hz, Hz, points a decade: the integrator string's admittances
+
+
+def string_y_deck(pieces: list[netlist.Device], switches: list[netlist.Device], sen: str, ota: str,
+                  volts: dict[str, float]) -> str:
+    """The integrator string alone from sen to the OTA input, once for each of stage 3's taps (one copy without
+    switches if it has none): its resistors' and switches' own capacitances, the OTA input held at its
+    operating point. Run a drives sen with 1 V ac, run b the OTA input; -i(vo) is y21 in run a, y22 in run b.
+    """
+    v_ota = volts[ota] if ota != "0" else 0.0
+    taps = range(len(switches)) if switches else range(1)
+    lines = [f"vgon gon 0 {volts['vdd']}"]
+    for t in taps:
+        for run, (ac_sen, ac_ota) in (("a", (1, 0)), ("b", (0, 1))):
+            tag = f"{t}{run}"
+
+            def node(n):
+                if n == "0":
+                    return "0"
+                return {sen: f"sen{tag}", ota: f"ota{tag}"}.get(n, f"{n.replace('.', '_')}_{tag}")
+            lines += [f"vi{tag} sen{tag} 0 dc {v_ota} ac {ac_sen}", f"vo{tag} ota{tag} 0 dc {v_ota} ac {ac_ota}"]
+            for k, r in enumerate(pieces):
+                lines.append(f"xr{k}_{tag} {' '.join(node(n) for n in r.nodes[:3])} {r.cell} "
+                             + " ".join(f"{a}={b}" for a, b in r.params.items()))
+            for k, m in enumerate(switches):
+                d, g, s_, b = (node(n) for n in m.nodes[:4])
+                gate = "gon" if k == t else "0"
+                lines.append(f"xs{k}_{tag} {d} {gate} {s_} {b} {m.cell} " + " ".join(f"{a}={x}" for a, x in m.params.items()))
+    lo, hi, per = Y_SWEEP
+    vecs = " ".join(f"i(vo{t}{run})" for t in taps for run in "ab")
+    return "\n".join(lines + [".control", f"ac dec {per} {lo} {hi}", f"write string_y.raw {vecs}", ".endc"])
+
+
 NOISE_F = (1e5, 1e6)
 
 
@@ -345,14 +427,25 @@ def device_noise_deck(devices: list[netlist.Device], volts: dict[str, float]) ->
     return "\n".join(lines + [".endc"])
 
 
-BIAS_PORTS = ("ib1", "ib2", "ib3", "ib4")   # the bias block's outputs: stage 1, stage 2, offset loop, buffer
+BIAS_PINS = ("ibias", "vcm1", "vcm2", "vref", "vcmo", "ib_gs1", "ib_gs2", "ib_gs3", "ib_dcoc", "ib_buf", "vdd", "vss")
+BIAS_PORTS = BIAS_PINS[5:10]   # the bias block's current outputs: stages 1, 2, 3, offset loop, buffer
 
 
 def bias_source(port: str) -> str:
-    """The bias block from its 20 uA, as in the chip: the block under test takes `port`, the other outputs a 1 V sink."""
+    """The bias block from its 20 uA, as in the chip, each net named as its port: the block under test takes
+    `port`, the other current outputs a 1 V sink."""
     sinks = "\n".join(f"vo_{p} {p} 0 1.0" for p in BIAS_PORTS if p != port)
-    return (f"ibias_src 0 ibias dc 20u\n{sinks}\n"
-            f"xbias ibias vcm1 vcm2 vref vcmo {' '.join(BIAS_PORTS)} vdd 0 bias\n")
+    nets = " ".join("0" if p == "vss" else p for p in BIAS_PINS)
+    return f"ibias_src 0 ibias dc 20u\n{sinks}\nxbias {nets} bias\n"
+
+
+def bias_port_of(c: "Circuit", inst: str, port: str) -> str:
+    """The bias block's port whose net reaches port of instance inst in the top level."""
+    net = c.ports(inst)[port]
+    found = [p for p, n in c.ports("xbias").items() if n == net]
+    if len(found) != 1:
+        raise BenchError(f"{inst}.{port} is on {net}, which {len(found)} ports of the bias block drive")
+    return found[0]
 
 
 def cm_response(name: str) -> list[str]:
@@ -364,8 +457,10 @@ def cm_response(name: str) -> list[str]:
     return out
 
 
-def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: str, points: int) -> str:
-    """One gain stage, its bias current and vcm1 or vcm2 from the bias block: DC transfer, CMFB closed and open.
+def stage_sweep_deck(cell: str, bias: tuple[str, str], tap: int, v_cm_in: float, span: float, name: str,
+                     points: int) -> str:
+    """One gain stage, its bias current and common mode (bias: the bias block's ports) from the bias block:
+    DC transfer, CMFB closed and open.
 
     First the CMFB closed (the output common mode held at vcm at every input) and the CM
     response to equal currents into both outputs at the tones' second harmonics; then
@@ -374,11 +469,11 @@ def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: st
     """
     sel = "\n".join(f"vs{k} s{k} 0 {{vdd * {1 if k == tap else 0}}}" for k in range(1, 16))
     s = " ".join(f"s{k}" for k in range(1, 16))
-    ib = BIAS_PORTS[stage - 1]
+    ib, vcm = bias
     sweep = f"dc vid {-span} {span} {2 * span / (points - 1)}"
     return (f"vdd vdd 0 {{vdd}}\n{bias_source(ib)}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n{sel}\n"
-            f"xdut inp inn outp outn vdd 0 {ib} vcm{stage} {s} gain_stage\n"
+            f"xdut inp inn outp outn vdd 0 {ib} {vcm} {s} {cell}\n"
             ".param vpg = 0 rpg = 1e15\nvpg pgh 0 {vpg}\nrpg xdut.pgate pgh {rpg}\n"
             "icmp 0 outp dc 0 ac 1\nicmn 0 outn dc 0 ac 1\n"
             + "\n".join([".control", sweep, f"write {name}.raw v(sig) v(outp) v(outn)", "op",
@@ -390,29 +485,27 @@ def stage_sweep_deck(stage: int, tap: int, v_cm_in: float, span: float, name: st
 
 def vref_deck() -> str:
     """The bias block alone, 1 A AC into vref: the output impedance that the offset loop's reference sees."""
-    return ("vdd vdd 0 {vdd}\nibias_src 0 ibias dc 20u\n"
-            "vo1 ib1 0 1.0\nvo2 ib2 0 1.0\nvo3 ib3 0 1.0\nvo4 ib4 0 1.0\n"
-            "xb ibias vcm1 vcm2 vref vcmo ib1 ib2 ib3 ib4 vdd 0 bias\niz 0 vref dc 0 ac 1\n"
+    return ("vdd vdd 0 {vdd}\n" + bias_source("") + "iz 0 vref dc 0 ac 1\n"
             ".control\nac dec 10 1e2 1e9\nwrite vref.raw v(vref)\n.endc")
 
 
-def buffer_sweep_deck(v_cm_in: float, span: float, points: int) -> str:
-    """The output buffer, its bias current from the bias block, into the ADC load: differential DC transfer."""
-    return (f"vdd vdd 0 {{vdd}}\n{bias_source('ib4')}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
+def buffer_sweep_deck(ib: str, v_cm_in: float, span: float, points: int) -> str:
+    """The output buffer, its bias current (ib, the bias block's port) from the bias block, into the ADC load:
+    differential DC transfer."""
+    return (f"vdd vdd 0 {{vdd}}\n{bias_source(ib)}vcmi cmi 0 {v_cm_in}\nvid sig 0 0\n"
             f"ep inp cmi sig 0 0.5\nen inn cmi sig 0 -0.5\n"
-            f"xdut inp inn outp outn vdd 0 ib4 out_buffer\ncadc outp outn 2p\n"
+            f"xdut inp inn outp outn vdd 0 {ib} out_buffer\ncadc outp outn 2p\n"
             f".control\ndc vid {-span} {span} {2 * span / (points - 1)}\nwrite sweep_buf.raw v(sig) v(outp) v(outn)\n.endc")
 
 
 def chain_deck(vdd: float, start: str) -> str:
-    """The chain on transistors: |H| at 1 MHz at codes 0..30 and the response at a few codes.
+    """The chain on transistors: |H| at 1 MHz at every code and the response at a few codes.
 
     Each code sets the select sources by alter, so each .op starts from the last one.
     """
     lines = [fixture(0, 0), start, ".control", "set appendwrite"]
     for code in model.CODES:
-        t1, t2 = model.partition(code)
-        for stage, tap in ((1, t1), (2, t2)):
+        for stage, tap in zip((1, 2, 3), model.partition(code)):
             lines += [f"alter vsel{stage}_{k} dc = {vdd if k == tap else 0}" for k in range(1, 16)]
         lines += [f"ac lin 1 {F_GAIN} {F_GAIN}", "let q = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
                   f'echo "tran_{code} = $&q"']
@@ -436,20 +529,24 @@ def mos_of(values: dict[str, float], index: int, d: netlist.Device, where: str) 
                w=d.number("w"), l=d.number("l"), cgg=abs(q["cgg"]), pmos=pmos)
 
 
-def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[Chip, Geometry, float, dict]:
+def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[Chip, model.Geometries, tuple, dict]:
     cells = netlist.top_level(ROOT, cells_path)
+    if "bias" not in cells or tuple(cells["bias"].ports) != BIAS_PINS:
+        got = tuple(cells["bias"].ports) if "bias" in cells else "no cell"
+        raise BenchError(f"the bias block's ports are {got}, expected {BIAS_PINS}")
     c = Circuit(cells)
-    st = {1: find_stage(c, "xs1"), 2: find_stage(c, "xs2")}
+    st = {n: find_stage(c, inst) for n, (inst, _) in STAGES.items()}
     bf = find_buffer(c)
     lp = find_loop(c)
+    bias = {n: (bias_port_of(c, inst, "ibias"), bias_port_of(c, inst, "vcm")) for n, (inst, _) in STAGES.items()}
+    bias_buf = bias_port_of(c, "xbuf", "ibias")
 
-    # operating point, every select high: the string carries no DC current, so each switch sits at its own Vgs
+    # operating point, every select high: the strings carry no DC current, so each switch sits at its own Vgs
     mos_list: list[netlist.Device] = []
-    for s in st.values():
-        mos_list += s["pair"] + s["tails"] + s["sources"] + s["switches"]
+    for s_ in st.values():
+        mos_list += s_["pair"] + s_["tails"] + s_["sources"] + s_["switches"]
     mos_list += bf["followers"] + bf["sinks"] + lp["aux"] + lp["aux_tails"] + lp["ota_in"] + lp["ota_mirror"]
-    nets = ["vdd", "inp", "inn", "xdut.out1p", "xdut.out1n", "xdut.out2p", "xdut.out2n",
-            st[1]["pair"][0].nodes[2], "xdut.vcm1", "xdut.vcm2"]
+    nets = ["vdd", "inp", "inn"] + [f"xdut.out{n}{x}" for n in (1, 2, 3) for x in "pn"] + [st[1]["pair"][0].nodes[2]]
     op = simulate(folder, "op", op_deck(mos_list, nets), header, cells_path)
     mos = {d.path: mos_of(op, i, d, "op") for i, d in enumerate(mos_list)}
     volts = {k[2:-1]: float(np.real(x[0])) for k, x in measure.read_plot(folder / "op.raw").vars.items()
@@ -474,22 +571,42 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
         flicker = max(s_lo - s_hi, 0.0) / (1.0 / f_lo - 1.0 / f_hi)
         m.sid, m.sfl, m.ef = s_hi - flicker / f_hi, flicker, 1.0
     v = {n: need(op, f"v{i}", "op") for i, n in enumerate(nets)}
+    # the integrator string's tap switches, each on (its gate at vdd, as a high select or the NOR's output holds
+    # it) at the OTA input's operating point
+    r_switch = [0.0] * (model.TAPS + 1)
+    if lp["switches"]:
+        sv = simulate(folder, "loop_switches", switch_deck(lp["switches"], volts, "vdd"), header, cells_path)
+        r_switch = [1.0 / abs(need(sv, f"g{i}", "loop_switches")) for i in range(len(lp["switches"]))]
+
+    # the string's admittances at each tap, with its own capacitances (the OTA input at AC ground)
+    simulate(folder, "string_y", string_y_deck(lp["integ"][-1], lp["switches"], lp["ports"]["senp"], lp["nm"], volts),
+             header, cells_path)
+    yp = measure.read_plot(folder / "string_y.raw")
+    y_f = [float(x) for x in np.real(yp.vec("frequency"))]
+    taps = range(model.TAPS + 1) if lp["switches"] else [0] * (model.TAPS + 1)
+    y21 = [-yp.vec(f"i(vo{t}a)") for t in taps]
+    y22 = [-yp.vec(f"i(vo{t}b)") for t in taps]
 
     # resistor and capacitor values at the corner
     pieces: dict[tuple[str, float, float], None] = {}
     def key(r):
         return (r.cell, r.number("w"), r.number("l"))
-    for s in st.values():
-        for r in [*s["loads"][0], *s["loads"][1], *s["sense"][0], *s["sense"][1]]:
+    widths = set()
+    for s_ in st.values():
+        for r in [*s_["loads"][0], *s_["loads"][1], *s_["sense"][0], *s_["sense"][1]]:
             pieces[key(r)] = None
         for side in "pn":
-            for seg in s["string"][side]:
+            for seg in s_["string"][side]:
                 for r in seg:
+                    if r.cell != "rppd":
+                        raise BenchError(f"{r.path}: a string piece of {r.cell}, expected rppd")
                     pieces[key(r)] = None
-    for r in lp["deg"] + lp["integ"] + lp["r_gate"]:
+                    widths.add(round(r.number("w"), 12))
+    for r in lp["deg"] + lp["integ"][-1] + lp["r_gate"]:
         pieces[key(r)] = None
-    for l in FIT_LENGTHS:
-        pieces[("rppd", STRING_W, l)] = None
+    for w_ in sorted(widths):
+        for l in FIT_LENGTHS:
+            pieces[("rppd", w_, l)] = None
     plist = list(pieces)
     caps = [lp["c_int"], lp["c_gate"], lp["c_c"], lp["c_ref"]]
     vals = simulate(folder, "values", values_deck(plist, v[st[1]["pair"][0].nodes[2]],
@@ -500,59 +617,67 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
     zp = measure.read_plot(folder / "vref.raw")
     z_f, z = np.real(zp.vec("frequency")), zp.vec("v(vref)")
 
-    # the string from its lengths: R = (Rsh / W) L + R_head at the string's width, fitted on three lengths
+    # each string width from its lengths: R = (Rsh / W) L + R_head, fitted on three lengths
     ls = np.array(FIT_LENGTHS)
-    rs = np.array([r_of[("rppd", STRING_W, l)] for l in FIT_LENGTHS])
-    slope, head = np.polyfit(ls, rs, 1)
-    fit_resid = float(np.max(np.abs(np.polyval([slope, head], ls) - rs)))
-    sheet = slope * STRING_W
+    fits = {}
+    for w_ in sorted(widths):
+        rs = np.array([r_of[("rppd", w_, l)] for l in FIT_LENGTHS])
+        slope, head = np.polyfit(ls, rs, 1)
+        fits[w_] = (slope, head, float(np.max(np.abs(np.polyval([slope, head], ls) - rs))))
 
     def string_piece(r):
-        if r.cell != "rppd" or abs(r.number("w") - STRING_W) > 1e-9:
-            raise BenchError(f"{r.path}: a string piece of {r.cell} w={r.number('w')}, expected rppd w=5u")
+        slope, head, _ = fits[round(r.number("w"), 12)]
         return slope * r.number("l") + head
 
     def chain_r(rs_):
         return sum(r_of[key(r)] for r in rs_)
 
     fit_err = max(abs(string_piece(r) - r_of[key(r)]) / r_of[key(r)]
-                  for s in st.values() for side in "pn" for seg in s["string"][side] for r in seg)
+                  for s_ in st.values() for side in "pn" for seg in s_["string"][side] for r in seg)
 
     sig = Sigma()
-    stages = {}
-    geo = None
-    for n, s in st.items():
-        segs = {side: [sum(string_piece(r) for r in seg) for seg in s["string"][side]] for side in "pn"}
+    stages, geos = {}, []
+    for n, s_ in st.items():
+        segs = {side: [sum(string_piece(r) for r in seg) for seg in s_["string"][side]] for side in "pn"}
         stages[n] = Stage(
-            pair=tuple(mos[d.path] for d in s["pair"]), tails=tuple(mos[d.path] for d in s["tails"]),
-            sources=tuple(mos[d.path] for d in s["sources"]),
-            r_load=tuple(chain_r(x) for x in s["loads"]), r_sense=tuple(chain_r(x) for x in s["sense"]),
-            seg_p=segs["p"], seg_n=segs["n"], switches=[mos[d.path] for d in s["switches"]])
-        if geo is None:
-            def pcs(seg):
-                return [(r.number("w"), r.number("l"), slope * r.number("l")) for r in seg]
+            pair=tuple(mos[d.path] for d in s_["pair"]), tails=tuple(mos[d.path] for d in s_["tails"]),
+            sources=tuple(mos[d.path] for d in s_["sources"]),
+            r_load=tuple(chain_r(x) for x in s_["loads"]), r_sense=tuple(chain_r(x) for x in s_["sense"]),
+            seg_p=segs["p"], seg_n=segs["n"], switches=[mos[d.path] for d in s_["switches"]])
 
-            def whole(chain_):   # a long piece's head is under 1 %: its whole value is the body
-                return [(r.number("w"), r.number("l"), r_of[key(r)]) for r in chain_]
-            geo = Geometry([pcs(x) for x in s["string"]["p"]], [pcs(x) for x in s["string"]["n"]],
-                           whole(s["loads"][0]), whole(s["sense"][0]))
-    loop = OffsetLoop(r_int=chain_r(lp["integ"]), c_int=c_int, aux=tuple(mos[d.path] for d in lp["aux"]),
+        def pcs(seg):
+            return [(r.number("w"), r.number("l"), fits[round(r.number("w"), 12)][0] * r.number("l")) for r in seg]
+
+        def whole(chain_):   # a long piece's head is under 1 %: its whole value is the body
+            return [(r.number("w"), r.number("l"), r_of[key(r)]) for r in chain_]
+        geos.append(Geometry([pcs(x) for x in s_["string"]["p"]], [pcs(x) for x in s_["string"]["n"]],
+                             whole(s_["loads"][0]), whole(s_["sense"][0])))
+    r_int = [chain_r(x) + r for x, r in zip(lp["integ"], r_switch)]
+    loop = OffsetLoop(r_int=r_int, c_int=c_int, aux=tuple(mos[d.path] for d in lp["aux"]),
                       aux_tails=tuple(mos[d.path] for d in lp["aux_tails"]), r_deg=chain_r(lp["deg"]),
                       ota_in=tuple(mos[d.path] for d in lp["ota_in"]), ota_mirror=tuple(mos[d.path] for d in lp["ota_mirror"]),
                       c_c=c_c, r_gate=chain_r(lp["r_gate"]), c_gate=c_gate,
                       c_node=lp["c_wire_nm"] + 0.5 * sum(mos[d.path].cgg for d in lp["ota_in"]), c_ref=c_ref,
                       z_ref_f=[float(x) for x in z_f], z_ref_re=[float(x) for x in np.real(z)],
-                      z_ref_im=[float(x) for x in np.imag(z)])
+                      z_ref_im=[float(x) for x in np.imag(z)], y_f=y_f,
+                      y21_re=[[float(x) for x in np.real(y)] for y in y21], y21_im=[[float(x) for x in np.imag(y)] for y in y21],
+                      y22_re=[[float(x) for x in np.real(y)] for y in y22], y22_im=[[float(x) for x in np.imag(y)] for y in y22])
     g_aux = loop.g_drain()
     stages[1].g_out = (g_aux, g_aux)
-    chip = Chip(stages[1], stages[2], Buffer(tuple(mos[d.path] for d in bf["followers"]),
-                                             tuple(mos[d.path] for d in bf["sinks"])), loop, temp_c)
-    v_load = v["vdd"] - 0.5 * (v["xdut.out1p"] + v["xdut.out1n"])
-    info = {"rppd_sheet_ohm_sq": sheet, "rppd_head_ohm": head, "fit_resid_ohm": fit_resid,
-            "string_fit_err_rel": fit_err, "c_int_f": c_int, "v": v, "sigma": asdict(sig),
-            "in_cm": [0.5 * (v["inp"] + v["inn"]), 0.5 * (v["xdut.out1p"] + v["xdut.out1n"])],
-            "out2_cm": 0.5 * (v["xdut.out2p"] + v["xdut.out2n"]), "vcm": (v["xdut.vcm1"], v["xdut.vcm2"])}
-    return chip, geo, v_load, info
+    chip = Chip(stages[1], stages[2], stages[3], Buffer(tuple(mos[d.path] for d in bf["followers"]),
+                                                        tuple(mos[d.path] for d in bf["sinks"])), loop, temp_c)
+
+    def cm(n):
+        return 0.5 * (v[f"xdut.out{n}p"] + v[f"xdut.out{n}n"])
+    v_load = tuple(v["vdd"] - cm(n) for n in (1, 2, 3))
+    w5 = fits.get(round(STRING_W, 12), next(iter(fits.values())))
+    info = {"rppd_sheet_ohm_sq": w5[0] * STRING_W if round(STRING_W, 12) in fits else math.nan,
+            "rppd_head_ohm": w5[1], "fit_resid_ohm": max(f[2] for f in fits.values()),
+            "string_fit_err_rel": fit_err, "c_int_f": c_int, "r_int_ohm": r_int, "v": v, "sigma": asdict(sig),
+            "in_cm": [0.5 * (v["inp"] + v["inn"]), cm(1), cm(2)], "out3_cm": cm(3),
+            "vcm": [volts.get(c.ports(inst)["vcm"], math.nan) for inst, _ in STAGES.values()],
+            "bias": {str(n): list(b) for n, b in bias.items()}, "bias_buf": bias_buf}
+    return chip, tuple(geos), v_load, info
 
 
 SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 15 spans about 100 points of each
@@ -561,15 +686,19 @@ SWEEP_STEP = {0: 2.5e-3, 15: 1e-3}   # V a point, by tap: the THD tone at code 1
 def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> tuple[model.Sweeps, dict[float, dict[str, float]]]:
     """DC transfer sweeps of each stage at taps 0 and 15 (CMFB closed, and open as "_open") and of the buffer.
 
+    Each stage at its own input common mode, with its bias current and vcm from the bias block's
+    ports that reach it in the chip.
+
     Also each stage's CM hold at each frequency of HOLD_F, |T_cm / (1 + T_cm)|, from the ratio
     of its CM responses with the CMFB closed and open: {f: {block: hold}}.
     """
     out, hold = {}, {}
-    for stage, cm_in in ((1, info["in_cm"][0]), (2, info["in_cm"][1])):
+    for stage, (_, cell) in STAGES.items():
+        cm_in, bias = info["in_cm"][stage - 1], tuple(info["bias"][str(stage)])
         for tap, span in ((0, 2.0), (15, 0.4)):
             name = f"sweep_s{stage}_t{tap}"
             points = int(round(2 * span / SWEEP_STEP[tap])) + 1
-            v = simulate(folder, name, stage_sweep_deck(stage, tap, cm_in, span, name, points), header, cells_path)
+            v = simulate(folder, name, stage_sweep_deck(cell, bias, tap, cm_in, span, name, points), header, cells_path)
             key = f"s{stage}_t{tap}"
             out[key] = read_sweep(folder / f"{name}.raw")
             out[f"{key}_open"] = read_sweep(folder / f"{name}_open.raw")
@@ -579,7 +708,7 @@ def sweeps(folder: Path, header: Path, cells_path: Path, info: dict) -> tuple[mo
                 if opened == 0:
                     raise BenchError(f"{name}: no common-mode response at {f:g} Hz with the CMFB open")
                 hold.setdefault(f, {})[key] = abs(1.0 - closed / opened)
-    simulate(folder, "sweep_buf", buffer_sweep_deck(info["out2_cm"], 2.0, 1601), header, cells_path)
+    simulate(folder, "sweep_buf", buffer_sweep_deck(info["bias_buf"], info["out3_cm"], 2.0, 1601), header, cells_path)
     out["buf"] = read_sweep(folder / "sweep_buf.raw")
     return out, hold
 
@@ -608,7 +737,7 @@ def main() -> int:
         return 2
     try:
         spiceinit(folder)
-        chip, geo, v_load, info = build(folder, header, cells_path, temp_c)
+        chip, geos, v_load, info = build(folder, header, cells_path, temp_c)
         a, hold = sweeps(folder, header, cells_path, info)
         start = nodesets(folder / "op.raw")
         tran = simulate(folder, "chain", chain_deck(float(os.environ["SIGNOFF_VDD"]), start), header, cells_path)
@@ -628,7 +757,9 @@ def main() -> int:
         noise_nv = {k: math.sqrt(v) * 1e9 for k, v in noise.items()}
         noise_total = math.sqrt(model.total(noise)) * 1e9
         sig = Sigma()
-        before = model.offset_before(chip, geo, sig, v_load, 30)
+        before = model.offset_before(chip, geos, sig, v_load, 30)
+        before45 = model.offset_before(chip, geos, sig, v_load, 45)
+        noise45_nv = math.sqrt(model.total(model.input_noise(chip, 45, F_GAIN))) * 1e9
         after = model.offset_after(chip, sig)
     except (BenchError, netlist.NetlistError, model.ModelError, measure.MeasureError) as e:
         print(f"model bench: {e}", file=sys.stderr)
@@ -659,6 +790,10 @@ def main() -> int:
     print(f"offset_before_sigma_mv = {1e3 * model.rss(before):.3f}")
     print(f"offset_after_sigma_mv = {1e3 * model.rss(after):.3f}")
     print(f"f_hp_khz = {chip.f_hp(30) / 1e3:.2f}")
+    print("high-pass corner (model, kHz): " + ", ".join(f"code {c} {chip.f_hp(c) / 1e3:.2f}" for c in (15, 30, 31, 40, 45)))
+    print("integrator resistor at stage 3's taps (model, kohm): " + " ".join(f"{r / 1e3:.1f}" for r in chip.loop.r_int))
+    print(f"code 45 (model): input noise {noise45_nv:.3f} nV/rtHz at 1 MHz, offset sigma before cancellation "
+          f"{1e3 * model.rss(before45):.2f} mV at the output")
 
     (folder / "model.json").write_text(json.dumps({
         "corner": corner, "codes": list(model.CODES), "gain_model_db": gain_model, "gain_tran_db": gain_tran,
@@ -668,10 +803,12 @@ def main() -> int:
         "p1db_in_v": p1, "noise_nv": noise_nv, "noise_total_nv": noise_total, "noise_bench_nv": noise_tran,
         "offset_before_mv": {k: 1e3 * v for k, v in before.items()}, "offset_before_mv_sigma": 1e3 * model.rss(before),
         "offset_after_mv": {k: 1e3 * v for k, v in after.items()}, "offset_after_mv_sigma": 1e3 * model.rss(after),
-        "f_hp_khz": chip.f_hp(30) / 1e3, "info": info,
+        "f_hp_khz": chip.f_hp(30) / 1e3, "f_hp_khz_by_code": [chip.f_hp(c) / 1e3 for c in model.CODES],
+        "noise_total_nv_code45": noise45_nv, "offset_before_mv_sigma_code45": 1e3 * model.rss(before45),
+        "info": info,
     }, indent=1))
-    (folder / "params.json").write_text(json.dumps({"chip": asdict(chip), "geometry": asdict(geo),
-                                                    "v_load": v_load}))
+    (folder / "params.json").write_text(json.dumps({"chip": asdict(chip), "geometry": [asdict(g) for g in geos],
+                                                    "v_load": list(v_load)}))
     np.savez(folder / "sweeps.npz", **{k: np.stack(v) for k, v in a.items()})
     return 0
 

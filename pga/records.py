@@ -1,4 +1,4 @@
-"""Records on the model, outside CI: the 31-code mismatch histograms and SNR against input level.
+"""Records on the model, outside CI: the mismatch histograms over every code and SNR against input level.
 
 python3 -m pga.records histograms|snr RUN OUT DOC: RUN is the model bench's folder at typical
 (params.json, sweeps.npz), OUT takes the csv tables, DOC the PNGs.
@@ -23,32 +23,32 @@ from pga import model  # noqa: E402
 DRAWS = 4000
 SEED = 20261223
 BAND = (0.4e6, 15e6)          # the IF band: the high-pass row's top to the bandwidth row
-SNR_CODES = (0, 15, 30)
+SNR_CODES = (0, 15, 30, 45)
 
 
-def load(run: Path) -> tuple[model.Chip, model.Geometry, float, model.Sweeps]:
+def load(run: Path) -> tuple[model.Chip, model.Geometries, tuple[float, ...], model.Sweeps]:
     for name in ("params.json", "sweeps.npz"):
         if not (run / name).is_file():
             raise model.ModelError(f"{run / name}: missing (run the model bench there first)")
     d = json.loads((run / "params.json").read_text())
     try:
         chip = model.chip_from_dict(d["chip"])
-        geo = model.geometry_from_dict(d["geometry"])
-        v_load = float(d["v_load"])
+        geos = model.geometries_from_list(d["geometry"])
+        v_load = tuple(float(x) for x in d["v_load"])
     except (KeyError, TypeError) as e:
         raise model.ModelError(f"{run / 'params.json'}: not the model bench's parameters ({e})") from None
     with np.load(run / "sweeps.npz") as z:
         sweeps = {k: (z[k][0], z[k][1]) for k in z.files}
-    for k in ("s1_t0", "s1_t15", "s2_t0", "s2_t15", "buf"):
+    for k in ("s1_t0", "s1_t15", "s2_t0", "s2_t15", "s3_t0", "s3_t15", "buf"):
         if k not in sweeps:
             raise model.ModelError(f"{run / 'sweeps.npz'}: no sweep {k}")
-    return chip, geo, v_load, sweeps
+    return chip, geos, v_load, sweeps
 
 
 def histograms(run: Path, out: Path, doc: Path) -> list[dict]:
-    chip, geo, _, _ = load(run)
+    chip, geos, _, _ = load(run)
     nominal = np.array([chip.gain_db(c) for c in model.CODES])
-    draws = model.gain_draws(chip, geo, model.Sigma(), DRAWS, SEED)
+    draws = model.gain_draws(chip, geos, model.Sigma(), DRAWS, SEED)
     err = draws - nominal
     steps = np.diff(draws, axis=1)
     rows = [{"code": c, "nominal_db": nominal[c], "mean_db": err[:, c].mean(), "sigma_db": err[:, c].std(ddof=1),
@@ -56,16 +56,17 @@ def histograms(run: Path, out: Path, doc: Path) -> list[dict]:
             for c in model.CODES]
     write_csv(out / "histograms.csv", rows)
 
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.6))
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 3.6))
     ax1.boxplot([err[:, c] for c in model.CODES], positions=list(model.CODES), widths=0.6, showfliers=False)
     ax1.plot(model.CODES, 3 * err.std(axis=0, ddof=1), "r-", lw=1, label="3 sigma")
     ax1.plot(model.CODES, -3 * err.std(axis=0, ddof=1), "r-", lw=1)
-    ax1.set_xticks(range(0, 31, 5), [str(c) for c in range(0, 31, 5)])
+    ticks = range(0, len(model.CODES), 5)
+    ax1.set_xticks(ticks, [str(c) for c in ticks])
     ax1.set_xlabel("code")
     ax1.set_ylabel("gain error (dB)")
     ax1.legend(fontsize=7)
     ax1.grid(alpha=0.3)
-    for c, colour in ((15, "C0"), (30, "C1")):
+    for c, colour in ((15, "C0"), (30, "C1"), (45, "C2")):
         ax2.hist(err[:, c], bins=50, alpha=0.6, color=colour, label=f"code {c}: sigma {err[:, c].std(ddof=1):.4f} dB")
     ax2.set_xlabel("gain error at 1 MHz (dB)")
     ax2.set_ylabel("draws")

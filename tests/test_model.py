@@ -3,12 +3,14 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from dataclasses import replace
 
 from pga import model, model_bench, netlist, records
 from pga.model import Mos, Stage
@@ -58,13 +60,34 @@ def test_finite_gm_and_ron_cost_gain_as_the_equation_says():
     assert st.gain(k) == pytest.approx(expect, rel=1e-6)
 
 
-def test_code_partition():
-    assert model.partition(0) == (0, 0)
-    assert model.partition(15) == (0, 15)
-    assert model.partition(16) == (1, 15)
-    assert model.partition(30) == (15, 15)
-    with pytest.raises(model.ModelError):
-        model.partition(31)
+def selects_partition(code: int) -> tuple[int, int, int]:
+    """Stage taps at a code as benches/lib/selects.inc computes them (its .param lines, evaluated)."""
+    text = (ROOT / "benches" / "lib" / "selects.inc").read_text()
+    taps = {}
+    for name in ("c1", "c2", "c3"):
+        m = re.search(rf"^\.param {name} = \{{(.+)\}}\s*$", text, re.M)
+        assert m, f"selects.inc has no .param {name}"
+        taps[name] = eval(m[1], {"min": min, "max": max, "code": code})
+    return taps["c1"], taps["c2"], taps["c3"]
+
+
+def test_code_partition_matches_the_benches_at_every_code():
+    assert list(model.CODES) == list(range(46))
+    for code in model.CODES:
+        assert model.partition(code) == selects_partition(code)
+        assert sum(model.partition(code)) == code
+
+
+def test_code_partition_boundaries():
+    assert model.partition(0) == (0, 0, 0)
+    assert model.partition(15) == (0, 15, 0)
+    assert model.partition(16) == (1, 15, 0)
+    assert model.partition(30) == (15, 15, 0)
+    assert model.partition(31) == (15, 15, 1)
+    assert model.partition(45) == (15, 15, 15)
+    for bad in (-1, 46):
+        with pytest.raises(model.ModelError):
+            model.partition(bad)
 
 
 def test_cubic_fit_recovers_a1_a3():
@@ -110,20 +133,120 @@ def test_contributors_sum_in_power():
     assert model.total(n) == pytest.approx(sum(n.values()))
 
 
-def test_mismatch_draws_are_seeded_and_centred():
+def ideal_loop(r_int) -> model.OffsetLoop:
+    return model.OffsetLoop(list(r_int), 3.9e-12, (ideal_mos(4.5e-4), ideal_mos(4.5e-4)), (ideal_mos(), ideal_mos()),
+                            4e4, (ideal_mos(7.6e-5), ideal_mos(7.6e-5)), (ideal_mos(), ideal_mos()), 2e-12, 5e3, 1e-12)
+
+
+def ideal_chip(r_int=(3e5,) * 16, s1=None, s2=None, s3=None) -> model.Chip:
     st = ideal_stage(gm=0.0125, r_on=12.0)
-    pieces = [[(5e-6, 2e-6, h * 0.9)] for h in st.seg_p]
+    return model.Chip(s1 or st, s2 or st, s3 or st, model.Buffer((ideal_mos(), ideal_mos()), (ideal_mos(), ideal_mos())),
+                      ideal_loop(r_int))
+
+
+def test_mismatch_draws_are_seeded_and_centred():
+    chip = ideal_chip()
+    pieces = [[(5e-6, 2e-6, h * 0.9)] for h in chip.stage1.seg_p]
     geo = model.Geometry(pieces, pieces, [(2e-6, 46e-6, RL)], [(1e-6, 464e-6, 1e5)])
-    lp = model.OffsetLoop(3e5, 3.9e-12, (ideal_mos(4.5e-4), ideal_mos(4.5e-4)), (ideal_mos(), ideal_mos()),
-                          4e4, (ideal_mos(7.6e-5), ideal_mos(7.6e-5)), (ideal_mos(), ideal_mos()), 2e-12, 5e3, 1e-12)
-    chip = model.Chip(st, st, model.Buffer((ideal_mos(), ideal_mos()), (ideal_mos(), ideal_mos())), lp)
-    a = model.gain_draws(chip, geo, model.Sigma(), 200, 7)
-    b = model.gain_draws(chip, geo, model.Sigma(), 200, 7)
+    a = model.gain_draws(chip, (geo, geo, geo), model.Sigma(), 200, 7)
+    b = model.gain_draws(chip, (geo, geo, geo), model.Sigma(), 200, 7)
+    assert a.shape == (200, 46)
     assert np.array_equal(a, b)
     nominal = np.array([chip.gain_db(c) for c in model.CODES])
     err = a - nominal
     assert np.all(np.abs(err.mean(axis=0)) < 4 * err.std(axis=0) / math.sqrt(200) + 1e-6)
     assert np.all(err.std(axis=0) > 0)
+
+
+def tracking_string(st: Stage, r0: float = 3e5) -> list[float]:
+    """R_k = R_0 G3,k / G3,0 at stage 3's taps."""
+    return [r0 * st.gain(k) / st.gain(0) for k in range(16)]
+
+
+def test_the_tracking_string_holds_the_corner_at_codes_15_30_45():
+    st = ideal_stage(gm=0.0125, r_on=12.0)
+    chip = ideal_chip(tracking_string(st))
+    f15, f30, f45 = (chip.f_hp(c) for c in (15, 30, 45))
+    assert f30 == pytest.approx(f15, rel=1e-9)
+    assert f45 == pytest.approx(f30, rel=1e-9)
+    # the -3 dB point of the response itself: the OTA's finite gm adds Cc / (gm_in R_int C) to the
+    # integrator's 1/(s R C), 2 % at tap 0 and under 0.5 % at tap 15
+    for code in (15, 30, 45):
+        f = np.geomspace(1e3, 1e7, 4001)
+        h = np.array([chip.gain(code, x) for x in f])
+        corner = f[np.argmax(h >= h.max() / math.sqrt(2))]
+        if code == 15:
+            ref = corner
+        assert corner == pytest.approx(ref, rel=0.03)
+
+
+def test_a_reversed_string_moves_the_corner_by_the_gain_ratio():
+    st = ideal_stage(gm=0.0125, r_on=12.0)
+    good = ideal_chip(tracking_string(st))
+    rev = ideal_chip(tracking_string(st)[::-1])
+    ratio = st.gain(15) / st.gain(0)
+    assert rev.f_hp(45) == pytest.approx(good.f_hp(45) * ratio, rel=1e-9)
+    assert rev.f_hp(30) == pytest.approx(good.f_hp(30) / ratio, rel=1e-9)
+    assert rev.f_hp(15) == pytest.approx(good.f_hp(15) / ratio, rel=1e-9)
+    # a fixed resistor follows stage 3's gain: the corner at code 45 rises by the same ratio
+    plain = ideal_chip([3e5] * 16)
+    assert plain.f_hp(45) == pytest.approx(plain.f_hp(30) * ratio, rel=1e-9)
+
+
+def test_the_integrator_resistor_needs_every_tap():
+    with pytest.raises(model.ModelError):
+        ideal_loop([3e5] * 15)
+    with pytest.raises(model.ModelError):
+        ideal_loop([3e5] * 15 + [0.0])
+
+
+def with_string_y(lp: model.OffsetLoop, c_end: float = 0.0) -> model.OffsetLoop:
+    """The same loop with its string given as admittances: R_int,k with c_end from the OTA input to ground."""
+    f = list(np.geomspace(1e2, 1e9, 71))
+    w = 2 * np.pi * np.array(f)
+    taps = range(16)
+    return replace(lp, y_f=f, y21_re=[[-1 / lp.r_int[k]] * len(f) for k in taps], y21_im=[[0.0] * len(f) for _ in taps],
+                   y22_re=[[1 / lp.r_int[k]] * len(f) for k in taps], y22_im=[list(w * c_end) for _ in taps])
+
+
+def test_the_string_admittances_of_a_plain_resistor_change_nothing():
+    lp = ideal_loop(tracking_string(ideal_stage()))
+    for tap in (0, 7, 15):
+        for f in (1e3, 1e5, 1e6, 1e7):      # on the sweep's points, where interpolation is exact
+            assert with_string_y(lp).integrator(f, tap) == pytest.approx(lp.integrator(f, tap), rel=1e-9)
+            # a capacitance at the OTA input's end is the same as the node's own capacitance
+            more = replace(lp, c_node=lp.c_node + 50e-15)
+            assert with_string_y(lp, 50e-15).integrator(f, tap) == pytest.approx(more.integrator(f, tap), rel=1e-6)
+
+
+def test_string_admittances_outside_their_sweep_or_short_fail():
+    lp = with_string_y(ideal_loop([3e5] * 16))
+    with pytest.raises(model.ModelError):
+        lp.integrator(1e10, 3)
+    with pytest.raises(model.ModelError):
+        replace(lp, y21_re=lp.y21_re[:15])
+
+
+def test_stage_3_noise_is_referred_through_stages_1_and_2():
+    s1, s2, s3 = ideal_stage(gm=0.0125, r_on=12.0), ideal_stage(gm=0.02, top_db=14.0), ideal_stage(gm=0.005)
+    chip = ideal_chip(s1=s1, s2=s2, s3=s3)
+    kt4 = chip.kt4
+    for code in (0, 15, 30, 38, 45):
+        t1, t2, t3 = model.partition(code)
+        n = model.input_noise(chip, code)
+        g1, g2 = s1.gain(t1), s2.gain(t2)
+        assert n["stage 2"] == pytest.approx(model.total(model.stage_noise(s2, t2, 1e6, kt4)) / g1 ** 2, rel=1e-9)
+        assert n["stage 3"] == pytest.approx(model.total(model.stage_noise(s3, t3, 1e6, kt4)) / (g1 * g2) ** 2,
+                                             rel=1e-9)
+
+
+def test_gain_is_the_product_of_the_three_stages_above_the_corner():
+    s1, s2, s3 = ideal_stage(), ideal_stage(top_db=14.0), ideal_stage(top_db=15.5)
+    chip = ideal_chip(s1=s1, s2=s2, s3=s3)
+    for code in model.CODES:
+        t1, t2, t3 = model.partition(code)
+        expect = model.db(s1.gain(t1) * s2.gain(t2) * s3.gain(t3) * chip.buffer.gain())
+        assert chip.gain_db(code, 1e9) == pytest.approx(expect, abs=1e-3)
 
 
 def test_missing_block_figure_fails():
@@ -194,8 +317,9 @@ def straight(span=1.0, points=401, gain=1.0):
 
 
 def chain_of(stage2, stage1=None, buf=None) -> dict:
-    """Sweeps of code 15's blocks: stage 1 at tap 0, stage 2 at tap 15, the buffer."""
-    return {"s1_t0": stage1 or straight(), "s2_t15": stage2, "buf": buf or straight(2.0, 801)}
+    """Sweeps of code 15's blocks: stage 1 at tap 0, stage 2 at tap 15, stage 3 at tap 0, the buffer."""
+    return {"s1_t0": stage1 or straight(), "s2_t15": stage2, "s3_t0": straight(2.0, 801),
+            "buf": buf or straight(2.0, 801)}
 
 
 def test_harmonics_of_a_sine_are_its_peak_amplitudes():
@@ -241,10 +365,11 @@ def test_the_cm_hold_weighs_the_two_sweeps():
     sw = chain_of(closed)
     sw["s2_t15_open"] = opened
     sw["s1_t0_open"] = sw["s1_t0"]
+    sw["s3_t0_open"] = sw["s3_t0"]
     for w, a3 in ((0.0, -1.0), (1.0, -4.0), (0.25, -1.75)):
-        _, y = model.curve_at_tone(sw, "s2_t15", {"s1_t0": w, "s2_t15": w})
+        _, y = model.curve_at_tone(sw, "s2_t15", {"s1_t0": w, "s2_t15": w, "s3_t0": w})
         assert np.allclose(y, 6 * x + a3 * x ** 3, atol=1e-12)
-    thd_free, _ = model.thd_model(sw, 15, 0.5, hold={"s1_t0": 0.0, "s2_t15": 0.0})
+    thd_free, _ = model.thd_model(sw, 15, 0.5, hold={"s1_t0": 0.0, "s2_t15": 0.0, "s3_t0": 0.0})
     thd_closed, _ = model.thd_model(sw, 15, 0.5)
     assert thd_closed - thd_free == pytest.approx(20 * math.log10(4), abs=0.15)
 
@@ -268,13 +393,16 @@ def test_missing_or_garbled_block_results_fail():
         model.thd_model(bad, 15, 0.5)
     with pytest.raises(model.ModelError):                 # the output needs more than the sweep spans
         model.thd_model(chain_of((x, 0.5 * x)), 15, 0.5)
+    with pytest.raises(model.ModelError):                 # no stage-3 sweep
+        model.thd_model({k: v for k, v in good.items() if k != "s3_t0"}, 15, 0.5)
+    hold = {"s1_t0": 0.3, "s2_t15": 0.3, "s3_t0": 0.3}
     with pytest.raises(model.ModelError):                 # a hold without the open sweep
-        model.thd_model(good, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
-    opened = dict(good, s1_t0_open=good["s1_t0"], s2_t15_open=(x[:-1], 6 * x[:-1]))
+        model.thd_model(good, 15, 0.5, hold=hold)
+    opened = dict(good, s1_t0_open=good["s1_t0"], s3_t0_open=good["s3_t0"], s2_t15_open=(x[:-1], 6 * x[:-1]))
     with pytest.raises(model.ModelError):                 # two sweeps on different inputs
-        model.thd_model(opened, 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
+        model.thd_model(opened, 15, 0.5, hold=hold)
     with pytest.raises(model.ModelError):                 # a hold missing for a stage
-        model.thd_model(dict(opened, s2_t15_open=good["s2_t15"]), 15, 0.5, hold={"s2_t15": 0.3})
+        model.thd_model(dict(opened, s2_t15_open=good["s2_t15"]), 15, 0.5, hold={"s1_t0": 0.3, "s2_t15": 0.3})
 
 
 def test_model_bench_without_the_kit_stops_with_one_line(tmp_path):
@@ -294,7 +422,8 @@ def test_model_bench_without_the_kit_stops_with_one_line(tmp_path):
 def test_a_cubic_gives_its_known_p1db():
     a1, a3 = 1.1, -0.3
     x = np.linspace(-2, 2, 1601)
-    sw = {"s1_t0": (x, a1 * x + a3 * x ** 3), "s2_t0": straight(2.0, 801), "buf": straight(2.0, 801)}
+    sw = {"s1_t0": (x, a1 * x + a3 * x ** 3), "s2_t0": straight(2.0, 801), "s3_t0": straight(2.0, 801),
+          "buf": straight(2.0, 801)}
     assert model.p1db_model(sw, 0) == pytest.approx(model.p1db_in(a1, a3), rel=1e-6)
     sw["s1_t0"] = (x, a1 * x - a3 * x ** 3)             # an expanding block never compresses
     with pytest.raises(model.ModelError):
