@@ -13,7 +13,7 @@ vm_dcoc ib_dcoc d_dcoc 0
 vm_buf  ib_buf  d_buf  0
 xmd_gs1  d_gs1  d_gs1  0 0 sg13_hv_nmos w=6.75u l=12u ng=1  $ gain stage reference
 xmd_gs2  d_gs2  d_gs2  0 0 sg13_hv_nmos w=6.75u l=12u ng=1
-xmd_gs3  d_gs3  d_gs3  0 0 sg13_hv_nmos w=6.75u l=12u ng=1  $ stage 3 reference
+xmd_gs3  d_gs3  d_gs3  0 0 sg13_hv_nmos w=6u l=4u ng=1     $ stage 3 reference
 xmd_dcoc d_dcoc d_dcoc 0 0 sg13_hv_nmos w=4u l=1u ng=1      $ offset loop ota diode
 xmd_buf  d_buf  d_buf  0 0 sg13_hv_nmos w=8u l=1u ng=2      $ buffer sink diode
 
