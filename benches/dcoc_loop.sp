@@ -28,11 +28,11 @@ let vi = v(xdut.xdcoc.vint)
 alterparam vvint = $&vi
 reset
 alter @iz[acmag] = 1
-ac dec 20 1e-3 1e9
+ac dec 100 1e-3 1e9
 write dcoc_loop.raw v(xdut.xdcoc.vint) v(xdut.xdcoc.vintg) v(rref) v(rlo)
 alter @iz[acmag] = 0
 alter @ii[acmag] = 1
-ac dec 20 1e-3 1e9
+ac dec 100 1e-3 1e9
 write dcoc_loop.raw v(xdut.xdcoc.vint) v(xdut.xdcoc.vintg) v(rref) v(rlo)
 .endc
 .end

@@ -12,6 +12,7 @@ HALF_POWER_DB = 10.0 * np.log10(2.0)
 
 # a phase step larger than this between adjacent points cannot be unwrapped safely
 MAX_PHASE_STEP_DEG = 150.0
+NOTCH_BELOW = 0.01  # |T| under which a 180-degree flip of a loop's phase is a zero on the jw axis
 
 
 class MeasureError(Exception):
@@ -257,11 +258,26 @@ def _in_range(f: np.ndarray, f0: float, what: str) -> float:
     return f0
 
 
-def _phase_deg(h: np.ndarray) -> np.ndarray:
+def _phase_deg(h: np.ndarray, notch_below: float | None = None) -> np.ndarray:
+    """Unwrapped phase in degrees; a jump over MAX_PHASE_STEP_DEG between two points raises.
+
+    With notch_below, a jump between two points whose magnitudes both lie under it, and
+    where the magnitude has its lowest point of the neighbourhood, is taken as the response
+    passing a zero on the jw axis (the phase flips by 180 degrees there at any sweep density)
+    and is kept as np.unwrap leaves it.
+    """
     ph = np.degrees(np.unwrap(np.angle(h)))
     step = np.abs(np.diff(ph))
-    if step.size and step.max() > MAX_PHASE_STEP_DEG:
-        raise MeasureError(f"phase moves {step.max():.0f} deg between adjacent points: "
+    bad = np.flatnonzero(step > MAX_PHASE_STEP_DEG)
+    if notch_below is not None and bad.size:
+        mag = np.abs(h)
+        lo, hi = np.maximum(bad - 2, 0), np.minimum(bad + 3, mag.size)
+        notch = np.array([mag[i] < notch_below and mag[i + 1] < notch_below
+                          and min(mag[i], mag[i + 1]) <= mag[a:b].min()
+                          for i, a, b in zip(bad, lo, hi)])
+        bad = bad[~notch]
+    if bad.size:
+        raise MeasureError(f"phase moves {step[bad].max():.0f} deg between adjacent points: "
                            f"the sweep is too coarse to unwrap it")
     return ph
 
@@ -435,7 +451,9 @@ def _loop(f, T):
     if not abs(T[0]) > 1:
         raise LoopSignError(f"|T| = {abs(T[0]):.3g} <= 1 at {f[0]:g} Hz: no loop gain to "
                             f"measure a margin on")
-    return f, gain_db(T), _phase_deg(T)
+    # A zero on the jw axis far below unity gain (a feed-through cancelling the loop's own
+    # path) flips the phase by 180 degrees; the margins read the phase modulo 360 there.
+    return f, gain_db(T), _phase_deg(T, notch_below=NOTCH_BELOW)
 
 
 def _unity(f: np.ndarray, mag: np.ndarray) -> float:

@@ -354,6 +354,28 @@ def test_two_pole_gain_margin_is_at_fmax():
     assert gain_margin(f, t, fmax=1e9) == pytest.approx(-gain_db(two_pole(1e9)), abs=0.01)
 
 
+def notched(f, fz=1e8, q=200.0):
+    """two_pole times a pair of zeros at fz just off the jw axis: a notch far below unity."""
+    s = 1j * f / fz
+    return two_pole(f) * (1 + s / q + s ** 2)
+
+
+@pytest.mark.parametrize("q", [200.0, -200.0])
+def test_a_notch_far_below_unity_leaves_the_margins(q):
+    f = np.logspace(0, 10, 201)
+    assert phase_margin(f, notched(f, q=q)) == pytest.approx(phase_margin(f, two_pole(f)), abs=0.1)
+    assert gain_margin(f, notched(f, q=q)) > 0
+
+
+def test_a_phase_jump_at_a_large_magnitude_still_raises():
+    f = np.logspace(0, 10, 201)
+    t = two_pole(f)
+    t[150:] *= -1                     # a 180-degree jump where |T| is far above the notch level
+    t[150:] *= 1e4
+    with pytest.raises(MeasureError, match="too coarse"):
+        phase_margin(f, t)
+
+
 def test_flipped_loop_sign_raises():
     f = np.logspace(0, 10, 201)
     for func in (phase_margin, gain_margin):
