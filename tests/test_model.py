@@ -6,11 +6,11 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 import pytest
-from dataclasses import replace
 
 from pga import model, model_bench, netlist, records
 from pga.model import Mos, Stage
@@ -274,6 +274,41 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
         records.load(tmp_path)
     (tmp_path / "params.json").write_text(json.dumps({"chip": {"stage1": {}}}))
     np.savez(tmp_path / "sweeps.npz", buf=np.zeros((2, 5)))
+    with pytest.raises(model.ModelError):
+        records.load(tmp_path)
+
+
+def write_params(folder: Path, chip: model.Chip, sweeps: dict, geometry=None):
+    pieces = [[(5e-6, 2e-6, h * 0.9)] for h in chip.stage1.seg_p]
+    geo = model.Geometry(pieces, pieces, [(2e-6, 46e-6, RL)], [(1e-6, 464e-6, 1e5)])
+    geometry = [asdict(geo)] * 3 if geometry is None else geometry
+    (folder / "params.json").write_text(json.dumps({"chip": asdict(chip), "geometry": geometry,
+                                                    "v_load": [1.0, 1.1, 1.2]}))
+    np.savez(folder / "sweeps.npz", **{k: np.stack(v) for k, v in sweeps.items()})
+
+
+def every_sweep() -> dict:
+    return {k: straight(2.0, 801) for k in ("s1_t0", "s1_t15", "s2_t0", "s2_t15", "s3_t0", "s3_t15", "buf")}
+
+
+def test_records_read_three_stages_and_cover_every_code(tmp_path, monkeypatch):
+    write_params(tmp_path, ideal_chip(tracking_string(ideal_stage())), every_sweep())
+    chip, geos, v_load, sweeps = records.load(tmp_path)
+    assert len(geos) == 3 and v_load == (1.0, 1.1, 1.2)
+    assert chip.loop.r_int == pytest.approx(tracking_string(ideal_stage()))
+    monkeypatch.setattr(records, "DRAWS", 20)
+    rows = records.histograms(tmp_path, tmp_path / "out", tmp_path)
+    assert [r["code"] for r in rows] == list(range(46))
+    assert records.SNR_CODES == (0, 15, 30, 45)
+
+
+def test_records_without_stage_3_fail(tmp_path):
+    sweeps = every_sweep()
+    del sweeps["s3_t15"]
+    write_params(tmp_path, ideal_chip(), sweeps)
+    with pytest.raises(model.ModelError):
+        records.load(tmp_path)
+    write_params(tmp_path, ideal_chip(), every_sweep(), geometry=[])
     with pytest.raises(model.ModelError):
         records.load(tmp_path)
 
