@@ -35,7 +35,6 @@ HOLD_F = (2 * F_P1DB, 2 * F_THD)   # the tones' second harmonics: where the CMFB
 THD_CODE = 15
 THD_OUT_PEAK = 0.5    # V peak differential at the output
 SWEEP_CODES = (0, 10, 20, 30)
-STRING_W = 5e-6       # the string's rppd width; the sheet and head fit uses it
 FIT_LENGTHS = (1e-6, 3e-6, 6e-6)
 
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
@@ -670,9 +669,9 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
     def cm(n):
         return 0.5 * (v[f"xdut.out{n}p"] + v[f"xdut.out{n}n"])
     v_load = tuple(v["vdd"] - cm(n) for n in (1, 2, 3))
-    w5 = fits.get(round(STRING_W, 12), next(iter(fits.values())))
-    info = {"rppd_sheet_ohm_sq": w5[0] * STRING_W if round(STRING_W, 12) in fits else math.nan,
-            "rppd_head_ohm": w5[1], "fit_resid_ohm": max(f[2] for f in fits.values()),
+    info = {"rppd_sheet_ohm_sq": {f"{w_ * 1e6:g}u": f[0] * w_ for w_, f in fits.items()},
+            "rppd_head_ohm": {f"{w_ * 1e6:g}u": f[1] for w_, f in fits.items()},
+            "fit_resid_ohm": max(f[2] for f in fits.values()),
             "string_fit_err_rel": fit_err, "c_int_f": c_int, "r_int_ohm": r_int, "v": v, "sigma": asdict(sig),
             "in_cm": [0.5 * (v["inp"] + v["inn"]), cm(1), cm(2)], "out3_cm": cm(3),
             "vcm": [volts.get(c.ports(inst)["vcm"], math.nan) for inst, _ in STAGES.values()],
@@ -768,7 +767,8 @@ def main() -> int:
     for c in model.CODES:
         print(f"code {c:2d}: model {gain_model[c]:8.3f} dB, transistors {gain_tran[c]:8.3f} dB, "
               f"difference {err[c]:+.3f} dB")
-    print(f"rppd at w=5u: sheet {info['rppd_sheet_ohm_sq']:.2f} ohm/sq, head {info['rppd_head_ohm']:.2f} ohm; "
+    print("rppd of the strings: " + ", ".join(f"w={w_}: sheet {x:.2f} ohm/sq, head {info['rppd_head_ohm'][w_]:.2f} ohm"
+                                             for w_, x in info["rppd_sheet_ohm_sq"].items()) + "; "
           f"string pieces from the fit within {100 * info['string_fit_err_rel']:.3f} % of their own simulation")
     print(f"noise at code 30, 1 MHz (model, nV/rtHz): " + ", ".join(f"{k} {v:.2f}" for k, v in noise_nv.items()))
     print(f"offset sigma before cancellation, code 30 (model, mV at the output): "
