@@ -253,10 +253,13 @@ def find_loop(c: Circuit) -> dict:
         raise BenchError(f"{w}: the aux degeneration runs from {s_int} to {end}")
     integ, nm, switches = integrator_string(c, w, pt["senp"], "p")
     wires = [x for x in c.devices if x.cell == "cparasitic" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
+    # a capacitor larger than the generator's 30 um is repeated units in parallel
     caps = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
-    if len(caps) != 1:
-        raise BenchError(f"{w}: {len(caps)} integrator capacitors on {nm}")
-    vint = [n for n in caps[0].nodes[:2] if n != nm][0]
+    others = {n for x in caps for n in x.nodes[:2] if n != nm}
+    if not caps or len(others) != 1:
+        raise BenchError(f"{w}: {len(caps)} integrator capacitor units on {nm}, to {sorted(others)}; "
+                         "expected units in parallel to one node")
+    vint = others.pop()
     gate = aux[0].nodes[1]
     brk = [r for r in c.resistors_at(gate) if vint in r.nodes[:2]]
     cf = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and gate in x.nodes[:2]]
@@ -264,8 +267,8 @@ def find_loop(c: Circuit) -> dict:
         raise BenchError(f"{w}: {len(brk)} resistors from {vint} to the aux gate and {len(cf)} filter capacitors on it")
     ota = "xdut.xdcoc.xota"
     cc = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(ota + ".")]
-    if len(cc) != 1:
-        raise BenchError(f"{ota}: {len(cc)} compensation capacitors, expected one")
+    if not cc or len({tuple(sorted(x.nodes[:2])) for x in cc}) != 1:
+        raise BenchError(f"{ota}: {len(cc)} compensation capacitor units, expected units in parallel")
     ins = [x for x in c.devices if x.path.startswith(ota + ".") and x.cell == "sg13_hv_pmos" and x.nodes[2] == x.nodes[3]
            and x.nodes[2] != "vdd"]
     if len(ins) != 2:
@@ -277,11 +280,11 @@ def find_loop(c: Circuit) -> dict:
         raise BenchError(f"{ota}: {len(mirror)} mirror devices, expected 2")
     _, np_, _ = integrator_string(c, w, pt["senn"], "n")
     cref = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and np_ in x.nodes[:2]]
-    if len(cref) != 1 or pt["vref"] not in cref[0].nodes[:2]:
+    if not cref or any(pt["vref"] not in x.nodes[:2] for x in cref):
         raise BenchError(f"{w}: the reference integrator capacitor from {np_} to {pt['vref']} is not there")
     return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "switches": switches,
-            "nm": nm, "c_int": caps[0], "c_ref": cref[0],
-            "r_gate": brk, "c_gate": cf[0], "c_c": cc[0], "c_wire_nm": sum(x.number("c") for x in wires),
+            "nm": nm, "c_int": caps, "c_ref": cref,
+            "r_gate": brk, "c_gate": cf, "c_c": cc, "c_wire_nm": sum(x.number("c") for x in wires),
             "ota_in": ins, "ota_mirror": mirror}
 
 
@@ -607,11 +610,17 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
         for l in FIT_LENGTHS:
             pieces[("rppd", w_, l)] = None
     plist = list(pieces)
-    caps = [lp["c_int"], lp["c_gate"], lp["c_c"], lp["c_ref"]]
+    groups = [lp["c_int"], lp["c_gate"], lp["c_c"], lp["c_ref"]]
+    units = [x for g in groups for x in g]
     vals = simulate(folder, "values", values_deck(plist, v[st[1]["pair"][0].nodes[2]],
-                                                  [(x.number("w"), x.number("l")) for x in caps]), header, cells_path)
+                                                  [(x.number("w"), x.number("l")) for x in units]), header, cells_path)
     r_of = {k: need(vals, f"r{i}", "values") for i, k in enumerate(plist)}
-    c_int, c_gate, c_c, c_ref = (need(vals, f"c{i}", "values") for i in range(4))
+    unit_c = [need(vals, f"c{i}", "values") for i in range(len(units))]
+    sums, k = [], 0
+    for g in groups:          # each capacitor, the sum of its units
+        sums.append(sum(unit_c[k:k + len(g)]))
+        k += len(g)
+    c_int, c_gate, c_c, c_ref = sums
     simulate(folder, "vref", vref_deck(), header, cells_path)
     zp = measure.read_plot(folder / "vref.raw")
     z_f, z = np.real(zp.vec("frequency")), zp.vec("v(vref)")
