@@ -1,28 +1,28 @@
 # caysel-gain datasheet
 
 caysel-gain is a dB-linear programmable gain amplifier for the IF chain of an automotive
-FMCW radar receiver. It sets 0 to 30 dB in 1 dB steps from static tap-select pins, is
+FMCW radar receiver. It sets 0 to 45 dB in 1 dB steps from static tap-select pins, is
 fully differential and DC-coupled, cancels its own offset on chip without an external
 capacitor, and drives the ADC (2 pF differential) from source followers. It is built in
 IHP SG13G2 with sg13_hv devices only and works from 3.0 to 3.6 V and from -40 to 125 C.
-The gain is the ratio of an rppd load to a tapped rppd degeneration string whose taps are
-exponential, so the gain is linear in dB and the ratio tracks over process and
-temperature.
+Each of its three gain stages is the ratio of an rppd load to a tapped rppd degeneration
+string whose taps are exponential, so the gain is linear in dB and the ratio tracks over
+process and temperature.
 
 ```
- INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─► out_buffer ─► OUTP/OUTN ─► ADC, 2 pF diff
- (DC-coupled,      ▲ corp/corn                            (NMOS source         │
-  CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
-                   └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
- code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
+ INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─(out2)─► gain_stage3 xs3 ─► out_buffer ─► OUTP/OUTN ─► ADC
+ (DC-coupled,      ▲ corp/corn                                                  (NMOS source       │  2 pF diff
+  CM = VCMO±0.1 V) │ (aux-pair drain currents)                                   followers)        │ sense
+                   └──── dcoc: Miller OTA integrator, cmim, rhigh strings tapped by s3_1..s3_15 ◄──┘
+ bias: IBIAS (20 uA) ─► one 20 uA per block (cascoded mirrors); vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
+ code c: stage 2 at min(c,15), stage 1 at min(max(c-15,0),15), stage 3 at max(c-30,0) dB (one-hot selects)
 ```
 
 ## Features
 
-- 0 to 30 dB in 1 dB steps, linear in dB, from 30 static select pins.
+- 0 to 45 dB in 1 dB steps, linear in dB, from 45 static select pins (three one-hot groups).
 - Fully differential and DC-coupled, with an on-chip offset-cancellation loop that sets
-  the high-pass corner without an external capacitor.
+  the high-pass corner without an external capacitor and holds it from code 15 to 45.
 - Source-follower outputs for a 2 pF differential ADC load.
 - 3.0 to 3.6 V supply, -40 to 125 C, one 20 uA bias current.
 
@@ -35,7 +35,17 @@ temperature.
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
 | vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
-| s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
+| s1_1..s1_15, s2_1..s2_15, s3_1..s3_15 | static selects | 0 / vdd, one-hot per stage (none high: the stage's tap 0) |
+
+## Gain codes
+
+Code c sets stage 2 to tap min(c, 15), stage 1 to tap min(max(c - 15, 0), 15) and stage 3 to
+tap max(c - 30, 0); tap k of a stage is its select s{n}_k high, tap 0 none of them. Stage 2
+takes the first 15 dB so that the input stage stays at its most linear tap up to code 15,
+and stage 3, at tap 0 up to code 30, comes last, where its own noise is referred through
+the gain before it.
+
+{{table codes}}
 
 ## Electrical characteristics
 
@@ -45,6 +55,11 @@ corners:
 {{table corners}}
 
 {{table electrical}}
+
+The project's own rows, beside the specification's: the chain at its top code, the
+transistor THD, the response's peaking and the bias block's copies.
+
+{{table project}}
 
 ## Typical performance curves
 
@@ -57,6 +72,8 @@ corners:
 {{figure response_corners}}
 
 {{figure highpass}}
+
+{{figure highpass_codes}}
 
 {{figure noise}}
 
@@ -129,7 +146,7 @@ threshold draw by 0.47 mV), stage 2's pair 24 mV, stage 1's PMOS sources 21 mV a
 aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and its mirror
 (0.79 mV), since the loop holds outp - outn at the OTA's input offset.
 
-### Mismatch: the 31-code histograms
+### Mismatch: the 46-code histograms
 
 {{table histograms}}
 

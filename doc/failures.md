@@ -124,6 +124,36 @@ Fix: attempt 1, one common mode lowered to VDD - 1.2 V: -56.9 dBc at slow, but s
 Why: stage 2's pair runs at Vds = vcm2 - vcm1 + Vgs, and 1/12 VDD between the levels left it 0.35 V at the tone's peak; its third harmonic rose as the PMOS sources' fell.
 Fix: attempt 3, 15 units (11/15, 2/3, 0.6 VDD) and buffer sinks at half density: -58.3 (tt), -51.9 (slow), -59.3 (fast), -60.4 dBc (cold), every tail and source at least 0.14 V beyond Vdsat at slow.
 
+## The 45 dB chain
+
+**The three-stage chip's every .op took about 11 s at tt (signoff sim, steps bench: 10 min a corner for 46 codes).**
+Why: Newton, dynamic gmin stepping and true gmin stepping each failed before source stepping converged, at every code and corner.
+Fix: `noopiter gminsteps=0` in the chip's spice options go straight to source stepping: the same operating point at the four corners (outputs, out1, vint equal to 7 digits) in 2.5 to 5 s.
+
+**After the blocks were joined, the step from code 44 to 45 read 1.47 dB at tt (steps bench, schematic; row 1.3).**
+Why: stage 3's taps had been solved on a chain whose offset-loop corner rose with stage 3's gain, so the taps made up for a 1 MHz droop that the tracking integrator no longer has.
+Fix: `make taps` on the joined chain. Segment 14's halves then needed 0.43 um at 2 um width, under the rppd's 0.5 um, so the string was widened to 3 um (the same ratios): codes 30..45 within 0.005 dB after four passes.
+
+**The bias block's copies were 4.5 to 11.3 % high (review R13).**
+Why: the PMOS diode's Vsd was about 1 V against 2 V and more at the outputs, and the NMOS copy's Vds far from its diode's, at L = 1 and 2 um.
+Fix: self-biased cascodes (a 26 kohm rppd in each reference branch) on both mirrors: 0.05 to 0.25 % over the four corners (bias_out bench, schematic).
+
+**dcoc_loop at the cold corner stopped with "phase moves 164 deg between adjacent points" (signoff sim, schematic blocks).**
+Why: the loop gain passes through a zero on the jw axis at 24.6 MHz, 86 dB under unity (a feed-through cancelling the loop's own path); its phase flips 180 degrees there at any sweep density (172 deg at 100 points a decade).
+Fix: the margins read the phase through such a flip where |T| is under -40 dB at its lowest point (tests with the zero on both sides of the axis, and a jump at a large |T| that must still fail): 90.9 deg, 35.5 dB at cold.
+
+**With stage 3's selects, the high-pass corner at code 45 would be 584 kHz at tt against 138 kHz at code 30 (hp bench, a plain integrator resistor).**
+Why: the corner goes as the forward gain from stage 1's output, G2 G3 Abuf, and G3 rises 5.6 times from code 30 to 45.
+Fix: the integrator's resistors are rhigh strings tapped by s3_1..s3_15 (R_k = R_0 10^(k/20)), tap 0 from a NOR of the selects: code 45 within 0.7 % of code 30 at tt.
+
+**The model read the gain at code 45 0.51 dB under the transistors with the tapped string (model bench, tt).**
+Why: the 1.7 Mohm string's own capacitance lags the loop by about 21 degrees at 1 MHz, which lifts the 1 MHz gain; the model took the string as a resistance.
+Fix: the model bench simulates the string's admittance at each tap with its capacitance, and the integrator uses it.
+
+**The hp bench refused to measure the corner at code 45 whenever it rose towards 1 MHz (post step, phase check at every code).**
+Why: a corner measured against the 1 MHz gain reads less than 45 degrees there, so a slip that moves code 45's corner stopped the bench instead of failing its row.
+Fix: the phase check that refuses a wrong-signed loop runs at code 30; the loop's sign does not depend on the code, so the other codes print their phase and their figures.
+
 ## Benches and measurement, open
 
 **After the revision C redraw, source stepping fails at the fast corner in the steps, bw, hp, p1db and thd decks, and in dcoc_loop at cold (signoff run notes); the transient fallback gives their operating points.**
