@@ -121,7 +121,8 @@ clean:
 	rm -rf build
 
 # the third stage's taps solved on the chain at typical (schematic), written into
-# cells/degen_string3.spice; rerun after any change to the chain's currents or loads
+# cells/degen_string3.spice; rerun after any change to the chain's currents, loads or offset
+# loop (TAPS_ARGS=--stage steps stage 3 itself by 1 dB and holds code 30 alone)
 .PHONY: taps
 taps: deps tools
-	$(PYTHON) -m pga.taps
+	$(PYTHON) -m pga.taps $(TAPS_ARGS)

@@ -13,7 +13,8 @@ xmtn src_n ibias vss vss sg13_hv_nmos w=108u l=4u ng=18
 
 * input pair
 * outp is the drain of the inn device: the stage is non-inverting by naming.
-* No neutralisation: at tap 0 the stage's miller gain is near one, and the narrow pair's 2 cgd is the smaller load on stage 2.
+* No neutralisation: at tap 0 (codes 0..30) the miller gain is one, where cross-coupled cmim of cgd leaves
+* stage 2's load at 2 cgd; the narrow pair keeps that small.
 xmip outn inp src_p vss sg13_hv_nmos w=240u l=0.45u ng=24 $ gm 5.5 ms at 0.36 ma; 0.48 x stage 2's width for its input capacitance
 xmin outp inn src_n vss sg13_hv_nmos w=240u l=0.45u ng=24
 

@@ -4,6 +4,11 @@ Codes 30..45 hold stages 1 and 2 at tap 15 and step stage 3 through taps 0..15. 
 simulates the chain at those codes (.ac at 1 MHz), reads stage 3's own gain (out3 over out2)
 and the chip's, and moves each tap's outer string resistance Rd_k so that code 30 + k reads
 30 + k dB, from the stage's gain G_k = A / (Rd_k/2 + c) with A and c fitted over the taps.
+
+The chain's 1 MHz gain holds the offset loop's droop, which grows with stage 3's gain while the
+loop's corner does not follow stage 3's code; the chain solve then bends stage 3's own steps to
+make up for it. With --stage, stage 3's own gain steps by exactly 1 dB from tap 0 and only code
+30 is held at 30 dB.
 """
 
 import os
@@ -106,11 +111,25 @@ def updated_rd(rd, gain, target):
     return 2 * ((rd / 2 + c) * np.asarray(gain) / np.asarray(target) - c)
 
 
-def stage_targets(gain3, chain_db):
-    """Stage 3's gain at each tap that puts code 30 + k at 30 + k dB, from the pass's own chain gains."""
-    chain_db = np.asarray(chain_db, dtype=float)
-    err_db = chain_db - np.array(CODES, dtype=float)
-    return np.asarray(gain3, dtype=float) * 10 ** (-err_db / 20)
+def stage_targets(gain3, chain_db, stage_only=False):
+    """Stage 3's gain at each tap that puts code 30 + k at 30 + k dB, from the pass's own chain gains.
+
+    stage_only: tap 0 from code 30's error alone, and tap k exactly k dB above it.
+    """
+    gain3 = np.asarray(gain3, dtype=float)
+    err_db = np.asarray(chain_db, dtype=float) - np.array(CODES, dtype=float)
+    if stage_only:
+        return gain3[0] * 10 ** ((np.arange(TAPS) - err_db[0]) / 20)
+    return gain3 * 10 ** (-err_db / 20)
+
+
+def remaining_db(gain3, chain_db, stage_only=False):
+    """The errors the solver drives to zero: the codes' own, or stage 3's steps and code 30."""
+    err_db = np.asarray(chain_db, dtype=float) - np.array(CODES, dtype=float)
+    if not stage_only:
+        return err_db
+    steps = m.gain_db(np.asarray(gain3) / np.asarray(gain3)[0]) - np.arange(TAPS)
+    return np.concatenate(([err_db[0]], steps[1:]))
 
 
 def read_halves(path=STRING):
@@ -247,34 +266,37 @@ end
     return np.array(g3), np.array(chip)
 
 
-def solve():
+def solve(stage_only=False):
     halves, width = read_halves()
     fit = resistor_fit(width)
     print(f"rppd w={width}u: {fit.r0:.2f} ohm + {fit.r_per_um:.2f} ohm/um a half")
     for n in range(1, MAX_PASSES + 1):
         rd = rd_from_segments(2 * fit.ohms(halves))
         g3, chip = chain_gains()
-        err = chip - np.array(CODES)
-        print(f"pass {n}: code errors {err.min():+.3f} .. {err.max():+.3f} dB, "
+        err = remaining_db(g3, chip, stage_only)
+        print(f"pass {n}: errors {err.min():+.3f} .. {err.max():+.3f} dB, "
               f"Rd_15 {rd[-1]:.0f} ohm, Rd_0 {rd[0]:.0f} ohm")
         if np.max(np.abs(err)) <= TOL_DB:
             break
-        seg = segments_from_rd(updated_rd(rd, g3, stage_targets(g3, chip)))
+        seg = segments_from_rd(updated_rd(rd, g3, stage_targets(g3, chip, stage_only)))
         halves = np.array([half_length_um(r / 2, fit) for r in seg])
         write_halves(halves, fit)
     else:
-        raise TapError(f"codes {CODES[0]}..{CODES[-1]} still off by {np.max(np.abs(err)):.3f} dB "
-                       f"after {MAX_PASSES} passes")
+        raise TapError(f"still off by {np.max(np.abs(err)):.3f} dB after {MAX_PASSES} passes")
     a, c = fit_stage(rd, g3)
-    for code, g, e in zip(CODES, chip, err):
+    own = m.steps_db(m.gain_db(g3))
+    for code, g, e in zip(CODES, chip, chip - np.array(CODES)):
         print(f"code {code}: {g:7.3f} dB ({e:+.3f})")
     print(f"stage 3: A {a:.0f} ohm, constant term {c:.0f} ohm, tap 0 {float(m.gain_db(g3[0])):.3f} dB, "
-          f"tap 15 {float(m.gain_db(g3[-1])):.3f} dB")
+          f"tap 15 {float(m.gain_db(g3[-1])):.3f} dB, its own steps {own.min():.3f} .. {own.max():.3f} dB")
 
 
-def main():
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] != "--stage"):
+        print("usage: python3 -m pga.taps [--stage]", file=sys.stderr)
+        return 2
     try:
-        solve()
+        solve(stage_only=len(argv) == 2)
     except (TapError, m.MeasureError) as err:
         print(f"taps: {err}", file=sys.stderr)
         return 1
@@ -282,4 +304,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

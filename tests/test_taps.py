@@ -5,7 +5,7 @@ import pytest
 
 from pga.taps import (
     LMIN_UM, TAPS, ResistorFit, TapError, fit_stage, half_length_um, read_halves,
-    rd_from_segments, segments_from_rd, stage_targets, updated_rd, write_halves)
+    rd_from_segments, remaining_db, segments_from_rd, stage_targets, updated_rd, write_halves)
 
 FIT = ResistorFit(r0=35.0, r_per_um=129.0)
 
@@ -78,6 +78,22 @@ def test_targets_move_each_tap_by_its_code_error():
     t = stage_targets(gain3, chain)
     assert 20 * np.log10(t[0]) == pytest.approx(-0.5)
     assert 20 * np.log10(t[3]) == pytest.approx(1.0)
+
+
+def test_stage_only_targets_step_one_db_from_code_30():
+    gain3 = 10 ** (np.array([0.0, 1.2, 2.0, 3.3] + [float(k) for k in range(4, TAPS)]) / 20)
+    chain = np.arange(30, 46) + 0.0
+    chain[0] = 30.2
+    chain[5] = 34.0
+    t = stage_targets(gain3, chain, stage_only=True)
+    # tap 0 moves by code 30's error alone, every tap k dB above it whatever the other codes read
+    assert 20 * np.log10(t) == pytest.approx(np.arange(TAPS) - 0.2)
+    err = remaining_db(gain3, chain, stage_only=True)
+    assert err[0] == pytest.approx(0.2)
+    assert err[1] == pytest.approx(0.2)
+    assert err[3] == pytest.approx(0.3)
+    assert err[5] == pytest.approx(0.0)
+    assert remaining_db(gain3, chain)[5] == pytest.approx(-1.0)
 
 
 def test_string_file_round_trip(tmp_path):
