@@ -17,8 +17,8 @@ xm3 d1 d1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1 $ vsg ~0.95 v at 2 ua
 xm4 x d1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 
 * second stage
-xm5 out x vdd vdd sg13_hv_pmos w=100u l=2u ng=10 $ 100 ua: half of cmfb_amp's; the pmos gates are 0.3 x the gain stage's
-xm6 out ibias vss vss sg13_hv_nmos w=30u l=4u ng=5 $ 100 ua sink: five reference units
+xm5 out x vdd vdd sg13_hv_pmos w=100u l=2u ng=10 $ 80 ua: 0.4 x cmfb_amp's into pmos gates 0.3 x the gain stage's
+xm6 out ibias vss vss sg13_hv_nmos w=24u l=4u ng=4 $ 80 ua sink: four reference units, so the stage stays within 0.9 ma
 
 * miller compensation
 xrz x cz vss rppd w=0.5u l=7.47u b=0 $ rz 4 kohm: left-half-plane zero near 10 mhz

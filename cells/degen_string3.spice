@@ -2,8 +2,8 @@
 .subckt degen_string3 sp sn s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vss
 
 * p side, source end first
-xrseg15pa sp seg15p_ab vss rppd w=2u l=3.885u b=0 $ 1074.1 ohm a segment, solved on the chain at codes 30..45 (make taps); halves a/b side by side in the p row, the n halves facing them
-xrseg15pb seg15p_ab t15p vss rppd w=2u l=3.885u b=0
+xrseg15pa sp seg15p_ab vss rppd w=2u l=3.875u b=0 $ 1071.5 ohm a segment, solved on the chain at codes 30..45 (make taps); halves a/b side by side in the p row, the n halves facing them
+xrseg15pb seg15p_ab t15p vss rppd w=2u l=3.875u b=0
 xrseg14pa t15p seg14p_ab vss rppd w=2u l=0.715u b=0 $ 254.8 ohm
 xrseg14pb seg14p_ab t14p vss rppd w=2u l=0.715u b=0
 xrseg13pa t14p seg13p_ab vss rppd w=2u l=0.760u b=0 $ 266.4 ohm
@@ -36,8 +36,8 @@ xrinnerpa t1p innerp_ab vss rppd w=2u l=4.170u b=0 $ 1147.7 ohm
 xrinnerpb innerp_ab mid vss rppd w=2u l=4.170u b=0
 
 * n side
-xrseg15na sn seg15n_ab vss rppd w=2u l=3.885u b=0
-xrseg15nb seg15n_ab t15n vss rppd w=2u l=3.885u b=0
+xrseg15na sn seg15n_ab vss rppd w=2u l=3.875u b=0
+xrseg15nb seg15n_ab t15n vss rppd w=2u l=3.875u b=0
 xrseg14na t15n seg14n_ab vss rppd w=2u l=0.715u b=0
 xrseg14nb seg14n_ab t14n vss rppd w=2u l=0.715u b=0
 xrseg13na t14n seg13n_ab vss rppd w=2u l=0.760u b=0

@@ -7,8 +7,8 @@ xmf_n  vdd inn outn vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * current sinks
 xmb_dio ibias ibias vss vss sg13_hv_nmos w=8u l=1u ng=2   $ 20 ua at half the sinks' usual density: vdsat 0.7 x
-xmb_p   outp ibias vss vss sg13_hv_nmos w=120u l=1u ng=15 $ 15 x the diode: 0.3 ma; room for the 0.25 v swing at the slow output cm
-xmb_n   outn ibias vss vss sg13_hv_nmos w=120u l=1u ng=15
+xmb_p   outp ibias vss vss sg13_hv_nmos w=112u l=1u ng=28 $ 14 x the diode in its 4u fingers: 0.3 ma at the landed bias; room for the 0.25 v swing at the slow output cm
+xmb_n   outn ibias vss vss sg13_hv_nmos w=112u l=1u ng=28
 
 * estimated wire loads
 xcw_p outp vss cparasitic c=40f   $ ~200 um of metal2 to the pad
