@@ -26,7 +26,7 @@ xrlp vdd outp vss rppd w=2u l=88u b=0 $ rl 11.4 kohm: gm rl' about 50; no higher
 xrln vdd outn vss rppd w=2u l=88u b=0
 
 * pmos current sources
-xmpp outp pgate vdd vdd sg13_hv_pmos w=100u l=4u ng=10 $ 0.25 ma at typical; narrow for a large vdsat (less noise current, less drain capacitance), 0.2 v left at slow under the thd tone
+xmpp outp pgate vdd vdd sg13_hv_pmos w=100u l=4u ng=10 $ 0.27 ma at typical; narrow for a large vdsat (less noise current, less drain capacitance), 0.2 v left at slow under the thd tone
 xmpn outn pgate vdd vdd sg13_hv_pmos w=100u l=4u ng=10
 
 * cm sense
