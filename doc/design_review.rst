@@ -193,8 +193,48 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
    * - C1. The new levels and sizes leave some operating points at the fast corner to ngspice's transient fallback.
      - low
      - None: the fallback's point is the designed one (at 3.6 V stage 2's outputs at 2.160 V = 0.6 VDD, the buffer's at 1.180 V, read from the steps deck's operating point alone), and every figure at fast lies in line with the other corners. ``gminsteps``, ``srcsteps`` and ``itl6`` did not make source stepping converge there.
-     - ``signoff run`` notes.
-     - steps, bw, hp, p1db, thd at fast and dcoc_loop at cold use it (``doc/failures.md``).
+     - ``signoff run`` notes; the steps bench at tt and fast with ngspice's default operating-point sequence against the chip's options.
+     - With three stages the fallback serves some .op of steps, bw, hp, response and offset at tt, fast and cold, cmfb_loop, ota_loop and dcoc_loop at fast or cold, and thd at fast and cold. With the default sequence (Newton, gmin stepping, then source stepping) the steps bench falls back as often (14 of 46 codes at tt, 43 at fast, against 15 and 46) and every code's gain agrees within 0.001 dB (``signoff sim`` of a copy of the configuration without ``noopiter gminsteps=0``), so the fallback's points are the designed ones (``doc/failures.md``).
+   * - P1. A stage at tap 0 in the middle of the chain adds its whole tap-0 noise (about 56 nV/rtHz at its input) through less gain.
+     - high
+     - The third stage goes last (stage 3), at tap 0 up to code 30, where its noise is referred through 30 dB.
+     - ``noise`` at slow, code 30.
+     - 11.70 nV/rtHz at slow (row 18, stretch 12: met), against 11.36 with two stages: stage 3 adds about 2.8 nV/rtHz in power. ``signoff run``, stages 1 and 2 extracted, stage 3 and the other blocks schematic.
+   * - P2. The current lines of the plan contradicted each other.
+     - medium
+     - Stage 3 at most 0.9 mA with its CMFB, the buffer at most 0.65 mA, the chip at most 5.6 mA at tt; the bias repair's saving goes to stage 3.
+     - ``idd`` at tt; operating point of each block.
+     - 5.33 mA at tt (``signoff run``); stage 3 0.885 mA and the buffer 0.634 mA (operating point, schematic).
+   * - P4. Injecting after 30 dB of gain would have halved the code-45 correction range.
+     - high
+     - The injection stays at stage 1's output; the integrator's resistor is an rhigh string tapped by stage 3's selects (R_k = R_0 10^(k/20)), tap 0 from a NOR of the selects, so that the corner holds.
+     - ``offset`` at codes 30 and 45, 20 samples a corner (rows offset, offset45); ``hp`` at codes 15..45 (rows hp, hp45, hp45_track); fault ``dcoc_tap_reverse``.
+     - Offset at most 2.83 mV at code 30 and at code 45 over 80 samples (limit 25). Code 45's corner within 0.7 (tt), 2.6 (slow), 3.1 (fast), 2.0 % (cold) of code 30's. The reversed taps are caught: hp45 reads 391 to 577 kHz. ``signoff run``.
+   * - P5. Three poles of about 35 MHz cannot give the plan's 18 MHz at code 30, and a stage at tap 0 loads the node before it with about 2 Cgd.
+     - medium
+     - Line of 17 MHz at slow; stage 3's pair narrower (240 um) and without neutralisation.
+     - ``bw`` at codes 30 and 45 (rows bw, bw45).
+     - Code 30: 23.4 (tt), 21.6 (slow), 24.8 (fast), 23.2 MHz (cold); code 45: 18.2, 17.1, 18.9, 18.3 MHz (limit 15). ``signoff run``.
+   * - P8. Stage 3's tails had no headroom under the THD tone at stage 2's tail density.
+     - medium
+     - Stage 3's tails at L = 4 um (18 units of 6u/4u) for a small Vdsat; its noise is referred through 30 dB.
+     - ``headroom`` at slow and cold under the P1dB, THD, code-30 and code-45 tones (``make crossings``).
+     - Stage 3's tails keep at least 0.177 V (slow) and 0.232 V (cold) beyond Vdsat, its PMOS sources 0.220 and 0.403 V (``doc/crossings.md``, schematic).
+   * - R12. With stage 3 after stage 2, two stages carry the full output swing at code 15.
+     - medium
+     - Stage 3 gets the vertical budget at its own input level (vcm2) with room beyond Vdsat at the tone's peak; the thd bench and the model cover three stages.
+     - ``thd`` (row thd_tran) and the model (row thd_stretch) at four corners; ``headroom``.
+     - Transistors -58.0 (tt), -58.8 (slow), -57.9 (fast), -65.1 dBc (cold); model -58.4, -60.8, -58.4, -65.5 dBc, within 2 dB of the transistors at each corner (stretch -50 met). ``signoff run``.
+   * - R13. The bias mirror's copies were 4.5 to 11.3 % high.
+     - medium
+     - Self-biased cascodes on both mirrors (a 26 kohm rppd in each reference branch).
+     - ``bias_out`` at four corners (project row bias_current, the bias block's locked row once drawn).
+     - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
+   * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
+     - low
+     - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.
+     - ``hp`` at four corners and five crossings.
+     - Phase at code 30 between 37.0 and 43.9 degrees at the crossings and the corners (``make crossings``, ``signoff run``); fault ``dcoc_tap_reverse`` reads 391 to 577 kHz at code 45 over the four corners and fails hp45 at three of them (``signoff run``, faults).
 
 Tool traps of the project's notes, checked
 ------------------------------------------

@@ -593,7 +593,7 @@ FIGURES = {
     "startup_tt": ("chip", plots.startup, ("chain",),
                    "Outputs from a 1 us supply ramp at code 30 with a 10 mV 1 MHz input, tt."),
     "gain_stage_layout": (None, "`make layout` and layout/render.py", (),
-                          "The drawn gain stage, 407 x 251 um (doc/gain_stage_layout.md)."),
+                          "The drawn gain stage, 398 x 251 um (doc/gain_stage_layout.md)."),
     "histograms": (None, "`make histograms`", (),
                    "Gain at each code over mismatch samples, from the model."),
     "snr": (None, "`make snr`", (), "SNR against gain, from the model."),

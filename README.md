@@ -1,60 +1,63 @@
 # caysel-gain
 
 A dB-linear programmable gain amplifier for the IF chain of an automotive FMCW radar
-receiver: 0 to 30 dB in 1 dB steps from static tap-select pins, fully differential,
+receiver: 0 to 45 dB in 1 dB steps from static tap-select pins, fully differential,
 DC-coupled, with an on-chip offset-cancellation loop (no external capacitor) and a
 source-follower output that drives the ADC (2 pF differential). IHP SG13G2, sg13_hv
-devices only, 3.0 to 3.6 V, -40 to 125 C. Gain is the ratio of an rppd load to a tapped
-rppd degeneration string whose taps are exponential, so the gain is linear in dB and the
-ratio tracks over process and temperature.
+devices only, 3.0 to 3.6 V, -40 to 125 C. Each of its three gain stages is the ratio of an
+rppd load to a tapped rppd degeneration string whose taps are exponential, so the gain is
+linear in dB and the ratio tracks over process and temperature.
 
 ```
- INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─► out_buffer ─► OUTP/OUTN ─► ADC, 2 pF diff
- (DC-coupled,      ▲ corp/corn                            (NMOS source         │
-  CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
-                   └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
- code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
+ INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─(out2)─► gain_stage3 xs3 ─► out_buffer ─► OUTP/OUTN ─► ADC
+ (DC-coupled,      ▲ corp/corn                                                  (NMOS source       │  2 pF diff
+  CM = VCMO±0.1 V) │ (aux-pair drain currents)                                   followers)        │ sense
+                   └──── dcoc: Miller OTA integrator, cmim, rhigh strings tapped by s3_1..s3_15 ◄──┘
+ bias: IBIAS (20 uA) ─► one 20 uA per block (cascoded mirrors); vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
+ code c: stage 2 at min(c,15), stage 1 at min(max(c-15,0),15), stage 3 at max(c-30,0) dB (one-hot selects)
 ```
 
 ## Key figures
 
-Transistor level with the gain stage drawn: both stage instances are the extracted
-layout (capacitance only, parallel fingers merged), while the offset loop, the output
+Transistor level with the gain stage drawn: stages 1 and 2 are its extracted layout
+(capacitance only, parallel fingers merged), while stage 3, the offset loop, the output
 buffer and the bias block are still schematics with the kit's estimated wire loads.
 signoff labels such rows "met on the schematic" because not every block is drawn. From
-`signoff run signoff/pga.toml` on this revision (report in build/signoff/pga/report.json,
-table in build/signoff/pga/spec/table.md). Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V
-125 C; fast ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The last rows come from the
-model (pga/model.py), whose parameters come from block simulations at the same corner
-in the `model` bench. The full tables, min/typ/max, are in the
-[datasheet](doc/datasheet.md).
+`signoff run signoff/pga.toml` in a clean clone of this revision by `.ci/run` (report in
+build/signoff/pga/report.json, table in build/signoff/pga/spec/table.md); it ends SIGNOFF
+PASS, with its four faults caught. Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V 125 C; fast
+ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
+(pga/model.py), whose parameters come from block simulations at the same corner in the
+`model` bench. The full tables, min/typ/max, are in the [datasheet](doc/datasheet.md).
 
 | figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
-| adjacent gain step | 1 MHz, codes 0..30 | 0.957 .. 1.029 dB | 0.915 (slow) .. 1.063 (fast) dB | 0.7 .. 1.3 dB | `steps` |
-| gain at code 30 | 1 MHz tone, transient from a supply ramp | 29.97 dB | 29.50 (slow) .. 30.23 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
-| -3 dB bandwidth | code 30, 2 pF diff load | 27.6 MHz | 25.6 MHz (slow) | >= 15 MHz | `bw` |
-| input-referred noise | 1 MHz, code 30 | - | 11.36 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: met) | `noise` (.noise) |
+| adjacent gain step | 1 MHz, codes 0..45 | 0.956 .. 1.030 dB | 0.916 (slow) .. 1.063 (fast) dB | 0.7 .. 1.3 dB | `steps` |
+| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.00 dB | 29.65 (slow) .. 30.44 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
+| -3 dB bandwidth | code 30, 2 pF diff load | 23.4 MHz | 21.6 MHz (slow) | >= 15 MHz | `bw` |
+| -3 dB bandwidth | code 45 | 18.2 MHz | 17.1 MHz (slow) | >= 15 MHz (project row) | `bw` |
+| input-referred noise | 1 MHz, code 30 | - | 11.70 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: met) | `noise` (.noise) |
 | input P1dB | code 0, 1 MHz | 0.84 V peak diff | 0.81 V (fast) | >= 0.35 V | `p1db` (transient) |
-| output offset after cancellation | code 30, 20 mismatch samples a corner, +-5 mV input DC | 2.15 mV | 2.34 mV (slow) | <= 25 mV | `offset` |
-| high-pass corner | code 30 | 127 kHz | 83 (cold) .. 163 (fast) kHz | 50 .. 400 kHz | `hp` |
-| supply current | 3.3 V, code 30 | 5.45 mA | - | <= 6 mA at tt | `idd` |
-| start-up | from a 1 us supply ramp | 3.7 us | 4.8 us (cold) | <= 50 us | `chain` |
-| CMFB phase margin | code 30, each stage in the chip | 78.6 deg | 75.8 deg (fast) | >= 60 deg | `cmfb_loop` |
-| offset-loop OTA phase margin | in its integrator | 76.5 deg | 74.3 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
-| offset-loop margins | code 30 | 91.0 deg, 32.2 dB | 90.9 deg, 31.0 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
-| THD | 0.5 V peak diff out, 2 MHz, code 15 | -58.7 dBc | -53.0 dBc (slow) | stretch <= -50 (project row) | `thd` (transient) |
-| response peaking | codes 0, 15, 30, above the 1 MHz gain | 0.54 dB | 0.80 dB (cold, code 0) | <= 1 dB (project row) | `response` (`make response-corners`) |
-| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.043 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
-| model against transistors | largest gain difference, codes 0..30, 1 MHz | 0.096 dB (code 15) | 0.070 (cold) .. 0.114 (slow) dB | <= 0.3 dB at tt | `model` |
-| THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -59.3 dBc | -53.9 dBc (slow) | stretch <= -50 | `model` |
-| input P1dB, model | code 0, the tone through each block's DC transfer | 0.85 V | 0.82 (fast) .. 0.95 (cold) V | (bench row above) | `model` |
-| input noise, model | code 30, 1 MHz, contributors in power | 9.43 nV/rtHz | 11.32 (slow) | (against `noise`: 9.46, 11.36) | `model` |
-| output offset sigma, model | code 30; loop held open / closed | 144 / 1.34 mV | - | (transistors, revision B, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
+| output offset after cancellation | codes 30 and 45, 20 mismatch samples a corner, +-5 mV input DC | 2.71 mV | 2.83 mV (slow) | <= 25 mV | `offset` |
+| high-pass corner | code 30 | 126 kHz | 84 (cold) .. 161 (fast) kHz | 50 .. 400 kHz | `hp` |
+| high-pass corner | code 45; against code 30 | 127 kHz; 0.7 % | 83 (cold) .. 166 (fast) kHz; 3.1 % (fast) | 50 .. 400 kHz; <= 20 % (project rows) | `hp` |
+| supply current | 3.3 V, code 30 | 5.33 mA | - | <= 6 mA at tt | `idd` |
+| start-up | from a 1 us supply ramp | 4.3 us | 4.3 us (tt); 2.8 us (cold) the shortest | <= 50 us | `chain` |
+| CMFB phase margin | code 30, each of the three stages in the chip | 78.8 deg | 76.4 deg (fast, stage 1) | >= 60 deg | `cmfb_loop` |
+| offset-loop OTA phase margin | in its integrator | 76.1 deg | 73.9 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
+| offset-loop margins | code 30 | 90.6 deg, 31.4 dB | 90.5 deg (slow), 30.3 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
+| THD | 0.5 V peak diff out, 2 MHz, code 15 | -58.0 dBc | -57.9 dBc (fast) | stretch <= -50 (project row) | `thd` (transient) |
+| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.08 dB | 0.14 dB (fast) | <= 1 dB (project row) | `response` |
+| bias block's copies | each block current against 20 uA | 0.17 % | 0.25 % (fast) | <= 5 % (project row) | `bias_out` |
+| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.019 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
+| model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.223 dB (code 45) | 0.121 (cold) .. 0.261 (fast) dB | <= 0.3 dB at tt | `model` |
+| THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -58.4 dBc | -58.4 dBc (fast) | stretch <= -50 | `model` |
+| input P1dB, model | code 0, the tone through each block's DC transfer | 0.85 V | 0.81 (fast) .. 0.95 (cold) V | (bench row above) | `model` |
+| input noise, model | code 30, 1 MHz, contributors in power | 9.63 nV/rtHz | 11.64 (slow) | (against `noise`: 9.67, 11.70) | `model` |
+| output offset sigma, model | code 30; loop held open / closed | 144 / 1.33 mV | - | (transistors, revision B's two stages, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
 
 Main curves (from the same run; written by `make plots`, pga/plots.py):
-[the code-30 response at the four corners](doc/response_code30.png),
+[the code-30 and code-45 response at the four corners](doc/response_code30.png),
 [gain and steps against code](doc/gain_per_code.png),
 [start-up at tt](doc/startup_tt.png).
 The crossings of the specification's ranges (outside CI) are in
@@ -84,7 +87,7 @@ What is not met or not built yet is listed, each with its figure and reason, in
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
 | vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
-| s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
+| s1_1..s1_15, s2_1..s2_15, s3_1..s3_15 | static selects | 0 / vdd, one-hot per stage (none high: the stage's tap 0) |
 
 ## Commands
 
@@ -92,8 +95,8 @@ What is not met or not built yet is listed, each with its figure and reason, in
     make test    # measurement tests, then signoff run on every configuration, then signoff/pending
 
 Records on the model, outside CI: `make histograms` (the gain error at each code over
-4000 seeded mismatch draws of the model at typical) and `make snr` (SNR against input
-level at 0, 15 and 30 dB), both after `make model-tt` (the model bench at typical into
+4000 seeded mismatch draws of the model at typical, codes 0..45) and `make snr` (SNR against
+input level at 0, 15, 30 and 45 dB), both after `make model-tt` (the model bench at typical into
 build/model/sim); tables in build/model, curves in doc/. `make mismatch-check` runs the
 chip's own 40 mismatch samples at typical (records/pga_records.toml) for the check of the
 model's sigma.
@@ -103,14 +106,16 @@ model's sigma.
 generated and never edited by hand. Its noise curve reads the sign-off run, which holds
 the noise spectrum at the slow corner alone; `make noise-corners` simulates it at the four
 corners into build/noise, and `make datasheet NOISE_RUN=build/noise` draws those. The
-response at codes 0, 15 and 30 comes from the sign-off run (row response_peak), or from
+response at codes 0, 15, 30 and 45 comes from the sign-off run (row response_peak), or from
 `make response-corners` alone (build/response) with `RESPONSE_RUN=build/response`.
 
 `sim` and `test` build what they need first: `make layout` (the GDS of the drawn stage,
 under build/layout, never committed) and `make netlist` (its extracted netlist with the
 parallel fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
 matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md) and
-`make steps-thermo` (thermometer-coded selects).
+`make steps-thermo` (thermometer-coded selects). `make taps` solves the third stage's taps
+again on the chain at typical (pga/taps.py writes cells/degen_string3.spice); rerun it after
+any change to the chain's currents, loads or offset loop.
 
 ## Tools the project needs
 
@@ -128,10 +133,10 @@ matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md
 ## Repository
 
 - `cells/` one block a file: `pga.spice` (top), `gain_stage.spice` (with
-  `degen_string.spice`, `cmfb_amp.spice`), `dcoc.spice` (with `miller_ota.spice`),
-  `out_buffer.spice`, `bias.spice`.
+  `degen_string.spice`, `cmfb_amp.spice`), `gain_stage3.spice` (with `degen_string3.spice`,
+  `cmfb_amp3.spice`), `dcoc.spice` (with `miller_ota.spice`), `out_buffer.spice`, `bias.spice`.
 - `benches/` one plain ngspice deck per row group; `benches/lib/` the shared fixture
-  (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 30
+  (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 45
   selects from one parameter `code`).
 - `layout/` the drawn gain stage: `gain_stage.tcl` (assembly) with `core.tcl`,
   `string.tcl`, `cmfb.tcl` (its three groups) and `lib.tcl` (placing and painting);
@@ -140,12 +145,14 @@ matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md
   `plots.py` (the main curves), `model.py` (the model's equations), `model_bench.py` (the
   `model` command bench: block simulations, the model, the chain on transistors),
   `netlist.py` (reads and flattens the netlists), `records.py` (histograms and SNR),
-  `spread.py` (sample statistics), `datasheet.py` (the datasheet's tables and curves).
+  `spread.py` (sample statistics), `datasheet.py` (the datasheet's tables and curves),
+  `taps.py` (the third stage's tap solver, `make taps`).
 - `tests/` pytest of the measurement code, the model and the datasheet generator;
   `tests/cases/` their small decks and files;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
 - `signoff/` `pga.toml` (the chip), `gain_stage.toml` (the drawn stage), the locked
-  `*.limits.toml` copied unchanged, and `pending`. `crossings/` the configuration of the
+  `*.limits.toml` copied unchanged (those of gain_stage3, dcoc, out_buffer and bias wait for
+  their blocks' layouts, and no configuration includes them yet), and `pending`. `crossings/` the configuration of the
   crossings, run outside CI; `records/` the mismatch check's configuration, also outside CI.
 - `doc/` `datasheet.md` (generated from `datasheet.in.md`), `design_review.rst` (review
   cases), `failures.md` (design failures, cause and fix), `blocks.md` (block design

@@ -127,6 +127,39 @@ up in frequency, and the chain no longer needs the cmim: code 0 peaks 0.54 (tt),
 0.10 dB (`make response-corners` on this revision). The project's row `response_peak`
 holds the largest of the three codes under 1 dB at every corner.
 
+## Third gain stage (cells/gain_stage3.spice, degen_string3.spice, cmfb_amp3.spice)
+
+Stage 3 follows stage 2 and drives the buffer. It is the gain stage's circuit at about half
+its current, with its own sizes, string and CMFB amplifier. Code c sets it to tap
+max(c - 30, 0), so it sits at tap 0 up to code 30, where its noise is referred through the
+30 dB before it; in the middle of the chain a stage at tap 0 would add its whole tap-0 noise
+through less gain, which is why it is last.
+
+- Tails 18 units of 6u/4u (0.36 mA a side) at the reference's density: the stage's input
+  sits at stage 2's output common mode vcm2 (0.6 VDD, 1.8 V at 3.0 V), 0.2 V under stage 2's
+  input, so the tails are sized for a small Vdsat rather than for noise.
+- Pair 240u/0.45u, about half of stage 2's width, gm about 5.5 mS, with no neutralisation:
+  at tap 0 its Miller gain is near one and its 2 Cgd is the smaller load on stage 2.
+- Loads 11.4 kohm rppd (gm RL' about 52), PMOS sources 100u/4u, sense resistors 230 kohm,
+  and a CMFB amplifier whose second stage runs at 80 uA.
+- The string is 3 um wide; its taps are solved on the chain at typical by `make taps`
+  (pga/taps.py): tap 0 reads 0.00 dB, so that code 30 reads 30.0 dB, and codes 30..45 lie
+  within 0.005 dB of c dB (schematic, tt). Rd_15 is 2.58 kohm and Rd_0 18.2 kohm; the
+  solver's own fit gives A = 9.5 kohm and a constant term of 0.53 kohm, and 1/gm (5.5 mS)
+  is about 12 % of Rd_15/2 + 1/gm (by hand, against the plan's 10 %). A larger RL to meet 10 %
+  took code 45's bandwidth at slow to 15.05 MHz and the noise at slow to 12.14 nV/rtHz
+  (block runs), so it was not taken; the ratio's spread over the corners shows in the steps
+  rows, which hold.
+- Its own steps, the chain's code 30..45 gains over stage 2's output, are 0.937 to
+  0.993 dB at tt (`make taps` printout): the offset loop lifts the chain's 1 MHz gain a
+  little more at the higher codes, and the solver sets the chain's codes, not the stage's.
+- Current 0.885 mA at tt with its CMFB amplifier (operating point, schematic).
+
+Headroom under the THD tone (code 15, 0.5 V peak differential out, 2 MHz; the `headroom`
+bench in `make crossings`, schematic): stage 3's tails keep at least 0.177 V (slow) and
+0.232 V (cold) beyond Vdsat, its PMOS sources 0.220 V (slow) and 0.403 V (cold), against
+the 0.1 V budget.
+
 ## Offset loop (cells/dcoc.spice, miller_ota.spice)
 
 An rhigh/cmim integrator on one Miller OTA senses the chip outputs. Its output vint
@@ -140,6 +173,19 @@ High-pass corner: f_HP = A2 Abuf (RL'/(R_deg/2 + 1/gm_aux)) / (2 pi R C), with
 R_deg = 40 kohm between the aux sources and 1/gm_aux = 2.2 kohm (0.45 mS at 36 uA):
 5.2 x (4.95k/22.2k) / (2 pi x 300k x 3.9p) = 158 kHz by hand, 139 kHz in the block
 fixture. RL'/R_deg is an rppd ratio, so f_HP tracks 1/(rhigh cmim) only.
+
+Tracking stage 3's gain. From code 31 the forward gain from stage 1's output, G2 G3 Abuf,
+rises with stage 3's tap (5.6 times at code 45), and so would the corner: 584 kHz at code 45
+against 138 kHz at code 30 at tt with a plain resistor (hp bench). Each integrator resistor
+is therefore a tapped rhigh string: R_0 = 299 kohm (two 101 um units) to tap 0, then segment
+k of R_0 (10^(k/20) - 10^((k-1)/20)), 36.5 to 182.8 kohm, so R_k = R_0 10^(k/20) and G3/R
+stays constant. Switch k (2u/0.45u, Ron 1.0 kohm at tt and 1.6 kohm at slow, at most 0.53 %
+of R_0) joins tap k to the OTA's input, gated by s3_k; the tap-0 switch is gated by a static
+NOR of the fifteen selects (an rppd pull-up of 206 kohm and fifteen 1u/0.45u NMOS), which
+draws 16 uA from vdd while a select is high. The string's own capacitance (1.7 Mohm at tap
+15) adds about 27 degrees of lag to the loop at 1 MHz at code 45; the loop there keeps
+86 deg and 24 dB of margin at the four corners (dcoc_loop deck at code 45, by hand,
+schematic). The integrator's and the OTA's capacitors are repeated units of at most 30 um.
 
 Correction range. The stage-1 differential output offset, sigma, from the kit's
 mismatch figures (sg13g2_moshv_mismatch.lib: hv nmos 7 mV um in Vt and 0.5 % um in
@@ -184,24 +230,33 @@ The OTA: DC gain 107 dB (tt), 102 (slow), 110 (fast), 106 (cold); unity gain int
 
 ## Output buffer (cells/out_buffer.spice)
 
-Two NMOS source followers, each sunk by a 30-unit mirror from the block's 20 uA. The
-mirror's diode (8u/1u) runs at half the density of a 4u/1u unit, so the sinks' Vdsat is
-about 0.7 times that of the other blocks' mirrors: the output CM fell from 0.99 V to
-0.74 V at 3.0 V when stage 2's CM moved to 0.6 VDD, and the sinks must keep room under
-the 0.25 V peak a side of the THD tone. Gain 0.86 (body effect), output CM 0.96 V at
-typical and 0.74 V at the slow and cold corners, 2 x 0.63 mA plus 20 uA at typical
-(operating points, `signoff sim` of a scratch .op deck, schematic). Pole about 190 MHz
-into 4.2 pF a side (first-cut schematic run, tt).
+Two NMOS source followers, 80u/0.45u, each sunk by a 14-unit mirror from the block's 20 uA
+(0.3 mA a side, 0.634 mA with the diode at tt); the current went from 2 x 0.63 mA to stage 3.
+The mirror's diode (8u/1u) runs at half the density of a 4u/1u unit, so the sinks' Vdsat is
+about 0.7 times that of the other blocks' mirrors and they keep room under the THD tone at
+the slow output common mode. The buffer alone, driven through 10 kohm a side at 0.6 VDD into
+2 pF differential and 0.2 pF a pin: -3 dB at 142 (tt), 122 (slow), 156 (fast) and 150 MHz
+(cold); output common mode 1.06, 0.86, 1.27 and 0.82 V; the sinks at least 0.61 V beyond
+Vdsat at rest (scratch deck, schematic, 20 uA from an ideal source).
 
 ## Bias (cells/bias.spice)
 
-IBIAS feeds an NMOS diode; an NMOS copy feeds a PMOS diode whose four copies source
-20 uA into each block's own NMOS diode. One rppd divider of fifteen equal units gives
-vcmo's tap at 11/15 VDD, stage 1's common mode vcm1 = 2/3 VDD, stage 2's vcm2 = 0.6 VDD
-and vref = 7/15 VDD (21 uA at 3.3 V); vcmo is its tap through 1.1 kohm for the input
-driver. Own current 41 uA; with the four outputs 0.12 mA. The block is not self-biased:
-it starts with the supply and the reference current (chain bench). Why the three levels
-differ is in the section on the common modes below.
+IBIAS feeds an NMOS reference whose copy feeds a PMOS reference; five PMOS copies source
+20 uA into each block's own NMOS diode (stages 1, 2 and 3, the offset loop, the buffer).
+Both mirrors are self-biased cascodes: a 26 kohm rppd in each reference branch sets the
+bottom devices' Vds and the cascodes' gates, so that each copy's bottom device sits at its
+reference's Vds whatever its output voltage (0.11 to 0.21 V beyond Vdsat at every
+corner). The plain mirror gave 20.9 to 22.3 uA for 20 uA, because its diodes' Vds differed
+from the outputs' by 1 V and more; the cascodes give every copy within 0.05 to 0.25 % of
+IBIAS (`bias_out` bench, each output into its block's reference device, four corners,
+schematic) and within 0.32 % at the crossings fast at 3.0 V and 125 C, slow at 3.6 V and tt
+at 3.6 V.
+
+One rppd divider of fifteen equal units gives vcmo's tap at 11/15 VDD, stage 1's common
+mode vcm1 = 2/3 VDD, stage 2's and stage 3's vcm2 = 0.6 VDD and vref = 7/15 VDD (21 uA at
+3.3 V); vcmo is its tap through 1.1 kohm for the input driver. The block is not
+self-starting beyond its supply and reference current: it starts with them (chain bench).
+Why the three levels differ is in the section on the common modes below.
 
 ## Common modes at 3.0 V (revision C)
 

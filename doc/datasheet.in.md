@@ -92,11 +92,12 @@ select high (gm, gmb, gds, Vgs - Vth and the gate capacitance of each device; ea
 switch's on-resistance at Vds = 0, where the string carries no DC current),
 the value at the corner of every resistor piece and capacitor in the netlist (the string
 from its segment lengths with the rppd sheet and head resistance fitted on three lengths
-at its 5 um width), each device's current against its length (the kit draws L per
+at each string's width, 5 um in stages 1 and 2 and 3 um in stage 3; the integrator's tapped
+rhigh string as its admittance at each tap, its own capacitance included), each device's current against its length (the kit draws L per
 instance), each device's drain noise from a .noise of the device alone at its operating
 point (0.1 and 1 MHz, taken as white plus 1/f), the bias block's vref impedance from an
 .ac of that block, and DC transfer sweeps of each stage at taps 0 and 15 and of the
-buffer. In the same command it runs the chain's .ac at codes 0 to 30 on transistors (gain stage
+buffer. In the same command it runs the chain's .ac at codes 0 to 45 on transistors (gain stage
 extracted, other blocks schematic) and compares.
 
 Per stage, with gm' = gm + gmb + gds the conductance that a source node sees into a
@@ -109,9 +110,10 @@ where Rd_k is the string from the p source to the n source through tap k, Ron_k 
 switch in parallel with the string beyond its taps (both shunted by the two tails in
 series), and RL' the load in parallel with the sense resistor, the PMOS source, the
 offset loop's aux drain (stage 1) and the degenerated pair's own output resistance. The
-chain is H = G1 G2 A_buf / (1 + T(f)) with the code partition of the selects, A_buf =
+chain is H = G1 G2 G3 A_buf / (1 + T(f)) with the code partition of the selects, A_buf =
 gm/(gm + gmb + gds + gds_sink), and T the offset loop's gain: A(out1 -> out) 2 RL'1
-Gm_aux H_int(f), where H_int is the difference of the two aux gates per volt of output,
+Gm_aux H_int(f), with A(out1 -> out) = G2 G3 A_buf and the integrator's R the string to
+stage 3's tap, where H_int is the difference of the two aux gates per volt of output,
 solved from the nodal equations at the integrator's nodes nm and np and at vref, through
 both gates' filters R_gate C_gate, on the OTA's own gain A = gm_in / (s Cc); with vref
 held it is A / (1 + sR(C + C_node) + A sRC) / (1 + s R_gate C_gate). T gives the high-pass corner
@@ -122,12 +124,16 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 
 {{table model_gain}}
 
-The largest difference sits at code 15 at every corner, the model low by 0.08 to 0.12 dB:
-the offset loop lifts the gain at 1 MHz more than the model's T gives. At tt the model's
-T(1 MHz) is 0.118 at -103.5 degrees; the `dcoc_loop` bench's Norton injection on
-transistors gives 0.149 at -99.2 degrees (signoff run, tt). With the loop held open
-(`make mismatch-check`, nominal, tt) the code-30 gain is 30.014 dB on transistors and
-30.031 dB in the model; closed, 30.291 and 30.212 dB.
+The model reads low at every code, by about 0.08 dB from code 15 to 30, and the
+difference grows with stage 3's tap to 0.22 dB at code 45 at tt (0.12 to 0.26 dB over the
+corners; the row model_gain holds it at tt). Two parts were found on the two-stage chain:
+the offset loop lifts the gain at 1 MHz more than the model's T gives (at tt the model's
+T(1 MHz) was 0.118 at -103.5 degrees against 0.149 at -99.2 degrees from the `dcoc_loop`
+bench's Norton injection on transistors), and with the loop held open (`make
+mismatch-check`, nominal, tt) the code-30 gain was 30.014 dB on transistors and 30.031 dB
+in the model. The growth over codes 31..45, about 0.14 dB over stage 3's span, was not
+traced to one parameter; the loop's forward gain and the string's own admittance both
+change with stage 3's tap there.
 
 Input noise by contributor (code 30, 1 MHz, model, summed in power) against the `noise`
 bench's .noise on transistors:
@@ -139,12 +145,15 @@ resistors give 4kT/R. The model leaves out the resistors' flicker noise, the CMF
 amplifier (common mode only) and the bias block; it reads within about 1 % of the .noise
 bench at tt (the `model` table above gives both at each corner).
 
-Offset at the output, code 30, one sigma (model): before cancellation, with the loop
-held open and the aux gates equal, 149 mV at tt, of which stage 1's pair gives 144 mV
-(the kit's 3 nm length draw on the merged 50-finger pair moves its Vgs by 1.9 mV, the
-threshold draw by 0.47 mV), stage 2's pair 24 mV, stage 1's PMOS sources 21 mV and the
-aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and its mirror
-(0.79 mV), since the loop holds outp - outn at the OTA's input offset.
+Offset at the output, code 30, one sigma (model, tt): before cancellation, with the loop
+held open and the aux gates equal, 144 mV, of which stage 1's pair gives 139 mV (the kit's
+3 nm length draw on the merged 50-finger pair moves its Vgs several times more than the
+threshold draw), stage 2's pair 22 mV, the aux pair 16 mV, stage 1's PMOS sources 15 mV and
+stage 3's tails 7 mV; after cancellation 1.33 mV, the OTA's input pair (1.07 mV) and its
+mirror (0.79 mV), since the loop holds outp - outn at the OTA's input offset. At code 45 the
+offset before cancellation is 766 mV at the output (model); the loop cancels it at stage 1's
+output, where it does not depend on stage 3's tap, and the `offset` bench reads the same
+offsets after cancellation at codes 30 and 45.
 
 ### Mismatch: the 46-code histograms
 
@@ -152,9 +161,10 @@ aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and i
 
 {{figure histograms}}
 
-The model's sigma checked once against transistors (`make mismatch-check`: the chip's
-own fixed-seed mismatch samples, `signoff sim records/pga_records.toml mismatch --corner
-tt --samples 40`, gain stage extracted, other blocks schematic):
+The model's sigma was checked once against transistors on the two-stage chain of revision
+B (`make mismatch-check`: the chip's own fixed-seed mismatch samples, `signoff sim
+records/pga_records.toml mismatch --corner tt --samples 40`, gain stage extracted, other
+blocks schematic); it was not run again on three stages:
 
 | figure, code 30, tt | model, one sigma | transistors, 40 samples: sigma (mean - nominal) |
 |---|---|---|
@@ -187,9 +197,10 @@ from a separate path of the model: the 0.5 V tone taken back through the buffer'
 stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
 by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
 offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
-transient (`thd` bench): -58.7 (tt), -53.0 (slow), -59.5 (fast) and -61.2 dBc (cold),
-within 0.9 dB of the model at each corner (`signoff run signoff/pga.toml` on this
-revision, gain stage extracted).
+transient (`thd` bench): -58.0 (tt), -58.8 (slow), -57.9 (fast) and -65.1 dBc (cold),
+within 2 dB of the model at each corner (`signoff run signoff/pga.toml` on this
+revision, stages 1 and 2 extracted). With three stages, stage 3 at tap 0 carries the whole
+output swing at code 15 as stage 2 does.
 
 ## Application notes
 
@@ -212,21 +223,25 @@ differential DC, up to +-5 mV of input DC (the `offset` bench runs every sample 
 ### The ADC load
 
 The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss,
-the load of every bench; the bandwidth row is judged into it. The outputs are NMOS source
-followers on 0.63 mA sinks, at stage 2's common mode (0.6 VDD) minus one Vgs: about 0.74 V at
-3.0 V and 0.96 V at 3.3 V (operating point, schematic, typical and slow corners). The benches load them with
+the load of every bench; the bandwidth rows are judged into it. The outputs are NMOS source
+followers on 0.3 mA sinks, at stage 3's common mode (0.6 VDD) minus one Vgs: about 0.86 V at
+3.0 V and 125 C and 1.06 V at 3.3 V (the buffer alone at its input level, schematic, slow and
+typical corners). The benches load them with
 capacitance only; a resistive ADC input was not simulated.
 
 ### Gain selects
 
 The selects are static CMOS levels (0 or vdd). Each stage takes one-hot selects: s{n}_k
-high sets stage n to k dB, and none high sets 0 dB. Code c sets stage 2 to min(c, 15) and
-stage 1 to max(c - 15, 0). Thermometer-coded selects (every select up to k high) are not
+high sets stage n to its tap k, and none high to its tap 0. The code table above gives the
+partition. Stage 3's selects also set the offset loop's integrator resistor, so that the
+high-pass corner holds from code 15 to 45. Thermometer-coded selects (every select up to k high) are not
 a supported code; they give the tap gain within +0.01 dB at tt (`make steps-thermo`, gain
 stage extracted: +0.000 to +0.009 dB against one-hot), because the switches of the lower
 taps only shunt the string beyond the highest switch, which is already in parallel with
-its 1 % Ron (doc/design_review.rst, DR7). A change of code is a step in the gain; the
-offset loop re-settles within its time constant (f_HP 83 to 164 kHz).
+its 1 % Ron (doc/design_review.rst, DR7); the thermometer case was run on the two-stage
+chain and not again on three stages. A change of code is a step in the gain; the offset
+loop re-settles within its time constant (the high-pass corner of the electrical
+characteristics).
 
 ### Power-up
 
@@ -234,7 +249,7 @@ The chip has no power-down. The `chain` bench, from which the start-up row comes
 ramps the supply and the 20 uA bias current together from zero over 1 us, with the
 selects at their full level from the start (through 1 kohm each); other sequences were not
 simulated. From that ramp the chain passes a 1 MHz tone at
-code 30 within the start-up time of the electrical characteristics (2.6 to 3.8 us over the
+code 30 within the start-up time of the electrical characteristics (2.8 to 4.3 us over the
 corners, row startup, limit 50 us); the offset loop settles within a few of its time
 constants after that (the start-up curve above).
 

@@ -2,28 +2,28 @@
 # caysel-gain datasheet
 
 caysel-gain is a dB-linear programmable gain amplifier for the IF chain of an automotive
-FMCW radar receiver. It sets 0 to 30 dB in 1 dB steps from static tap-select pins, is
+FMCW radar receiver. It sets 0 to 45 dB in 1 dB steps from static tap-select pins, is
 fully differential and DC-coupled, cancels its own offset on chip without an external
 capacitor, and drives the ADC (2 pF differential) from source followers. It is built in
 IHP SG13G2 with sg13_hv devices only and works from 3.0 to 3.6 V and from -40 to 125 C.
-The gain is the ratio of an rppd load to a tapped rppd degeneration string whose taps are
-exponential, so the gain is linear in dB and the ratio tracks over process and
-temperature.
+Each of its three gain stages is the ratio of an rppd load to a tapped rppd degeneration
+string whose taps are exponential, so the gain is linear in dB and the ratio tracks over
+process and temperature.
 
 ```
- INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─► out_buffer ─► OUTP/OUTN ─► ADC, 2 pF diff
- (DC-coupled,      ▲ corp/corn                            (NMOS source         │
-  CM = VCMO±0.1 V) │ (aux-pair drain currents)             followers)          │ sense
-                   └────────── dcoc: rhigh/cmim integrator on a Miller OTA ◄───┘
- bias: IBIAS (20 uA) ─► one 20 uA per block; vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
- code c: stage 2 at min(c,15) dB, stage 1 at max(c-15,0) dB (one-hot selects per stage)
+ INP/INN ─► gain_stage xs1 ─(out1)─► gain_stage xs2 ─(out2)─► gain_stage3 xs3 ─► out_buffer ─► OUTP/OUTN ─► ADC
+ (DC-coupled,      ▲ corp/corn                                                  (NMOS source       │  2 pF diff
+  CM = VCMO±0.1 V) │ (aux-pair drain currents)                                   followers)        │ sense
+                   └──── dcoc: Miller OTA integrator, cmim, rhigh strings tapped by s3_1..s3_15 ◄──┘
+ bias: IBIAS (20 uA) ─► one 20 uA per block (cascoded mirrors); vcm1 (2/3 VDD), vcm2 (0.6 VDD), vref, VCMO (11/15 VDD)
+ code c: stage 2 at min(c,15), stage 1 at min(max(c-15,0),15), stage 3 at max(c-30,0) dB (one-hot selects)
 ```
 
 ## Features
 
-- 0 to 30 dB in 1 dB steps, linear in dB, from 30 static select pins.
+- 0 to 45 dB in 1 dB steps, linear in dB, from 45 static select pins (three one-hot groups).
 - Fully differential and DC-coupled, with an on-chip offset-cancellation loop that sets
-  the high-pass corner without an external capacitor.
+  the high-pass corner without an external capacitor and holds it from code 15 to 45.
 - Source-follower outputs for a 2 pF differential ADC load.
 - 3.0 to 3.6 V supply, -40 to 125 C, one 20 uA bias current.
 
@@ -36,7 +36,66 @@ temperature.
 | outp, outn | analog out | 2 pF across the pair plus 0.2 pF per pin to vss |
 | ibias | bias in | 20 uA sourced into the pin |
 | vcmo | ref out | the input common mode (11/15 VDD) for the input driver; no DC load |
-| s1_1..s1_15, s2_1..s2_15 | static selects | 0 / vdd, one-hot per stage (none high: 0 dB) |
+| s1_1..s1_15, s2_1..s2_15, s3_1..s3_15 | static selects | 0 / vdd, one-hot per stage (none high: the stage's tap 0) |
+
+## Gain codes
+
+Code c sets stage 2 to tap min(c, 15), stage 1 to tap min(max(c - 15, 0), 15) and stage 3 to
+tap max(c - 30, 0); tap k of a stage is its select s{n}_k high, tap 0 none of them. Stage 2
+takes the first 15 dB so that the input stage stays at its most linear tap up to code 15,
+and stage 3, at tap 0 up to code 30, comes last, where its own noise is referred through
+the gain before it.
+
+| code | stage 1 tap | stage 2 tap | stage 3 tap | gain at tt (dB) | gain at slow (dB) | gain at fast (dB) | gain at cold (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0.05 | 0.24 | -0.10 | 0.16 |
+| 1 | 0 | 1 | 0 | 1.03 | 1.17 | 0.90 | 1.16 |
+| 2 | 0 | 2 | 0 | 2.04 | 2.16 | 1.89 | 2.17 |
+| 3 | 0 | 3 | 0 | 3.04 | 3.15 | 2.89 | 3.18 |
+| 4 | 0 | 4 | 0 | 4.05 | 4.15 | 3.89 | 4.19 |
+| 5 | 0 | 5 | 0 | 5.06 | 5.15 | 4.89 | 5.20 |
+| 6 | 0 | 6 | 0 | 6.07 | 6.15 | 5.89 | 6.21 |
+| 7 | 0 | 7 | 0 | 7.08 | 7.15 | 6.89 | 7.23 |
+| 8 | 0 | 8 | 0 | 8.09 | 8.16 | 7.90 | 8.24 |
+| 9 | 0 | 9 | 0 | 9.11 | 9.16 | 8.91 | 9.27 |
+| 10 | 0 | 10 | 0 | 10.12 | 10.16 | 9.93 | 10.29 |
+| 11 | 0 | 11 | 0 | 11.13 | 11.16 | 10.95 | 11.31 |
+| 12 | 0 | 12 | 0 | 12.15 | 12.15 | 11.98 | 12.34 |
+| 13 | 0 | 13 | 0 | 13.17 | 13.14 | 13.01 | 13.37 |
+| 14 | 0 | 14 | 0 | 14.18 | 14.12 | 14.05 | 14.40 |
+| 15 | 0 | 15 | 0 | 15.21 | 15.10 | 15.11 | 15.44 |
+| 16 | 1 | 15 | 0 | 16.17 | 16.01 | 16.08 | 16.43 |
+| 17 | 2 | 15 | 0 | 17.16 | 17.00 | 17.07 | 17.42 |
+| 18 | 3 | 15 | 0 | 18.16 | 18.00 | 18.05 | 18.43 |
+| 19 | 4 | 15 | 0 | 19.15 | 18.99 | 19.04 | 19.43 |
+| 20 | 5 | 15 | 0 | 20.14 | 19.98 | 20.02 | 20.43 |
+| 21 | 6 | 15 | 0 | 21.13 | 20.97 | 21.01 | 21.43 |
+| 22 | 7 | 15 | 0 | 22.12 | 21.96 | 21.99 | 22.43 |
+| 23 | 8 | 15 | 0 | 23.11 | 22.95 | 22.98 | 23.43 |
+| 24 | 9 | 15 | 0 | 24.10 | 23.93 | 23.97 | 24.43 |
+| 25 | 10 | 15 | 0 | 25.09 | 24.90 | 24.96 | 25.43 |
+| 26 | 11 | 15 | 0 | 26.07 | 25.87 | 25.96 | 26.42 |
+| 27 | 12 | 15 | 0 | 27.06 | 26.83 | 26.96 | 27.43 |
+| 28 | 13 | 15 | 0 | 28.04 | 27.78 | 27.97 | 28.43 |
+| 29 | 14 | 15 | 0 | 29.02 | 28.72 | 28.98 | 29.42 |
+| 30 | 15 | 15 | 0 | 30.01 | 29.66 | 30.02 | 30.44 |
+| 31 | 15 | 15 | 1 | 31.01 | 30.61 | 31.04 | 31.44 |
+| 32 | 15 | 15 | 2 | 32.01 | 31.60 | 32.04 | 32.44 |
+| 33 | 15 | 15 | 3 | 33.01 | 32.58 | 33.04 | 33.42 |
+| 34 | 15 | 15 | 4 | 34.01 | 33.58 | 34.03 | 34.42 |
+| 35 | 15 | 15 | 5 | 35.01 | 34.57 | 35.03 | 35.41 |
+| 36 | 15 | 15 | 6 | 36.01 | 35.56 | 36.03 | 36.41 |
+| 37 | 15 | 15 | 7 | 37.01 | 36.55 | 37.03 | 37.40 |
+| 38 | 15 | 15 | 8 | 38.01 | 37.54 | 38.04 | 38.40 |
+| 39 | 15 | 15 | 9 | 39.01 | 38.52 | 39.04 | 39.41 |
+| 40 | 15 | 15 | 10 | 40.01 | 39.50 | 40.05 | 40.41 |
+| 41 | 15 | 15 | 11 | 41.02 | 40.48 | 41.07 | 41.40 |
+| 42 | 15 | 15 | 12 | 42.01 | 41.45 | 42.09 | 42.41 |
+| 43 | 15 | 15 | 13 | 43.01 | 42.41 | 43.12 | 43.38 |
+| 44 | 15 | 15 | 14 | 44.01 | 43.36 | 44.16 | 44.40 |
+| 45 | 15 | 15 | 15 | 45.01 | 44.30 | 45.21 | 45.34 |
+
+Gain at 1 MHz from the `steps` bench of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic); tap k of a stage is its select s_k high, tap 0 none.
 
 ## Electrical characteristics
 
@@ -54,25 +113,40 @@ From signoff/pga.limits.toml.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.915 (slow) | 0.9572 | 0.9805 (cold) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
-| Largest adjacent gain step | every code of the chip, 1 MHz | 0.9998 (slow) | 1.029 | 1.063 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
-| -3 dB bandwidth | at code 30 into 2 pF differential | 25.55 (slow) | 27.62 | 29.16 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
-| Input-referred noise | at 1 MHz, code 30; slow only | - | - | 11.36 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | transistors (gain stage extracted, other blocks schematic) | `noise` |
-| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8146 (fast) | 0.8443 | 0.9407 (cold) | V | >= 0.35 | transistors (gain stage extracted, other blocks schematic) | `p1db` |
-| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.00957 (tt) | 1.005 | 2.34 (slow) | mV | <= 25 | transistors (gain stage extracted, other blocks schematic) | `offset` |
-| High-pass corner | at code 30 | 83.44 (cold) | 126.5 | 162.7 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
-| Supply current | at 3.3 V; tt only | - | 5.454 | - | mA | <= 6 at tt | transistors (gain stage extracted, other blocks schematic) | `idd` |
-| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -61.72 (cold) | -59.29 | -53.88 (slow) | dBc | <= -50 (stretch) | model | `model` |
-| Whole-chain gain | at code 30, 1 MHz, transient | 29.5 (slow) | 29.97 | 30.23 (cold) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | transistors (gain stage extracted, other blocks schematic) | `chain` |
-| Time from the end of the supply ramp until the output is settled |  | 2.781 (fast) | 3.674 | 4.823 (cold) | us | <= 50 | transistors (gain stage extracted, other blocks schematic) | `chain` |
-| Phase margin of the gain stage's common-mode loop |  | 75.79 (fast) | 78.57 | 82.2 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `cmfb_loop` |
-| Phase margin of the integrator's Miller OTA in its own loop |  | 74.34 (fast) | 76.48 | 82.6 (cold) | deg | >= 60 | schematic | `ota_loop` |
-| Phase margin of the offset-cancellation loop | at code 30 | 90.85 (slow) | 91.03 | 91.16 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
-| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 30.95 (slow) | 32.17 | 36.61 (cold) | dB | >= 10 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
-| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.0959 | - | dB | <= 0.3 at tt | model | `model` |
+| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9158 (slow) | 0.9563 | 0.9692 (fast) | dB | >= 0.7 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| Largest adjacent gain step | every code of the chip, 1 MHz | 1.003 (slow) | 1.03 | 1.063 (fast) | dB | <= 1.3 | transistors (gain stage extracted, other blocks schematic) | `steps` |
+| -3 dB bandwidth | at code 30 into 2 pF differential | 21.56 (slow) | 23.39 | 24.79 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
+| Input-referred noise | at 1 MHz, code 30; slow only | - | - | 11.7 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | transistors (gain stage extracted, other blocks schematic) | `noise` |
+| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8083 (fast) | 0.8376 | 0.9382 (cold) | V | >= 0.35 | transistors (gain stage extracted, other blocks schematic) | `p1db` |
+| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.03459 (slow) | 1.004 | 2.825 (slow) | mV | <= 25 | transistors (gain stage extracted, other blocks schematic) | `offset` |
+| High-pass corner | at code 30 | 84.25 (cold) | 126.2 | 160.8 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
+| Supply current | at 3.3 V; tt only | - | 5.326 | - | mA | <= 6 at tt | transistors (gain stage extracted, other blocks schematic) | `idd` |
+| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -65.46 (cold) | -58.43 | -58.4 (fast) | dBc | <= -50 (stretch) | model | `model` |
+| Whole-chain gain | at code 30, 1 MHz, transient | 29.65 (slow) | 30 | 30.44 (cold) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | transistors (gain stage extracted, other blocks schematic) | `chain` |
+| Time from the end of the supply ramp until the output is settled |  | 2.756 (cold) | 4.298 | 4.298 (tt) | us | <= 50 | transistors (gain stage extracted, other blocks schematic) | `chain` |
+| Phase margin of the gain stage's common-mode loop |  | 76.37 (fast) | 78.8 | 82.29 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `cmfb_loop` |
+| Phase margin of the integrator's Miller OTA in its own loop |  | 73.92 (fast) | 76.08 | 82.11 (cold) | deg | >= 60 | schematic | `ota_loop` |
+| Phase margin of the offset-cancellation loop | at code 30 | 90.48 (slow) | 90.64 | 90.92 (cold) | deg | >= 60 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
+| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 30.3 (slow) | 31.36 | 35.68 (cold) | dB | >= 10 | transistors (gain stage extracted, other blocks schematic) | `dcoc_loop` |
+| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.2226 | - | dB | <= 0.3 at tt | model | `model` |
 | Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01907 (cold) | 0.04257 | 0.08279 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
 
 Min and max over the corners, each with its corner, and typ at tt. From the run build/signoff/pga (signoff 1.6c, verdict PASS), and for the one gain stage from the run build/signoff/gain_stage (signoff 1.6c, verdict PASS).
+
+The project's own rows, beside the specification's: the chain at its top code, the
+transistor THD, the response's peaking and the bias block's copies.
+
+| parameter | conditions | min | typ | max | unit | limit | source | bench |
+|---|---|---|---|---|---|---|---|---|
+| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15 and 30 | 0.03772 (cold) | 0.07782 | 0.1385 (fast) | dB | <= 1 | transistors (gain stage extracted, other blocks schematic) | `response` |
+| -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 17.11 (slow) | 18.15 | 18.91 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
+| High-pass corner | at code 45 | 82.52 (cold) | 127.1 | 165.8 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
+| High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.7371 (tt) | 0.7371 | 3.08 (fast) | % | <= 20 | transistors (gain stage extracted, other blocks schematic) | `hp` |
+| Output offset magnitude after cancellation | code 45, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.03444 (slow) | 1.005 | 2.825 (slow) | mV | <= 25 | transistors (gain stage extracted, other blocks schematic) | `offset` |
+| THD | at 0.5 V peak differential output, 2 MHz, code 15, transistor transient | -65.09 (cold) | -57.97 | -57.94 (fast) | dBc | <= -50 (stretch) | transistors (gain stage extracted, other blocks schematic) | `thd` |
+| Largest deviation of any block current from IBIAS (20 uA) | each output into an NMOS diode like its block's reference device | 0.04489 (cold) | 0.1706 | 0.2456 (fast) | % | <= 5 | schematic | `bias_out` |
+
+The project's own rows (signoff/pga.toml), judged in the same run build/signoff/pga (signoff 1.6c, verdict PASS).
 
 ## Typical performance curves
 
@@ -80,25 +154,29 @@ Min and max over the corners, each with its corner, and typ at tt. From the run 
 
 *Gain at 1 MHz and the error of each adjacent step from 1 dB against code, at the four corners. Bench `steps` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
-![Response at code 30 at the four corners, hp bench below 100 kHz and bw bench above.](response_code30.png)
+![Response at codes 30 and 45 at the four corners, hp bench below 100 kHz and bw bench above.](response_code30.png)
 
-*Response at code 30 at the four corners, hp bench below 100 kHz and bw bench above. Benches `hp`, `bw` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
+*Response at codes 30 and 45 at the four corners, hp bench below 100 kHz and bw bench above. Benches `hp`, `bw` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
-![Response of the chain at codes 0, 10, 20 and 30 at tt (chain_ac.raw of the model bench).](response_codes.png)
+![Response of the chain at the model bench's sweep codes at tt (chain_ac.raw of the model bench).](response_codes.png)
 
-*Response of the chain at codes 0, 10, 20 and 30 at tt (chain_ac.raw of the model bench). Bench `model` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
+*Response of the chain at the model bench's sweep codes at tt (chain_ac.raw of the model bench). Bench `model` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
-![Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz.](response_corners.png)
+![Response at codes 0, 15, 30 and 45 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz.](response_corners.png)
 
-*Response at codes 0, 15 and 30 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz. Bench `response` of the run build/response, transistors (gain stage extracted, other blocks schematic).*
+*Response at codes 0, 15, 30 and 45 at each corner, 100 kHz to 500 MHz, with each curve's peaking over its gain at 1 MHz. Bench `response` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
-![Gain relative to 1 MHz around the offset loop's high-pass corner, code 30, at the four corners; the dots mark the -3 dB corners.](highpass.png)
+![Gain relative to 1 MHz around the offset loop's high-pass corner, codes 30 and 45, at the four corners; the dots mark the -3 dB corners.](highpass.png)
 
-*Gain relative to 1 MHz around the offset loop's high-pass corner, code 30, at the four corners; the dots mark the -3 dB corners. Bench `hp` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
+*Gain relative to 1 MHz around the offset loop's high-pass corner, codes 30 and 45, at the four corners; the dots mark the -3 dB corners. Bench `hp` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
+
+![The high-pass corner against code at the four corners.](highpass_codes.png)
+
+*The high-pass corner against code at the four corners. Bench `hp` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
 ![Input-referred noise density against frequency at code 30; the dots mark 1 MHz, where the noise row is judged.](noise.png)
 
-*Input-referred noise density against frequency at code 30; the dots mark 1 MHz, where the noise row is judged. Bench `noise` of the run build/noise, transistors (gain stage extracted, other blocks schematic).*
+*Input-referred noise density against frequency at code 30; the dots mark 1 MHz, where the noise row is judged. Bench `noise` of the run build/signoff/pga, transistors (gain stage extracted, other blocks schematic).*
 
 ![Output against input amplitude at code 0, 1 MHz, at the four corners; the dashed lines lie 1 dB below each corner's small-signal gain.](compression.png)
 
@@ -119,11 +197,12 @@ select high (gm, gmb, gds, Vgs - Vth and the gate capacitance of each device; ea
 switch's on-resistance at Vds = 0, where the string carries no DC current),
 the value at the corner of every resistor piece and capacitor in the netlist (the string
 from its segment lengths with the rppd sheet and head resistance fitted on three lengths
-at its 5 um width), each device's current against its length (the kit draws L per
+at each string's width, 5 um in stages 1 and 2 and 3 um in stage 3; the integrator's tapped
+rhigh string as its admittance at each tap, its own capacitance included), each device's current against its length (the kit draws L per
 instance), each device's drain noise from a .noise of the device alone at its operating
 point (0.1 and 1 MHz, taken as white plus 1/f), the bias block's vref impedance from an
 .ac of that block, and DC transfer sweeps of each stage at taps 0 and 15 and of the
-buffer. In the same command it runs the chain's .ac at codes 0 to 30 on transistors (gain stage
+buffer. In the same command it runs the chain's .ac at codes 0 to 45 on transistors (gain stage
 extracted, other blocks schematic) and compares.
 
 Per stage, with gm' = gm + gmb + gds the conductance that a source node sees into a
@@ -136,9 +215,10 @@ where Rd_k is the string from the p source to the n source through tap k, Ron_k 
 switch in parallel with the string beyond its taps (both shunted by the two tails in
 series), and RL' the load in parallel with the sense resistor, the PMOS source, the
 offset loop's aux drain (stage 1) and the degenerated pair's own output resistance. The
-chain is H = G1 G2 A_buf / (1 + T(f)) with the code partition of the selects, A_buf =
+chain is H = G1 G2 G3 A_buf / (1 + T(f)) with the code partition of the selects, A_buf =
 gm/(gm + gmb + gds + gds_sink), and T the offset loop's gain: A(out1 -> out) 2 RL'1
-Gm_aux H_int(f), where H_int is the difference of the two aux gates per volt of output,
+Gm_aux H_int(f), with A(out1 -> out) = G2 G3 A_buf and the integrator's R the string to
+stage 3's tap, where H_int is the difference of the two aux gates per volt of output,
 solved from the nodal equations at the integrator's nodes nm and np and at vref, through
 both gates' filters R_gate C_gate, on the OTA's own gain A = gm_in / (s Cc); with vref
 held it is A / (1 + sR(C + C_node) + A sRC) / (1 + s R_gate C_gate). T gives the high-pass corner
@@ -147,121 +227,159 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 
 | corner | largest gain difference, model to transistors (dB) | THD (dBc) | input P1dB (V) | noise, model (nV/rtHz) | noise, noise bench (nV/rtHz) | offset sigma before cancellation (mV) | offset sigma after (mV) |
 |---|---|---|---|---|---|---|---|
-| `tt` | 0.09586 | -59.29 | 0.8541 | 9.427 | 9.459 | 144.2 | 1.336 |
-| `slow` | 0.1136 | -53.88 | 0.8813 | 11.32 | 11.36 | 107.6 | 1.36 |
-| `fast` | 0.1024 | -60 | 0.8197 | 7.938 | 7.964 | 172.5 | 1.316 |
-| `cold` | 0.06967 | -61.72 | 0.9496 | 9.176 | 9.201 | 120.1 | 1.307 |
+| `tt` | 0.2226 | -58.43 | 0.8472 | 9.634 | 9.672 | 143.6 | 1.331 |
+| `slow` | 0.2169 | -60.76 | 0.8799 | 11.64 | 11.7 | 108.7 | 1.356 |
+| `fast` | 0.2614 | -58.4 | 0.8134 | 8.044 | 8.076 | 169.7 | 1.309 |
+| `cold` | 0.1212 | -65.46 | 0.9486 | 9.378 | 9.405 | 122.4 | 1.304 |
 
 Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, verdict PASS); conditions as in the rows model_gain, thd_stretch, p1db, noise and offset of the electrical characteristics.
 
 | code | model (dB) | transistors (dB) | difference (dB) |
 |---|---|---|---|
-| 0 | -0.018 | -0.014 | -0.005 |
-| 1 | 0.961 | 0.967 | -0.007 |
-| 2 | 1.964 | 1.973 | -0.009 |
-| 3 | 2.968 | 2.980 | -0.012 |
-| 4 | 3.971 | 3.987 | -0.016 |
-| 5 | 4.975 | 4.996 | -0.021 |
-| 6 | 5.978 | 6.004 | -0.026 |
-| 7 | 6.982 | 7.013 | -0.031 |
-| 8 | 7.987 | 8.024 | -0.037 |
-| 9 | 8.993 | 9.037 | -0.044 |
-| 10 | 9.999 | 10.050 | -0.052 |
-| 11 | 11.006 | 11.066 | -0.059 |
-| 12 | 12.013 | 12.081 | -0.068 |
-| 13 | 13.019 | 13.096 | -0.077 |
-| 14 | 14.026 | 14.112 | -0.086 |
-| 15 | 15.045 | 15.141 | -0.096 |
-| 16 | 16.004 | 16.098 | -0.094 |
-| 17 | 17.001 | 17.093 | -0.092 |
-| 18 | 17.997 | 18.088 | -0.091 |
-| 19 | 18.993 | 19.082 | -0.089 |
-| 20 | 19.988 | 20.076 | -0.088 |
-| 21 | 20.982 | 21.068 | -0.087 |
-| 22 | 21.974 | 22.059 | -0.085 |
-| 23 | 22.967 | 23.051 | -0.084 |
-| 24 | 23.960 | 24.043 | -0.083 |
-| 25 | 24.951 | 25.032 | -0.081 |
-| 26 | 25.942 | 26.022 | -0.079 |
-| 27 | 26.932 | 27.010 | -0.078 |
-| 28 | 27.920 | 27.995 | -0.076 |
-| 29 | 28.908 | 28.981 | -0.074 |
-| 30 | 29.907 | 29.979 | -0.071 |
+| 0 | 0.045 | 0.049 | -0.003 |
+| 1 | 1.025 | 1.030 | -0.005 |
+| 2 | 2.029 | 2.037 | -0.008 |
+| 3 | 3.032 | 3.044 | -0.012 |
+| 4 | 4.036 | 4.052 | -0.016 |
+| 5 | 5.040 | 5.061 | -0.021 |
+| 6 | 6.043 | 6.070 | -0.027 |
+| 7 | 7.046 | 7.080 | -0.033 |
+| 8 | 8.051 | 8.091 | -0.040 |
+| 9 | 9.057 | 9.105 | -0.048 |
+| 10 | 10.062 | 10.119 | -0.057 |
+| 11 | 11.069 | 11.134 | -0.066 |
+| 12 | 12.075 | 12.150 | -0.076 |
+| 13 | 13.080 | 13.166 | -0.086 |
+| 14 | 14.086 | 14.183 | -0.097 |
+| 15 | 15.104 | 15.213 | -0.109 |
+| 16 | 16.062 | 16.169 | -0.107 |
+| 17 | 17.058 | 17.163 | -0.105 |
+| 18 | 18.054 | 18.157 | -0.104 |
+| 19 | 19.048 | 19.150 | -0.102 |
+| 20 | 20.042 | 20.143 | -0.101 |
+| 21 | 21.034 | 21.134 | -0.099 |
+| 22 | 22.025 | 22.123 | -0.098 |
+| 23 | 23.016 | 23.112 | -0.096 |
+| 24 | 24.006 | 24.101 | -0.095 |
+| 25 | 24.995 | 25.088 | -0.093 |
+| 26 | 25.983 | 26.075 | -0.091 |
+| 27 | 26.970 | 27.059 | -0.089 |
+| 28 | 27.954 | 28.041 | -0.087 |
+| 29 | 28.937 | 29.022 | -0.085 |
+| 30 | 29.932 | 30.014 | -0.082 |
+| 31 | 30.929 | 31.014 | -0.085 |
+| 32 | 31.924 | 32.014 | -0.089 |
+| 33 | 32.919 | 33.014 | -0.095 |
+| 34 | 33.913 | 34.014 | -0.101 |
+| 35 | 34.905 | 35.014 | -0.109 |
+| 36 | 35.897 | 36.014 | -0.117 |
+| 37 | 36.886 | 37.014 | -0.127 |
+| 38 | 37.876 | 38.014 | -0.139 |
+| 39 | 38.863 | 39.014 | -0.151 |
+| 40 | 39.850 | 40.015 | -0.165 |
+| 41 | 40.836 | 41.015 | -0.178 |
+| 42 | 41.821 | 42.014 | -0.193 |
+| 43 | 42.807 | 43.014 | -0.206 |
+| 44 | 43.794 | 44.012 | -0.217 |
+| 45 | 44.784 | 45.007 | -0.223 |
 
 Model bench at tt, run build/signoff/pga; the transistors are transistors (gain stage extracted, other blocks schematic).
 
-The largest difference sits at code 15 at every corner, the model low by 0.08 to 0.12 dB:
-the offset loop lifts the gain at 1 MHz more than the model's T gives. At tt the model's
-T(1 MHz) is 0.118 at -103.5 degrees; the `dcoc_loop` bench's Norton injection on
-transistors gives 0.149 at -99.2 degrees (signoff run, tt). With the loop held open
-(`make mismatch-check`, nominal, tt) the code-30 gain is 30.014 dB on transistors and
-30.031 dB in the model; closed, 30.291 and 30.212 dB.
+The model reads low at every code, by about 0.08 dB from code 15 to 30, and the
+difference grows with stage 3's tap to 0.22 dB at code 45 at tt (0.12 to 0.26 dB over the
+corners; the row model_gain holds it at tt). Two parts were found on the two-stage chain:
+the offset loop lifts the gain at 1 MHz more than the model's T gives (at tt the model's
+T(1 MHz) was 0.118 at -103.5 degrees against 0.149 at -99.2 degrees from the `dcoc_loop`
+bench's Norton injection on transistors), and with the loop held open (`make
+mismatch-check`, nominal, tt) the code-30 gain was 30.014 dB on transistors and 30.031 dB
+in the model. The growth over codes 31..45, about 0.14 dB over stage 3's span, was not
+traced to one parameter; the loop's forward gain and the string's own admittance both
+change with stage 3's tap there.
 
 Input noise by contributor (code 30, 1 MHz, model, summed in power) against the `noise`
 bench's .noise on transistors:
 
 | contributor | input-referred (nV/rtHz) | share of the power (%) |
 |---|---|---|
-| PMOS sources | 5.216 | 30.6 |
-| tails | 4.756 | 25.5 |
-| string | 4.643 | 24.3 |
-| pair | 2.589 | 7.5 |
-| offset loop | 2.322 | 6.1 |
-| loads | 1.685 | 3.2 |
-| stage 2 | 1.486 | 2.5 |
-| switches | 0.547 | 0.3 |
-| buffer | 0.2002 | 0.0 |
-| total | 9.427 | 100.0 |
+| PMOS sources | 5.106 | 28.1 |
+| tails | 4.649 | 23.3 |
+| string | 4.643 | 23.2 |
+| pair | 2.601 | 7.3 |
+| stage 3 | 2.503 | 6.8 |
+| offset loop | 2.274 | 5.6 |
+| loads | 1.695 | 3.1 |
+| stage 2 | 1.47 | 2.3 |
+| switches | 0.5482 | 0.3 |
+| buffer | 0.1824 | 0.0 |
+| total | 9.634 | 100.0 |
 
-Model bench at tt, run build/signoff/pga; the noise bench reads 9.459 nV/rtHz there.
+Model bench at tt, run build/signoff/pga; the noise bench reads 9.672 nV/rtHz there.
 
 Each device's noise is its own drain noise from the .noise of the device alone;
 resistors give 4kT/R. The model leaves out the resistors' flicker noise, the CMFB
 amplifier (common mode only) and the bias block; it reads within about 1 % of the .noise
 bench at tt (the `model` table above gives both at each corner).
 
-Offset at the output, code 30, one sigma (model): before cancellation, with the loop
-held open and the aux gates equal, 149 mV at tt, of which stage 1's pair gives 144 mV
-(the kit's 3 nm length draw on the merged 50-finger pair moves its Vgs by 1.9 mV, the
-threshold draw by 0.47 mV), stage 2's pair 24 mV, stage 1's PMOS sources 21 mV and the
-aux pair 20 mV; after cancellation 1.34 mV, the OTA's input pair (1.08 mV) and its mirror
-(0.79 mV), since the loop holds outp - outn at the OTA's input offset.
+Offset at the output, code 30, one sigma (model, tt): before cancellation, with the loop
+held open and the aux gates equal, 144 mV, of which stage 1's pair gives 139 mV (the kit's
+3 nm length draw on the merged 50-finger pair moves its Vgs several times more than the
+threshold draw), stage 2's pair 22 mV, the aux pair 16 mV, stage 1's PMOS sources 15 mV and
+stage 3's tails 7 mV; after cancellation 1.33 mV, the OTA's input pair (1.07 mV) and its
+mirror (0.79 mV), since the loop holds outp - outn at the OTA's input offset. At code 45 the
+offset before cancellation is 766 mV at the output (model); the loop cancels it at stage 1's
+output, where it does not depend on stage 3's tap, and the `offset` bench reads the same
+offsets after cancellation at codes 30 and 45.
 
-### Mismatch: the 31-code histograms
+### Mismatch: the 46-code histograms
 
 | code | nominal gain (dB) | mean error (dB) | sigma (dB) |
 |---|---|---|---|
-| 0 | -0.018 | +0.0002 | 0.0171 |
-| 1 | 0.961 | +0.0002 | 0.0172 |
-| 2 | 1.964 | +0.0001 | 0.0173 |
-| 3 | 2.968 | +0.0001 | 0.0175 |
-| 4 | 3.971 | +0.0001 | 0.0176 |
-| 5 | 4.975 | +0.0001 | 0.0177 |
-| 6 | 5.978 | +0.0001 | 0.0179 |
-| 7 | 6.982 | +0.0002 | 0.0180 |
-| 8 | 7.987 | +0.0002 | 0.0183 |
-| 9 | 8.993 | +0.0003 | 0.0184 |
-| 10 | 9.999 | +0.0002 | 0.0186 |
-| 11 | 11.006 | +0.0003 | 0.0188 |
-| 12 | 12.013 | +0.0002 | 0.0189 |
-| 13 | 13.019 | +0.0002 | 0.0192 |
-| 14 | 14.026 | +0.0002 | 0.0193 |
-| 15 | 15.045 | +0.0002 | 0.0196 |
-| 16 | 16.004 | +0.0002 | 0.0197 |
-| 17 | 17.001 | +0.0003 | 0.0198 |
-| 18 | 17.997 | +0.0002 | 0.0198 |
-| 19 | 18.993 | +0.0003 | 0.0199 |
-| 20 | 19.988 | +0.0003 | 0.0200 |
-| 21 | 20.982 | +0.0004 | 0.0201 |
-| 22 | 21.974 | +0.0004 | 0.0201 |
-| 23 | 22.967 | +0.0004 | 0.0202 |
-| 24 | 23.960 | +0.0004 | 0.0204 |
-| 25 | 24.951 | +0.0004 | 0.0205 |
-| 26 | 25.942 | +0.0003 | 0.0206 |
-| 27 | 26.932 | +0.0003 | 0.0209 |
-| 28 | 27.920 | +0.0002 | 0.0209 |
-| 29 | 28.907 | +0.0003 | 0.0211 |
-| 30 | 29.907 | +0.0003 | 0.0213 |
+| 0 | 0.045 | +0.0001 | 0.0193 |
+| 1 | 1.025 | +0.0001 | 0.0194 |
+| 2 | 2.029 | +0.0001 | 0.0195 |
+| 3 | 3.032 | -0.0000 | 0.0196 |
+| 4 | 4.036 | +0.0000 | 0.0197 |
+| 5 | 5.040 | +0.0001 | 0.0198 |
+| 6 | 6.043 | +0.0001 | 0.0200 |
+| 7 | 7.046 | +0.0001 | 0.0201 |
+| 8 | 8.051 | +0.0001 | 0.0202 |
+| 9 | 9.057 | -0.0000 | 0.0204 |
+| 10 | 10.062 | +0.0001 | 0.0205 |
+| 11 | 11.069 | +0.0000 | 0.0206 |
+| 12 | 12.075 | +0.0000 | 0.0208 |
+| 13 | 13.080 | +0.0000 | 0.0211 |
+| 14 | 14.085 | +0.0001 | 0.0213 |
+| 15 | 15.104 | +0.0001 | 0.0215 |
+| 16 | 16.062 | +0.0000 | 0.0215 |
+| 17 | 17.058 | -0.0000 | 0.0216 |
+| 18 | 18.054 | -0.0000 | 0.0217 |
+| 19 | 19.048 | -0.0001 | 0.0217 |
+| 20 | 20.042 | -0.0000 | 0.0218 |
+| 21 | 21.034 | +0.0000 | 0.0219 |
+| 22 | 22.025 | +0.0000 | 0.0220 |
+| 23 | 23.016 | +0.0000 | 0.0221 |
+| 24 | 24.006 | +0.0000 | 0.0223 |
+| 25 | 24.995 | +0.0001 | 0.0223 |
+| 26 | 25.983 | +0.0002 | 0.0225 |
+| 27 | 26.970 | +0.0002 | 0.0227 |
+| 28 | 27.954 | +0.0002 | 0.0229 |
+| 29 | 28.937 | +0.0002 | 0.0230 |
+| 30 | 29.932 | +0.0002 | 0.0232 |
+| 31 | 30.929 | +0.0002 | 0.0233 |
+| 32 | 31.924 | +0.0002 | 0.0234 |
+| 33 | 32.919 | +0.0002 | 0.0235 |
+| 34 | 33.913 | +0.0002 | 0.0236 |
+| 35 | 34.905 | +0.0002 | 0.0238 |
+| 36 | 35.897 | +0.0002 | 0.0238 |
+| 37 | 36.886 | +0.0002 | 0.0240 |
+| 38 | 37.876 | +0.0002 | 0.0241 |
+| 39 | 38.863 | +0.0001 | 0.0242 |
+| 40 | 39.850 | +0.0002 | 0.0245 |
+| 41 | 40.836 | +0.0002 | 0.0247 |
+| 42 | 41.821 | +0.0001 | 0.0250 |
+| 43 | 42.807 | +0.0002 | 0.0253 |
+| 44 | 43.794 | +0.0003 | 0.0257 |
+| 45 | 44.784 | +0.0003 | 0.0260 |
 
 From the model at typical over seeded mismatch draws (`make histograms`, build/model/histograms.csv).
 
@@ -269,9 +387,10 @@ From the model at typical over seeded mismatch draws (`make histograms`, build/m
 
 *Gain at each code over mismatch samples, from the model. Made by `make histograms`.*
 
-The model's sigma checked once against transistors (`make mismatch-check`: the chip's
-own fixed-seed mismatch samples, `signoff sim records/pga_records.toml mismatch --corner
-tt --samples 40`, gain stage extracted, other blocks schematic):
+The model's sigma was checked once against transistors on the two-stage chain of revision
+B (`make mismatch-check`: the chip's own fixed-seed mismatch samples, `signoff sim
+records/pga_records.toml mismatch --corner tt --samples 40`, gain stage extracted, other
+blocks schematic); it was not run again on three stages:
 
 | figure, code 30, tt | model, one sigma | transistors, 40 samples: sigma (mean - nominal) |
 |---|---|---|
@@ -292,9 +411,10 @@ the model's draws are centred.
 
 | code | gain (dB) | output noise (uV rms) | SNR at 1 mV (dB) | SNR at 10 mV | SNR at 100 mV | best SNDR (input peak) |
 |---|---|---|---|---|---|---|
-| 0 | -0.02 | 269 | 8.4 | 28.0 | 48.5 | 57.8 at 350 mV |
-| 15 | 15.05 | 1148 | 10.8 | 30.4 | 50.8 | 49.9 at 102 mV |
-| 30 | 29.91 | 1083 | 26.1 | 45.7 | - | 50.3 at 20 mV |
+| 0 | 0.05 | 390 | 5.3 | 24.9 | 45.4 | 55.5 at 388 mV |
+| 15 | 15.10 | 1165 | 10.7 | 30.3 | 50.7 | 49.6 at 102 mV |
+| 30 | 29.93 | 1108 | 25.9 | 45.5 | - | 49.9 at 18 mV |
+| 45 | 44.78 | 5711 | 26.2 | 45.0 | - | 41.0 at 6 mV |
 
 From the model at typical (`make snr`, build/model/snr.csv); input amplitudes are peak differential.
 
@@ -312,9 +432,10 @@ from a separate path of the model: the 0.5 V tone taken back through the buffer'
 stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
 by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
 offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
-transient (`thd` bench): -58.7 (tt), -53.0 (slow), -59.5 (fast) and -61.2 dBc (cold),
-within 0.9 dB of the model at each corner (`signoff run signoff/pga.toml` on this
-revision, gain stage extracted).
+transient (`thd` bench): -58.0 (tt), -58.8 (slow), -57.9 (fast) and -65.1 dBc (cold),
+within 2 dB of the model at each corner (`signoff run signoff/pga.toml` on this
+revision, stages 1 and 2 extracted). With three stages, stage 3 at tap 0 carries the whole
+output swing at code 15 as stage 2 does.
 
 ## Application notes
 
@@ -337,21 +458,25 @@ differential DC, up to +-5 mV of input DC (the `offset` bench runs every sample 
 ### The ADC load
 
 The outputs are specified into 2 pF across the pair plus 0.2 pF from each pin to vss,
-the load of every bench; the bandwidth row is judged into it. The outputs are NMOS source
-followers on 0.63 mA sinks, at stage 2's common mode (0.6 VDD) minus one Vgs: about 0.74 V at
-3.0 V and 0.96 V at 3.3 V (operating point, schematic, typical and slow corners). The benches load them with
+the load of every bench; the bandwidth rows are judged into it. The outputs are NMOS source
+followers on 0.3 mA sinks, at stage 3's common mode (0.6 VDD) minus one Vgs: about 0.86 V at
+3.0 V and 125 C and 1.06 V at 3.3 V (the buffer alone at its input level, schematic, slow and
+typical corners). The benches load them with
 capacitance only; a resistive ADC input was not simulated.
 
 ### Gain selects
 
 The selects are static CMOS levels (0 or vdd). Each stage takes one-hot selects: s{n}_k
-high sets stage n to k dB, and none high sets 0 dB. Code c sets stage 2 to min(c, 15) and
-stage 1 to max(c - 15, 0). Thermometer-coded selects (every select up to k high) are not
+high sets stage n to its tap k, and none high to its tap 0. The code table above gives the
+partition. Stage 3's selects also set the offset loop's integrator resistor, so that the
+high-pass corner holds from code 15 to 45. Thermometer-coded selects (every select up to k high) are not
 a supported code; they give the tap gain within +0.01 dB at tt (`make steps-thermo`, gain
 stage extracted: +0.000 to +0.009 dB against one-hot), because the switches of the lower
 taps only shunt the string beyond the highest switch, which is already in parallel with
-its 1 % Ron (doc/design_review.rst, DR7). A change of code is a step in the gain; the
-offset loop re-settles within its time constant (f_HP 83 to 164 kHz).
+its 1 % Ron (doc/design_review.rst, DR7); the thermometer case was run on the two-stage
+chain and not again on three stages. A change of code is a step in the gain; the offset
+loop re-settles within its time constant (the high-pass corner of the electrical
+characteristics).
 
 ### Power-up
 
@@ -359,7 +484,7 @@ The chip has no power-down. The `chain` bench, from which the start-up row comes
 ramps the supply and the 20 uA bias current together from zero over 1 us, with the
 selects at their full level from the start (through 1 kohm each); other sequences were not
 simulated. From that ramp the chain passes a 1 MHz tone at
-code 30 within the start-up time of the electrical characteristics (2.6 to 3.8 us over the
+code 30 within the start-up time of the electrical characteristics (2.8 to 4.3 us over the
 corners, row startup, limit 50 us); the offset loop settles within a few of its time
 constants after that (the start-up curve above).
 
@@ -369,6 +494,6 @@ One gain stage is drawn in Magic on the kit's device generators, and both stage
 instances of the chip are simulated from its extracted netlist. Arrangement and
 extraction: doc/gain_stage_layout.md.
 
-![The drawn gain stage, 407 x 251 um (doc/gain_stage_layout.md).](gain_stage_layout.png)
+![The drawn gain stage, 398 x 251 um (doc/gain_stage_layout.md).](gain_stage_layout.png)
 
-*The drawn gain stage, 407 x 251 um (doc/gain_stage_layout.md). Made by `make layout` and layout/render.py.*
+*The drawn gain stage, 398 x 251 um (doc/gain_stage_layout.md). Made by `make layout` and layout/render.py.*

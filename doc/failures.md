@@ -159,6 +159,7 @@ Fix: the phase check that refuses a wrong-signed loop runs at code 30; the loop'
 **After the revision C redraw, source stepping fails at the fast corner in the steps, bw, hp, p1db and thd decks, and in dcoc_loop at cold (signoff run notes); the transient fallback gives their operating points.**
 Why: not found. `gminsteps=50 srcsteps=50`, `srcsteps=200` and `itl1=5000 itl6=500` on a copy of the steps deck at fast all failed the same way.
 Not fixed: the fallback's point is the designed one (stage 2's outputs at 2.160 V = 0.6 VDD at 3.6 V, the buffer's at 1.180 V), and every figure at fast lies in line with the other corners.
+With three stages the fallback also serves some operating points at tt and cold (15 of the steps bench's 46 codes at tt, all 46 at fast, in the sign-off run). The default sequence without `noopiter gminsteps=0` falls back as often (14 at tt, 43 at fast) and gives every code's gain within 0.001 dB of the sign-off run's, so the chip's options did not cause it.
 
 **At the cold corner the cmfb_loop bench's operating point on the extracted stage comes from ngspice's transient fallback (signoff run note), as does one offset sample at fast (sample 5 in the last run).**
 Why: Newton, gmin and source stepping fail on that netlist at cold; on the schematic they converged in the earlier sign-off runs.
