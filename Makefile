@@ -109,7 +109,7 @@ datasheet: deps
 noise-corners: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml noise --corner tt,slow,fast,cold -j $(JOBS) --out build/noise
 
-# the response at codes 0, 15 and 30 at the four corners, with its largest peaking (peak_db)
+# the response at codes 0, 15, 30 and 45 at the four corners, with its largest peaking (peak_db)
 response-corners: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml response --corner tt,slow,fast,cold -j $(JOBS) --out build/response
 
