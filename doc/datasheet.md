@@ -138,7 +138,7 @@ transistor THD, the response's peaking and the bias block's copies.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15 and 30 | 0.03772 (cold) | 0.07782 | 0.1385 (fast) | dB | <= 1 | transistors (gain stage extracted, other blocks schematic) | `response` |
+| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15, 30 and 45 | 0.03772 (cold) | 0.07782 | 0.1385 (fast) | dB | <= 1 | transistors (gain stage extracted, other blocks schematic) | `response` |
 | -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 17.11 (slow) | 18.15 | 18.91 (fast) | MHz | >= 15 | transistors (gain stage extracted, other blocks schematic) | `bw` |
 | High-pass corner | at code 45 | 82.52 (cold) | 127.1 | 165.8 (fast) | kHz | 50 .. 400 | transistors (gain stage extracted, other blocks schematic) | `hp` |
 | High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.7371 (tt) | 0.7371 | 3.08 (fast) | % | <= 20 | transistors (gain stage extracted, other blocks schematic) | `hp` |
