@@ -70,7 +70,7 @@ xrinnerna t1n innern_ab vss rppd w=3u l=6.430u b=0
 xrinnernb innern_ab mid vss rppd w=3u l=6.430u b=0
 
 * tap switches
-xsw15 t15p s15 t15n vss sg13_hv_nmos w=74u l=0.45u ng=7
+xsw15 t15p s15 t15n vss sg13_hv_nmos w=74u l=0.45u ng=7 $ ron ~34 ohm, 1.3 % of rd_15 (2.5 kohm*um at vgs 2 v): w goes as 1/rd_k
 xsw14 t14p s14 t14n vss sg13_hv_nmos w=63u l=0.45u ng=6
 xsw13 t13p s13 t13n vss sg13_hv_nmos w=55u l=0.45u ng=6
 xsw12 t12p s12 t12n vss sg13_hv_nmos w=47u l=0.45u ng=5
