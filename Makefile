@@ -26,23 +26,30 @@ tools:
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -f "$(MAGICRC)" || { echo "missing the kit's magicrc: $(MAGICRC)"; exit 1; }
 
-# the drawn gain stage: Magic on the kit's generators, then the markers Magic leaves out
-layout: build/layout/gain_stage.gds
+# The drawn blocks: every configuration beside the chip's is a drawn block's (signoff/BLOCK.toml),
+# drawn by layout/BLOCK.tcl into build/layout/BLOCK.raw.gds; layout/markers.py adds the markers
+# Magic leaves out. Each script may source the shared drawing files, so each depends on them all.
+DRAWN := $(filter-out pga,$(basename $(notdir $(CONFIGS))))
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
+DRAWN_NET := $(DRAWN:%=build/layout/%.spice)
 
-build/layout/gain_stage.gds: $(LAYOUT_SRC)
+layout: $(DRAWN_GDS)
+
+.PRECIOUS: build/layout/%.gds build/layout/%.spice
+
+build/layout/%.gds: $(LAYOUT_SRC)
 	@mkdir -p build/layout
-	cd layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gain_stage.tcl > ../build/layout/magic.log 2>&1 \
-	  || { tail -20 ../build/layout/magic.log; exit 1; }
-	@test -f build/layout/gain_stage.raw.gds || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
-	$(PYTHON) layout/markers.py build/layout/gain_stage.raw.gds $@
+	cd layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > ../build/layout/$*.magic.log 2>&1 \
+	  || { tail -20 ../build/layout/$*.magic.log; exit 1; }
+	@test -f build/layout/$*.raw.gds || { tail -20 build/layout/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON) layout/markers.py build/layout/$*.raw.gds $@
 
-# the extracted stage with its parallel fingers merged, which the chip benches simulate
-netlist: build/layout/gain_stage.spice
+# each extracted block with its parallel fingers merged, which the chip benches simulate
+netlist: $(DRAWN_NET)
 
-build/layout/gain_stage.spice: build/layout/gain_stage.gds layout/merge.py cells/gain_stage.spice \
-    cells/degen_string.spice cells/cmfb_amp.spice
-	$(SIGNOFF) extract -D extracted= signoff/gain_stage.toml gain_stage
-	$(PYTHON) layout/merge.py build/extracted/gain_stage.spice $@
+build/layout/%.spice: build/layout/%.gds layout/merge.py $(wildcard cells/*.spice)
+	$(SIGNOFF) extract -D extracted= signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 sim: deps tools layout netlist
 	$(SIGNOFF) sim signoff/pga.toml $(SIM_BENCHES) --corner tt -j $(JOBS) --out build/sim
