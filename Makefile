@@ -28,7 +28,8 @@ tools:
 
 # The drawn blocks: every configuration beside the chip's is a drawn block's (signoff/BLOCK.toml),
 # drawn by layout/BLOCK.tcl into build/layout/BLOCK.raw.gds; layout/markers.py adds the markers
-# Magic leaves out. Each script may source the shared drawing files, so each depends on them all.
+# Magic leaves out (a script that stops on an error writes no GDS, and the old one is removed
+# first, so a stale one never passes). Each script may source the shared drawing files, so each depends on them all.
 DRAWN := $(filter-out pga,$(basename $(notdir $(CONFIGS))))
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 DRAWN_NET := $(DRAWN:%=build/layout/%.spice)
@@ -39,6 +40,7 @@ layout: $(DRAWN_GDS)
 
 build/layout/%.gds: $(LAYOUT_SRC)
 	@mkdir -p build/layout
+	@rm -f build/layout/$*.raw.gds
 	cd layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > ../build/layout/$*.magic.log 2>&1 \
 	  || { tail -20 ../build/layout/$*.magic.log; exit 1; }
 	@test -f build/layout/$*.raw.gds || { tail -20 build/layout/$*.magic.log; echo "magic wrote no GDS for $*"; exit 1; }
