@@ -10,8 +10,4 @@ xmb_dio ibias ibias vss vss sg13_hv_nmos w=8u l=1u ng=2   $ 20 ua at half the si
 xmb_p   outp ibias vss vss sg13_hv_nmos w=112u l=1u ng=28 $ 14 x the diode in its 4u fingers: 0.3 ma at the landed bias; room for the 0.25 v swing at the slow output cm
 xmb_n   outn ibias vss vss sg13_hv_nmos w=112u l=1u ng=28
 
-* estimated wire loads
-xcw_p outp vss cparasitic c=40f   $ ~200 um of metal2 to the pad
-xcw_n outn vss cparasitic c=40f
-
 .ends out_buffer

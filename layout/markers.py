@@ -45,9 +45,8 @@ def main(argv):
     layout = db.Layout()
     layout.read(argv[1])
     n = add_markers(layout)
-    if n == 0:
-        raise SystemExit(f"markers: no rppd or rhigh cell in {argv[1]}")
     layout.write(argv[2])
+    # a block with no resistor (the output buffer) has nothing to mark
     print(f"markers: {n} resistor cells marked")
 
 
