@@ -329,6 +329,14 @@ def diff(vp, vn):
     return np.asarray(vp) - np.asarray(vn)
 
 
+def buffer_gain(vars_):
+    """H = v(outp,outn) / v(sp,sn): the buffer from its drive sources, through their 10 kohm."""
+    for name in ("v(sp)", "v(sn)", "v(outp)", "v(outn)"):
+        if name not in vars_:
+            raise MeasureError(f"buffer_gain: no vector {name}")
+    return diff(vars_["v(outp)"], vars_["v(outn)"]) / diff(vars_["v(sp)"], vars_["v(sn)"])
+
+
 def bandwidth_3db(f, h, fref):
     """Lowest frequency above fref where |h| is 3.0103 dB below |h(fref)| (log f interpolated)."""
     f, h = _pair(f, h, "bandwidth_3db: h")

@@ -306,11 +306,19 @@ def bias_out():
     fig("err_pct", err)
 
 
+def buffer_ac():
+    plot = raw_plots("buffer_ac", 1, "one .ac")[0]
+    f = np.real(plot.vars["frequency"])
+    h = m.buffer_gain(plot.vars)
+    print(f"gain at 1 MHz {m.gain_db(m.value_at(f, h, FREF)):.3f} dB")
+    fig("bw_mhz", m.bandwidth_3db(f, h, FREF) / 1e6)
+
+
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
     "headroom": headroom, "stage_steps": stage_steps, "thd": thd, "response": response,
-    "bias_out": bias_out,
+    "bias_out": bias_out, "buffer_ac": buffer_ac,
 }
 
 
