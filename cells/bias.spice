@@ -47,15 +47,19 @@ xrd12 d11      d12      vss rppd w=0.5u l=20u b=0
 xrd13 d12      d13      vss rppd w=0.5u l=20u b=0
 xrd14 d13      d14      vss rppd w=0.5u l=20u b=0
 xrd15 d14      vss      vss rppd w=0.5u l=20u b=0
-xcd_vcm1 vcm1 vss cap_cmim w=50u l=50u      $ 3.75 pf: 1.2 mhz pole on vcm1's noise with its 35 kohm source
-xcd_vcm2 vcm2 vss cap_cmim w=50u l=50u      $ 3.75 pf: 1.1 mhz pole with its 38 kohm source
-xcd_vref vref vss cap_cmim w=50u l=50u      $ 3.75 pf: 1.1 mhz pole with its 39 kohm source
+xcd_vcm1_1 vcm1 vss cap_cmim w=25u l=25u     $ 3.75 pf in four 25 um units: 1.2 mhz pole on vcm1's noise with its 35 kohm source
+xcd_vcm1_2 vcm1 vss cap_cmim w=25u l=25u
+xcd_vcm1_3 vcm1 vss cap_cmim w=25u l=25u
+xcd_vcm1_4 vcm1 vss cap_cmim w=25u l=25u
+xcd_vcm2_1 vcm2 vss cap_cmim w=25u l=25u     $ 3.75 pf in four units: 1.1 mhz pole with its 38 kohm source
+xcd_vcm2_2 vcm2 vss cap_cmim w=25u l=25u
+xcd_vcm2_3 vcm2 vss cap_cmim w=25u l=25u
+xcd_vcm2_4 vcm2 vss cap_cmim w=25u l=25u
+xcd_vref_1 vref vss cap_cmim w=25u l=25u     $ 3.75 pf in four units: 1.1 mhz pole with its 39 kohm source
+xcd_vref_2 vref vss cap_cmim w=25u l=25u
+xcd_vref_3 vref vss cap_cmim w=25u l=25u
+xcd_vref_4 vref vss cap_cmim w=25u l=25u
 xcd_vcmo vcmo_tap vss cap_cmim w=26u l=26u  $ 1.0 pf: the driver's reference, filtered
 xr_vcmo  vcmo_tap vcmo vss rppd w=1u l=4u b=0  $ 1.1 kohm: isolates the tap from the driver's input capacitance
-
-* estimated wire loads
-xcw_vcm1 vcm1 vss cparasitic c=30f         $ ~150 um of metal2 to each stage
-xcw_vcm2 vcm2 vss cparasitic c=30f
-xcw_vref vref vss cparasitic c=30f         $ ~150 um of metal2
 
 .ends bias
