@@ -49,8 +49,8 @@ for {set k 0} {$k <= $nf} {incr k} {
     rect via1 [expr {$x - 0.13}] [expr {[lindex $b 0] + 0.05}] [expr {$x + 0.13}] [expr {[lindex $b 1] - 0.05}]
   }
 }
-rect metal2 [expr {$sx0 - 0.3}] {*}[lindex $bpa 0] [expr {$sxn + 6.0}] [lindex $bpa 1]
-rect metal2 [expr {$sx0 - 6.0}] [lindex $bpb 0] [expr {$sxn + 0.3}] [lindex $bpb 1]
+rect metal2 [expr {$sx0 - 0.3}] [lindex $bpa 0] [expr {$sxn + 0.3}] [lindex $bpa 1]
+rect metal2 [expr {$sx0 - 0.3}] [lindex $bpb 0] [expr {$sxn + 0.3}] [lindex $bpb 1]
 
 # vss rail under the sinks on a substrate tap row
 rect metal1 2.0 $yrail1 [expr {$sxn + 10.0}] $yrail2
@@ -70,9 +70,9 @@ for {set i 0} {$i < 8} {incr i} {
 lassign [pin_xy [lindex $fol 0] D0] fsx fyc
 set fg [lindex [pin_xy [lindex $fol 0] G] 1]
 # outp at the top, vdd in the middle, outn at the bottom of the fingers, all Metal2
-set fpa [list [expr {$fyc + 2.0}] [expr {$fyc + 4.6}]]
-set fvd [list [expr {$fyc - 1.3}] [expr {$fyc + 1.3}]]
-set fpb [list [expr {$fyc - 4.6}] [expr {$fyc - 2.0}]]
+set fpa [list [expr {$fyc + 1.6}] [expr {$fyc + 4.8}]]
+set fvd [list [expr {$fyc - 1.2}] [expr {$fyc + 1.2}]]
+set fpb [list [expr {$fyc - 4.8}] [expr {$fyc - 1.6}]]
 for {set i 0} {$i < 8} {incr i} {
   set x0 [lindex [pin_xy [lindex $fol $i] D0] 0]
   set n [lindex $order $i]
@@ -95,9 +95,11 @@ for {set i 0} {$i < 8} {incr i} {
 }
 set fx1 [expr {$fsx - 0.5}]
 set fx2 [expr {[lindex [pin_xy [lindex $fol 7] D0] 0] + 2.16}]
-set xop [expr {$sxn + 2.0}]
-set xon [expr {$sx0 - 6.0}]
-rect metal2 $fx1 {*}[lindex $fpa 0] [expr {$xop + 4.0}] [lindex $fpa 1]
+# each output rises just past its end of the follower row, so that the farthest follower source
+# is 25 um of bus from its port
+set xop [expr {$fx2 + 1.5}]
+set xon [expr {$fx1 - 4.5}]
+rect metal2 $fx1 [lindex $fpa 0] [expr {$xop + 3.0}] [lindex $fpa 1]
 rect metal2 $xon [lindex $fpb 0] $fx2 [lindex $fpb 1]
 rect metal2 [expr {$xon - 4.0}] [lindex $fvd 0] $fx2 [lindex $fvd 1]
 rect metal2 [expr {$xon - 4.0}] [expr {$fg + 1.5}] $fx2 [expr {$fg + 2.4}]
@@ -115,7 +117,8 @@ rect metal1 [expr {$sxn + 8.6}] $yrail1 [expr {$sxn + 10.0}] [expr {$ytt + 1.4}]
 rect metal1 [expr {$fx1 - 0.5}] $ytm [expr {$fx1 + 0.1}] [expr {$ytt + 1.4}]
 rect metal1 [expr {$fx2 - 0.1}] $ytm [expr {$fx2 + 0.5}] [expr {$ytt + 1.4}]
 
-# outputs: outp rises at the right, outn at the left, each Metal3 3 um wide from its sinks to its followers
+# outputs: outp rises at the right end of the followers, outn at the left, each Metal3 3 um wide
+# from its sinks' bus to its followers' bus
 jog 2 3 [expr {$xop + 0.3}] [expr {[lindex $bpa 0] + 0.3}] [expr {$xop + 2.7}] [expr {[lindex $bpa 1] - 0.3}]
 jog 2 3 [expr {$xop + 0.3}] [expr {[lindex $fpa 0] + 0.3}] [expr {$xop + 2.7}] [expr {[lindex $fpa 1] - 0.3}]
 rect metal3 $xop [lindex $bpa 0] [expr {$xop + 3.0}] [lindex $fpa 1]
@@ -129,7 +132,7 @@ rect metal1 [expr {$gx1 - 2.0}] [expr {$sg - 0.08}] [expr {$gx1 + 0.5}] [expr {$
 via 1 2 [expr {$gx1 - 2.0}] [expr {$sg - 0.08}] [expr {$gx1 - 1.0}] [expr {$sg + 0.42}]
 
 # ports
-pin ibias metal2 [expr {$xon + 3.6}] [expr {$sg - 0.08}] [expr {$gx1 - 1.0}] [expr {$sg + 0.42}]
+pin ibias metal2 [expr {$gx1 - 2.0}] [expr {$sg - 0.08}] [expr {$gx1 - 1.0}] [expr {$sg + 0.42}]
 pin vss metal1 2.0 $yrail1 [expr {$sxn + 10.0}] $yrail2
 pin vdd metal2 [expr {$xon - 4.0}] [lindex $fvd 0] [expr {$xon - 1.0}] [lindex $fvd 1]
 pin inp metal2 [expr {$xon - 4.0}] [expr {$fg + 1.5}] [expr {$xon - 1.0}] [expr {$fg + 2.4}]
