@@ -138,7 +138,7 @@ pin vdd metal2 [expr {$xon - 4.0}] [lindex $fvd 0] [expr {$xon - 1.0}] [lindex $
 pin inp metal2 [expr {$xon - 4.0}] [expr {$fg + 1.5}] [expr {$xon - 1.0}] [expr {$fg + 2.4}]
 pin inn metal2 [expr {$xon - 4.0}] [expr {$fg + 3.5}] [expr {$xon - 1.0}] [expr {$fg + 4.4}]
 pin outp metal3 $xop [expr {[lindex $fpa 1] - 3.0}] [expr {$xop + 3.0}] [lindex $fpa 1]
-pin outn metal3 $xon [lindex $bpb 0] [expr {$xon + 3.0}] [expr {[lindex $bpb 0] + 3.0}]
+pin outn metal3 $xon [expr {[lindex $fpb 1] - 3.0}] [expr {$xon + 3.0}] [lindex $fpb 1]
 
 select top cell
 gds write ../build/layout/out_buffer.raw.gds
