@@ -20,25 +20,26 @@ set tracks {vss vcm1 vcm2 vref vcmo_tap vcmo vdd pgate pcas nmid_cp nmid ngate i
 set i 0
 foreach net $tracks {
   set ty($net) [expr {2.0 + 2.0 * $i}]
-  rect metal3 0 [expr {$ty($net) - 0.5}] $XMAX [expr {$ty($net) + 0.5}]
+  rect metal3 0 [expr {$ty($net) - 0.7}] $XMAX [expr {$ty($net) + 0.7}]
   incr i
 }
 set ::risers {}
 
-# a riser from (x, y) to the net's track; risers of different nets must not meet
-proc riser {net x y} {
+# a riser w wide from (x, y) to the net's track; risers of different nets must not meet
+proc riser {net x y {w 0.5}} {
   global ty
   set t $ty($net)
-  if {$y > $t} { set y1 [expr {$t - 0.35}]; set y2 $y } else { set y1 $y; set y2 [expr {$t + 0.35}] }
+  set h [expr {$w / 2.0}]
+  if {$y > $t} { set y1 [expr {$t - 0.5}]; set y2 $y } else { set y1 $y; set y2 [expr {$t + 0.5}] }
   foreach r $::risers {
-    lassign $r n2 x2 a2 b2
-    if {$n2 ne $net && abs($x2 - $x) < 0.75 && $a2 < $y2 + 0.3 && $b2 > $y1 - 0.3} {
+    lassign $r n2 x2 a2 b2 w2
+    if {$n2 ne $net && abs($x2 - $x) < ($w + $w2) / 2.0 + 0.25 && $a2 < $y2 + 0.3 && $b2 > $y1 - 0.3} {
       error "riser $net at x=$x meets riser $n2 at x=$x2"
     }
   }
-  lappend ::risers [list $net $x $y1 $y2]
-  rect metal2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-  rect via2 [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
+  lappend ::risers [list $net $x $y1 $y2 $w]
+  rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+  rect via2 [expr {$x - $h + 0.05}] [expr {$t - 0.35}] [expr {$x + $h - 0.05}] [expr {$t + 0.35}]
 }
 
 # Via1 onto a 0.26 um source/drain strip at (x, y)
@@ -213,16 +214,16 @@ foreach i {0 16} {
   rect metal2 [expr {$hx($i) - 0.3}] $hb [expr {$hx($i) + 0.3}] $ht
   riser vss $hx($i) [expr {$hb - 0.2}]
 }
-headvia $hx(1) $hb -1
-riser vdd $hx(1) [expr {$hb - 0.2}]
-# taps: the riser of node n sits midway between units n and n + 1
-foreach {n net dir} {4 vcmo_tap -1 5 vcm1 1 6 vcm2 -1 8 vref -1} {
-  set x [expr {$hx($n) + $dp / 2.0}]
+# the chain's ends and taps: three Via1 cuts on a joint (or on a bar from the vdd head), then a
+# 0.8 um riser midway between units n and n + 1 (node 15 is vss)
+rect metal1 [expr {$hx(1) - 0.23}] [expr {$hb - 0.4}] [expr {$hx(1) + 2.23}] [expr {$hb + 0.08}]
+foreach {n net dir} {0 vdd -1 4 vcmo_tap -1 5 vcm1 1 6 vcm2 -1 8 vref -1 15 vss 1} {
+  set x [expr {$n == 0 ? $hx(1) + $dp / 2.0 : $hx($n) + $dp / 2.0}]
   set y [expr {$dir > 0 ? $ht : $hb}]
   if {$dir > 0} { set a [expr {$y - 0.08}]; set b [expr {$y + 0.45}] } else { set a [expr {$y - 0.45}]; set b [expr {$y + 0.08}] }
-  rect metal1 [expr {$x - 0.3}] $a [expr {$x + 0.3}] $b
-  rect via1 [expr {$x - 0.18}] [expr {$a + 0.08}] [expr {$x + 0.18}] [expr {$b - 0.08}]
-  riser $net $x [expr {($a + $b) / 2.0}]
+  rect metal1 [expr {$x - 0.7}] $a [expr {$x + 0.7}] $b
+  rect via1 [expr {$x - 0.6}] [expr {$a + 0.08}] [expr {$x + 0.6}] [expr {$b - 0.08}]
+  riser $net $x [expr {($a + $b) / 2.0}] 0.8
 }
 
 # vcmo isolation resistor beside the divider
@@ -274,12 +275,14 @@ foreach {xa xb} {29.2 34.0 60.2 65.0 91.2 96.0} {
 via 2 5 29.6 [expr {$ytc - 19.5}] 33.6 [expr {$ytc - 16.5}]
 riser vss 31.6 [expr {$ytc - 18.0}]
 
-# ports: every current output at the top of the mirror, the rest at the channel's left end
+# ports: every current output at the top of the mirror, ibias at the channel's left end
 foreach o {gs1 gs2 gs3 dcoc buf} {
   pin ib_$o metal2 [expr {$ib_x($o) - 0.25}] $ctop [expr {$ib_x($o) + 0.25}] [expr {$ctop + 2.0}]
 }
-foreach net {vss vcm1 vcm2 vref vcmo vdd ibias} {
-  pin $net metal3 0 [expr {$ty($net) - 0.5}] 2.0 [expr {$ty($net) + 0.5}]
+# (the supplies and the divider's outputs at the right end, next to the divider)
+pin ibias metal3 0 [expr {$ty(ibias) - 0.7}] 2.0 [expr {$ty(ibias) + 0.7}]
+foreach net {vss vcm1 vcm2 vref vcmo vdd} {
+  pin $net metal3 [expr {$XMAX - 2.0}] [expr {$ty($net) - 0.7}] $XMAX [expr {$ty($net) + 0.7}]
 }
 
 select top cell

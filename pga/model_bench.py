@@ -15,7 +15,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -113,9 +113,15 @@ class Circuit:
         raise BenchError(f"the top level has no instance {inst}")
 
     def mos(self, cell: str, where: str, d=None, g=None, s=None) -> netlist.Device:
-        found = [x for x in self.devices if x.cell == cell and x.path.startswith(where + ".")
-                 and (d is None or x.nodes[0] == d) and (g is None or x.nodes[1] == g)
-                 and (s is None or x.nodes[2] == s) and len(set(x.nodes[:3])) > 1]
+        """The one device with these nets; drain and source may be swapped (an extraction names them
+        either way), in which case it is returned with its drain and source as asked."""
+        def match(x, d_, s_):
+            return (x.cell == cell and x.path.startswith(where + ".") and len(set(x.nodes[:3])) > 1
+                    and (d_ is None or x.nodes[0] == d_) and (g is None or x.nodes[1] == g)
+                    and (s_ is None or x.nodes[2] == s_))
+        found = [x for x in self.devices if match(x, d, s)]
+        if not found and (d, s) != (None, None):
+            found = [swap_ds(x) for x in self.devices if match(x, s, d)]
         if len(found) != 1:
             raise BenchError(f"{where}: {len(found)} {cell} with d={d} g={g} s={s}, expected one")
         return found[0]
@@ -144,6 +150,16 @@ class Circuit:
             if not self.joint(net):
                 return pieces, net
             nxt = None
+
+
+def swap_ds(x: netlist.Device) -> netlist.Device:
+    """The same MOS with its drain and source (nets and junctions) exchanged."""
+    params = dict(x.params)
+    for p, q in (("ad", "as"), ("pd", "ps")):
+        if p in params or q in params:
+            params[p], params[q] = x.params.get(q, "0"), x.params.get(p, "0")
+    nodes = [x.nodes[2], x.nodes[1], x.nodes[0], *x.nodes[3:]]
+    return replace(x, nodes=nodes, params=params)
 
 
 def tap_net(net: str) -> tuple[int, str] | None:
