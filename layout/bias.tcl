@@ -74,8 +74,8 @@ proc plate {x1 x2 y dir} {
 set ytop 34.0
 
 # substrate taps under the nmos reference and the divider
-rect metal1 2.0 30.0 40.0 31.2
-ptap 2.3 30.3 39.7 30.9
+rect metal1 2.0 30.0 28.0 31.2
+ptap 2.3 30.3 27.7 30.9
 rect metal1 86.0 30.0 [expr {$XMAX - 2.0}] 31.2
 ptap 86.3 30.3 [expr {$XMAX - 2.3}] 30.9
 via 1 2 2.5 30.1 3.5 31.1
@@ -105,16 +105,17 @@ foreach d $nref {
   riser $gn [expr {$xd - 1.0}] [expr {$yg - 0.2}]
 }
 
-# the two 26 kohm references, straight, heads at the bottom and the top
-foreach {name x nb nt} {xrn_ref 30.0 ibias ngate xrp_ref 35.0 pgate pcas} {
-  set r [place sg13g2::rppd $name $x $ytop w 0.5 l 50 bar 0 guard 0 vias 0]
+# the two 26 kohm references, straight, beside the decoupling capacitors under the channel: the top
+# head rises to its track, the bottom head along the resistor
+foreach {name x nb nt} {xrn_ref 125.0 ibias ngate xrp_ref 130.0 pgate pcas} {
+  set r [place sg13g2::rppd $name $x -55.0 w 0.5 l 50 bar 0 guard 0 vias 0]
   lassign [pin_xy $r R2] rx hb
   set ht [lindex [pin_xy $r R1] 1]
-  headvia $rx $hb -1
-  riser $nb $rx [expr {$hb - 0.2}]
-  rect metal1 [expr {$rx - 0.3}] [expr {$ht - 0.08}] [expr {$rx + 2.0}] [expr {$ht + 0.45}]
-  headvia [expr {$rx + 1.7}] $ht 1
-  riser $nt [expr {$rx + 1.7}] [expr {$ht + 0.2}]
+  headvia $rx $ht 1
+  riser $nt $rx [expr {$ht + 0.2}]
+  rect metal1 [expr {$rx - 0.3}] [expr {$hb - 0.45}] [expr {$rx + 2.0}] [expr {$hb + 0.08}]
+  headvia [expr {$rx + 1.7}] $hb -1
+  riser $nb [expr {$rx + 1.7}] [expr {$hb - 0.2}]
 }
 
 # pmos mirror: one twelve-finger device (5 um x 2 um fingers), every even strip on vdd, the odd
