@@ -30,15 +30,18 @@ proc sink_net {j} {
   expr {$j % 2 == 0 ? "A" : "B"}
 }
 
-# drain buses over the fingers: outp above outn, both Metal2
-set bpa [list [expr {$syc + 0.25}] [expr {$syc + 1.75}]]
-set bpb [list [expr {$syc - 1.75}] [expr {$syc - 0.25}]]
+# drain buses over the fingers: outp above outn, both Metal2, with a vss shield between them
+# on the source strips
+set bpa [list [expr {$syc + 0.5}] [expr {$syc + 1.75}]]
+set bpb [list [expr {$syc - 1.75}] [expr {$syc - 0.5}]]
+set bsh [list [expr {$syc - 0.2}] [expr {$syc + 0.2}]]
 set yrail1 [expr {$ys0 - 3.0}]
 set yrail2 [expr {$ys0 - 1.6}]
 for {set k 0} {$k <= $nf} {incr k} {
   set x [expr {$sx0 + $k * $lp}]
   if {$k % 2 == 0} {
     rect metal1 [expr {$x - 0.13}] $yrail1 [expr {$x + 0.13}] [expr {$syc - 1.0}]
+    rect via1 [expr {$x - 0.13}] [lindex $bsh 0] [expr {$x + 0.13}] [lindex $bsh 1]
     continue
   }
   set n [sink_net [expr {($k - 1) / 2}]]
@@ -51,6 +54,7 @@ for {set k 0} {$k <= $nf} {incr k} {
 }
 rect metal2 [expr {$sx0 - 0.3}] [lindex $bpa 0] [expr {$sxn + 0.3}] [lindex $bpa 1]
 rect metal2 [expr {$sx0 - 0.3}] [lindex $bpb 0] [expr {$sxn + 0.3}] [lindex $bpb 1]
+rect metal2 [expr {$sx0 - 0.13}] [lindex $bsh 0] [expr {$sxn + 0.13}] [lindex $bsh 1]
 
 # vss rail under the sinks on a substrate tap row
 rect metal1 2.0 $yrail1 [expr {$sxn + 10.0}] $yrail2
