@@ -88,15 +88,18 @@ post step `python3 -m pga.post bias_out`).
 
 | corner | schematic, % | extracted, % |
 |---|---|---|
-| tt | 0.17 | 0.171 |
-| slow | SCH_SLOW | 0.114 |
-| fast | 0.25 | 0.246 |
-| cold | 0.04 | 0.045 |
+| tt | 0.171 | 0.171 |
+| slow | 0.114 | 0.114 |
+| fast | 0.246 | 0.246 |
+| cold | 0.045 | 0.045 |
 
-The schematic column is from the sign-off run of the previous revision (doc/datasheet.md),
-the extracted column from `signoff run signoff/bias.toml -j 2`, which ends SIGNOFF PASS (no DRC error, the LVS match, the row at the four
-corners and the fault below).
-The limit is 5 %.
+The schematic column is from `signoff sim signoff/bias.toml bias_out --corner
+tt,slow,fast,cold --schematic` (the schematic with its capacitors as units and without its
+wire estimates), the extracted column from `signoff run signoff/bias.toml -j 2`, which
+ends SIGNOFF PASS (no DRC error, the LVS match, the row at the four corners and the fault
+below). The limit is 5 %. The row is a DC figure, so the drawn capacitances leave it
+unchanged. The chain's figures with this block and the buffer extracted are in
+[out_buffer.md](out_buffer.md).
 
 The planted fault `mirror_vdd_strips` (tests/faults/mirror_vdd_strips.patch: the loop that
 straps the mirror's source strips to the vdd rail steps by one strip, so every drain strip

@@ -89,3 +89,26 @@ doc/blocks.md.
 The planted fault `follower_order` (tests/faults/follower_order.patch: one letter of the
 follower order mistyped, so that the p follower is drawn 100 um wide and the n follower
 60 um) is caught by lvs.
+
+## In the chain
+
+With the buffer and the bias block both extracted in `signoff/pga.toml` (stages 1 and 2
+extracted as before, stage 3 and the offset loop still schematics), the chip benches at tt
+and the bandwidth at slow read as follows, against the same benches with the buffer and
+the bias block as schematics (the README's figures of the previous revision's sign-off run):
+
+| bench, corner | both schematic | both extracted |
+|---|---|---|
+| bw, code 30 / code 45, tt | 23.4 / 18.1 MHz | 23.18 / 18.03 MHz |
+| bw, code 30 / code 45, slow | 21.6 / 17.1 MHz | 21.38 / 17.00 MHz |
+| idd, tt | 5.326 mA | 5.326 mA |
+| hp, codes 15 / 30 / 45, tt | 150 / 126 / 127 kHz | 150.1 / 126.2 / 127.1 kHz |
+| cmfb_loop, tt (stages 1, 2, 3) | 78.8 deg | 78.8, 80.7, 85.1 deg |
+| model, tt: gain error, THD | 0.223 dB, -58.4 dBc | 0.223 dB, -58.43 dBc |
+
+The extracted figures are from `signoff sim signoff/pga.toml bw --corner tt,slow`,
+`signoff sim signoff/pga.toml idd hp --corner tt`, `signoff sim signoff/pga.toml cmfb_loop
+--corner tt` and `signoff sim signoff/pga.toml model --corner tt` on this revision. The
+drawn buffer costs about 1 % of the chain's bandwidth at slow, within the 10 % that the
+layout budget allows. The model bench finds the followers whichever way the extraction
+names their drain and source.
