@@ -24,6 +24,8 @@ from pga import measure as m
 from pga import plots
 
 CORNERS = plots.CORNERS
+# the drawn blocks, each signed off alone by signoff/BLOCK.toml
+DRAWN = ("gain_stage", "gain_stage3", "dcoc", "out_buffer", "bias")
 CODES = list(plots.CODES)
 PLACEHOLDER = re.compile(r"^\{\{(table|figure) ([a-z0-9_]+)\}\}$")
 MODEL_KEYS = ("corner", "codes", "gain_model_db", "gain_tran_db", "gain_err_db", "thd_dbc",
@@ -45,16 +47,24 @@ class Value:
 
 
 @dataclass
+class Block:
+    """A drawn block: its name, its sign-off run and its locked limits file."""
+
+    name: str
+    run: Path
+    limits: Path
+
+
+@dataclass
 class Sources:
     """Where the datasheet's inputs are."""
 
     chip: Path
-    stage: Path
+    blocks: list
     noise: Path
     model_out: Path
     doc: Path
     chip_limits: Path
-    stage_limits: Path
     chip_config: Path = Path("signoff/pga.toml")
     drawn: Path | None = None  # where curves are drawn before they move to doc
     response: Path = Path("build/response")
@@ -360,15 +370,54 @@ def changed_words(*runs):
 
 def table_electrical(src):
     rows = electrical_rows(src.chip, src.chip_limits)
-    rows += electrical_rows(src.stage, src.stage_limits)
+    for block in src.blocks:
+        rows += electrical_rows(block.run, block.limits)
     header = ["parameter", "conditions", "min", "typ", "max", "unit", "limit", "source",
               "bench"]
-    chip, stage = read_report(src.chip), read_report(src.stage)
+    runs = [(src.chip, read_report(src.chip))] + [(b.run, read_report(b.run)) for b in src.blocks]
+    blocks = ", ".join(f"{b.name} from {run_words(run, rep)}"
+                       for b, (run, rep) in zip(src.blocks, runs[1:]))
     caption = (f"Min and max over the corners, each with its corner, and typ at tt. From the run "
-               f"{run_words(src.chip, chip)}, and for the one gain stage from the run "
-               f"{run_words(src.stage, stage)}."
-               f"{changed_words((src.chip, chip), (src.stage, stage))}")
+               f"{run_words(*runs[0])}, and for the drawn blocks alone: {blocks}."
+               f"{changed_words(*runs)}")
     return markdown_table(header, rows) + "\n\n" + caption
+
+
+def check_text(report, check, run):
+    """A check's status and its items' texts, or why it is missing."""
+    entry = report["checks"].get(check)
+    if entry is None:
+        raise DatasheetError(f"{run}/report.json has no {check} check")
+    texts = "; ".join(i["text"] for i in entry.get("items", []) if i.get("text"))
+    return f"{entry['status']}: {texts}" if texts else entry["status"]
+
+
+def table_drawn(src):
+    """Per drawn block: its configuration, its area, DRC, LVS, its row over the corners, its fault."""
+    header = ["block", "configuration", "area (um2)", "DRC", "LVS", "row", "over the corners",
+              "planted fault", "verdict"]
+    rows = []
+    for block in src.blocks:
+        report = read_report(block.run)
+        _, limit_rows = read_limits(block.limits)
+        area = report["figures"].get(f"{block.name}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{block.run}/report.json has no {block.name}.area_um2")
+        spec = report["checks"].get("spec")
+        if spec is None:
+            raise DatasheetError(f"{block.run}/report.json has no spec check")
+        row_texts = [i["text"] for i in spec.get("items", [])
+                     if i.get("name") in {r["name"] for r in limit_rows}]
+        if not row_texts:
+            raise DatasheetError(f"{block.run}: no item for {', '.join(r['name'] for r in limit_rows)}")
+        rows.append([f"`{block.name}`", f"signoff/{block.name}.toml", f"{area:,.0f}",
+                     check_text(report, "drc", block.run), check_text(report, "lvs", block.run),
+                     ", ".join(f"`{r['name']}`" for r in limit_rows), "; ".join(row_texts),
+                     check_text(report, "faults", block.run), report["verdict"]])
+    return (markdown_table(header, rows) + "\n\nFrom each block's sign-off run ("
+            + ", ".join(str(b.run) for b in src.blocks) + "): the kit's DRC deck, Magic's extraction "
+            "matched by netgen, and the block's locked row simulated on its extracted netlist "
+            "(capacitance only) at the four corners.")
 
 
 def table_project(src):
@@ -410,9 +459,9 @@ def table_codes(src):
 
 def table_corners(src):
     corners, _ = read_limits(src.chip_limits)
-    stage, _ = read_limits(src.stage_limits)
-    if stage != corners:
-        raise DatasheetError(f"{src.stage_limits}: its corners are not the chip's")
+    for block in src.blocks:
+        if read_limits(block.limits)[0] != corners:
+            raise DatasheetError(f"{block.limits}: its corners are not the chip's")
     header = ["corner", "MOS", "supply (V)", "temperature (C)", "resistors", "capacitors",
               "HBT"]
     rows = [[f"`{c['name']}`", c["process"], f"{c['vdd']:g}", f"{c['temp']:g}",
@@ -558,6 +607,7 @@ TABLES = {
     "corners": table_corners,
     "codes": table_codes,
     "project": table_project,
+    "drawn": table_drawn,
     "model": table_model,
     "model_noise": table_model_noise,
     "model_gain": table_model_gain,
@@ -592,8 +642,12 @@ FIGURES = {
                     "the dashed lines lie 1 dB below each corner's small-signal gain."),
     "startup_tt": ("chip", plots.startup, ("chain",),
                    "Outputs from a 1 us supply ramp at code 30 with a 10 mV 1 MHz input, tt."),
-    "gain_stage_layout": (None, "`make layout` and layout/render.py", (),
-                          "The drawn gain stage, 398 x 251 um (doc/gain_stage_layout.md)."),
+    # the renders of the drawn blocks, in doc/layout/ (layout/render.py on each block's GDS)
+    **{f"layout_{b}": (None, "layout/render.py from `make layout`", (),
+                       f"The drawn {what} (doc/layout/{b}.md).")
+       for b, what in (("gain_stage", "gain stage (stages 1 and 2)"),
+                       ("gain_stage3", "third gain stage"), ("dcoc", "offset loop"),
+                       ("out_buffer", "output buffer"), ("bias", "bias block"))},
     "histograms": (None, "`make histograms`", (),
                    "Gain at each code over mismatch samples, from the model."),
     "snr": (None, "`make snr`", (), "SNR against gain, from the model."),
@@ -604,10 +658,12 @@ def figure(name, src):
     """Draw one curve into the doc folder (or check that another target made it) and cite it."""
     which, draw, benches, caption = FIGURES[name]
     if which is None:
-        png = src.doc / f"{name}.png"
+        rel = f"layout/{name.removeprefix('layout_')}.png" if name.startswith("layout_") \
+            else f"{name}.png"
+        png = src.doc / rel
         if not png.is_file():
             raise DatasheetError(f"{png}: missing (made by {draw})")
-        return f"![{caption}]({png.name})\n\n*{caption} Made by {draw}.*"
+        return f"![{caption}]({rel})\n\n*{caption} Made by {draw}.*"
     out = src.drawn or src.doc
     png = out / f"{name}.png"
     run = {"chip": src.chip, "noise": src.noise, "response": src.response}[which]
@@ -648,31 +704,38 @@ def fill(template, src):
 
 
 def generated_line(template, src):
+    runs = ", ".join(str(r) for r in [src.chip] + [b.run for b in src.blocks])
     return (f"<!-- Generated by make datasheet (pga/datasheet.py) from {template} and the runs "
-            f"{src.chip} and {src.stage}; do not edit by hand. -->")
+            f"{runs}; do not edit by hand. -->")
 
 
 def main(argv):
     ap = argparse.ArgumentParser(prog="python3 -m pga.datasheet", description=__doc__)
     ap.add_argument("run", nargs="?", default="build/signoff/pga", type=Path)
     ap.add_argument("doc", nargs="?", default="doc", type=Path)
-    ap.add_argument("--stage", type=Path, help="the gain stage's run (default: RUN/../gain_stage)")
+    ap.add_argument("--blocks", type=Path,
+                    help="the folder of the drawn blocks' runs, RUN/../BLOCK (default: RUN/..)")
     ap.add_argument("--noise", type=Path, help="the run holding the noise spectra (default: RUN)")
     ap.add_argument("--response", type=Path, default=Path("build/response"),
                     help="the run of the response bench at the four corners (make response-corners)")
     ap.add_argument("--model-out", type=Path, default=Path("build/model"),
                     help="where make histograms and make snr leave their tables")
     ap.add_argument("--limits", type=Path, default=Path("signoff/pga.limits.toml"))
-    ap.add_argument("--stage-limits", type=Path, default=Path("signoff/gain_stage.limits.toml"))
+    ap.add_argument("--block", action="append", dest="block_names",
+                    help="a drawn block (repeat; default: every drawn block)")
+    ap.add_argument("--block-limits", type=Path, default=Path("signoff"),
+                    help="the folder of the blocks' locked files BLOCK.limits.toml")
     ap.add_argument("--config", type=Path, default=Path("signoff/pga.toml"),
                     help="the chip's configuration, whose own rows make the project table")
     ap.add_argument("--template", type=Path, help="default: DOC/datasheet.in.md")
     ap.add_argument("--output", type=Path, help="default: DOC/datasheet.md")
     args = ap.parse_args(argv[1:])
-    src = Sources(chip=args.run, stage=args.stage or args.run.parent / "gain_stage",
+    runs = args.blocks or args.run.parent
+    blocks = [Block(name, runs / name, args.block_limits / f"{name}.limits.toml")
+              for name in (args.block_names or DRAWN)]
+    src = Sources(chip=args.run, blocks=blocks,
                   noise=args.noise or args.run, model_out=args.model_out, doc=args.doc,
-                  chip_limits=args.limits, stage_limits=args.stage_limits, chip_config=args.config,
-                  response=args.response)
+                  chip_limits=args.limits, chip_config=args.config, response=args.response)
     template = args.template or args.doc / "datasheet.in.md"
     output = args.output or args.doc / "datasheet.md"
     try:
@@ -680,7 +743,7 @@ def main(argv):
             text = template.read_text()
         except OSError as exc:
             raise DatasheetError(f"{template}: cannot read ({exc.strerror})") from None
-        for run in (src.chip, src.stage):
+        for run in [src.chip] + [b.run for b in src.blocks]:
             read_report(run)
         if not src.doc.is_dir():
             raise DatasheetError(f"{src.doc}: no such folder")

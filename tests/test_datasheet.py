@@ -36,10 +36,10 @@ def lay_runs(tmp_path):
         (folder / "cells.spice").write_text(STAGE_CELLS.format(bench="stage_steps"))
     doc = tmp_path / "doc"
     doc.mkdir()
-    return ds.Sources(chip=root / "pga", stage=root / "gain_stage", noise=root / "pga",
+    blocks = [ds.Block("gain_stage", root / "gain_stage", CASE / "gain_stage.limits.toml")]
+    return ds.Sources(chip=root / "pga", blocks=blocks, noise=root / "pga",
                       model_out=tmp_path / "build" / "model", doc=doc,
                       chip_limits=CASE / "pga.limits.toml",
-                      stage_limits=CASE / "gain_stage.limits.toml",
                       response=tmp_path / "build" / "response")
 
 
@@ -48,8 +48,8 @@ def rows_by_parameter(src):
 
 
 def args(src, template, output):
-    return ["datasheet", str(src.chip), str(src.doc), "--stage", str(src.stage),
-            "--limits", str(src.chip_limits), "--stage-limits", str(src.stage_limits),
+    return ["datasheet", str(src.chip), str(src.doc), "--blocks", str(src.chip.parent),
+            "--block", "gain_stage", "--limits", str(src.chip_limits), "--block-limits", str(CASE),
             "--model-out", str(src.model_out), "--template", str(template),
             "--output", str(output)]
 
@@ -142,7 +142,7 @@ def test_row_not_measured_gives_the_reason(tmp_path):
 
 def test_stage_row_is_extracted(tmp_path):
     src = lay_runs(tmp_path)
-    row = ds.electrical_rows(src.stage, src.stage_limits)[0]
+    row = ds.electrical_rows(src.blocks[0].run, src.blocks[0].limits)[0]
     assert row[2:5] == ["0.002 (tt)", "0.002", "0.044 (slow)"]
     assert row[7] == "extracted"
 
@@ -201,7 +201,7 @@ def test_missing_report_fails(tmp_path):
 def test_source_label_from_the_cells_file(tmp_path):
     src = lay_runs(tmp_path)
     assert ds.source_label(src.chip, "steps") == CHIP_LABEL
-    assert ds.source_label(src.stage, "stage_steps") == "extracted"
+    assert ds.source_label(src.blocks[0].run, "stage_steps") == "extracted"
     (src.chip / "spec" / "ota_loop" / "tt").mkdir(parents=True)
     (src.chip / "spec" / "ota_loop" / "tt" / "cells.spice").write_text(
         "* The cells of bench ota_loop")
@@ -245,10 +245,45 @@ def test_whole_datasheet_from_the_case_runs(tmp_path):
 
 def test_external_figure_missing_fails(tmp_path):
     src = lay_runs(tmp_path)
-    with pytest.raises(ds.DatasheetError, match="gain_stage_layout.png: missing"):
-        ds.fill("{{figure gain_stage_layout}}\n", src)
-    (src.doc / "gain_stage_layout.png").write_bytes(b"\x89PNG")
-    assert "(gain_stage_layout.png)" in ds.fill("{{figure gain_stage_layout}}\n", src)
+    with pytest.raises(ds.DatasheetError, match="layout/gain_stage.png: missing"):
+        ds.fill("{{figure layout_gain_stage}}\n", src)
+    (src.doc / "layout").mkdir()
+    (src.doc / "layout" / "gain_stage.png").write_bytes(b"\x89PNG")
+    assert "(layout/gain_stage.png)" in ds.fill("{{figure layout_gain_stage}}\n", src)
+
+
+# the drawn blocks
+
+def test_drawn_table_gives_each_block_its_checks(tmp_path):
+    src = lay_runs(tmp_path)
+    text = ds.table_drawn(src)
+    row = next(line for line in text.splitlines() if line.startswith("| `gain_stage`"))
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[1:5] == ["signoff/gain_stage.toml", "99,782", "pass: no violation",
+                          "pass: 142 devices and 23 ports match"]
+    assert cells[5] == "`stage_steps`"
+    assert cells[6].startswith("0.044 dB")
+    assert cells[7] == "pass: caught by lvs:gain_stage"
+
+
+def test_drawn_table_without_lvs_fails(tmp_path):
+    src = lay_runs(tmp_path)
+    path = src.blocks[0].run / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["lvs"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(ds.DatasheetError, match="no lvs check"):
+        ds.table_drawn(src)
+
+
+def test_drawn_table_without_area_fails(tmp_path):
+    src = lay_runs(tmp_path)
+    path = src.blocks[0].run / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["gain_stage.area_um2"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(ds.DatasheetError, match="area_um2"):
+        ds.table_drawn(src)
 
 
 # the model's tables and curve

@@ -253,10 +253,24 @@ code 30 within the start-up time of the electrical characteristics (2.8 to 4.3 u
 corners, row startup, limit 50 us); the offset loop settles within a few of its time
 constants after that (the start-up curve above).
 
-## The drawn gain stage
+## The drawn blocks
 
-One gain stage is drawn in Magic on the kit's device generators, and both stage
-instances of the chip are simulated from its extracted netlist. Arrangement and
-extraction: doc/gain_stage_layout.md.
+Every leaf block is drawn in Magic on the kit's device generators (layout/BLOCK.tcl), and
+every chip bench simulates the five blocks from their extracted netlists (capacitance only,
+each device's parallel fingers merged); the wires between the blocks are still estimates in
+cells/pga.spice, since the chip top is not drawn. Each block is signed off alone by its own
+configuration, which holds the kit's DRC, an LVS match, its one locked row at the four
+corners on its extracted netlist, and a planted layout fault. Arrangement, boxes and the
+metal resistance in each ratio path: doc/layout/BLOCK.md.
 
-{{figure gain_stage_layout}}
+{{table drawn}}
+
+{{figure layout_gain_stage}}
+
+{{figure layout_gain_stage3}}
+
+{{figure layout_dcoc}}
+
+{{figure layout_out_buffer}}
+
+{{figure layout_bias}}
