@@ -140,43 +140,4 @@ xrd_r1    deg_r   src_ref vss rppd w=1u l=31.3u b=0
 xmt_int   src_int ibias vss vss sg13_hv_nmos w=7u l=1u ng=1  $ 1.75 x the ota's 4u/1u diode: 35 ua; vdsat 0.27 v
 xmt_ref   src_ref ibias vss vss sg13_hv_nmos w=7u l=1u ng=1
 
-* estimated wire loads
-xcw_nm    nm    vss cparasitic c=20f                 $ ~100 um along the switch row, and on to the ota
-xcw_np    np    vss cparasitic c=20f
-xcw_sel0  sel0  vss cparasitic c=5f
-xcw_rt0p  rt0p vss cparasitic c=5f  $ ~50 um from the tap to its switch
-xcw_rt1p  rt1p vss cparasitic c=5f
-xcw_rt2p  rt2p vss cparasitic c=5f
-xcw_rt3p  rt3p vss cparasitic c=5f
-xcw_rt4p  rt4p vss cparasitic c=5f
-xcw_rt5p  rt5p vss cparasitic c=5f
-xcw_rt6p  rt6p vss cparasitic c=5f
-xcw_rt7p  rt7p vss cparasitic c=5f
-xcw_rt8p  rt8p vss cparasitic c=5f
-xcw_rt9p  rt9p vss cparasitic c=5f
-xcw_rt10p rt10p vss cparasitic c=5f
-xcw_rt11p rt11p vss cparasitic c=5f
-xcw_rt12p rt12p vss cparasitic c=5f
-xcw_rt13p rt13p vss cparasitic c=5f
-xcw_rt14p rt14p vss cparasitic c=5f
-xcw_rt15p rt15p vss cparasitic c=5f
-xcw_rt0n  rt0n vss cparasitic c=5f
-xcw_rt1n  rt1n vss cparasitic c=5f
-xcw_rt2n  rt2n vss cparasitic c=5f
-xcw_rt3n  rt3n vss cparasitic c=5f
-xcw_rt4n  rt4n vss cparasitic c=5f
-xcw_rt5n  rt5n vss cparasitic c=5f
-xcw_rt6n  rt6n vss cparasitic c=5f
-xcw_rt7n  rt7n vss cparasitic c=5f
-xcw_rt8n  rt8n vss cparasitic c=5f
-xcw_rt9n  rt9n vss cparasitic c=5f
-xcw_rt10n rt10n vss cparasitic c=5f
-xcw_rt11n rt11n vss cparasitic c=5f
-xcw_rt12n rt12n vss cparasitic c=5f
-xcw_rt13n rt13n vss cparasitic c=5f
-xcw_rt14n rt14n vss cparasitic c=5f
-xcw_rt15n rt15n vss cparasitic c=5f
-xcw_vintg vintg vss cparasitic c=10f                 $ ~50 um to the aux pair
-xcw_vrefg vrefg vss cparasitic c=10f
-
 .ends dcoc

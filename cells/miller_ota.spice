@@ -25,8 +25,4 @@ xcc1      stage1_out comp_mid cap_cmim w=26.15u l=26.15u       $ 2.05 pf as two 
 xcc2      stage1_out comp_mid cap_cmim w=26.15u l=26.15u
 xrz       comp_mid out vss rppd w=1u l=30u b=0                 $ 7.9 kohm > 1/gm_cs: zero in the left half plane
 
-* estimated wire loads
-xcw_out   out vss cparasitic c=20f                             $ ~100 um to the integrator cap and xrbrk
-xcw_s1    stage1_out vss cparasitic c=5f
-
 .ends miller_ota
