@@ -141,7 +141,7 @@ foreach row [list $row1 $row2] y [list $YC1 $YC2] ch {ch4 ch5} {
 check_stubs
 set ports {senp senn vref corp corn vdd vss ibias}
 for {set k 1} {$k <= 15} {incr k} { lappend ports s3_$k }
-draw_tracks $ports
+draw_tracks $ports {vint vintg vrefg nm np sel0}
 
 select top cell
 gds write ../build/layout/dcoc.raw.gds

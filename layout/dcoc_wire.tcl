@@ -44,8 +44,11 @@ proc mos {type name x y w l nf strips gate chs chg {side top}} {
   for {set k 0} {$k <= $nf} {incr k} {
     stub $chs [lindex $strips $k] [expr {$x0 + $k * ($l + 0.38)}] $ys
   }
+  # the gate strap is 0.16 um high: its via sits on a Metal1 tab out of the device
   lassign [dict get $p G] xg yg
-  stub $chg $gate $xg $yg
+  set d [expr {$side eq "top" ? 1 : -1}]
+  rect metal1 [expr {$xg - 0.4}] [expr {min($yg, $yg + 0.55 * $d)}] [expr {$xg + 0.4}] [expr {max($yg, $yg + 0.55 * $d)}]
+  stub $chg $gate $xg [expr {$yg + 0.35 * $d}]
   return [dict get $r bbox]
 }
 
@@ -110,8 +113,9 @@ proc check_stubs {} {
   if {$bad} { error "$bad stub clashes" }
 }
 
-# the tracks, and the risers of the nets met in more than one channel or named as ports
-proc draw_tracks {ports} {
+# the tracks, and the risers of the nets met in more than one channel or named as ports;
+# inner nets in probes are labelled on their first track, so that benches reach them
+proc draw_tracks {ports probes} {
   set multi {}
   set seen {}
   foreach ch [lsort [array names ::chan_y0]] {
@@ -139,6 +143,11 @@ proc draw_tracks {ports} {
       set xl [tcl::mathfunc::min {*}$xs]
       set xh [tcl::mathfunc::max {*}$xs]
       rect metal3 [expr {$xl - 0.4}] [expr {$ty - 0.25}] [expr {$xh + 0.4}] [expr {$ty + 0.25}]
+      if {$net in $probes && ![info exists labelled($net)]} {
+        box [expr {$xh - 0.2}]um [expr {$ty - 0.2}]um [expr {$xh + 0.2}]um [expr {$ty + 0.2}]um
+        label $net c metal3
+        set labelled($net) 1
+      }
       if {[info exists rx($net)]} {
         set x $rx($net)
         rect via3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]

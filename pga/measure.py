@@ -388,6 +388,13 @@ def check_hp_phase(phase_rel_deg, centre=45.0, tol=15.0):
     return v
 
 
+def highpass_first_order(f, h, fref):
+    """(fc, phase) of highpass_corner, once the phase at fc shows a first-order high-pass."""
+    fc, phase = highpass_corner(f, h, fref)
+    check_hp_phase(phase)
+    return fc, phase
+
+
 # gain steps
 
 def steps_db(gains_db) -> np.ndarray:

@@ -110,6 +110,18 @@ def hp():
     fig("hp45_track_pct", 100 * abs(m.ratio_error(corners[45], corners[30])))
 
 
+def dcoc_hp():
+    plot = raw_plots("dcoc_hp", 1, "one .ac plot")[0]
+    f = np.real(plot.vec("frequency"))
+    sense = m.diff(plot.vec("v(senp)"), plot.vec("v(senn)"))
+    h = sense / m.diff(plot.vec("v(sigp)"), plot.vec("v(sign)"))
+    fc, phase = m.highpass_corner(f, h, FREF)
+    print(f"gain at 1 MHz {m.gain_db(m.value_at(f, h, FREF)):.3f} dB; corner {fc / 1e3:.2f} kHz, "
+          f"phase there relative to 1 MHz {phase:.1f} deg (must be 45 +- 15)")
+    fc, _ = m.highpass_first_order(f, h, FREF)
+    fig("hp_khz", fc / 1e3)
+
+
 def p1db():
     plots = m.read_raw(run_dir() / "p1db.raw")
     if len(plots) < 3:
@@ -308,7 +320,7 @@ def bias_out():
 
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
-    "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
+    "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop, "dcoc_hp": dcoc_hp,
     "headroom": headroom, "stage_steps": stage_steps, "thd": thd, "response": response,
     "bias_out": bias_out,
 }
