@@ -91,6 +91,11 @@ class Circuit:
     def __init__(self, cells: dict[str, netlist.Subckt]):
         self.cells = cells
         self.devices = netlist.flatten(cells, "pga", "xdut", FIXTURE_NODES)
+        # an extraction writes a MOS with its drain and source in either order: the one on the
+        # bulk's net is the source (the schematic's order, and the nets the model looks for)
+        for d in self.devices:
+            if d.cell in ("sg13_hv_nmos", "sg13_hv_pmos") and d.nodes[0] == d.nodes[3] != d.nodes[2]:
+                d.nodes[0], d.nodes[2] = d.nodes[2], d.nodes[0]
         self.refs: dict[str, int] = {}
         for d in self.devices:
             for n in self._terminals(d):
@@ -98,6 +103,8 @@ class Circuit:
 
     @staticmethod
     def _terminals(d: netlist.Device) -> list[str]:
+        if d.cell == "cwire":
+            return []          # an extracted wire capacitance joins no device: joints stay joints
         if d.cell in ("rppd", "rhigh", "cap_cmim", "cparasitic"):
             return d.nodes[:2]
         return d.nodes[:3]
@@ -252,7 +259,9 @@ def find_loop(c: Circuit) -> dict:
     if end != s_ref:
         raise BenchError(f"{w}: the aux degeneration runs from {s_int} to {end}")
     integ, nm, switches = integrator_string(c, w, pt["senp"], "p")
-    wires = [x for x in c.devices if x.cell == "cparasitic" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
+    # the wire on nm: the schematic's estimate, or every extracted capacitance of the drawn block on it
+    wires = [x for x in c.devices if x.cell in ("cparasitic", "cwire") and x.path.startswith(w + ".")
+             and nm in x.nodes[:2]]
     # a capacitor larger than the generator's 30 um is repeated units in parallel
     caps = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and nm in x.nodes[:2]]
     others = {n for x in caps for n in x.nodes[:2] if n != nm}
@@ -265,19 +274,22 @@ def find_loop(c: Circuit) -> dict:
     cf = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and gate in x.nodes[:2]]
     if len(brk) != 1 or len(cf) != 1:
         raise BenchError(f"{w}: {len(brk)} resistors from {vint} to the aux gate and {len(cf)} filter capacitors on it")
-    ota = "xdut.xdcoc.xota"
-    cc = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(ota + ".")]
-    if not cc or len({tuple(sorted(x.nodes[:2])) for x in cc}) != 1:
-        raise BenchError(f"{ota}: {len(cc)} compensation capacitor units, expected units in parallel")
-    ins = [x for x in c.devices if x.path.startswith(ota + ".") and x.cell == "sg13_hv_pmos" and x.nodes[2] == x.nodes[3]
+    # the ota by its nets, so that its schematic (xota.*) and the drawn block's flat netlist both serve:
+    # the input pair is the pmos on its own well, the mirror the nmos on the pair's drains, and the
+    # Miller units the cmim on the first stage's output (the drain of the non-inverting input)
+    ota = f"{w} (ota)"
+    ins = [x for x in c.devices if x.path.startswith(w + ".") and x.cell == "sg13_hv_pmos" and x.nodes[2] == x.nodes[3]
            and x.nodes[2] != "vdd"]
     if len(ins) != 2:
         raise BenchError(f"{ota}: {len(ins)} input devices (pmos on their own well), expected 2")
     drains = {x.nodes[0] for x in ins}
-    mirror = [x for x in c.devices if x.path.startswith(ota + ".") and x.cell == "sg13_hv_nmos" and x.nodes[0] in drains
+    mirror = [x for x in c.devices if x.path.startswith(w + ".") and x.cell == "sg13_hv_nmos" and x.nodes[0] in drains
               and x.nodes[2] == "0"]
     if len(mirror) != 2:
         raise BenchError(f"{ota}: {len(mirror)} mirror devices, expected 2")
+    cc = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and set(x.nodes[:2]) & drains]
+    if not cc or len({tuple(sorted(x.nodes[:2])) for x in cc}) != 1:
+        raise BenchError(f"{ota}: {len(cc)} compensation capacitor units, expected units in parallel")
     _, np_, _ = integrator_string(c, w, pt["senn"], "n")
     cref = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and np_ in x.nodes[:2]]
     if not cref or any(pt["vref"] not in x.nodes[:2] for x in cref):

@@ -6,8 +6,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# the kit's devices: the model reads their operating points and sizes
-KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic"}
+# the kit's devices: the model reads their operating points and sizes; "cwire" is an extracted
+# wire capacitance (a C line of a layout's netlist), read like a cparasitic
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic", "cwire"}
 
 
 class NetlistError(Exception):
@@ -80,7 +81,8 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def read(*texts: str) -> dict[str, Subckt]:
-    """Every .subckt in the texts, by lower-case name; instances x... only (the kit's devices are x lines)."""
+    """Every .subckt in the texts, by lower-case name: instances x... (the kit's devices are x lines)
+    and capacitors c... (an extraction's wire capacitances) as cwire devices with their c."""
     cells: dict[str, Subckt] = {}
     current: Subckt | None = None
     for text in texts:
@@ -92,6 +94,11 @@ def read(*texts: str) -> dict[str, Subckt]:
                 cells[current.name] = current
             elif words[0] == ".ends":
                 current = None
+            elif words[0].startswith("c") and current is not None:
+                if len(words) != 4:
+                    raise NetlistError(f"capacitor without two nodes and a value: '{line}'")
+                spice_number(words[3])
+                current.instances.append(Instance(words[0], words[1:3], "cwire", {"c": words[3]}))
             elif words[0].startswith("x") and current is not None:
                 line = re.sub(r"\s*=\s*", "=", line.lower())
                 words = line.split()
