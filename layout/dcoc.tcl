@@ -29,6 +29,8 @@ set pieces {
   {p14a n14a 55 rt13 seg14_mid} {p14b n14b 55 seg14_mid rt14}
   {p15a n15a 61.725 rt14 seg15_mid} {p15b n15b 61.725 seg15_mid rt15}
 }
+# the sense pin at each string's outer end
+set sense {p senp n senn}
 set X0 12.0
 set YS 64.0
 set j 0
@@ -37,6 +39,7 @@ foreach pc $pieces {
   foreach side {p n} nm [list $pn $nn] dx {0 4.5} {
     set x [expr {$X0 + 9.0 * $j + $dx}]
     if {$j % 2 == 0} { set top $b$side ; set bot $a$side } else { set top $a$side ; set bot $b$side }
+    if {$bot eq "sen$side"} { set bot [dict get $sense $side] }
     res rhigh xr_$nm $x $YS 1 $l $top $bot ch2 ch1
   }
   incr j
