@@ -9,12 +9,13 @@ set ::edit_cell dcoc
 # rows from the bottom: tap switches of the even taps and the nor (ch0 below, ch1 above),
 # the two tracking strings and the nor's pull-up (ch1, ch2), tap switches of the odd taps
 # (ch2, ch3), the ota with the aux pair (ch3, ch4), two rows of cmim units (ch4, ch5)
+# the strings' nets lie on two tracks a channel (p and n) nearest the strings
 chan ch0 0 21
-chan ch1 28.5 62.5
-chan ch2 169 203
-chan ch3 209.5 245.5
-chan ch4 286 310.5
-chan ch5 344 356.5
+chan ch1 28.5 42 down
+chan ch2 148.5 160
+chan ch3 166.5 202.5
+chan ch4 242.5 267
+chan ch5 300.5 313
 
 # tracking strings
 # p and n pieces alternate along one row, so that piece k of each string stands beside the
@@ -31,8 +32,9 @@ set pieces {
 }
 # the sense pin at each string's outer end
 set sense {p senp n senn}
+# the pieces are centred on one line, so that the joints at both ends stay near their channels
 set X0 12.0
-set YS 64.0
+set YM 95.5
 set j 0
 foreach pc $pieces {
   lassign $pc pn nn l a b
@@ -40,7 +42,8 @@ foreach pc $pieces {
     set x [expr {$X0 + 9.0 * $j + $dx}]
     if {$j % 2 == 0} { set top $b$side ; set bot $a$side } else { set top $a$side ; set bot $b$side }
     if {$bot eq "sen$side"} { set bot [dict get $sense $side] }
-    res rhigh xr_$nm $x $YS 1 $l $top $bot ch2 ch1
+    foreach ch {ch1 ch2} { slot $ch $side [list $top $bot rt0$side] }
+    res rhigh xr_$nm $x [expr {$YM - 0.99 - $l / 2.0}] 1 $l $top $bot ch2 ch1
   }
   incr j
 }
@@ -55,12 +58,12 @@ foreach {k jc} $swcol {
     if {$k % 2 == 0 && $k < 14} {
       mos nmos xsw$side$k $x 23.0 2 0.45 1 [list rt$k$side $nd] $sel ch1 ch0 bottom
     } else {
-      mos nmos xsw$side$k $x 205.6 2 0.45 1 [list rt$k$side $nd] $sel ch2 ch3
+      mos nmos xsw$side$k $x 162.5 2 0.45 1 [list rt$k$side $nd] $sel ch2 ch3
     }
   }
 }
 ptap ch1 8.0 250.0 26.8
-ptap ch2 8.0 180.0 204.0
+ptap ch2 8.0 180.0 160.8
 
 # tap-0 select: the pull-up string beside the tracking strings, the 15 nmos under it
 set XP 185.0
@@ -69,14 +72,15 @@ for {set i 0} {$i < 8} {incr i} {
   set a [lindex $nodes $i]
   set b [lindex $nodes [expr {$i + 1}]]
   if {$i % 2 == 0} { set top $b ; set bot $a } else { set top $a ; set bot $b }
-  res rppd xrpu[expr {$i + 1}] [expr {$XP + 4.5 * $i}] $YS 1 100 $top $bot ch2 ch1
+  foreach ch {ch1 ch2} { slot $ch pu [lsearch -all -inline -glob [list $top $bot] pu*] }
+  res rppd xrpu[expr {$i + 1}] [expr {$XP + 4.5 * $i}] [expr {$YM - 0.99 - 50.0}] 1 100 $top $bot ch2 ch1
 }
 for {set k 1} {$k <= 15} {incr k} {
   mos nmos xmnor$k [expr {$XP + 1.2 + 4.5 * ($k - 1)}] 23.0 1 0.45 1 {sel0 vss} s3_$k ch1 ch0 bottom
 }
 
 # ota and aux pair
-set YA 249.0
+set YA 205.5
 # nmos bias, tails, mirror and second stage
 mos nmos xmb_dio 5.0 $YA 4 1 1 {ibias vss} ibias ch3 ch4
 mos nmos xmb_cp 8.0 $YA 4 1 1 {pbias vss} ibias ch3 ch4
@@ -85,7 +89,7 @@ mos nmos xmt_ref 14.0 $YA 7 1 1 {src_ref vss} ibias ch3 ch4
 mos nmos xmn_mir 17.0 $YA 4 8 2 {stage1_mir vss stage1_mir} stage1_mir ch3 ch4
 mos nmos xmn_mout 36.0 $YA 4 8 2 {stage1_out vss stage1_out} stage1_mir ch3 ch4
 mos nmos xmn_cs 55.0 $YA 6 8 8 {vint vss vint vss vint vss vint vss vint} stage1_out ch3 ch4
-ptap ch3 4.0 123.0 247.0
+ptap ch3 4.0 123.0 203.5
 # aux pair interdigitated ABABBABA between its degeneration halves
 res rppd xrd_i1 127.0 $YA 1 31.3 deg_i src_int ch4 ch3
 res rppd xrd_i2 131.5 $YA 1 31.3 deg_i deg_mid ch4 ch3
@@ -98,7 +102,7 @@ foreach d {A B A B B A B A} {
     mos nmos xma_ref$i [expr {134.5 + 2.5 * $i}] $YA 10 1 1 {corp src_ref} vrefg ch3 ch4
   }
 }
-ptap ch3 135.0 156.0 247.0
+ptap ch3 135.0 156.0 203.5
 res rppd xrd_r2 160.0 $YA 1 31.3 deg_r deg_mid ch4 ch3
 res rppd xrd_r1 164.5 $YA 1 31.3 deg_r src_ref ch4 ch3
 # compensation zero and loop breaks
@@ -109,7 +113,7 @@ res rppd xrbrk_ref 179.0 $YA 1 20 vrefg vref ch4 ch3
 mos pmos xmp_dio 186.0 $YA 5 2 2 {pbias vdd pbias} pbias ch3 ch4
 mos pmos xmp_tail 194.0 $YA 5 2 2 {tail_p vdd tail_p} pbias ch3 ch4
 mos pmos xmp_cs 202.0 $YA 5 2 6 {vint vdd vint vdd vint vdd vint} pbias ch3 ch4
-nwell_tap ch3 vdd 185.0 247.0 219.0 256.0
+nwell_tap ch3 vdd 185.0 203.5 219.0 212.5
 # input pair in its own well on tail_p, common centroid ABBA
 foreach d {A B B A} x {226.0 233.0 240.0 247.0} nm {xmp_inp1 xmp_inn1 xmp_inn2 xmp_inp2} {
   if {$d eq "A"} {
@@ -118,12 +122,12 @@ foreach d {A B B A} x {226.0 233.0 240.0 247.0} nm {xmp_inp1 xmp_inn1 xmp_inn2 x
     mos pmos $nm $x $YA 5 2 2 {stage1_mir tail_p stage1_mir} nm ch3 ch4
   }
 }
-nwell_tap ch3 tail_p 225.0 247.0 254.0 256.0
+nwell_tap ch3 tail_p 225.0 203.5 254.0 212.5
 
 # cmim units: the integrator's (I, nm-vint) and the reference's (R, np-vref) interleaved
 # IRRI over RIRI's mirror RIIR, beside them the aux-gate filter caps and the ota's Cc units
-set YC1 313.0
-set YC2 359.0
+set YC1 269.5
+set YC2 315.5
 set row1 {{xc_int1 I} {xc_ref1 R} {xc_ref2 R} {xc_int2 I} {xcf_int F} {xcc1 C}}
 set row2 {{xc_ref3 R} {xc_int3 I} {xc_int4 I} {xc_ref4 R} {xcf_ref G} {xcc2 C}}
 foreach row [list $row1 $row2] y [list $YC1 $YC2] ch {ch4 ch5} {

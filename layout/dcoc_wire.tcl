@@ -1,25 +1,38 @@
 # wiring of the offset loop's layout: device rows with a wiring channel between each two rows
 # A terminal drops a Metal2 stub straight into the channel above or below its row, onto its
-# net's Metal3 track there (one track a net in each channel, in the order first used); a net
-# met in more than one channel, or a port, also gets a Metal4 riser left of the block.
+# net's Metal3 track there (a track a net in each channel, in the order first used, counted from
+# the channel's side named by its direction); nets given one shared track (slot) lie end to end
+# on it. A net met in more than one channel, or a port, also gets a Metal4 riser left of the block.
 
 set ::stubs {}
-set ::risers {}
 
-proc chan {name y0 y1} {
+proc chan {name y0 y1 {dir up}} {
   set ::chan_y0($name) $y0
   set ::chan_y1($name) $y1
+  set ::chan_dir($name) $dir
+  set ::chan_slots($name) {}
   set ::chan_nets($name) {}
 }
 
+# nets that share one track in a channel (their spans must not meet)
+proc slot {ch name nets} {
+  foreach net $nets { set ::slot_of($ch,$net) $name }
+}
+
 proc track_y {ch net} {
-  set i [lsearch -exact $::chan_nets($ch) $net]
+  if {$net ni $::chan_nets($ch)} { lappend ::chan_nets($ch) $net }
+  set s [expr {[info exists ::slot_of($ch,$net)] ? $::slot_of($ch,$net) : $net}]
+  set i [lsearch -exact $::chan_slots($ch) $s]
   if {$i < 0} {
-    lappend ::chan_nets($ch) $net
-    set i [expr {[llength $::chan_nets($ch)] - 1}]
+    lappend ::chan_slots($ch) $s
+    set i [expr {[llength $::chan_slots($ch)] - 1}]
   }
-  set y [expr {$::chan_y0($ch) + 0.8 + 1.2 * $i}]
-  if {$y + 0.6 > $::chan_y1($ch)} { error "channel $ch is full at net $net" }
+  if {$::chan_dir($ch) eq "up"} {
+    set y [expr {$::chan_y0($ch) + 0.8 + 1.2 * $i}]
+  } else {
+    set y [expr {$::chan_y1($ch) - 0.8 - 1.2 * $i}]
+  }
+  if {$y + 0.6 > $::chan_y1($ch) || $y - 0.6 < $::chan_y0($ch)} { error "channel $ch is full at net $net" }
   return $y
 }
 
@@ -142,6 +155,12 @@ proc draw_tracks {ports probes} {
       set ty [track_y $ch $net]
       set xl [tcl::mathfunc::min {*}$xs]
       set xh [tcl::mathfunc::max {*}$xs]
+      if {[info exists spans($ch,$ty)]} {
+        foreach {a b other} $spans($ch,$ty) {
+          if {$xl < $b + 1.1 && $a < $xh + 1.1} { error "tracks of $net and $other meet in $ch" }
+        }
+      }
+      lappend spans($ch,$ty) $xl $xh $net
       rect metal3 [expr {$xl - 0.4}] [expr {$ty - 0.25}] [expr {$xh + 0.4}] [expr {$ty + 0.25}]
       if {$net in $probes && ![info exists labelled($net)]} {
         box [expr {$xh - 0.2}]um [expr {$ty - 0.2}]um [expr {$xh + 0.2}]um [expr {$ty + 0.2}]um
