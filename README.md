@@ -75,6 +75,18 @@ PASS on this revision. Arrangement, metal in the tap paths and the extracted net
 
 ![the drawn gain stage](doc/gain_stage_layout.png)
 
+## The drawn offset loop
+
+`layout/dcoc.tcl` (with `layout/dcoc_wire.tcl`) draws the offset loop on the same generators:
+297 x 342 um (0.102 mm2), the two tracking strings interleaved in one row with each tap's
+switch beside it, the NOR beside the switches, the OTA pair and the integrator capacitors
+common centroid, the aux pair interdigitated between its degeneration.
+`signoff run signoff/dcoc.toml` holds it to the kit's DRC deck, an LVS match and the row
+dcoc_hp (the loop alone through an ideal stand-in for the chain) at the four corners, and the
+chip's configuration simulates its extracted netlist. The key figures above were made with the
+offset loop as a schematic; arrangement, metal in the strings' paths and the chip's figures
+with it extracted: [doc/layout/dcoc.md](doc/layout/dcoc.md).
+
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
 

@@ -1,0 +1,132 @@
+# caysel-gain: the drawn offset loop
+
+The offset-cancellation block (`dcoc`, cells/dcoc.spice with cells/miller_ota.spice) is drawn
+by `layout/dcoc.tcl`, a Magic Tcl script on the kit's device generators, with its wiring
+procedures in `layout/dcoc_wire.tcl`. `make layout` builds `build/layout/dcoc.gds` (Magic's
+GDS, then `layout/markers.py` for the resistor markers); `make netlist` extracts it
+(capacitance only) and merges each device's parallel fingers (`layout/merge.py`: 154 devices
+in, 126 out). Neither is committed.
+
+![the drawn offset loop](dcoc.png)
+
+## Box and devices
+
+The block measures 297.4 x 342.4 um (0.102 mm2) over its bounding box (signoff's figure
+dcoc.area_um2 = 101815). It holds 134 generator devices: 38 rhigh pieces, 15 rppd, 62
+sg13_hv_nmos, 7 sg13_hv_pmos and 12 cap_cmim units, whose outlines cover 18,450 um2 (18 % of
+the box; the rest is the wiring channels and the risers on the left).
+
+## Arrangement
+
+Six rows from the bottom, with a wiring channel between each two rows:
+
+| row | devices |
+|---|---|
+| 1 | the tap switches of taps 0, 2, .., 12 (gate contact at the bottom), and to their right the NOR's 15 NMOS |
+| 2 | the two tracking strings, and to their right the NOR's eight rppd pull-up pieces |
+| 3 | the tap switches of taps 1, 3, .., 13, 14 and 15 |
+| 4 | the OTA's NMOS (bias diode and copy, aux tails, mirror, second stage), the aux pair between its degeneration, rz, xrbrk and xrbrk_ref, the PMOS bias, tail and second-stage source in one vdd well, the input pair in its own well |
+| 5, 6 | the cmim units |
+
+**Tracking strings.** The p and n pieces alternate along one row (sp1 sn1 sp2 sn2 p1 n1 .. p15b
+n15b, 4.5 um apart), so that piece k of each string stands beside the other's and tap k of
+each string is the joint of the same two pieces of its own string, 4.5 um from the other's.
+Every piece is one straight rhigh of the schematic's length (the 101 um units, the halves of
+segments 14 and 15), `bar 0`, upright and centred on one line; the string runs as a
+serpentine joined alternately at the top and the bottom. The switch of tap k of each string
+stands in the row above or below its tap, 1.35 um beside the head of the piece that ends at
+that tap. A gradient along the row acts on the p and n pieces of a segment alike (4.5 um
+apart); one across the row cancels, as every piece is centred on the same line.
+
+**NOR.** The pull-up string (eight 100 um rppd pieces) continues the resistor row to the
+right of the tracking strings, and its 15 NMOS stand in row 1 beside the even taps' switches;
+sel0 reaches the tap-0 switches along the channel under the row.
+
+**OTA pair.** Two 2-finger PMOS a side in ABBA order in one n-well on tail_p (a 1 um n-tap bar
+ties it), so that the pair's centroids coincide along the row.
+
+**Aux pair.** Eight single fingers (10 um x 1 um) in ABABBABA order, between its
+degeneration halves (xrd_i1, xrd_i2 to the left, xrd_r2, xrd_r1 to the right).
+
+**Integrator capacitors.** The eight 25.47 um units of C_int (nm-vint) and C_ref (np-vref) are
+interleaved in two rows of four, IRRI over RIIR, so that both capacitors share a centroid.
+Beside them stand the aux-gate filter units xcf_int and xcf_ref and the OTA's two Cc units.
+No unit is over 30 um, and the schematic holds the same units.
+
+**Wiring.** Each device terminal drops a Metal2 stub straight into the channel above or below
+its row onto its net's Metal3 track there. The strings' nets share two tracks in each channel
+beside the strings (one for the p string, one for the n string, the nets end to end), so that
+their stubs stay short; a net met in more than one channel, or a port, has a Metal4 riser left
+of the block. The script stops if two stubs of different nets would meet or two nets on one
+track would overlap. Ports: senp senn vref corp corn vdd vss ibias s3_1..s3_15, each labelled
+on its riser; vint, vintg, vrefg, nm, np and sel0 are labelled on a track, so that the
+benches' probes reach them in a build under a layout fault.
+
+## Metal in the strings' paths
+
+A capacitance-only extraction does not see metal resistance, so the metal in series with each
+R_k was computed by hand from the drawn widths and lengths the script places (Metal2 stubs
+0.3 um wide, Metal3 tracks 0.5 um, Metal4 risers 0.5 um), with the kit's typical sheet
+resistances (Magic's extraction rules and the KLayout resistance deck agree: Metal1 0.110,
+Metal2 to Metal5 0.088 ohm/sq) and 9 ohm a Via1, Via2 or Via3 cut (Magic's extraction rules;
+every stub end has one cut). The path of tap k runs from the sense pin's riser along its track
+and stub into the first piece, through every joint (two stubs, a 9 um track and two cuts),
+from the tap's joint along 1.35 um of track and the switch's drain stub to its drain, and
+from the switch's source along its stub, the nm (np) track, the riser and the track of the
+cmim row to the farthest integrator unit. The rhigh heads and the switch Ron belong to the
+device models and are left out.
+
+| tap | string metal, ohm | tap to switch | switch to C_int | total | of R_k |
+|---|---|---|---|---|---|
+| 0 | 46.3 | 23.2 | 165.4 | 235 | 0.079 % |
+| 1 | 79.1 | 22.5 | 146.4 | 248 | 0.074 % |
+| 4 | 206.5 | 23.2 | 171.7 | 401 | 0.085 % |
+| 8 | 359.2 | 23.2 | 178.1 | 560 | 0.075 % |
+| 12 | 481.4 | 23.2 | 184.4 | 689 | 0.058 % |
+| 15 | 636.1 | 22.5 | 171.7 | 830 | 0.049 % |
+
+(p string; the n string reads 1 to 2 % more at each tap, the largest 0.086 % at tap 4.) Each
+joint adds 21 to 44 ohm to the segment it closes, at most 0.12 % of the smallest segment
+(36.5 kohm, tap 1). The vias carry most of it: at the kit's high corner (0.103 ohm/sq and
+20 ohm a cut) every figure about doubles, still under 0.2 % of R_k. The difference between the
+p and n paths is under 15 ohm at every tap, under 0.005 % of R_k.
+
+## Checks and figures
+
+All on this revision's layout, with dcoc's extracted netlist unless said otherwise:
+
+- `signoff run signoff/dcoc.toml --only drc`: no error under the kit's deck;
+  `--only lvs`: the match passes (154 devices).
+- The row dcoc_hp (`benches/dcoc_hp.sp`, post step `dcoc_hp`): the loop alone through the ideal
+  stand-in for the chain. The final `signoff run signoff/dcoc.toml -j 2 --out
+  build/run/signoff_dcoc` holds it at the four corners on the extracted netlist (figures in
+  the report of that run); on the schematic (`signoff sim signoff/dcoc.toml dcoc_hp --corner
+  tt,slow,fast,cold --schematic`) it reads 150.3, 122.1, 212.7 and 90.0 kHz at tt, slow, fast
+  and cold.
+- The planted fault `dcoc_aux_finger` (tests/faults/dcoc_aux_finger.patch: the aux pair's
+  finger order typed ABABBABB, so that one integrator-side finger is drawn on the reference
+  side) is caught by lvs.
+
+The chip with dcoc extracted (`signoff sim signoff/pga.toml BENCH --corner tt`; stages 1 and 2
+extracted, stage 3, the buffer and the bias block schematic), against the same benches with
+dcoc as a schematic:
+
+| bench | dcoc extracted | dcoc schematic |
+|---|---|---|
+| hp: hp15 / hp (code 30) / hp45 | 149.6 / 125.7 / 125.9 kHz | 150 / 126 / 127 kHz |
+| dcoc_loop: margins at code 30 | 90.5 deg, 29.4 dB | 90.6 deg, 31.4 dB |
+| ota_loop (the OTA's schematic in its own bench) | 76.3 deg | 76.1 deg |
+| model: model_gain (largest model-transistor gain difference) | 0.264 dB (code 44) | 0.106 dB (code 15) |
+
+The loop's corners stay within 1 % of the schematic's (budget 15 %) and its phase margin
+within 0.2 degrees (budget 5). The wire capacitance on the strings' tap nodes (about 5 to 10
+fF each in the extraction, against 5 fF each in the old estimates, and a few fF on each joint)
+makes each string a distributed RC line: at the high taps (R_15 = 1.68 Mohm) it adds phase to
+the loop at 1 MHz and lifts the chain's 1 MHz gain, by 0.02 dB at code 30, 0.06 dB at code 35
+and 0.15 dB at code 45 at tt (the model bench's transistor runs, tran_NN: 30.033 / 35.050 /
+45.041 dB extracted against 30.011 / 34.993 / 44.887 dB schematic). With the extracted wire
+capacitance on the strings' nets removed by hand from the same netlist, code 45 read 44.902 dB,
+which places the lift on those nets. The model does not hold that capacitance, so the
+model-transistor difference grows at the high codes; the locked row (at most 0.3 dB at tt) is
+still met. Stage 3's taps were solved on the schematic chain; solving them again on the
+extracted offset loop (`make taps`) would take the lift out of the code table.
