@@ -85,17 +85,23 @@ def need(values: dict[str, float], key: str, where: str) -> float:
 
 # the circuit's devices, found by their nets
 
+def orient_by_bulk(devices: list[netlist.Device]) -> list[netlist.Device]:
+    """The devices, each MOS with its source on its bulk's net where its drain was there.
+
+    An extraction writes a MOS with its drain and source in either order; the terminal on the
+    bulk's net is the source, as the schematic writes it and as the model looks for it."""
+    for d in devices:
+        if d.cell in ("sg13_hv_nmos", "sg13_hv_pmos") and d.nodes[0] == d.nodes[3] != d.nodes[2]:
+            d.nodes[0], d.nodes[2] = d.nodes[2], d.nodes[0]
+    return devices
+
+
 class Circuit:
     """The flattened chip: devices by nets, resistor chains walked through their joins."""
 
     def __init__(self, cells: dict[str, netlist.Subckt]):
         self.cells = cells
-        self.devices = netlist.flatten(cells, "pga", "xdut", FIXTURE_NODES)
-        # an extraction writes a MOS with its drain and source in either order: the one on the
-        # bulk's net is the source (the schematic's order, and the nets the model looks for)
-        for d in self.devices:
-            if d.cell in ("sg13_hv_nmos", "sg13_hv_pmos") and d.nodes[0] == d.nodes[3] != d.nodes[2]:
-                d.nodes[0], d.nodes[2] = d.nodes[2], d.nodes[0]
+        self.devices = orient_by_bulk(netlist.flatten(cells, "pga", "xdut", FIXTURE_NODES))
         self.refs: dict[str, int] = {}
         for d in self.devices:
             for n in self._terminals(d):

@@ -338,6 +338,42 @@ def test_netlist_numbers_and_flattening():
         netlist.flatten(cells, "stage", "xdut", ["a"])
 
 
+EXTRACTED = """
+.subckt stage inp inn outp outn vdd vss
+X0 src_p inp outn vss sg13_hv_nmos w=10u l=1u
+X1 vss ibias src_n vss sg13_hv_nmos w=4u l=1u
+Cw0 outp outn 1.5e-15
+Cw1 outp vss 2f
+.ends
+"""
+
+
+def test_extracted_wire_capacitances_read_as_cwire():
+    cells = netlist.read(EXTRACTED)
+    devs = netlist.flatten(cells, "stage", "xdut", ["a", "b", "c", "d", "vdd", "0"])
+    wires = sorted((d for d in devs if d.cell == "cwire"), key=lambda d: d.path)
+    assert [d.nodes for d in wires] == [["c", "d"], ["c", "0"]]
+    assert sum(d.number("c") for d in wires) == pytest.approx(3.5e-15)
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(EXTRACTED.replace("Cw1 outp vss 2f", "Cw1 outp 2f"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(EXTRACTED.replace("Cw1 outp vss 2f", "Cw1 outp vss two"))
+
+
+def test_circuit_orients_an_extracted_mos_by_its_bulk():
+    top = """
+.subckt pga inp inn outp outn vdd vss
+xs inp inn outp outn vdd vss stage
+.ends
+"""
+    cells = netlist.read(top, EXTRACTED)
+    devs = model_bench.orient_by_bulk(netlist.flatten(cells, "pga", "xdut", ["i", "j", "p", "n", "vdd", "0"]))
+    tail = [d for d in devs if d.path == "xdut.xs.x1"][0]
+    assert tail.nodes[:3] == ["xdut.xs.src_n", "xdut.xs.ibias", "0"]
+    pair = [d for d in devs if d.path == "xdut.xs.x0"][0]
+    assert pair.nodes[:3] == ["xdut.xs.src_p", "i", "n"]
+
+
 def test_tap_nets_of_both_netlists():
     assert model_bench.tap_net("xdut.xs1.xdeg.t15p") == (15, "p")
     assert model_bench.tap_net("xdut.xs1.xdeg_t3n") == (3, "n")
