@@ -79,40 +79,42 @@ for {set k 1} {$k <= 15} {incr k} {
   mos nmos xmnor$k [expr {$XP + 1.2 + 4.5 * ($k - 1)}] 23.0 1 0.45 1 {sel0 vss} s3_$k ch1 ch0 bottom
 }
 
-# ota and aux pair
+# aux pair and ota
+# the aux pair with its tails, degeneration and loop breaks on the left; the ota kept together
+# on the right, under its Cc units, so that its inner nets stay short
 set YA 205.5
-# nmos bias, tails, mirror and second stage
-mos nmos xmb_dio 5.0 $YA 4 1 1 {ibias vss} ibias ch3 ch4
-mos nmos xmb_cp 8.0 $YA 4 1 1 {pbias vss} ibias ch3 ch4
-mos nmos xmt_int 11.0 $YA 7 1 1 {src_int vss} ibias ch3 ch4
-mos nmos xmt_ref 14.0 $YA 7 1 1 {src_ref vss} ibias ch3 ch4
-mos nmos xmn_mir 17.0 $YA 4 8 2 {stage1_mir vss stage1_mir} stage1_mir ch3 ch4
-mos nmos xmn_mout 36.0 $YA 4 8 2 {stage1_out vss stage1_out} stage1_mir ch3 ch4
-mos nmos xmn_cs 55.0 $YA 6 8 8 {vint vss vint vss vint vss vint vss vint} stage1_out ch3 ch4
-ptap ch3 4.0 123.0 203.5
+mos nmos xmt_int 5.0 $YA 7 1 1 {src_int vss} ibias ch3 ch4
+mos nmos xmt_ref 8.0 $YA 7 1 1 {src_ref vss} ibias ch3 ch4
+ptap ch3 4.0 11.0 203.5
 # aux pair interdigitated ABABBABA between its degeneration halves
-res rppd xrd_i1 127.0 $YA 1 31.3 deg_i src_int ch4 ch3
-res rppd xrd_i2 131.5 $YA 1 31.3 deg_i deg_mid ch4 ch3
+res rppd xrd_i1 13.0 $YA 1 31.3 deg_i src_int ch4 ch3
+res rppd xrd_i2 17.5 $YA 1 31.3 deg_i deg_mid ch4 ch3
 set i 0
 foreach d {A B A B B A B A} {
   incr i
   if {$d eq "A"} {
-    mos nmos xma_int$i [expr {134.5 + 2.5 * $i}] $YA 10 1 1 {corn src_int} vintg ch3 ch4
+    mos nmos xma_int$i [expr {20.5 + 2.5 * $i}] $YA 10 1 1 {corn src_int} vintg ch3 ch4
   } else {
-    mos nmos xma_ref$i [expr {134.5 + 2.5 * $i}] $YA 10 1 1 {corp src_ref} vrefg ch3 ch4
+    mos nmos xma_ref$i [expr {20.5 + 2.5 * $i}] $YA 10 1 1 {corp src_ref} vrefg ch3 ch4
   }
 }
-ptap ch3 135.0 156.0 203.5
-res rppd xrd_r2 160.0 $YA 1 31.3 deg_r deg_mid ch4 ch3
-res rppd xrd_r1 164.5 $YA 1 31.3 deg_r src_ref ch4 ch3
-# compensation zero and loop breaks
-res rppd xrz 170.0 $YA 1 30 vint comp_mid ch4 ch3
-res rppd xrbrk 174.5 $YA 1 20 vintg vint ch4 ch3
-res rppd xrbrk_ref 179.0 $YA 1 20 vrefg vref ch4 ch3
-# pmos bias, tail and second-stage source in one vdd well
-mos pmos xmp_dio 186.0 $YA 5 2 2 {pbias vdd pbias} pbias ch3 ch4
-mos pmos xmp_tail 194.0 $YA 5 2 2 {tail_p vdd tail_p} pbias ch3 ch4
-mos pmos xmp_cs 202.0 $YA 5 2 6 {vint vdd vint vdd vint vdd vint} pbias ch3 ch4
+ptap ch3 22.0 43.0 203.5
+res rppd xrd_r2 46.0 $YA 1 31.3 deg_r deg_mid ch4 ch3
+res rppd xrd_r1 50.5 $YA 1 31.3 deg_r src_ref ch4 ch3
+res rppd xrbrk 55.0 $YA 1 20 vintg vint ch4 ch3
+res rppd xrbrk_ref 59.5 $YA 1 20 vrefg vref ch4 ch3
+# ota: nmos bias, second stage and mirror
+mos nmos xmb_dio 64.0 $YA 4 1 1 {ibias vss} ibias ch3 ch4
+mos nmos xmb_cp 67.0 $YA 4 1 1 {pbias vss} ibias ch3 ch4
+mos nmos xmn_cs 71.0 $YA 6 8 8 {vint vss vint vss vint vss vint vss vint} stage1_out ch3 ch4
+mos nmos xmn_mir 141.0 $YA 4 8 2 {stage1_mir vss stage1_mir} stage1_mir ch3 ch4
+mos nmos xmn_mout 160.0 $YA 4 8 2 {stage1_out vss stage1_out} stage1_mir ch3 ch4
+ptap ch3 63.0 178.0 203.5
+res rppd xrz 181.0 $YA 1 30 vint comp_mid ch4 ch3
+# pmos second-stage source, bias and tail in one vdd well
+mos pmos xmp_cs 186.0 $YA 5 2 6 {vint vdd vint vdd vint vdd vint} pbias ch3 ch4
+mos pmos xmp_dio 204.0 $YA 5 2 2 {pbias vdd pbias} pbias ch3 ch4
+mos pmos xmp_tail 212.0 $YA 5 2 2 {tail_p vdd tail_p} pbias ch3 ch4
 nwell_tap ch3 vdd 185.0 203.5 219.0 212.5
 # input pair in its own well on tail_p, common centroid ABBA
 foreach d {A B B A} x {226.0 233.0 240.0 247.0} nm {xmp_inp1 xmp_inn1 xmp_inn2 xmp_inp2} {
@@ -125,15 +127,14 @@ foreach d {A B B A} x {226.0 233.0 240.0 247.0} nm {xmp_inp1 xmp_inn1 xmp_inn2 x
 nwell_tap ch3 tail_p 225.0 203.5 254.0 212.5
 
 # cmim units: the integrator's (I, nm-vint) and the reference's (R, np-vref) interleaved
-# IRRI over RIRI's mirror RIIR, beside them the aux-gate filter caps and the ota's Cc units
+# IRRI over RIIR, beside them the aux-gate filter caps, and the ota's Cc units over the ota
 set YC1 269.5
 set YC2 315.5
-set row1 {{xc_int1 I} {xc_ref1 R} {xc_ref2 R} {xc_int2 I} {xcf_int F} {xcc1 C}}
-set row2 {{xc_ref3 R} {xc_int3 I} {xc_int4 I} {xc_ref4 R} {xcf_ref G} {xcc2 C}}
+set row1 {{xc_int1 I 5} {xc_ref1 R 35} {xc_ref2 R 65} {xc_int2 I 95} {xcc1 C 185} {xcc2 C 215}}
+set row2 {{xc_ref3 R 5} {xc_int3 I 35} {xc_int4 I 65} {xc_ref4 R 95} {xcf_int F 125} {xcf_ref G 155}}
 foreach row [list $row1 $row2] y [list $YC1 $YC2] ch {ch4 ch5} {
-  set x 5.0
   foreach e $row {
-    lassign $e nm kind
+    lassign $e nm kind x
     switch $kind {
       I { cmim $nm $x $y 25.47 nm vint $ch }
       R { cmim $nm $x $y 25.47 np vref $ch }
@@ -141,14 +142,13 @@ foreach row [list $row1 $row2] y [list $YC1 $YC2] ch {ch4 ch5} {
       G { cmim $nm $x $y 26 vrefg vss $ch }
       C { cmim $nm $x $y 26.15 stage1_out comp_mid $ch }
     }
-    set x [expr {$x + 30.0}]
   }
 }
 
 check_stubs
 set ports {senp senn vref corp corn vdd vss ibias}
 for {set k 1} {$k <= 15} {incr k} { lappend ports s3_$k }
-draw_tracks $ports {vint vintg vrefg nm np sel0}
+draw_tracks $ports {vint vintg vrefg nm np sel0} 150.0 258.0
 
 select top cell
 gds write ../build/layout/dcoc.raw.gds

@@ -126,9 +126,10 @@ proc check_stubs {} {
   if {$bad} { error "$bad stub clashes" }
 }
 
-# the tracks, and the risers of the nets met in more than one channel or named as ports;
+# the tracks, and the risers of the nets met in more than one channel or named as ports, left of
+# the block or right of xright;
 # inner nets in probes are labelled on their first track, so that benches reach them
-proc draw_tracks {ports probes} {
+proc draw_tracks {ports probes xmid xright} {
   set multi {}
   set seen {}
   foreach ch [lsort [array names ::chan_y0]] {
@@ -139,10 +140,19 @@ proc draw_tracks {ports probes} {
       dict set seen $net 1
     }
   }
-  set i 0
+  # a net whose stubs lie mostly right of xmid rises on the right of the block, the others on the left
+  set il 0
+  set ir 0
   foreach net $multi {
-    set rx($net) [expr {-2.0 - 1.3 * $i}]
-    incr i
+    set xs {}
+    foreach s $::stubs { if {[lindex $s 1] eq $net} { lappend xs [lindex $s 2] } }
+    if {[tcl::mathop::+ {*}$xs] / [llength $xs] > $xmid} {
+      set rx($net) [expr {$xright + 1.3 * $ir}]
+      incr ir
+    } else {
+      set rx($net) [expr {-2.0 - 1.3 * $il}]
+      incr il
+    }
   }
   foreach ch [array names ::chan_y0] {
     foreach net $::chan_nets($ch) {
