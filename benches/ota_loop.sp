@@ -27,7 +27,8 @@ xc_ref3 np vrefin cap_cmim w=25.47u l=25.47u
 xc_ref4 np vrefin cap_cmim w=25.47u l=25.47u
 * the tap strings at code 30 as nm and np see them: the tap-0 switch on, the 15 others off with
 * their far ends on tap 0 (there their junctions load nm through ron alone, more than from the
-* string's own taps), and dcoc's wire estimates on the two nodes
+* string's own taps), and the drawn dcoc's extracted wire capacitance on them (every coupling
+* counted to ground)
 xsw_m0 rt0m vdd nm 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsw_m1 rt0m 0 nm 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsw_m2 rt0m 0 nm 0 sg13_hv_nmos w=2u l=0.45u ng=1
@@ -60,12 +61,16 @@ xsw_p12 rt0p 0 np 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsw_p13 rt0p 0 np 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsw_p14 rt0p 0 np 0 sg13_hv_nmos w=2u l=0.45u ng=1
 xsw_p15 rt0p 0 np 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xcw_nm nm 0 cparasitic c=20f
-xcw_np np 0 cparasitic c=20f
-xcw_rt0m rt0m 0 cparasitic c=5f
-xcw_rt0p rt0p 0 cparasitic c=5f
+xcw_nm nm 0 cparasitic c=197f
+xcw_np np 0 cparasitic c=190f
+xcw_rt0m rt0m 0 cparasitic c=8f
+xcw_rt0p rt0p 0 cparasitic c=8f
+* the ota's inner nodes as drawn in dcoc (extracted, every coupling counted to ground)
+xcw_s1 xota.stage1_out 0 cparasitic c=121f
+xcw_mir xota.stage1_mir 0 cparasitic c=75f
+xcw_cz xota.comp_mid 0 cparasitic c=50f
 * what vint drives in dcoc
-xcw_out out 0 cparasitic c=20f
+xcw_out out 0 cparasitic c=133f
 xrbrk out gate_aux 0 rppd w=1u l=20u b=0
 xcf gate_aux 0 cap_cmim w=26u l=26u
 xmaux vdd gate_aux src_aux 0 sg13_hv_nmos w=40u l=1u ng=4

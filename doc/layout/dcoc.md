@@ -11,10 +11,10 @@ in, 126 out). Neither is committed.
 
 ## Box and devices
 
-The block measures 297.4 x 342.4 um (0.102 mm2) over its bounding box (signoff's figure
-dcoc.area_um2 = 101815). It holds 134 generator devices: 38 rhigh pieces, 15 rppd, 62
+The block measures 301.1 x 342.2 um (0.103 mm2) over its bounding box (signoff's figure
+dcoc.area_um2 = 103036). It holds 134 generator devices: 38 rhigh pieces, 15 rppd, 62
 sg13_hv_nmos, 7 sg13_hv_pmos and 12 cap_cmim units, whose outlines cover 18,450 um2 (18 % of
-the box; the rest is the wiring channels and the risers on the left).
+the box; the rest is the wiring channels and the risers at both sides).
 
 ## Arrangement
 
@@ -25,8 +25,8 @@ Six rows from the bottom, with a wiring channel between each two rows:
 | 1 | the tap switches of taps 0, 2, .., 12 (gate contact at the bottom), and to their right the NOR's 15 NMOS |
 | 2 | the two tracking strings, and to their right the NOR's eight rppd pull-up pieces |
 | 3 | the tap switches of taps 1, 3, .., 13, 14 and 15 |
-| 4 | the OTA's NMOS (bias diode and copy, aux tails, mirror, second stage), the aux pair between its degeneration, rz, xrbrk and xrbrk_ref, the PMOS bias, tail and second-stage source in one vdd well, the input pair in its own well |
-| 5, 6 | the cmim units |
+| 4 | on the left the aux tails, the aux pair between its degeneration, xrbrk and xrbrk_ref; on the right the OTA: its NMOS bias diode and copy, second stage and mirror, rz, the PMOS second-stage source, bias and tail in one vdd well, the input pair in its own well |
+| 5, 6 | the cmim units: the integrator's and the reference's on the left, the aux-gate filter units beside them, the OTA's Cc units over the OTA |
 
 **Tracking strings.** The p and n pieces alternate along one row (sp1 sn1 sp2 sn2 p1 n1 .. p15b
 n15b, 4.5 um apart), so that piece k of each string stands beside the other's and tap k of
@@ -50,14 +50,15 @@ degeneration halves (xrd_i1, xrd_i2 to the left, xrd_r2, xrd_r1 to the right).
 
 **Integrator capacitors.** The eight 25.47 um units of C_int (nm-vint) and C_ref (np-vref) are
 interleaved in two rows of four, IRRI over RIIR, so that both capacitors share a centroid.
-Beside them stand the aux-gate filter units xcf_int and xcf_ref and the OTA's two Cc units.
-No unit is over 30 um, and the schematic holds the same units.
+Beside them stand the aux-gate filter units xcf_int and xcf_ref, and the OTA's two Cc units
+stand over the OTA, so that its first-stage output and comp_mid stay short. No unit is over
+30 um, and the schematic holds the same units.
 
 **Wiring.** Each device terminal drops a Metal2 stub straight into the channel above or below
 its row onto its net's Metal3 track there. The strings' nets share two tracks in each channel
 beside the strings (one for the p string, one for the n string, the nets end to end), so that
-their stubs stay short; a net met in more than one channel, or a port, has a Metal4 riser left
-of the block. The script stops if two stubs of different nets would meet or two nets on one
+their stubs stay short; a net met in more than one channel, or a port, has a Metal4 riser at
+the side of the block where most of its stubs lie. The script stops if two stubs of different nets would meet or two nets on one
 track would overlap. Ports: senp senn vref corp corn vdd vss ibias s3_1..s3_15, each labelled
 on its riser; vint, vintg, vrefg, nm, np and sel0 are labelled on a track, so that the
 benches' probes reach them in a build under a layout fault.
@@ -78,14 +79,14 @@ device models and are left out.
 
 | tap | string metal, ohm | tap to switch | switch to C_int | total | of R_k |
 |---|---|---|---|---|---|
-| 0 | 46.3 | 23.2 | 165.4 | 235 | 0.079 % |
-| 1 | 79.1 | 22.5 | 146.4 | 248 | 0.074 % |
-| 4 | 206.5 | 23.2 | 171.7 | 401 | 0.085 % |
-| 8 | 359.2 | 23.2 | 178.1 | 560 | 0.075 % |
-| 12 | 481.4 | 23.2 | 184.4 | 689 | 0.058 % |
-| 15 | 636.1 | 22.5 | 171.7 | 830 | 0.049 % |
+| 0 | 44.9 | 23.2 | 161.7 | 230 | 0.077 % |
+| 1 | 77.8 | 22.5 | 142.7 | 243 | 0.072 % |
+| 4 | 205.1 | 23.2 | 168.1 | 396 | 0.084 % |
+| 8 | 357.8 | 23.2 | 174.4 | 555 | 0.074 % |
+| 12 | 480.0 | 23.2 | 180.7 | 684 | 0.057 % |
+| 15 | 634.8 | 22.5 | 168.1 | 825 | 0.049 % |
 
-(p string; the n string reads 1 to 2 % more at each tap, the largest 0.086 % at tap 4.) Each
+(p string; the n string reads 1 to 2 % more at each tap, the largest 0.085 % at tap 4.) Each
 joint adds 21 to 44 ohm to the segment it closes, at most 0.12 % of the smallest segment
 (36.5 kohm, tap 1). The vias carry most of it: at the kit's high corner (0.103 ohm/sq and
 20 ohm a cut) every figure about doubles, still under 0.2 % of R_k. The difference between the
