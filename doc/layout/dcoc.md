@@ -96,38 +96,52 @@ p and n paths is under 15 ohm at every tap, under 0.005 % of R_k.
 
 All on this revision's layout, with dcoc's extracted netlist unless said otherwise:
 
-- `signoff run signoff/dcoc.toml --only drc`: no error under the kit's deck;
-  `--only lvs`: the match passes (154 devices).
+- `signoff run signoff/dcoc.toml -j 2`: no DRC error under the kit's deck, the LVS match
+  (154 devices), the row dcoc_hp at the four corners and the planted fault; it ends SIGNOFF
+  PASS (the final run is build/run/signoff_dcoc).
 - The row dcoc_hp (`benches/dcoc_hp.sp`, post step `dcoc_hp`): the loop alone through the ideal
-  stand-in for the chain. The final `signoff run signoff/dcoc.toml -j 2 --out
-  build/run/signoff_dcoc` holds it at the four corners on the extracted netlist (figures in
-  the report of that run); on the schematic (`signoff sim signoff/dcoc.toml dcoc_hp --corner
-  tt,slow,fast,cold --schematic`) it reads 150.3, 122.1, 212.7 and 90.0 kHz at tt, slow, fast
-  and cold.
+  stand-in for the chain reads 150.3, 122.1, 212.7 and 89.9 kHz at tt, slow, fast and cold on
+  the extracted netlist, and 150.3, 122.1, 212.7 and 90.0 kHz on the schematic (`signoff sim
+  signoff/dcoc.toml dcoc_hp --corner tt,slow,fast,cold --schematic`); the limits are 50 and
+  400 kHz.
 - The planted fault `dcoc_aux_finger` (tests/faults/dcoc_aux_finger.patch: the aux pair's
   finger order typed ABABBABB, so that one integrator-side finger is drawn on the reference
   side) is caught by lvs.
+- The chip's faults on dcoc patch its layout script with the same slip as its schematic and
+  rebuild the extracted netlist (`build = "make layout netlist"`). On patched copies of the
+  project with dcoc extracted, at tt: dcoc_sign_swap reads dcoc_pm = -180 deg (row: at least
+  60) in the dcoc_loop bench, and dcoc_tap_reverse reads hp45 = 520.9 kHz (row: at most 400)
+  and hp45_track = 313 % in the hp bench: both caught.
 
-The chip with dcoc extracted (`signoff sim signoff/pga.toml BENCH --corner tt`; stages 1 and 2
-extracted, stage 3, the buffer and the bias block schematic), against the same benches with
+The chip with dcoc extracted (`signoff sim signoff/pga.toml BENCH --corner ...`; stages 1 and
+2 extracted, stage 3, the buffer and the bias block schematic), against today's figures with
 dcoc as a schematic:
 
 | bench | dcoc extracted | dcoc schematic |
 |---|---|---|
-| hp: hp15 / hp (code 30) / hp45 | 149.6 / 125.7 / 125.9 kHz | 150 / 126 / 127 kHz |
-| dcoc_loop: margins at code 30 | 90.5 deg, 29.4 dB | 90.6 deg, 31.4 dB |
-| ota_loop (the OTA's schematic in its own bench) | 76.3 deg | 76.1 deg |
-| model: model_gain (largest model-transistor gain difference) | 0.264 dB (code 44) | 0.106 dB (code 15) |
+| hp at tt: hp15 / hp (code 30) / hp45 | 150.1 / 126.1 / 126.4 kHz | 150 / 126 / 127 kHz |
+| dcoc_loop, code 30, worst of the four corners | 90.3 deg (slow), 28.9 dB (slow) | 90.5 deg, 30.3 dB |
+| ota_loop, worst of the four corners | 70.0 deg (fast) | 73.9 deg (fast) |
+| offset at tt, 2 samples (`--samples 2`) | 1.12, 3.16 mV | at most 2.83 mV (20 samples, four corners) |
+| model at tt: model_gain (largest model-transistor gain difference) | 0.262 dB (code 44) | 0.106 dB (code 15) |
 
-The loop's corners stay within 1 % of the schematic's (budget 15 %) and its phase margin
-within 0.2 degrees (budget 5). The wire capacitance on the strings' tap nodes (about 5 to 10
-fF each in the extraction, against 5 fF each in the old estimates, and a few fF on each joint)
-makes each string a distributed RC line: at the high taps (R_15 = 1.68 Mohm) it adds phase to
-the loop at 1 MHz and lifts the chain's 1 MHz gain, by 0.02 dB at code 30, 0.06 dB at code 35
-and 0.15 dB at code 45 at tt (the model bench's transistor runs, tran_NN: 30.033 / 35.050 /
-45.041 dB extracted against 30.011 / 34.993 / 44.887 dB schematic). With the extracted wire
-capacitance on the strings' nets removed by hand from the same netlist, code 45 read 44.902 dB,
-which places the lift on those nets. The model does not hold that capacitance, so the
-model-transistor difference grows at the high codes; the locked row (at most 0.3 dB at tt) is
-still met. Stage 3's taps were solved on the schematic chain; solving them again on the
-extracted offset loop (`make taps`) would take the lift out of the code table.
+The loop's corners stay within 1 % of the schematic's (budget 15 %), the offset loop's phase
+margin within 0.2 degrees and the OTA's within 3.9 degrees (budget 5). The ota_loop bench
+simulates the OTA's schematic in its own loop: it now carries the drawn block's extracted wire
+capacitance on nm, np, the tap-0 nodes, vint and the OTA's inner nodes (every coupling counted
+to ground, so on the safe side), where it had the old estimates; with those estimates it read
+76.3 deg at tt. The offset samples are not the same draws as the schematic's (the extracted
+block's devices are other instances), and two samples are no worst case.
+
+The wire capacitance on the strings' tap nodes (about 5 to 10 fF each in the extraction,
+against 5 fF each in the old estimates, and a few fF on each joint) makes each string a
+distributed RC line: at the high taps (R_15 = 1.68 Mohm) it adds phase to the loop at 1 MHz
+and lifts the chain's 1 MHz gain, by 0.02 dB at code 30, 0.06 dB at code 35 and 0.15 dB at
+code 45 at tt (the model bench's transistor runs: 30.032 / 35.049 / 45.038 dB extracted
+against 30.011 / 34.993 / 44.887 dB with dcoc schematic). On an earlier cut of this layout,
+the same netlist with the extracted capacitance on the strings' nets removed by hand read
+44.902 dB at code 45 against 45.041 dB with it, which places the lift on those nets. The model
+does not hold that capacitance, so the model-transistor difference grows at the high codes;
+the locked row (at most 0.3 dB at tt) is still met. Stage 3's taps were solved on the
+schematic chain; solving them again on the extracted offset loop (`make taps`) would take the
+lift out of the code table.
