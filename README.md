@@ -78,7 +78,7 @@ PASS on this revision. Arrangement, metal in the tap paths and the extracted net
 ## The drawn offset loop
 
 `layout/dcoc.tcl` (with `layout/dcoc_wire.tcl`) draws the offset loop on the same generators:
-297 x 342 um (0.102 mm2), the two tracking strings interleaved in one row with each tap's
+301 x 342 um (0.103 mm2), the two tracking strings interleaved in one row with each tap's
 switch beside it, the NOR beside the switches, the OTA pair and the integrator capacitors
 common centroid, the aux pair interdigitated between its degeneration.
 `signoff run signoff/dcoc.toml` holds it to the kit's DRC deck, an LVS match and the row

@@ -97,7 +97,7 @@ p and n paths is under 15 ohm at every tap, under 0.005 % of R_k.
 All on this revision's layout, with dcoc's extracted netlist unless said otherwise:
 
 - `signoff run signoff/dcoc.toml -j 2`: no DRC error under the kit's deck, the LVS match
-  (154 devices), the row dcoc_hp at the four corners and the planted fault; it ends SIGNOFF
+  (Magic's extraction holds 154 devices), the row dcoc_hp at the four corners and the planted fault; it ends SIGNOFF
   PASS (the final run is build/run/signoff_dcoc).
 - The row dcoc_hp (`benches/dcoc_hp.sp`, post step `dcoc_hp`): the loop alone through the ideal
   stand-in for the chain reads 150.3, 122.1, 212.7 and 89.9 kHz at tt, slow, fast and cold on
