@@ -124,9 +124,11 @@ dcoc as a schematic:
 | ota_loop, worst of the four corners | 70.0 deg (fast) | 73.9 deg (fast) |
 | offset at tt, 2 samples (`--samples 2`) | 1.12, 3.16 mV | at most 2.83 mV (20 samples, four corners) |
 | model at tt: model_gain (largest model-transistor gain difference) | 0.262 dB (code 44) | 0.106 dB (code 15) |
+| bw at slow: code 30 / code 45 | 21.2 / 16.8 MHz | 21.6 / 17.1 MHz |
 
 The loop's corners stay within 1 % of the schematic's (budget 15 %), the offset loop's phase
-margin within 0.2 degrees and the OTA's within 3.9 degrees (budget 5). The ota_loop bench
+margin within 0.2 degrees and the OTA's within 3.9 degrees (budget 5), the bandwidth at slow
+within 2 % (budget 10 %). The ota_loop bench
 simulates the OTA's schematic in its own loop: it now carries the drawn block's extracted wire
 capacitance on nm, np, the tap-0 nodes, vint and the OTA's inner nodes (every coupling counted
 to ground, so on the safe side), where it had the old estimates; with those estimates it read
