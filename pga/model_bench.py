@@ -312,13 +312,19 @@ def find_loop(c: Circuit) -> dict:
     cc = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and set(x.nodes[:2]) & drains]
     if not cc or len({tuple(sorted(x.nodes[:2])) for x in cc}) != 1:
         raise BenchError(f"{ota}: {len(cc)} compensation capacitor units, expected units in parallel")
-    _, np_, _ = integrator_string(c, w, pt["senn"], "n")
+    integ_n, np_, switches_n = integrator_string(c, w, pt["senn"], "n")
     cref = [x for x in c.devices if x.cell == "cap_cmim" and x.path.startswith(w + ".") and np_ in x.nodes[:2]]
     if not cref or any(pt["vref"] not in x.nodes[:2] for x in cref):
         raise BenchError(f"{w}: the reference integrator capacitor from {np_} to {pt['vref']} is not there")
+    # the wires on the strings' own nets (a drawn block's extracted capacitances; none on the schematic)
+    p_nets = {n for x in integ[-1] + switches for n in x.nodes[:3]} - {nm, "0"}
+    n_nets = {n for x in integ_n[-1] + switches_n for n in x.nodes[:3]} - {np_, "0"}
+    string_wires = [x for x in c.devices if x.cell in ("cparasitic", "cwire") and x.path.startswith(w + ".")
+                    and set(x.nodes[:2]) & p_nets]
     return {"ports": pt, "aux": aux, "aux_tails": tails, "deg": deg, "integ": integ, "switches": switches,
-            "nm": nm, "c_int": caps, "c_ref": cref,
-            "r_gate": brk, "c_gate": cf, "c_c": cc, "c_wire_nm": sum(x.number("c") for x in wires),
+            "nm": nm, "c_int": caps, "c_ref": cref, "string_wires": string_wires, "n_nets": n_nets,
+            "r_gate": brk, "c_gate": cf, "c_c": cc,
+            "c_wire_nm": sum(x.number("c") for x in wires if not set(x.nodes[:2]) & p_nets),
             "ota_in": ins, "ota_mirror": mirror}
 
 
@@ -413,10 +419,14 @@ Y_SWEEP = (1e2, 1e9, 10)    # Hz, Hz, points a decade: the integrator string's a
 
 
 def string_y_deck(pieces: list[netlist.Device], switches: list[netlist.Device], sen: str, ota: str,
-                  volts: dict[str, float]) -> str:
+                  volts: dict[str, float], wires: list[netlist.Device] = (), antiphase: set[str] = frozenset()) -> str:
     """The integrator string alone from sen to the OTA input, once for each of stage 3's taps (one copy without
     switches if it has none): its resistors' and switches' own capacitances, the OTA input held at its
     operating point. Run a drives sen with 1 V ac, run b the OTA input; -i(vo) is y21 in run a, y22 in run b.
+
+    wires are the wire capacitances on the string's nets. A wire's far end on the other side's string
+    (antiphase, driven the other way in the differential loop) is a ground for twice its capacitance; any
+    other far end (a select, a supply, the substrate, the OTA input) is an AC ground.
     """
     v_ota = volts[ota] if ota != "0" else 0.0
     taps = range(len(switches)) if switches else range(1)
@@ -437,6 +447,16 @@ def string_y_deck(pieces: list[netlist.Device], switches: list[netlist.Device], 
                 d, g, s_, b = (node(n) for n in m.nodes[:4])
                 gate = "gon" if k == t else "0"
                 lines.append(f"xs{k}_{tag} {d} {gate} {s_} {b} {m.cell} " + " ".join(f"{a}={x}" for a, x in m.params.items()))
+            own = {n for x in list(pieces) + list(switches) for n in x.nodes[:3]} - {"0", ota}
+            for k, cw in enumerate(wires):
+                a, b = cw.nodes[:2]
+                if a not in own:
+                    a, b = b, a
+                if a not in own:
+                    continue
+                far = node(b) if b in own or b == ota else "0"
+                cval = cw.number("c") * (2.0 if b in antiphase else 1.0)
+                lines.append(f"cw{k}_{tag} {node(a)} {far} {cval:.6g}")
     lo, hi, per = Y_SWEEP
     vecs = " ".join(f"i(vo{t}{run})" for t in taps for run in "ab")
     return "\n".join(lines + [".control", f"ac dec {per} {lo} {hi}", f"write string_y.raw {vecs}", ".endc"])
@@ -615,8 +635,8 @@ def build(folder: Path, header: Path, cells_path: Path, temp_c: float) -> tuple[
         r_switch = [1.0 / abs(need(sv, f"g{i}", "loop_switches")) for i in range(len(lp["switches"]))]
 
     # the string's admittances at each tap, with its own capacitances (the OTA input at AC ground)
-    simulate(folder, "string_y", string_y_deck(lp["integ"][-1], lp["switches"], lp["ports"]["senp"], lp["nm"], volts),
-             header, cells_path)
+    simulate(folder, "string_y", string_y_deck(lp["integ"][-1], lp["switches"], lp["ports"]["senp"], lp["nm"], volts,
+                                               lp["string_wires"], lp["n_nets"]), header, cells_path)
     yp = measure.read_plot(folder / "string_y.raw")
     y_f = [float(x) for x in np.real(yp.vec("frequency"))]
     taps = range(model.TAPS + 1) if lp["switches"] else [0] * (model.TAPS + 1)
