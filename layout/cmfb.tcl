@@ -47,8 +47,9 @@ proc cmfb_island {x y} {
 }
 
 proc draw_cmfb {} {
-  load gs_cmfb -silent
-  set ::edit_cell gs_cmfb
+  set cell [sz cmfb_cell]
+  load $cell -silent
+  set ::edit_cell $cell
   set pm {viasrc 0 viadrn 0 viagate 0 conn_gates 1}
 
   # nwell rings
@@ -57,9 +58,10 @@ proc draw_cmfb {} {
   via 1 3 0.5 74.18 222.5 74.78
 
   # pmos sources, a dummy finger at each row end
+  set np [expr {[sz pmos_nf] + 2}]
   set pd {viasrc 0 viadrn 0 viagate 0 conn_gates 0}
-  set ra [place sg13g2::sg13_hv_pmos xmp_a 63 50.5 w 10 l 4 nf 34 {*}$pd]
-  set rb [place sg13g2::sg13_hv_pmos xmp_b 63 61.74 w 10 l 4 nf 34 {*}$pd]
+  set ra [place sg13g2::sg13_hv_pmos xmp_a 63 50.5 w 10 l 4 nf $np {*}$pd]
+  set rb [place sg13g2::sg13_hv_pmos xmp_b 63 61.74 w 10 l 4 nf $np {*}$pd]
   foreach row [list $rb $ra] s {1 -1} swap {0 1} {
     set yc [lindex [cmfb_pin $row D0] 1]
     set bv [lsort -real [list [expr {$yc+$s*2.05}] [expr {$yc+$s*4.75}]]]
@@ -68,8 +70,8 @@ proc draw_cmfb {} {
     foreach b [list $bv $bp $bn] {
       rect metal2 62.6 [lindex $b 0] 221.4 [lindex $b 1]
     }
-    for {set k 0} {$k <= 34} {incr k} {
-      if {$k % 2 == 1 || $k == 0 || $k == 34} {
+    for {set k 0} {$k <= $np} {incr k} {
+      if {$k % 2 == 1 || $k == 0 || $k == $np} {
         set b $bv
       } else {
         set j [expr {($k-2)/2 % 4}]
@@ -80,10 +82,10 @@ proc draw_cmfb {} {
   }
   set yg1 [expr {[lindex [cmfb_pin $ra D0] 1] + 5.14}]
   set yg2 [expr {[lindex [cmfb_pin $rb D0] 1] - 5.14}]
-  rect metal1 [expr {[cmfb_sx $ra 4 1]+0.21}] $yg1 [expr {[cmfb_sx $ra 4 33]-0.21}] $yg2
+  rect metal1 [expr {[cmfb_sx $ra 4 1]+0.21}] $yg1 [expr {[cmfb_sx $ra 4 [expr {$np-1}]]-0.21}] $yg2
   set x [cmfb_sx $ra 4 0]
   rect metal1 [expr {$x-0.13}] [expr {$yg1-0.24}] [expr {$x+0.5}] [expr {$yg2+0.24}]
-  set x [cmfb_sx $ra 4 34]
+  set x [cmfb_sx $ra 4 $np]
   rect metal1 [expr {$x-0.5}] [expr {$yg1-0.24}] [expr {$x+0.13}] [expr {$yg2+0.24}]
 
   # supply
@@ -105,12 +107,13 @@ proc draw_cmfb {} {
   via 2 3 216.1 62.71 220.9 65.2
 
   # second stage pmos
-  set m5 [place sg13g2::sg13_hv_pmos xm5 2 61.74 w 10 l 2 nf 20 {*}$pm]
+  set n5 [sz m5_nf]
+  set m5 [place sg13g2::sg13_hv_pmos xm5 2 61.74 w 10 l 2 nf $n5 {*}$pm]
   set yc [lindex [cmfb_pin $m5 D0] 1]
   rect metal2 2.5 [expr {$yc+2.05}] 51 [expr {$yc+4.75}]
   rect metal2 2.5 [expr {$yc-4.75}] 51 [expr {$yc-1.36}]
   via 2 3 2.6 70.1 50.9 72.0
-  for {set k 0} {$k <= 20} {incr k} {
+  for {set k 0} {$k <= $n5} {incr k} {
     if {$k % 2 == 0} {
       cmfb_tie [cmfb_sx $m5 2 $k] [expr {$yc+2.05}] [expr {$yc+4.75}]
     } else {
@@ -118,7 +121,7 @@ proc draw_cmfb {} {
     }
   }
   set yt [expr {$yc-5.94}]
-  rect metal1 [cmfb_sx $m5 2 0] $yt [cmfb_sx $m5 2 20] [expr {$yc-5.14}]
+  rect metal1 [cmfb_sx $m5 2 0] $yt [cmfb_sx $m5 2 $n5] [expr {$yc-5.14}]
   via 1 3 9.23 [expr {$yt+0.14}] 9.83 [expr {$yt+0.64}]
 
   # mirror load
@@ -179,18 +182,21 @@ proc draw_cmfb {} {
   rect metal3 -0.7 [expr {$yt+0.04}] 15.9 [expr {$yt+0.74}]
 
   # first-stage tail
-  set mt [place sg13g2::sg13_hv_nmos xmt1 5.56 20 w 1.35 l 12 nf 1 {*}$pm]
+  lassign [sz mt1] wt lt
+  set mt [place sg13g2::sg13_hv_nmos xmt1 5.56 20 w $wt l $lt nf 1 {*}$pm]
   set yc [lindex [cmfb_pin $mt D] 1]
-  set xs [cmfb_sx $mt 12 0]
-  set xd [cmfb_sx $mt 12 1]
+  set xs [cmfb_sx $mt $lt 0]
+  set xd [cmfb_sx $mt $lt 1]
   cmfb_tie $xd [expr {$yc-0.6}] [expr {$yc+0.6}]
   rect metal2 11.61 [expr {$yc-0.5}] [expr {$xd+0.2}] [expr {$yc+0.5}]
   rect metal2 11.61 [expr {$yc-0.5}] 12.21 46.6
   rect metal1 4.6 [expr {$yc-0.25}] [expr {$xs+0.13}] [expr {$yc+0.25}]
-  set yt [expr {$yc-1.615}]
-  rect metal1 $xs $yt $xd [expr {$yc-0.815}]
-  via 1 2 15.7 [expr {$yt+0.14}] 16.3 [expr {$yt+0.64}]
-  rect metal2 15.7 4.2 16.3 [expr {$yt+0.64}]
+  set yt [expr {$yc-$wt/2.0-0.94}]
+  rect metal1 $xs $yt $xd [expr {$yc-$wt/2.0-0.14}]
+  set xg [expr {min(15.7, $xd-0.6)}]
+  via 1 2 $xg [expr {$yt+0.14}] [expr {$xg+0.6}] [expr {$yt+0.64}]
+  rect metal2 $xg 4.2 [expr {$xg+0.6}] [expr {$yt+0.64}]
+  rect metal2 $xg 4.2 30.2 4.8
 
   # compensation and gate-isolation resistors
   set rz [place sg13g2::rppd xrz 24.5 29 w 0.5 l 7.47 bar 0]
@@ -212,24 +218,26 @@ proc draw_cmfb {} {
   via 2 3 41.7 [expr {$hy-0.17}] 42.3 [expr {$hy+0.17}]
 
   # second-stage sink
-  set m6 [place sg13g2::sg13_hv_nmos xm6 31 6.2 w 6.75 l 12 nf 10 {*}$pm botc 0]
+  lassign [sz m6] w6 l6 n6
+  set h6 [expr {$w6/2.0}]
+  set m6 [place sg13g2::sg13_hv_nmos xm6 31 6.2 w $w6 l $l6 nf $n6 {*}$pm botc 0]
   set yc [lindex [cmfb_pin $m6 D0] 1]
-  rect metal2 31.5 [expr {$yc+0.045}] 154.6 [expr {$yc+3.245}]
-  for {set k 0} {$k <= 10} {incr k} {
-    set x [cmfb_sx $m6 12 $k]
+  rect metal2 31.5 [expr {$yc+0.045}] 154.6 [expr {$yc+$h6-0.13}]
+  for {set k 0} {$k <= $n6} {incr k} {
+    set x [cmfb_sx $m6 $l6 $k]
     if {$k % 2 == 0} {
-      rect metal1 [expr {$x-0.13}] 1.0 [expr {$x+0.13}] [expr {$yc-3.2}]
+      rect metal1 [expr {$x-0.13}] 1.0 [expr {$x+0.13}] [expr {$yc-$h6+0.175}]
     } else {
-      cmfb_tie $x [expr {$yc+0.045}] [expr {$yc+3.245}]
+      cmfb_tie $x [expr {$yc+0.045}] [expr {$yc+$h6-0.13}]
     }
   }
-  set yt [expr {$yc+3.515}]
-  rect metal1 [cmfb_sx $m6 12 0] $yt [cmfb_sx $m6 12 10] [expr {$yt+0.8}]
+  set yt [expr {$yc+$h6+0.14}]
+  rect metal1 [cmfb_sx $m6 $l6 0] $yt [cmfb_sx $m6 $l6 $n6] [expr {$yt+0.8}]
   via 1 2 31.3 [expr {$yt+0.2}] 31.9 [expr {$yt+0.7}]
   rect metal2 29.6 [expr {$yt+0.2}] 31.9 [expr {$yt+0.7}]
   rect metal2 29.6 4.2 30.2 [expr {$yt+0.7}]
   rect metal3 41.6 [expr {$yc+0.045}] 42.4 66.0
-  via 2 3 41.7 [expr {$yc+0.145}] 42.3 [expr {$yc+3.145}]
+  via 2 3 41.7 [expr {$yc+0.145}] 42.3 [expr {$yc+$h6-0.23}]
   via 2 3 41.7 62.71 42.3 65.9
 
   # compensation capacitor
@@ -255,7 +263,8 @@ proc draw_cmfb {} {
   via 3 5 41.6 20.0 42.4 21.0
 
   # cm sense resistors: 16 pieces of 29 um each side, p on even bars, n on odd
-  set rs [place sg13g2::rppd xrs 165.5 13.5 w 1 l 29 nx 32 bar 0]
+  lassign [sz sense] ws ls
+  set rs [place sg13g2::rppd xrs 165.5 13.5 w $ws l $ls nx 32 bar 0]
   for {set i 0} {$i < 32} {incr i} {
     set hi [expr {$i % 2 ? 3 : 2}]
     cmfb_head $rs R1_$i $hi
@@ -289,17 +298,18 @@ proc draw_cmfb {} {
   rect metal3 [expr {$x-0.45}] 11.6 221 12.2
   set xa [lindex [cmfb_pin $rs R2_30] 0]
   set xb [lindex [cmfb_pin $rs R2_31] 0]
-  rect metal2 $xa [expr {$yb-0.22}] $xb [expr {$yb+0.22}]
+  rect metal2 $xa [expr {$yb-0.22}] 212.0 [expr {$yb+0.22}]
   rect metal2 211.4 3.0 212.0 [expr {$yb+0.22}]
 
   # cm sense capacitors
-  place sg13g2::cap_cmim xcsp 166.2 5.0 w 4 l 4
+  set cs [sz sense_c]
+  place sg13g2::cap_cmim xcsp 166.2 5.0 w $cs l $cs
   cmfb_island 164.16 6.88
   rect metal3 162.9 6.98 164.36 8.22
   rect metal6 163.84 5.8 167.5 9.4
   via 2 5 168.4 7.2 169.2 8.0
   rect metal2 168.4 3.0 169.2 8.0
-  place sg13g2::cap_cmim xcsn 209.0 5.0 w 4 l 4
+  place sg13g2::cap_cmim xcsn [expr {213.0 - $cs}] 5.0 w $cs l $cs
   cmfb_island 214.8 6.88
   rect metal6 213.0 5.8 216.66 9.4
   via 2 5 211.4 7.2 212.0 8.0

@@ -25,58 +25,121 @@ proc core_topc {x1 y1 x2 y2 dir} {
   return $ib
 }
 
+# cross-coupled cmim above the pair, mirrored about its axis
+proc core_neutral {xP xPR} {
+  set xc [expr {($xP + $xPR) / 2.0}]
+  set cy 123.0
+  set c1 [expr {$xc - 2.0 - 13.2}]
+  set c2 [expr {$xc + 2.0}]
+  place sg13g2::cap_cmim xcnp $c1 $cy w 12 l 12
+  place sg13g2::cap_cmim xcnn $c2 $cy w 12 l 12
+  set tr {outp {113.4 114.6} outn {115.3 116.5} inp {117.2 118.4} inn {119.1 120.3}}
+  foreach c [list $c1 $c2] bx {1.0 8.3} bn {outp outn} tn {inp inn} bxl {107.0 100.0} txl {94.0 88.0} {
+    lassign [dict get $tr $bn] t1 t2
+    set x1 [expr {$c + $bx}]; set x2 [expr {$x1 + 2.5}]
+    via 3 5 $x1 [expr {$cy + 0.05}] $x2 [expr {$cy + 0.5}]
+    rect metal3 $x1 $t1 $x2 [expr {$cy + 0.5}]
+    rect metal2 $bxl $t1 $x2 $t2
+    rect via2 $x1 $t1 $x2 $t2
+    rect via2 [expr {$bxl + 0.2}] $t1 [expr {$bxl + 2.8}] $t2
+    lassign [dict get $tr $tn] t1 t2
+    set ib [core_topc [expr {$c + 4.0}] $cy [expr {$c + 7.8}] 0 down]
+    rect metal3 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] [lindex $ib 3]
+    rect metal2 $txl $t1 [expr {$c + 7.8}] $t2
+    rect via2 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] $t2
+    rect via2 [expr {$txl + 0.2}] $t1 [expr {$txl + 2.8}] $t2
+  }
+}
+
+# rows of the tails from the bottom: T (gate contact on top), B (on the bottom, sharing the
+# gate bus of the row below) and M (the reference between dummies, its gate bus shared with the
+# B row above); a substrate tie follows every B row and every T row with no B above it
+proc core_rows {seq w} {
+  set y 2.4
+  set rows {}
+  set taps {1.18}
+  set buses {}
+  set n [llength $seq]
+  for {set i 0} {$i < $n} {incr i} {
+    set k [lindex $seq $i]
+    set next [lindex $seq [expr {$i + 1}]]
+    lappend rows [list $y $k]
+    if {$k eq "B"} {
+      set yt [expr {$y + $w + 1.17}]
+    } elseif {$next eq "B"} {
+      lappend buses [list [expr {$y + $w + 0.32}] [expr {$y + $w + 1.78}] $k]
+      set y [expr {$y + $w + 1.55}]
+      continue
+    } else {
+      lappend buses [list [expr {$y + $w + 0.32}] [expr {$y + $w + 1.15}] $k]
+      set yt [expr {$y + $w + 2.15}]
+    }
+    lappend taps $yt
+    set y [expr {$yt + 1.28}]
+  }
+  return [list $rows $taps $buses]
+}
+
 proc draw_core {} {
-  load gs_core -silent
-  set ::edit_cell gs_core
+  set cell [sz core_cell]
+  load $cell -silent
+  set ::edit_cell $cell
 
   # tails and reference
+  set tw [sz tail_w]
+  set tl [sz tail_l]
+  set tn [sz tail_nf]
+  set nh [expr {$tn / 2}]
   set X0 12.0
-  set tp 12.38
-  set xr [expr {$X0 + 13.22}]
-  set xre [expr {$xr + 124.1}]
-  set R0 [expr {$X0 + 150.54}]
-  set rows {{2.4 T} {10.7 B} {19.9 T} {28.2 B} {37.4 M} {45.7 B} {54.9 T} {63.2 B} {72.4 T}}
+  set tp [expr {$tl + 0.38}]
+  set d1 [expr {$tp + 0.3}]
+  set xr [expr {$X0 + $d1 + 0.54}]
+  set R0 [expr {$xr + $tn * $tp + 0.84 + $d1}]
+  set xm1 [expr {$X0 + $tp / 2.0}]
+  set xref [expr {$xm1 + $nh * $tp + 0.84}]
+  set xm2 [expr {$xref + $tp + 0.84}]
+  lassign [core_rows [sz tail_rows] $tw] rows taps buses
+  set h [expr {($tw - 0.75) / 2.0}]
   set ri 0
   foreach row $rows {
     lassign $row yb k
     if {$k eq "M"} {
-      core_nmos xmref [expr {$X0 + 68.93}] $yb 6.75 12 1 topc 1 botc 0
-      core_nmos xdtm1 [expr {$X0 + 6.19}] $yb 6.75 12 5 topc 0 botc 1
-      core_nmos xdtm2 [expr {$X0 + 82.15}] $yb 6.75 12 5 topc 0 botc 1
-      foreach {dx nf} [list 6.19 5 82.15 5] {
-        set dx [expr {$X0 + $dx}]
-        rect metal1 $dx [expr {$yb - 1.5}] [expr {$dx + 12.38 * $nf + 0.3}] [expr {$yb + 7.05}]
+      core_nmos xmref $xref $yb $tw $tl 1 topc 1 botc 0
+      core_nmos xdtm1 $xm1 $yb $tw $tl $nh topc 0 botc 1
+      core_nmos xdtm2 $xm2 $yb $tw $tl $nh topc 0 botc 1
+      foreach dx [list $xm1 $xm2] {
+        rect metal1 $dx [expr {$yb - 1.5}] [expr {$dx + $tp * $nh + 0.3}] [expr {$yb + $tw + 0.3}]
       }
-      set sx [core_sx [expr {$X0 + 68.93}] $tp 0]
-      rect metal1 [expr {$sx - 0.13}] [expr {$yb + 6.8}] [expr {$sx + 0.13}] [expr {$yb + 7.3}]
-      set sx [core_sx [expr {$X0 + 68.93}] $tp 1]
+      set sx [core_sx $xref $tp 0]
+      rect metal1 [expr {$sx - 0.13}] [expr {$yb + $tw + 0.05}] [expr {$sx + 0.13}] [expr {$yb + $tw + 0.55}]
+      set sx [core_sx $xref $tp 1]
       rect metal1 [expr {$sx - 0.13}] [expr {$yb - 1.5}] [expr {$sx + 0.13}] [expr {$yb + 0.3}]
       continue
     }
     if {$k eq "T"} {
-      core_nmos xtail$ri $xr $yb 6.75 12 10 topc 1 botc 0
+      core_nmos xtail$ri $xr $yb $tw $tl $tn topc 1 botc 0
       set dopt {topc 0 botc 1}
-      set s0 0.25; set s1 6.86; set ba {0.4 3.4}; set bb {3.75 6.75}
+      set ba [list 0.4 [expr {0.4 + $h}]]; set bb [list [expr {0.75 + $h}] [expr {0.75 + 2 * $h}]]
       set sy1 [expr {$yb - 1.5}]; set sy2 [expr {$yb + 0.3}]
-      set cy1 [expr {$yb - 1.5}]; set cy2 [expr {$yb + 7.05}]
+      set cy1 [expr {$yb - 1.5}]; set cy2 [expr {$yb + $tw + 0.3}]
     } else {
-      core_nmos xtail$ri $xr $yb 6.75 12 10 topc 0 botc 1
+      core_nmos xtail$ri $xr $yb $tw $tl $tn topc 0 botc 1
       set dopt {topc 1 botc 0}
-      set s0 0.44; set s1 7.05; set ba {0.55 3.55}; set bb {3.9 6.9}
-      set sy1 [expr {$yb + 6.8}]; set sy2 [expr {$yb + 8.8}]
-      set cy1 [expr {$yb + 0.25}]; set cy2 [expr {$yb + 8.8}]
+      set ba [list 0.55 [expr {0.55 + $h}]]; set bb [list [expr {0.9 + $h}] [expr {0.9 + 2 * $h}]]
+      set sy1 [expr {$yb + $tw + 0.05}]; set sy2 [expr {$yb + $tw + 2.05}]
+      set cy1 [expr {$yb + 0.25}]; set cy2 [expr {$yb + $tw + 2.05}]
     }
-    core_nmos xdtl$ri $X0 $yb 6.75 12 1 {*}$dopt
-    core_nmos xdtr$ri [expr {$R0 - 12.68}] $yb 6.75 12 1 {*}$dopt
-    rect metal1 $X0 $cy1 [expr {$X0 + 12.68}] $cy2
-    rect metal1 [expr {$R0 - 12.68}] $cy1 $R0 $cy2
+    core_nmos xdtl$ri $X0 $yb $tw $tl 1 {*}$dopt
+    core_nmos xdtr$ri [expr {$R0 - $d1}] $yb $tw $tl 1 {*}$dopt
+    rect metal1 $X0 $cy1 [expr {$X0 + $d1}] $cy2
+    rect metal1 [expr {$R0 - $d1}] $cy1 $R0 $cy2
     set ya1 [expr {$yb + [lindex $ba 0]}]; set ya2 [expr {$yb + [lindex $ba 1]}]
     set yb1 [expr {$yb + [lindex $bb 0]}]; set yb2 [expr {$yb + [lindex $bb 1]}]
     rect metal2 [expr {$xr + 0.1}] $ya1 173.0 $ya2
     rect metal2 [expr {$xr + 0.1}] $yb1 178.5 $yb2
     rect via2 169.0 $ya1 173.0 $ya2
     rect via2 174.5 $yb1 178.5 $yb2
-    for {set s 0} {$s <= 10} {incr s} {
+    for {set s 0} {$s <= $tn} {incr s} {
       set sx [core_sx $xr $tp $s]
       if {$s % 2 == 0} {
         rect metal1 [expr {$sx - 0.13}] $sy1 [expr {$sx + 0.13}] $sy2
@@ -90,44 +153,57 @@ proc draw_core {} {
   }
 
   # taps, spines, ibias buses
+  # a top tie at the pair's foot even when the rows end lower; the loads may cross it in a gap
   rect metal1 0.3 0.3 167.5 2.0
-  foreach yt {1.18 18.62 36.12 53.62 71.12 81.3} {
-    rect metal1 1.5 [expr {$yt - 0.3}] 167.5 [expr {$yt + 0.9}]
-    core_ptap 2.0 $yt 163.0 [expr {$yt + 0.6}]
+  if {[lindex $taps end] < 81.0} { lappend taps 81.3 }
+  foreach yt $taps {
+    set spans {2.0 163.0}
+    if {$yt == 81.3 && [sz rail_gap] ne ""} {
+      lassign [sz rail_gap] ga gb
+      set spans [list 2.0 $ga $gb 163.0]
+      rect metal1 1.5 [expr {$yt - 0.3}] [expr {$ga + 0.5}] [expr {$yt + 0.9}]
+      rect metal1 [expr {$gb - 0.5}] [expr {$yt - 0.3}] 167.5 [expr {$yt + 0.9}]
+    } else {
+      rect metal1 1.5 [expr {$yt - 0.3}] 167.5 [expr {$yt + 0.9}]
+    }
+    foreach {xa xb} $spans { core_ptap $xa $yt $xb [expr {$yt + 0.6}] }
   }
   rect metal1 1.5 0.3 4.5 82.2
   rect metal1 163.5 0.3 167.5 82.2
   set g0 [core_sx $xr $tp 0]
-  set g1 [core_sx $xr $tp 10]
-  foreach {y1 y2} {9.47 10.93 26.97 28.43 79.47 80.3} {
-    rect metal1 $g0 $y1 $g1 $y2
+  set g1 [core_sx $xr $tp $tn]
+  foreach bus $buses {
+    lassign $bus y1 y2 k
+    if {$k eq "M"} {
+      rect metal1 $g0 [expr {$y1 + 0.18}] $g1 $y2
+      set rx [core_sx $xref $tp 0]
+      rect metal1 [expr {$rx - 0.13}] $y1 [expr {$rx + $tp + 0.13}] $y2
+      set y1 [expr {$y1 + 0.2}]
+    } else {
+      rect metal1 $g0 $y1 $g1 $y2
+    }
     rect via1 [expr {$g0 + 0.3}] [expr {$y1 + 0.08}] [expr {$g0 + 3.0}] [expr {$y2 - 0.08}]
     rect metal2 6.0 [expr {$y1 + 0.08}] [expr {$g0 + 3.3}] [expr {$y2 - 0.08}]
   }
-  rect metal1 $g0 44.65 $g1 45.93
-  set rx [core_sx [expr {$X0 + 68.93}] $tp 0]
-  rect metal1 [expr {$rx - 0.13}] 44.47 [expr {$rx + 12.51}] 45.93
-  rect via1 [expr {$g0 + 0.3}] 44.75 [expr {$g0 + 3.0}] 45.83
-  rect metal2 6.0 44.75 [expr {$g0 + 3.3}] 45.83
-  foreach {y1 y2} {61.97 63.43} {
-    rect metal1 $g0 $y1 $g1 $y2
-    rect via1 [expr {$g0 + 0.3}] [expr {$y1 + 0.08}] [expr {$g0 + 3.0}] [expr {$y2 - 0.08}]
-    rect metal2 6.0 [expr {$y1 + 0.08}] [expr {$g0 + 3.3}] [expr {$y2 - 0.08}]
-  }
-  rect metal2 6.0 9.5 9.0 141.0
-  rect metal3 169.0 2.8 173.0 91.2
-  rect metal3 174.5 6.1 178.5 94.75
+  rect metal2 6.0 [expr {[lindex $buses 0 0] + 0.03}] 9.0 141.0
+  set y0 [lindex $rows 0 0]
+  rect metal3 169.0 [expr {$y0 + 0.4}] 173.0 91.2
+  rect metal3 174.5 [expr {$y0 + 3.7}] 178.5 94.75
   rect via1 20.0 0.35 140.0 0.95
   via 2 3 20.0 0.35 140.0 1.95
 
   # input pair
   set pp 0.83
   set xPR 166.0
-  set xP [expr {$xPR - 46.82}]
+  set pn [sz pair_pieces]
+  set wp -0.54
+  foreach nf $pn { set wp [expr {$wp + $nf * $pp + 0.3 + 0.54}] }
+  set xP [expr {$xPR - $wp}]
   set yL 88.0
   set yU [expr {$yL + 12.74}]
-  set px [list $xP [expr {$xP + 1.67}] [expr {$xP + 12.47}] [expr {$xP + 34.89}] [expr {$xP + 45.69}]]
-  set pn {1 12 26 12 1}
+  set px {}
+  set x $xP
+  foreach nf $pn { lappend px $x; set x [expr {$x + $nf * $pp + 0.84}] }
   set bands(L) {outp 0.55 1.75 outn 2.05 3.25 src_n 3.6 6.75 src_p 7.1 10.2}
   set bands(U) {src_p 0.55 3.7 src_n 4.05 7.2 outp 7.55 8.75 outn 9.05 10.2}
   set dev(A) {outn src_p}
@@ -183,8 +259,8 @@ proc draw_core {} {
     rect via2 174.5 $b1 178.5 $b2
   }
   set gL1 [core_sx [lindex $px 1] $pp 0]
-  set gL2 [core_sx [lindex $px 3] $pp 12]
-  set gA [core_sx [lindex $px 2] $pp 26]
+  set gL2 [core_sx [lindex $px 3] $pp [lindex $pn 3]]
+  set gA [core_sx [lindex $px 2] $pp [lindex $pn 2]]
   rect metal2 94.0 [expr {$yL - 0.9}] $gA [expr {$yL - 0.2}]
   rect metal2 94.0 [expr {$yU + 10.9}] $gL2 [expr {$yU + 11.9}]
   rect metal2 88.0 [expr {$yL + 10.9}] $gL2 [expr {$yL + 12.59}]
@@ -203,9 +279,9 @@ proc draw_core {} {
   rect metal3 174.5 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
 
   # loads
-  # the top heads stay at the vdd strap; the bottom heads rise by what the loads lost (46 -> 38.5 um)
-  set dy [expr {46.0 - 38.5}]
-  set r [place sg13g2::rppd xrl 74.0 [expr {88.5 + $dy}] w 2 l 38.5 bar 0 nx 4]
+  # the top heads stay at the vdd strap; the bottom heads move by the loads' length against 46 um
+  set dy [expr {46.0 - [sz load_l]}]
+  set r [place sg13g2::rppd xrl 74.0 [expr {88.5 + $dy}] w 2 l [sz load_l] bar 0 nx 4]
   set rp [dict get $r pins]
   foreach i {0 3} {
     set hx [lindex [dict get $rp R1_$i] 0]
@@ -235,37 +311,17 @@ proc draw_core {} {
   rect metal3 100.0 85.5 105.0 141.0
   rect via2 107.2 84.05 111.8 84.95
   rect via2 100.2 85.55 104.8 86.35
-  rect metal3 94.0 [expr {$yL - 1.6}] 97.0 120.3
+  set gtop [expr {[sz neutral] ? 120.3 : $yU + 12.2}]
+  rect metal3 94.0 [expr {$yL - 1.6}] 97.0 $gtop
   rect metal3 0.0 [expr {$yL - 1.6}] 97.0 [expr {$yL + 0.9}]
   rect via2 94.2 [expr {$yL - 0.9}] 96.8 [expr {$yL - 0.2}]
   rect via2 94.2 [expr {$yU + 10.9}] 96.8 [expr {$yU + 11.9}]
-  rect metal3 88.0 [expr {$yL + 10.4}] 91.0 120.3
+  rect metal3 88.0 [expr {$yL + 10.4}] 91.0 [expr {[sz neutral] ? 120.3 : $yL + 12.9}]
   rect metal3 0.0 [expr {$yL + 10.4}] 91.0 [expr {$yL + 12.9}]
   rect via2 88.2 [expr {$yL + 10.9}] 90.8 [expr {$yL + 12.59}]
 
   # neutralisation cmim
-  set xc [expr {($xP + $xPR) / 2.0}]
-  set cy 123.0
-  set c1 [expr {$xc - 2.0 - 13.2}]
-  set c2 [expr {$xc + 2.0}]
-  place sg13g2::cap_cmim xcnp $c1 $cy w 12 l 12
-  place sg13g2::cap_cmim xcnn $c2 $cy w 12 l 12
-  set tr {outp {113.4 114.6} outn {115.3 116.5} inp {117.2 118.4} inn {119.1 120.3}}
-  foreach c [list $c1 $c2] bx {1.0 8.3} bn {outp outn} tn {inp inn} bxl {107.0 100.0} txl {94.0 88.0} {
-    lassign [dict get $tr $bn] t1 t2
-    set x1 [expr {$c + $bx}]; set x2 [expr {$x1 + 2.5}]
-    via 3 5 $x1 [expr {$cy + 0.05}] $x2 [expr {$cy + 0.5}]
-    rect metal3 $x1 $t1 $x2 [expr {$cy + 0.5}]
-    rect metal2 $bxl $t1 $x2 $t2
-    rect via2 $x1 $t1 $x2 $t2
-    rect via2 [expr {$bxl + 0.2}] $t1 [expr {$bxl + 2.8}] $t2
-    lassign [dict get $tr $tn] t1 t2
-    set ib [core_topc [expr {$c + 4.0}] $cy [expr {$c + 7.8}] 0 down]
-    rect metal3 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] [lindex $ib 3]
-    rect metal2 $txl $t1 [expr {$c + 7.8}] $t2
-    rect via2 [expr {$c + 4.0}] $t1 [expr {$c + 7.8}] $t2
-    rect via2 [expr {$txl + 0.2}] $t1 [expr {$txl + 2.8}] $t2
-  }
+  if {[sz neutral]} { core_neutral $xP $xPR }
 
   # reference cmim
   place sg13g2::cap_cmim xcref 15.0 91.0 w 18 l 18

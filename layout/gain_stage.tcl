@@ -4,90 +4,46 @@ source lib.tcl
 source core.tcl
 source cmfb.tcl
 source string.tcl
+source stage.tcl
 
-draw_core
-draw_cmfb
-draw_string
-
-load gain_stage -silent
-set ::edit_cell gain_stage
-
-# floorplan: pair, tails and loads at the origin, the string to their right at the height
-# of the pair's sources, the cmfb group above a routing channel
-set core [put gs_core xcore 0 0]
-set cy 165
-set cmfb [put gs_cmfb xcmfb 0 $cy]
-set string [put gs_string xstring 197 82.07 1]
-
-proc pin_of {group net} { dict get [dict get $group pins] $net }
-proc x1 {r} { lindex $r 0 }
-proc y1 {r} { lindex $r 1 }
-proc x2 {r} { lindex $r 2 }
-proc y2 {r} { lindex $r 3 }
-
-# channel: outp in metal3 low, outn in metal4 high, ibias in metal3, vdd in metal4
-set a [pin_of $core outp]; set b [pin_of $cmfb outp]
-rect metal3 [x1 $a] [y2 $a] [x2 $a] 150
-rect metal3 [x1 $a] 146 [x2 $b] 150
-rect metal3 [x1 $b] 146 [x2 $b] [y1 $b]
-
-set a [pin_of $core outn]; set b [pin_of $cmfb outn]
-rect metal3 [x1 $a] [y2 $a] [x2 $a] 160
-jog 3 4 [expr {[x1 $a] + 0.3}] 155.3 [expr {[x2 $a] - 0.3}] 159.7
-rect metal4 [x1 $a] 155 [x2 $b] 160
-jog 3 4 [expr {[x1 $b] + 0.3}] 155.3 [expr {[x2 $b] - 0.3}] 159.7
-rect metal3 [x1 $b] 155 [x2 $b] [y1 $b]
-
-set a [pin_of $core ibias]; set b [pin_of $cmfb ibias]
-rect metal3 [x1 $a] [y2 $a] [x2 $a] 150
-rect metal3 [x1 $a] 146 [x2 $b] 150
-rect metal3 [x1 $b] 146 [x2 $b] [y1 $b]
-
-set a [pin_of $core vdd]; set b [pin_of $cmfb vdd]
-via 3 4 [x1 $a] [y1 $a] [x2 $a] [y2 $a]
-rect metal4 [x1 $a] [y2 $a] [x2 $a] 154
-rect metal4 12 150 [x2 $a] 154
-rect metal4 12 150 16 [y2 $b]
-via 3 4 12 [y1 $b] 16 [y2 $b]
-
-# vss: metal5 from the cmfb group's pin down to the core's bottom pin
-set a [pin_of $core vss]; set b [pin_of $cmfb vss]
-via 3 5 [x1 $b] [y1 $b] [x2 $b] [y2 $b]
-rect metal5 [x1 $b] [y1 $a] [x2 $b] [y2 $b]
-via 3 5 [x1 $b] [y1 $a] [x2 $b] [y2 $a]
-
-# sources to the string: the string sits upside down, so sp faces src_p and sn faces src_n
-set a [pin_of $core src_p]; set b [pin_of $string sp]
-rect metal3 [x2 $a] [y1 $a] 191.5 [y2 $a]
-rect metal3 190.5 [y1 $b] [x1 $b] [y2 $b]
-set a [pin_of $core src_n]; set b [pin_of $string sn]
-rect metal3 [x2 $a] [y1 $a] 191.5 [y2 $a]
-rect metal3 190.5 [y1 $b] [x1 $b] [y2 $b]
-
-# vss: the string's pin and the core's bottom pin joined under the stage in metal4
-set a [pin_of $core vss]; set b [pin_of $string vss]; set m [pin_of $cmfb vss]
-jog 3 4 [expr {[x1 $b] + 0.3}] [expr {[y1 $b] + 0.3}] [expr {[x2 $b] - 0.3}] [expr {[y2 $b] - 0.3}]
-rect metal4 [x1 $b] -10 [x2 $b] [y1 $b]
-rect metal4 [x1 $m] -10 [x2 $b] -6
-rect metal4 [x1 $m] -10 [x2 $m] [y2 $a]
-
-# ports of the stage
-foreach net {inp inn ibias} {
-  set r [pin_of $core $net]
-  pin $net metal3 -6 [y1 $r] [x2 $r] [y2 $r]
-}
-set r [pin_of $cmfb vcm]
-pin vcm metal3 -6 [y1 $r] [x2 $r] [y2 $r]
-set r [pin_of $cmfb vdd]
-pin vdd metal3 [x1 $r] [y1 $r] [x2 $r] [y2 $r]
-pin vss metal4 [x1 $m] -10 [x2 $b] -6
-pin outp metal3 [x1 [pin_of $core outp]] 146 [x2 [pin_of $cmfb outp]] 150
-pin outn metal4 [x1 [pin_of $core outn]] 155 [x2 [pin_of $cmfb outn]] 160
-for {set k 1} {$k <= 15} {incr k} {
-  set r [pin_of $string s$k]
-  pin s$k metal3 [x1 $r] [y1 $r] [x2 $r] [expr {[y2 $r] + 4}]
+# the sizes of cells/gain_stage.spice (with degen_string.spice and cmfb_amp.spice) as drawn
+set sizes {
+  top_cell gain_stage core_cell gs_core cmfb_cell gs_cmfb string_cell gs_string
+  tail_w 6.75 tail_l 12 tail_nf 10 tail_rows {T B T B M B T B T}
+  pair_pieces {1 12 26 12 1}
+  load_l 38.5 rail_gap {} neutral 1
+  pmos_nf 32 m5_nf 20 m6 {6.75 12 10} mt1 {1.35 12}
+  sense {1 29} sense_c 4
+  piece_w 5 linner 3.925
+  segs {
+    {15 4.300} {14 0.515} {13 0.600} {12 0.705} {11 0.825} {10 0.960} {9 1.110} {8 1.280}
+    {7 1.470} {6 1.680} {5 1.925} {4 2.195} {3 2.500} {2 2.850} {1 3.250}
+  }
+  switches {
+    {15 22 10.09} {14 19 10.00} {13 16 10.25} {12 14 10.14} {11 12 10.25} {10 11 9.73} {9 9 10.44}
+    {8 8 10.25} {7 7 10.29} {6 6 10.50} {5 6 9.33} {4 5 9.80} {3 4 10.75} {2 4 9.50} {1 3 11.33}
+  }
+  gates {
+    {15 s15}
+    {14 s14}
+    {13 s13}
+    {12 s12}
+    {11 s11}
+    {10 s10}
+    {9 s9}
+    {8 s8}
+    {7 s7}
+    {6 s6}
+    {5 s5}
+    {4 s4}
+    {3 s3}
+    {2 s2}
+    {1 s1}
+  }
+  string_y 82.07
 }
 
+draw_stage
 select top cell
 gds write ../build/layout/gain_stage.raw.gds
 quit -noprompt

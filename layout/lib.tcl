@@ -1,6 +1,9 @@
 # shared drawing procs of the gain stage's layout: place a kit device, paint, stack vias, label pins
 # units: microns; every proc works in the cell being edited, which is held in ::edit_cell
 
+# one size of the stage being drawn, from the dict that the stage's script sets in ::sizes
+proc sz {key} { dict get $::sizes $key }
+
 # place a kit device with its lower-left corner at (x, y); returns {bbox {x1 y1 x2 y2} pins {NAME {x y} ...}}
 # with pin points (the generator's port labels) in the edited cell's coordinates
 proc place {gen name x y args} {
@@ -28,6 +31,8 @@ proc place {gen name x y args} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+  if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+  if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
   box ${x1}um ${y1}um ${x2}um ${y2}um
   paint $layer
 }

@@ -8,7 +8,7 @@ proc string_stack {lo hi x1 y1 x2 y2} {
 
 proc string_piece {name x y l} {
   # a piece lying along the row, heads at its left and right ends
-  place sg13g2::rppd $name $x $y w 5 l $l bar 0 guard 0 vias 0
+  place sg13g2::rppd $name $x $y w [sz piece_w] l $l bar 0 guard 0 vias 0
   select cell $name
   clockwise 90
   select clear
@@ -16,47 +16,32 @@ proc string_piece {name x y l} {
 }
 
 proc draw_string {} {
-  load gs_string -silent
-  set ::edit_cell gs_string
+  set cell [sz string_cell]
+  load $cell -silent
+  set ::edit_cell $cell
 
-  # segment lengths
-  set segs {
-    {15 4.300} {14 0.515} {13 0.600} {12 0.705} {11 0.825} {10 0.960} {9 1.110} {8 1.280}
-    {7 1.470} {6 1.680} {5 1.925} {4 2.195} {3 2.500} {2 2.850} {1 3.250}
-  }
-  set linner 3.925
-  # tap switches
-  set sws {
-    {15 22 10.09} {14 19 10.00} {13 16 10.25} {12 14 10.14} {11 12 10.25} {10 11 9.73} {9 9 10.44}
-    {8 8 10.25} {7 7 10.29} {6 6 10.50} {5 6 9.33} {4 5 9.80} {3 4 10.75} {2 4 9.50} {1 3 11.33}
-  }
-  # switch gates
-  set gates {
-    {15 s15}
-    {14 s14}
-    {13 s13}
-    {12 s12}
-    {11 s11}
-    {10 s10}
-    {9 s9}
-    {8 s8}
-    {7 s7}
-    {6 s6}
-    {5 s5}
-    {4 s4}
-    {3 s3}
-    {2 s2}
-    {1 s1}
-  }
+  # segment lengths {k l}, source end first, and the inner segment's halves
+  set segs [sz segs]
+  set linner [sz linner]
+  # tap switches {k nf finger_w}
+  set sws [sz switches]
+  # switch gates {k select}
+  set gates [sz gates]
+  # piece width, which is also the height of a row
+  set pw [sz piece_w]
 
   # channel levels
-  set yd2 7.12
-  set yt 8.5
-  set ys1 -7.8 ; set ys2 -6.8
-  set yb -9.2
+  # the channel widens by what the widest switch finger has beyond 11.33 um
+  set wmax 0
+  foreach sw $sws { set wmax [expr {max($wmax, [lindex $sw 2])}] }
+  set dc [expr {max(0.0, ($wmax - 11.33) / 2.0)}]
+  set yd2 [expr {7.12 + $dc}]
+  set yt [expr {8.5 + $dc}]
+  set ys1 [expr {-7.8 - $dc}] ; set ys2 [expr {-6.8 - $dc}]
+  set yb [expr {-9.2 - $dc}]
   set ecap 7.0
-  set ytap_t [expr {$yt + 5 + $ecap + 0.6}]
-  set ytap_b [expr {$yb - 5 - $ecap - 0.6}]
+  set ytap_t [expr {$yt + $pw + $ecap + 0.6}]
+  set ytap_b [expr {$yb - $pw - $ecap - 0.6}]
   set ypin1 [expr {$ytap_b - 4.2}] ; set ypin2 [expr {$ytap_b - 2.2}]
   set g0 0.6 ; set gt 1.6
 
@@ -93,7 +78,7 @@ proc draw_string {} {
   set xend [expr {$xdr + $hdum + 0.8}]
 
   # resistor rows
-  set ybr [expr {$yb - 5}]
+  set ybr [expr {$yb - $pw}]
   foreach s $segs {
     lassign $s k l
     string_piece xrseg${k}pa $xa($k) $yt $lpa($k)
@@ -113,7 +98,7 @@ proc draw_string {} {
       if {$yd > 0} {
         rect metal1 $h1 [expr {$yd + 0.02}] $h2 $ytap_t
       } else {
-        rect metal1 $h1 $ytap_b $h2 [expr {$yd + 4.98}]
+        rect metal1 $h1 $ytap_b $h2 [expr {$yd + $pw - 0.02}]
       }
     }
   }
@@ -131,24 +116,24 @@ proc draw_string {} {
     lassign $j x1 x2 kind
     set y1 [expr {$yt + 0.02}] ; set y2 [expr {$yb - 0.02}]
     if {$kind ne "ab"} { set y1 [expr {$yt - 0.3}] ; set y2 [expr {$yb + 0.3}] }
-    string_stack 1 3 $x1 $y1 $x2 [expr {$yt + 5 + $ecap}]
-    string_stack 1 2 $x1 [expr {$yb - 5 - $ecap}] $x2 $y2
+    string_stack 1 3 $x1 $y1 $x2 [expr {$yt + $pw + $ecap}]
+    string_stack 1 2 $x1 [expr {$yb - $pw - $ecap}] $x2 $y2
     if {$kind ne "ab"} { set tj([string range $kind 1 end]) [list $x1 $x2] }
   }
 
   # source joins, over the dummies in Metal2 and Metal3
   set xs2 [expr {$xsrc + 0.23}]
-  string_stack 2 3 0 [expr {$yt - 4.3}] $xs2 [expr {$yt + 5 + $ecap}]
+  string_stack 2 3 0 [expr {$yt - 4.3}] $xs2 [expr {$yt + $pw + $ecap}]
   string_stack 1 3 0 [expr {$yt - 4.3}] $xs2 [expr {$yt - 0.3}]
-  string_stack 1 3 [expr {$xsrc - 2.4}] [expr {$yt - 0.3}] $xs2 [expr {$yt + 5 + $ecap}]
-  string_stack 2 3 0 [expr {$yb - 5 - $ecap}] $xs2 [expr {$yb + 4.3}]
+  string_stack 1 3 [expr {$xsrc - 2.4}] [expr {$yt - 0.3}] $xs2 [expr {$yt + $pw + $ecap}]
+  string_stack 2 3 0 [expr {$yb - $pw - $ecap}] $xs2 [expr {$yb + 4.3}]
   string_stack 1 3 0 [expr {$yb + 0.3}] $xs2 [expr {$yb + 4.3}]
-  string_stack 1 3 [expr {$xsrc - 2.4}] [expr {$yb - 5 - $ecap}] $xs2 [expr {$yb + 0.3}]
+  string_stack 1 3 [expr {$xsrc - 2.4}] [expr {$yb - $pw - $ecap}] $xs2 [expr {$yb + 0.3}]
   pin sp metal3 0 [expr {$yt - 4.3}] 3 [expr {$yt + 4.7}]
   pin sn metal3 0 [expr {$yb - 4.7}] 3 [expr {$yb + 4.3}]
 
   # mid join
-  string_stack 1 2 [expr {$xmid - 0.23}] [expr {$yb - 4.98}] [expr {$xmid + 2.2}] [expr {$yt + 4.98}]
+  string_stack 1 2 [expr {$xmid - 0.23}] [expr {$yb - $pw + 0.02}] [expr {$xmid + 2.2}] [expr {$yt + $pw - 0.02}]
 
   # switches between the rows, under their taps
   foreach s $sws {
@@ -189,9 +174,10 @@ proc draw_string {} {
     set yg1 [expr {-$w / 2.0 - 0.72}]
     rect metal1 [expr {$xs - 0.25}] $yg1 [expr {$xs + 0.25}] [expr {-$w / 2.0 - 0.14}]
     string_stack 1 3 [expr {$xs - 0.25}] $yg1 [expr {$xs + 0.25}] [expr {-$w / 2.0 - 0.2}]
-    rect metal3 [expr {$xs - 0.2}] -7.7 [expr {$xs + 0.2}] $yg1
-    rect metal3 [expr {min($xg, $xs) - 0.2}] -7.7 [expr {max($xg, $xs) + 0.2}] -7.3
-    rect metal3 [expr {$xg - 0.2}] $ypin2 [expr {$xg + 0.2}] -7.3
+    set yh1 [expr {$ys1 + 0.1}] ; set yh2 [expr {$ys1 + 0.5}]
+    rect metal3 [expr {$xs - 0.2}] $yh1 [expr {$xs + 0.2}] $yg1
+    rect metal3 [expr {min($xg, $xs) - 0.2}] $yh1 [expr {max($xg, $xs) + 0.2}] $yh2
+    rect metal3 [expr {$xg - 0.2}] $ypin2 [expr {$xg + 0.2}] $yh2
     pin $sel metal3 [expr {$xg - 1}] $ypin1 [expr {$xg + 1}] $ypin2
   }
 
