@@ -40,9 +40,4 @@ xcsn outn cm cap_cmim w=2.8u l=2.8u
 xcmfb cm vcm cmfb_out vdd vss ibias cmfb_amp3
 xrbrk cmfb_out pgate vss rppd w=2u l=2u b=0 $ ~0.3 kohm gate isolation, pole far above crossover; w, l fixed by the loop bench
 
-* estimated wire loads
-xcw_pg pgate vss cparasitic c=20f $ ~100 um from the cmfb amplifier to the pmos gates
-xcw_sp src_p vss cparasitic c=10f $ ~50 um from the tails to the string
-xcw_sn src_n vss cparasitic c=10f
-
 .ends gain_stage3

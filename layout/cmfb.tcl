@@ -28,12 +28,12 @@ proc cmfb_tie {x y1 y2} {
 }
 
 # resistor head (the generator's metal2 pad) widened, or taken up to metal3 (hi 3)
-proc cmfb_head {dev name hi} {
+proc cmfb_head {dev name hi {hw 0.45}} {
   lassign [cmfb_pin $dev $name] x y
-  rect metal2 [expr {$x-0.45}] [expr {$y-0.22}] [expr {$x+0.45}] [expr {$y+0.22}]
+  rect metal2 [expr {$x-$hw}] [expr {$y-0.22}] [expr {$x+$hw}] [expr {$y+0.22}]
   if {$hi == 3} {
-    rect metal3 [expr {$x-0.45}] [expr {$y-0.22}] [expr {$x+0.45}] [expr {$y+0.22}]
-    via 2 3 [expr {$x-0.38}] [expr {$y-0.145}] [expr {$x+0.38}] [expr {$y+0.145}]
+    rect metal3 [expr {$x-$hw}] [expr {$y-0.22}] [expr {$x+$hw}] [expr {$y+0.22}]
+    via 2 3 [expr {$x-$hw+0.07}] [expr {$y-0.145}] [expr {$x+$hw-0.07}] [expr {$y+0.145}]
   }
   return [list $x $y]
 }
@@ -187,7 +187,7 @@ proc draw_cmfb {} {
   set yc [lindex [cmfb_pin $mt D] 1]
   set xs [cmfb_sx $mt $lt 0]
   set xd [cmfb_sx $mt $lt 1]
-  cmfb_tie $xd [expr {$yc-0.6}] [expr {$yc+0.6}]
+  cmfb_tie $xd [expr {$yc-$wt/2.0+0.075}] [expr {$yc+$wt/2.0-0.075}]
   rect metal2 11.61 [expr {$yc-0.5}] [expr {$xd+0.2}] [expr {$yc+0.5}]
   rect metal2 11.61 [expr {$yc-0.5}] 12.21 46.6
   rect metal1 4.6 [expr {$yc-0.25}] [expr {$xs+0.13}] [expr {$yc+0.25}]
@@ -265,10 +265,13 @@ proc draw_cmfb {} {
   # cm sense resistors: 16 pieces of 29 um each side, p on even bars, n on odd
   lassign [sz sense] ws ls
   set rs [place sg13g2::rppd xrs 165.5 13.5 w $ws l $ls nx 32 bar 0]
+  # the heads' pads keep the metal2 space between neighbouring pieces
+  set pitch [expr {[lindex [cmfb_pin $rs R1_1] 0] - [lindex [cmfb_pin $rs R1_0] 0]}]
+  set hw [expr {min(0.45, floor(($pitch - 0.22) * 100) / 200.0)}]
   for {set i 0} {$i < 32} {incr i} {
     set hi [expr {$i % 2 ? 3 : 2}]
-    cmfb_head $rs R1_$i $hi
-    cmfb_head $rs R2_$i $hi
+    cmfb_head $rs R1_$i $hi $hw
+    cmfb_head $rs R2_$i $hi $hw
   }
   set yb [lindex [cmfb_pin $rs R2_0] 1]
   set ytp [lindex [cmfb_pin $rs R1_0] 1]

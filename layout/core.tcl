@@ -300,17 +300,31 @@ proc draw_core {} {
   rect metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 137.85 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
   set h1 [lindex [dict get $rp R2_1] 0]
   set h2 [lindex [dict get $rp R2_2] 0]
-  rect metal2 [expr {$h1 - 0.93}] 84.0 [expr {$h1 + 0.93}] [expr {89.4 + $dy}]
-  rect metal2 [expr {$h1 - 0.93}] 84.0 112.0 85.0
-  rect metal2 [expr {$h2 - 0.93}] 85.5 [expr {$h2 + 0.93}] [expr {89.4 + $dy}]
-  rect metal2 [expr {$h2 - 0.93}] 85.5 105.0 86.4
-  rect metal1 78.0 81.0 80.5 [expr {88.5 + $dy}]
+  # output straps: the lower one belongs to the head whose riser does not cross the other strap
+  if {$dy >= 0} {
+    set sp {84.0 85.0} ; set sn {85.5 86.4}
+  } else {
+    set sp {85.5 86.4} ; set sn {84.0 85.0}
+  }
+  lassign $sp p1 p2
+  lassign $sn n1 n2
+  rect metal2 [expr {$h1 - 0.93}] [expr {$dy >= 0 ? $p1 : $p2}] [expr {$h1 + 0.93}] [expr {89.4 + $dy}]
+  rect metal2 [expr {$h1 - 0.93}] $p1 112.0 $p2
+  rect metal2 [expr {$h2 - 0.93}] [expr {$dy >= 0 ? $n1 : $n2}] [expr {$h2 + 0.93}] [expr {89.4 + $dy}]
+  rect metal2 [expr {$h2 - 0.93}] $n1 105.0 $n2
+  # the loads' guard ring to the top tie: from below, or through its left side where the ring
+  # reaches under the tie
+  if {$dy >= 0} {
+    rect metal1 78.0 81.0 80.5 [expr {88.5 + $dy}]
+  } else {
+    rect metal1 72.0 81.0 74.2 82.2
+  }
 
   # outputs and gates
-  rect metal3 107.0 84.0 112.0 141.0
-  rect metal3 100.0 85.5 105.0 141.0
-  rect via2 107.2 84.05 111.8 84.95
-  rect via2 100.2 85.55 104.8 86.35
+  rect metal3 107.0 $p1 112.0 141.0
+  rect metal3 100.0 $n1 105.0 141.0
+  rect via2 107.2 [expr {$p1 + 0.05}] 111.8 [expr {$p2 - 0.05}]
+  rect via2 100.2 [expr {$n1 + 0.05}] 104.8 [expr {$n2 - 0.05}]
   set gtop [expr {[sz neutral] ? 120.3 : $yU + 12.2}]
   rect metal3 94.0 [expr {$yL - 1.6}] 97.0 $gtop
   rect metal3 0.0 [expr {$yL - 1.6}] 97.0 [expr {$yL + 0.9}]

@@ -140,7 +140,9 @@ proc draw_string {} {
     lassign $s k nf w
     set x0 [expr {round(($tx($k) - $wsw($k) / 2.0) * 200) / 200.0}]
     set r [place sg13g2::sg13_hv_nmos xsw$k $x0 [expr {-($w / 2.0 + 0.37)}] w $w l 0.45 nf $nf viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 0 botc 1]
-    set sx0 [expr {round([lindex [dict get [dict get $r pins] D0] 0] * 200) / 200.0}]
+    set rp [dict get $r pins]
+    set d0 [expr {[dict exists $rp D0] ? "D0" : "D"}]
+    set sx0 [expr {round([lindex [dict get $rp $d0] 0] * 200) / 200.0}]
     set sxn [expr {$sx0 + $nf * 0.83}]
     set sxl($k) $sx0
     set ytop [expr {$w / 2.0 - 0.07}]
