@@ -56,12 +56,21 @@ def steps():
     fig("step_max_db", hi)
 
 
-def stage_steps():
-    plots = raw_plots("stage_steps", 16, "taps 0..15")
+def tap_steps(bench):
+    """One stage's gain at taps 0..15 from the bench's 16 plots; prints the worst step error."""
+    plots = raw_plots(bench, 16, "taps 0..15")
     gains = np.array([m.gain_db(chip_gain(p))[0] for p in plots])
     for tap, g in enumerate(gains):
         print(f"tap {tap:2d}: {g:7.3f} dB at 1 MHz")
     fig("step_err_db", m.step_error_db(gains))
+
+
+def stage_steps():
+    tap_steps("stage_steps")
+
+
+def stage3_steps():
+    tap_steps("stage3_steps")
 
 
 def bw():
@@ -309,7 +318,8 @@ def bias_out():
 BENCHES = {
     "steps": steps, "bw": bw, "hp": hp, "p1db": p1db, "offset": offset, "chain": chain,
     "cmfb_loop": cmfb_loop, "ota_loop": ota_loop, "dcoc_loop": dcoc_loop,
-    "headroom": headroom, "stage_steps": stage_steps, "thd": thd, "response": response,
+    "headroom": headroom, "stage_steps": stage_steps, "stage3_steps": stage3_steps, "thd": thd,
+    "response": response,
     "bias_out": bias_out,
 }
 
