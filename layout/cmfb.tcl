@@ -60,15 +60,17 @@ proc draw_cmfb {} {
   # pmos sources, a dummy finger at each row end
   set np [expr {[sz pmos_nf] + 2}]
   set pd {viasrc 0 viadrn 0 viagate 0 conn_gates 0}
-  set ra [place sg13g2::sg13_hv_pmos xmp_a 63 50.5 w 10 l 4 nf $np {*}$pd]
-  set rb [place sg13g2::sg13_hv_pmos xmp_b 63 61.74 w 10 l 4 nf $np {*}$pd]
+  # the rows start at px; their drain buses reach the output risers at 158 and 216 um
+  set px [sz pmos_x]
+  set ra [place sg13g2::sg13_hv_pmos xmp_a $px 50.5 w 10 l 4 nf $np {*}$pd]
+  set rb [place sg13g2::sg13_hv_pmos xmp_b $px 61.74 w 10 l 4 nf $np {*}$pd]
   foreach row [list $rb $ra] s {1 -1} swap {0 1} {
     set yc [lindex [cmfb_pin $row D0] 1]
     set bv [lsort -real [list [expr {$yc+$s*2.05}] [expr {$yc+$s*4.75}]]]
     set bp [list [expr {$yc-1.35}] [expr {$yc+1.35}]]
     set bn [lsort -real [list [expr {$yc-$s*2.05}] [expr {$yc-$s*4.75}]]]
-    foreach b [list $bv $bp $bn] {
-      rect metal2 62.6 [lindex $b 0] 221.4 [lindex $b 1]
+    foreach b [list $bv $bp $bn] x0 [list $px [expr {min($px, 158.4)}] $px] {
+      rect metal2 [expr {$x0-0.4}] [lindex $b 0] 221.4 [lindex $b 1]
     }
     for {set k 0} {$k <= $np} {incr k} {
       if {$k % 2 == 1 || $k == 0 || $k == $np} {
@@ -91,7 +93,7 @@ proc draw_cmfb {} {
   # supply
   pin vdd metal3 -0.7 70 223.7 75.68
   via 2 3 62.8 70.1 221.2 72.0
-  foreach x {78 100 122 140 180 200} {
+  foreach x [sz pmos_straps] {
     rect metal3 $x 51.37 [expr {$x+3}] 70
     via 2 3 [expr {$x+0.1}] 51.47 [expr {$x+2.9}] 53.97
   }
@@ -212,7 +214,15 @@ proc draw_cmfb {} {
   rect metal2 [expr {$hx-0.45}] [expr {$hy-0.22}] 70.1 [expr {$hy+0.22}]
   rect metal3 68.6 [expr {$hy-0.22}] 70.1 62.15
   via 2 3 68.7 [expr {$hy-0.17}] 70.0 [expr {$hy+0.17}]
-  via 1 3 68.7 [expr {$yg1+0.19}] 70.0 [expr {$yg2-0.19}]
+  if {$px == 63} {
+    via 1 3 68.7 [expr {$yg1+0.19}] 70.0 [expr {$yg2-0.19}]
+  } else {
+    # the gate bus starts further right: reached in metal2 between the rows
+    set gx [cmfb_sx $ra 4 1]
+    via 2 3 68.7 [expr {$yg1+0.19}] 70.0 [expr {$yg2-0.19}]
+    rect metal2 68.7 [expr {$yg1+0.19}] [expr {$gx+2.0}] [expr {$yg2-0.19}]
+    via 1 2 [expr {$gx+0.5}] [expr {$yg1+0.19}] [expr {$gx+1.8}] [expr {$yg2-0.19}]
+  }
   lassign [cmfb_head $rbk R2 2] hx hy
   rect metal2 [expr {$hx-0.45}] [expr {$hy-0.22}] 42.4 [expr {$hy+0.22}]
   via 2 3 41.7 [expr {$hy-0.17}] 42.3 [expr {$hy+0.17}]
