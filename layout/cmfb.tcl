@@ -99,14 +99,18 @@ proc draw_cmfb {} {
   }
 
   # outputs
-  pin outp metal3 158 0 163 3
-  rect metal3 158 0 163 68.5
-  via 2 3 158.1 54.87 162.9 57.37
-  via 2 3 158.1 66.11 162.9 68.4
-  pin outn metal3 216 0 221 3
-  rect metal3 216 0 221 65.3
-  via 2 3 216.1 58.27 220.9 60.77
-  via 2 3 216.1 62.71 220.9 65.2
+  # risers ow wide: outp keeps its right edge at 163, outn its left edge at 216
+  set ow [sz out_w]
+  set xo [expr {163 - $ow}]
+  set xn [expr {216 + $ow}]
+  pin outp metal3 $xo 0 163 3
+  rect metal3 $xo 0 163 68.5
+  via 2 3 [expr {$xo+0.1}] 54.87 162.9 57.37
+  via 2 3 [expr {$xo+0.1}] 66.11 162.9 68.4
+  pin outn metal3 216 0 $xn 3
+  rect metal3 216 0 $xn 65.3
+  via 2 3 216.1 58.27 [expr {$xn-0.1}] 60.77
+  via 2 3 216.1 62.71 [expr {$xn-0.1}] 65.2
 
   # second stage pmos
   set n5 [sz m5_nf]
@@ -304,11 +308,11 @@ proc draw_cmfb {} {
     }
   }
   set x [lindex [cmfb_pin $rs R2_0] 0]
-  rect metal2 160.0 [expr {$yb-0.22}] $x [expr {$yb+0.22}]
-  via 2 3 160.1 [expr {$yb-0.17}] 162.9 [expr {$yb+0.17}]
+  rect metal2 [expr {max(160.0, $xo)}] [expr {$yb-0.22}] $x [expr {$yb+0.22}]
+  via 2 3 [expr {max(160.0, $xo)+0.1}] [expr {$yb-0.17}] 162.9 [expr {$yb+0.17}]
   set x [lindex [cmfb_pin $rs R2_1] 0]
   rect metal3 [expr {$x-0.45}] 11.6 [expr {$x+0.45}] $yb
-  rect metal3 [expr {$x-0.45}] 11.6 221 12.2
+  rect metal3 [expr {$x-0.45}] 11.6 $xn 12.2
   set xa [lindex [cmfb_pin $rs R2_30] 0]
   set xb [lindex [cmfb_pin $rs R2_31] 0]
   rect metal2 $xa [expr {$yb-0.22}] 212.0 [expr {$yb+0.22}]

@@ -249,7 +249,7 @@ proc draw_core {} {
     foreach nm {outp outn} xl {107.0 100.0} {
       lassign $by($nm) b1 b2
       rect metal2 $xl $b1 [expr {$xPR - 1.0}] $b2
-      rect via2 [expr {$xl + 0.2}] $b1 [expr {$xl + 4.8}] $b2
+      rect via2 [expr {$xl + 0.2}] $b1 [expr {$xl + [sz out_w] - 0.2}] $b2
     }
     lassign $by(src_p) b1 b2
     via 2 3 [expr {$xP + 0.5}] $b1 173.0 $b2
@@ -301,17 +301,20 @@ proc draw_core {} {
   set h1 [lindex [dict get $rp R2_1] 0]
   set h2 [lindex [dict get $rp R2_2] 0]
   # output straps: the lower one belongs to the head whose riser does not cross the other strap
+  # long risers (loads reaching under the tie) are narrow and their straps 2 um apart, which keeps
+  # the coupling between outp and outn small
   if {$dy >= 0} {
-    set sp {84.0 85.0} ; set sn {85.5 86.4}
+    set sp {84.0 85.0} ; set sn {85.5 86.4} ; set hr 0.93
   } else {
-    set sp {85.5 86.4} ; set sn {84.0 85.0}
+    set sp {85.5 86.4} ; set sn {82.6 83.5} ; set hr 0.4
   }
   lassign $sp p1 p2
   lassign $sn n1 n2
-  rect metal2 [expr {$h1 - 0.93}] [expr {$dy >= 0 ? $p1 : $p2}] [expr {$h1 + 0.93}] [expr {89.4 + $dy}]
-  rect metal2 [expr {$h1 - 0.93}] $p1 112.0 $p2
-  rect metal2 [expr {$h2 - 0.93}] [expr {$dy >= 0 ? $n1 : $n2}] [expr {$h2 + 0.93}] [expr {89.4 + $dy}]
-  rect metal2 [expr {$h2 - 0.93}] $n1 105.0 $n2
+  rect metal2 [expr {$h1 - $hr}] [expr {$dy >= 0 ? $p1 : $p2}] [expr {$h1 + $hr}] [expr {89.4 + $dy}]
+  set ow [sz out_w]
+  rect metal2 [expr {$h1 - 0.93}] $p1 [expr {107.0 + $ow}] $p2
+  rect metal2 [expr {$h2 - $hr}] [expr {$dy >= 0 ? $n1 : $n2}] [expr {$h2 + $hr}] [expr {89.4 + $dy}]
+  rect metal2 [expr {$h2 - 0.93}] $n1 [expr {100.0 + $ow}] $n2
   # the loads' guard ring to the top tie: from below, or through its left side where the ring
   # reaches under the tie
   if {$dy >= 0} {
@@ -321,10 +324,10 @@ proc draw_core {} {
   }
 
   # outputs and gates
-  rect metal3 107.0 $p1 112.0 141.0
-  rect metal3 100.0 $n1 105.0 141.0
-  rect via2 107.2 [expr {$p1 + 0.05}] 111.8 [expr {$p2 - 0.05}]
-  rect via2 100.2 [expr {$n1 + 0.05}] 104.8 [expr {$n2 - 0.05}]
+  rect metal3 107.0 $p1 [expr {107.0 + $ow}] 141.0
+  rect metal3 100.0 $n1 [expr {100.0 + $ow}] 141.0
+  rect via2 107.2 [expr {$p1 + 0.05}] [expr {106.8 + $ow}] [expr {$p2 - 0.05}]
+  rect via2 100.2 [expr {$n1 + 0.05}] [expr {99.8 + $ow}] [expr {$n2 - 0.05}]
   set gtop [expr {[sz neutral] ? 120.3 : $yU + 12.2}]
   rect metal3 94.0 [expr {$yL - 1.6}] 97.0 $gtop
   rect metal3 0.0 [expr {$yL - 1.6}] 97.0 [expr {$yL + 0.9}]
@@ -348,8 +351,8 @@ proc draw_core {} {
   pin vss metal3 20.0 0.0 140.0 2.3
   pin src_p metal3 181.0 [expr {$yL + 5.0}] 185.0 [expr {$yU + 2.5}]
   pin src_n metal3 181.0 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
-  pin outp metal3 107.0 138.5 112.0 141.0
-  pin outn metal3 100.0 138.5 105.0 141.0
+  pin outp metal3 107.0 138.5 [expr {107.0 + $ow}] 141.0
+  pin outn metal3 100.0 138.5 [expr {100.0 + $ow}] 141.0
   pin vdd metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 138.6 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
   via 2 3 6.0 138.6 9.0 141.0
   pin ibias metal3 4.5 138.5 10.5 141.0

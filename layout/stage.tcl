@@ -23,16 +23,19 @@ proc draw_stage {} {
   set string [put [sz string_cell] xstring 197 [sz string_y] 1]
 
   # channel: outp in metal3 low, outn in metal4 high, ibias in metal3, vdd in metal4
+  lassign [sz chan_w] cwp cwn
+  set yp [expr {146 + $cwp}]
+  set yn [expr {155 + $cwn}]
   set a [pin_of $core outp]; set b [pin_of $cmfb outp]
-  rect metal3 [x1 $a] [y2 $a] [x2 $a] 150
-  rect metal3 [x1 $a] 146 [x2 $b] 150
+  rect metal3 [x1 $a] [y2 $a] [x2 $a] $yp
+  rect metal3 [x1 $a] 146 [x2 $b] $yp
   rect metal3 [x1 $b] 146 [x2 $b] [y1 $b]
 
   set a [pin_of $core outn]; set b [pin_of $cmfb outn]
-  rect metal3 [x1 $a] [y2 $a] [x2 $a] 160
-  jog 3 4 [expr {[x1 $a] + 0.3}] 155.3 [expr {[x2 $a] - 0.3}] 159.7
-  rect metal4 [x1 $a] 155 [x2 $b] 160
-  jog 3 4 [expr {[x1 $b] + 0.3}] 155.3 [expr {[x2 $b] - 0.3}] 159.7
+  rect metal3 [x1 $a] [y2 $a] [x2 $a] $yn
+  jog 3 4 [expr {[x1 $a] + 0.3}] 155.3 [expr {[x2 $a] - 0.3}] [expr {$yn - 0.3}]
+  rect metal4 [x1 $a] 155 [x2 $b] $yn
+  jog 3 4 [expr {[x1 $b] + 0.3}] 155.3 [expr {[x2 $b] - 0.3}] [expr {$yn - 0.3}]
   rect metal3 [x1 $b] 155 [x2 $b] [y1 $b]
 
   set a [pin_of $core ibias]; set b [pin_of $cmfb ibias]
@@ -78,8 +81,8 @@ proc draw_stage {} {
   set r [pin_of $cmfb vdd]
   pin vdd metal3 [x1 $r] [y1 $r] [x2 $r] [y2 $r]
   pin vss metal4 [x1 $m] -10 [x2 $b] -6
-  pin outp metal3 [x1 [pin_of $core outp]] 146 [x2 [pin_of $cmfb outp]] 150
-  pin outn metal4 [x1 [pin_of $core outn]] 155 [x2 [pin_of $cmfb outn]] 160
+  pin outp metal3 [x1 [pin_of $core outp]] 146 [x2 [pin_of $cmfb outp]] $yp
+  pin outn metal4 [x1 [pin_of $core outn]] 155 [x2 [pin_of $cmfb outn]] $yn
   for {set k 1} {$k <= 15} {incr k} {
     set r [pin_of $string s$k]
     pin s$k metal3 [x1 $r] [y1 $r] [x2 $r] [expr {[y2 $r] + 4}]
