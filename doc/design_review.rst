@@ -107,8 +107,8 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
    * - L1. A single mirrored string row put about 400 um of metal in the tap-15 path.
      - high
      - Two facing rows from the source end, switch k between them under its taps; each tap path's metal resistance computed from the drawn geometry and kept under 0.5 % of Rd_15.
-     - The layout's figures in ``doc/gain_stage_layout.md``; ``chain`` at slow on the extracted stage.
-     - Every tap path under 0.5 % of Rd_15 (5.65 ohm) at typical: 0.60 ohm (tap 15) to 4.37 ohm (tap 1) inside the string, about 1.4 and 5.2 ohm pair to pair (``doc/gain_stage_layout.md``). The halves are not split between the rows: p and n are mirrored rows, so gradients cancel in Rd_k = p + n. Chain gain at slow 29.32 dB on the extracted stage.
+     - The layout's figures in ``doc/layout/gain_stage.md``; ``chain`` at slow on the extracted stage.
+     - Every tap path under 0.5 % of Rd_15 (5.65 ohm) at typical: 0.60 ohm (tap 15) to 4.37 ohm (tap 1) inside the string, about 1.4 and 5.2 ohm pair to pair (``doc/layout/gain_stage.md``). The halves are not split between the rows: p and n are mirrored rows, so gradients cancel in Rd_k = p + n. Chain gain at slow 29.32 dB on the extracted stage.
    * - L2. The gate-swap fault patched only the schematic, which the chain no longer simulates once the stage is drawn.
      - high
      - The patch makes the same slip in the layout script, and its build step remakes the layout.
@@ -178,7 +178,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
    * - R10. The string's drawing (p and n halves in facing rows) departed from the plan's common centroid, and its comment said otherwise.
      - low
      - None in the layout: a cross-row gradient cancels in Rd_k = p + n. By the drawn positions, 0.5 % per 100 um along the rows moves a step by at most 0.004 dB (0.002 dB on average) and the 15 dB span by 0.033 dB; across the rows it leaves one factor 1 +- 0.0006 on every Rd_k and 0.11 % between the p and n halves. The comment in ``degen_string.spice`` now describes the drawing.
-     - Arithmetic from ``layout/string.tcl`` (``doc/gain_stage_layout.md``); ``stage_steps``.
+     - Arithmetic from ``layout/string.tcl`` (``doc/layout/gain_stage.md``); ``stage_steps``.
      - One stage's steps within 0.083 dB of 1 dB at the four corners (``signoff run signoff/gain_stage.toml``).
    * - R11. ``pga/model_bench.py`` without PDK_ROOT ended in a Python traceback.
      - low

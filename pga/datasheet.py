@@ -25,7 +25,7 @@ from pga import plots
 
 CORNERS = plots.CORNERS
 CODES = list(plots.CODES)
-PLACEHOLDER = re.compile(r"^\{\{(table|figure) ([a-z0-9_]+)\}\}$")
+PLACEHOLDER = re.compile(r"^\{\{(table|figure) ([a-z0-9_/]+)\}\}$")
 MODEL_KEYS = ("corner", "codes", "gain_model_db", "gain_tran_db", "gain_err_db", "thd_dbc",
               "p1db_in_v", "noise_nv", "noise_total_nv", "noise_bench_nv",
               "offset_before_mv_sigma", "offset_after_mv_sigma")
@@ -592,8 +592,10 @@ FIGURES = {
                     "the dashed lines lie 1 dB below each corner's small-signal gain."),
     "startup_tt": ("chip", plots.startup, ("chain",),
                    "Outputs from a 1 us supply ramp at code 30 with a 10 mV 1 MHz input, tt."),
-    "gain_stage_layout": (None, "`make layout` and layout/render.py", (),
-                          "The drawn gain stage, 398 x 251 um (doc/gain_stage_layout.md)."),
+    "layout/gain_stage": (None, "`make layout` and layout/render.py", (),
+                          "The drawn gain stage, 398 x 251 um (doc/layout/gain_stage.md)."),
+    "layout/gain_stage3": (None, "`make layout` and layout/render.py", (),
+                           "The drawn third gain stage, 383 x 251 um (doc/layout/gain_stage3.md)."),
     "histograms": (None, "`make histograms`", (),
                    "Gain at each code over mismatch samples, from the model."),
     "snr": (None, "`make snr`", (), "SNR against gain, from the model."),
@@ -607,7 +609,7 @@ def figure(name, src):
         png = src.doc / f"{name}.png"
         if not png.is_file():
             raise DatasheetError(f"{png}: missing (made by {draw})")
-        return f"![{caption}]({png.name})\n\n*{caption} Made by {draw}.*"
+        return f"![{caption}]({name}.png)\n\n*{caption} Made by {draw}.*"
     out = src.drawn or src.doc
     png = out / f"{name}.png"
     run = {"chip": src.chip, "noise": src.noise, "response": src.response}[which]

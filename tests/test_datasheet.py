@@ -245,10 +245,11 @@ def test_whole_datasheet_from_the_case_runs(tmp_path):
 
 def test_external_figure_missing_fails(tmp_path):
     src = lay_runs(tmp_path)
-    with pytest.raises(ds.DatasheetError, match="gain_stage_layout.png: missing"):
-        ds.fill("{{figure gain_stage_layout}}\n", src)
-    (src.doc / "gain_stage_layout.png").write_bytes(b"\x89PNG")
-    assert "(gain_stage_layout.png)" in ds.fill("{{figure gain_stage_layout}}\n", src)
+    with pytest.raises(ds.DatasheetError, match="gain_stage.png: missing"):
+        ds.fill("{{figure layout/gain_stage}}\n", src)
+    (src.doc / "layout").mkdir()
+    (src.doc / "layout" / "gain_stage.png").write_bytes(b"\x89PNG")
+    assert "(layout/gain_stage.png)" in ds.fill("{{figure layout/gain_stage}}\n", src)
 
 
 # the model's tables and curve

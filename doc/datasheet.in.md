@@ -253,10 +253,13 @@ code 30 within the start-up time of the electrical characteristics (2.8 to 4.3 u
 corners, row startup, limit 50 us); the offset loop settles within a few of its time
 constants after that (the start-up curve above).
 
-## The drawn gain stage
+## The drawn gain stages
 
-One gain stage is drawn in Magic on the kit's device generators, and both stage
-instances of the chip are simulated from its extracted netlist. Arrangement and
-extraction: doc/gain_stage_layout.md.
+The gain stage and the third stage are drawn in Magic on the kit's device generators by
+the same scripts at each stage's sizes, and the chip's three stage instances are
+simulated from their extracted netlists. Arrangement and extraction:
+doc/layout/gain_stage.md and doc/layout/gain_stage3.md.
 
-{{figure gain_stage_layout}}
+{{figure layout/gain_stage}}
+
+{{figure layout/gain_stage3}}
