@@ -29,6 +29,9 @@ PASS, with its four faults caught. Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V 125
 ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
 (pga/model.py), whose parameters come from block simulations at the same corner in the
 `model` bench. The full tables, min/typ/max, are in the [datasheet](doc/datasheet.md).
+The table comes from the run before stage 3 was drawn; `signoff/pga.toml` now simulates
+stage 3 extracted too, and its chip figures at tt and slow so far are in
+[doc/layout/gain_stage3.md](doc/layout/gain_stage3.md).
 
 | figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
@@ -65,15 +68,18 @@ The crossings of the specification's ranges (outside CI) are in
 [doc/blocks.md](doc/blocks.md), the review cases in
 [doc/design_review.rst](doc/design_review.rst).
 
-## The drawn gain stage
+## The drawn gain stages
 
-`layout/gain_stage.tcl` draws one gain stage on the kit's Magic device generators:
-398 x 251 um (0.100 mm2). `signoff run signoff/gain_stage.toml` holds it to the kit's
-DRC deck, an LVS match and the one-stage step row at the four corners; it ends SIGNOFF
-PASS on this revision. Arrangement, metal in the tap paths and the extracted netlist:
-[doc/gain_stage_layout.md](doc/gain_stage_layout.md).
+`layout/gain_stage.tcl` draws the gain stage (stages 1 and 2) and `layout/gain_stage3.tcl`
+the third stage, each by setting its sizes and calling the same drawing files on the kit's
+Magic device generators: 398 x 251 um (0.100 mm2) and 383 x 251 um (0.096 mm2).
+`signoff run signoff/gain_stage.toml` and `signoff run signoff/gain_stage3.toml` hold
+them to the kit's DRC deck, an LVS match and each one's step row at the four corners.
+Arrangement, metal in the tap paths and the extracted netlists:
+[doc/layout/gain_stage.md](doc/layout/gain_stage.md) and
+[doc/layout/gain_stage3.md](doc/layout/gain_stage3.md).
 
-![the drawn gain stage](doc/gain_stage_layout.png)
+![the drawn gain stage](doc/layout/gain_stage.png)
 
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
@@ -138,9 +144,10 @@ any change to the chain's currents, loads or offset loop.
 - `benches/` one plain ngspice deck per row group; `benches/lib/` the shared fixture
   (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 45
   selects from one parameter `code`).
-- `layout/` the drawn gain stage: `gain_stage.tcl` (assembly) with `core.tcl`,
-  `string.tcl`, `cmfb.tcl` (its three groups) and `lib.tcl` (placing and painting);
-  `markers.py`, `merge.py`, `render.py`.
+- `layout/` the drawn gain stages: `gain_stage.tcl` and `gain_stage3.tcl` (each stage's
+  sizes), `stage.tcl` (assembly), `core.tcl`, `string.tcl`, `cmfb.tcl` (the three groups,
+  drawn from the sizes) and `lib.tcl` (placing and painting); `markers.py`, `merge.py`,
+  `render.py`.
 - `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
   `plots.py` (the main curves), `model.py` (the model's equations), `model_bench.py` (the
   `model` command bench: block simulations, the model, the chain on transistors),
@@ -150,10 +157,10 @@ any change to the chain's currents, loads or offset loop.
 - `tests/` pytest of the measurement code, the model and the datasheet generator;
   `tests/cases/` their small decks and files;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
-- `signoff/` `pga.toml` (the chip), `gain_stage.toml` (the drawn stage), the locked
-  `*.limits.toml` copied unchanged (those of gain_stage3, dcoc, out_buffer and bias wait for
-  their blocks' layouts, and no configuration includes them yet), and `pending`. `crossings/` the configuration of the
+- `signoff/` `pga.toml` (the chip), `gain_stage.toml` and `gain_stage3.toml` (the drawn
+  stages), the locked `*.limits.toml` copied unchanged (those of dcoc, out_buffer and bias
+  wait for their blocks' layouts, and no configuration includes them yet), and `pending`. `crossings/` the configuration of the
   crossings, run outside CI; `records/` the mismatch check's configuration, also outside CI.
 - `doc/` `datasheet.md` (generated from `datasheet.in.md`), `design_review.rst` (review
   cases), `failures.md` (design failures, cause and fix), `blocks.md` (block design
-  notes), `gain_stage_layout.md`, `crossings.md`, and the PNGs.
+  notes), `layout/` (the drawn blocks' notes and pictures), `crossings.md`, and the PNGs.

@@ -3,7 +3,12 @@
 One gain stage (`gain_stage`, with its degeneration string and its CMFB amplifier) is
 drawn by `layout/gain_stage.tcl`, a Magic Tcl script on the kit's device generators.
 `make layout` builds `build/layout/gain_stage.gds`; the GDS is never committed. The
-script draws three groups as cells and joins them in a routing channel:
+script sets the stage's sizes in one dict (finger counts, widths and lengths, the
+string's segment lengths and switches, the gate of each switch, the wire widths of the
+outputs) and calls the drawing files, which read every size from that dict:
+`layout/core.tcl`, `layout/string.tcl` and `layout/cmfb.tcl` draw the three groups as
+cells, and `layout/stage.tcl` places them and joins them in a routing channel. The third
+stage is drawn by the same files from its own dict (doc/layout/gain_stage3.md).
 
 | group (file, cell) | devices | size |
 |---|---|---|
@@ -11,12 +16,15 @@ script draws three groups as cells and joins them in a routing channel:
 | `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 195.0 x 47.9 um |
 | `layout/cmfb.tcl`, `gs_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box. Every device
-comes from the kit's generator, and `layout/markers.py` adds the resistor markers that
-Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh with the
-Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
+The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box, and its devices
+(the kit's device cells, merged) cover 24 899 um2, 25 % of the box. About 40 % of the box
+is the empty quadrant under and beside the string; packing the groups into a smaller box
+is not done yet, so the box and the figures below are those of the stage as first drawn.
+Every device comes from the kit's generator, and `layout/markers.py` adds the resistor
+markers that Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh
+with the Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
 
-![the drawn gain stage](gain_stage_layout.png)
+![the drawn gain stage](gain_stage.png)
 
 ## Arrangement
 
@@ -74,7 +82,7 @@ cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 
 
 ## Assembly
 
-`gs_core` sits at the origin, `gs_string` upside down to its right at the height of the
+`layout/stage.tcl` puts `gs_core` at the origin, `gs_string` upside down to its right at the height of the
 pair's sources (so that sp faces src_p and sn faces src_n, and each joins in one straight
 Metal3 strap), and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
 Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. vss joins the

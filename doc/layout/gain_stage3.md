@@ -1,0 +1,126 @@
+# caysel-gain: the drawn third gain stage
+
+The third stage (`gain_stage3`, with `degen_string3` and `cmfb_amp3`) is drawn by
+`layout/gain_stage3.tcl`. It sets the stage's sizes in one dict and calls the gain stage's
+own scripts: `layout/core.tcl`, `layout/string.tcl` and `layout/cmfb.tcl` draw the three
+groups from those sizes, and `layout/stage.tcl` places them and joins them in the routing
+channel, as for the gain stage (doc/layout/gain_stage.md). `make layout` builds
+`build/layout/gain_stage3.gds`; the GDS is never committed.
+
+| group (cell) | devices | size |
+|---|---|---|
+| `gs3_core` | input pair, split tails and their reference diode, loads, reference cmim | 185.0 x 141.0 um |
+| `gs3_string` | degeneration string (64 rppd halves, 3 um wide) and the 15 tap switches | 179.7 x 46.6 um |
+| `gs3_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
+
+The stage measures 382.7 x 250.7 um (0.096 mm2) over its bounding box. The devices
+(the kit's device cells, merged) cover 11 546 um2, 12 % of the box: the groups keep the
+gain stage's frame, whose wire positions are fixed, while stage 3's devices are about half
+the gain stage's (24 899 um2). The packing of the frame is not done for either stage.
+
+![the drawn third stage](gain_stage3.png)
+
+## Arrangement
+
+**Input pair.** Two rows, A6 B12 A6 over B6 A12 B6 (ABBA over BAAB in pieces of 6 and
+12 fingers of 10 um), with a one-finger dummy at each row end and substrate taps on both
+sides, as in the gain stage.
+
+**Tails and reference.** Two rows of 18 fingers of 6 um x 4 um whose drains alternate A
+and B (ABABABABA, then BABABABAB), 18 + 18 fingers, with the reference diode in the row
+between them, between two nine-finger dummies, and a one-finger dummy at each row end.
+The reference row is the middle of the three, so the A and B tails and the reference
+share one centroid.
+
+**Loads.** The four rppd pieces (dummy, xrlp, xrln, dummy) of 2 um x 88 um in one guard
+ring, with their top heads at the vdd strap as in the gain stage. At 88 um they reach
+under the pair's substrate tie, which leaves a gap for them; the guard ring joins the tie
+through its left side. Their bottom heads rise to the output straps on 0.8 um risers, and
+the two straps lie 2 um apart.
+
+**No neutralisation.** The stage has no neutralisation cmim, so none is drawn.
+
+**Degeneration string.** As in the gain stage: two facing rows from the source end, the
+p side top and the n side bottom, each segment's halves side by side in its row, switch k
+in the channel under its taps, a dummy piece at each row end. The pieces are 3 um wide.
+The channel between the rows widens by half of what the widest switch finger (xsw3, one
+finger of 14 um) has beyond the gain stage's 11.33 um, 1.34 um on each side. Switch 10 is
+drawn as four fingers of 9.01 um (36.04 um against the schematic's 36 um, 0.1 %): at 9.00
+um the kit's generator gave it the same cell name as switch 12 and drew both devices into
+one cell.
+
+**PMOS sources.** Two rows of 12 fingers (10 um x 4 um, a dummy finger at each row end) in
+the gain stage's NWell and ntap ring, the drains ABBAA over BAABB. The rows sit at the
+right of the ring beside the output risers, so that their drain buses are about 60 um long
+(at the left end of the ring they were 160 um, 47 fF more on each output); the gate bus is
+reached from xrbrk in Metal2 between the rows.
+
+**CM sense.** Each 440 um sense resistor is 16 straight pieces of 27.5 um x 0.5 um, the p
+and n pieces alternating in one guard ring, joined in metal; the head pads are narrowed to
+keep the Metal2 space at the 0.98 um pitch. The sense caps are 2.8 um cmim.
+
+**CMFB amplifier.** As in the gain stage at cmfb_amp3's sizes: xm5 ten fingers of
+10 um x 2 um, xm6 four fingers of 6 um x 4 um, xmt1 1.2 um x 4 um, Cc four 27.35 um units.
+
+**Outputs.** The output risers and the channel wires are 2 um wide (the gain stage's are
+4 and 5 um) for the stage's 0.27 mA a side.
+
+## Metal in series with the string
+
+A capacitance-only extraction does not see metal resistance, so the metal in each tap path
+is computed from the script's drawn positions (the same arithmetic that places the pieces
+and switches in `layout/string.tcl`) and the kit's sheet resistance, Metal1 0.110 ohm/sq
+(the kit's KLayout resistance deck `res_extraction.lvs`; Metal2 and Metal3 0.088 ohm/sq and
+9 ohm a Via1 or Via2 cut). Each joint between two heads is taken as Metal1 alone from
+contact centre to contact centre over the piece's width, which overstates it, since the
+joints are Metal1 to Metal3 in parallel. On the gain stage this arithmetic gives 4.37 ohm
+at tap 1 against 4.19 ohm joint by joint (doc/layout/gain_stage.md), and 0.10 against 0.56
+ohm at tap 15, where the switch's buses and the source joins dominate; 0.77 ohm (that
+0.46 ohm scaled by 5/3 for the narrower rows) is added to every path below for them.
+
+| tap | metal, ohm | tap | metal, ohm | tap | metal, ohm |
+|---|---|---|---|---|---|
+| 15 | 0.94 | 10 | 2.25 | 5 | 3.37 |
+| 14 | 1.28 | 9 | 2.48 | 4 | 3.60 |
+| 13 | 1.57 | 8 | 2.70 | 3 | 3.82 |
+| 12 | 1.80 | 7 | 2.93 | 2 | 4.05 |
+| 11 | 2.03 | 6 | 3.15 | 1 | 4.27 |
+
+The source routes from the pair to the core's src_p and src_n pins are the gain stage's
+metal over a shorter pair (at most 0.23 and 0.32 ohm), and each strap from the core to
+the string is about 1.35 squares of Metal3 (0.12 ohm). The whole tap-15 path, pair to
+pair, is then about 1.7 ohm and the tap-1 path about 5.1 ohm, against 0.5 % of stage 3's
+Rd_15 (2.58 kohm), 12.9 ohm, at typical.
+
+## Extracted netlist
+
+`make netlist` merges the extraction's 320 devices into 140 (`layout/merge.py`). The
+wiring capacitance on each net, summed from the merged netlist: outp 135 fF, outn 138 fF
+(35 fF of it between them, most inside the pair), pgate 151 fF, src_p and src_n 188 fF
+each, inp 63 fF, inn 55 fF. The schematic carries none of these once drawn: its wire
+estimates (20 fF on pgate, 10 fF on each source node) are removed. `signoff/pga.toml`
+simulates this netlist in stage 3's instance of every chip bench, and
+`signoff/gain_stage3.toml` in its own row.
+
+## Checks
+
+`signoff run signoff/gain_stage3.toml` holds the kit's KLayout DRC deck, the LVS match
+(Magic extraction, netgen) and the row stage3_steps on the extracted netlist at the four
+corners; benches/stage3_steps.sp drives the stage at stage 2's output common mode (vcm2),
+with its own vcm at vcm2 from 38 kohm and 3.75 pF, into the output buffer
+(cells/out_buffer.spice, 20 uA) and the ADC's 2 pF. The planted fault `pair_finger_slip`
+(tests/faults/pair_finger_slip.patch: the last piece of each input-pair row typed with 5
+fingers instead of 6) is caught by lvs (230 against 240 um).
+
+The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
+schematic), from `signoff sim signoff/pga.toml BENCH --corner C --out build/run/NAME`,
+against the figures of this revision's chip sign-off run with stage 3 as a schematic
+(README):
+
+| figure | corner | stage 3 schematic | stage 3 extracted | run |
+|---|---|---|---|---|
+| -3 dB bandwidth, code 30 | tt | 23.4 MHz | 25.2 MHz | `bw`, build/run/bw3c |
+| -3 dB bandwidth, code 45 | tt | 18.1 MHz | 16.5 MHz | `bw`, build/run/bw3c |
+| -3 dB bandwidth, code 30 | slow | 21.6 MHz | 23.0 MHz | `bw`, build/run/bw3c |
+| -3 dB bandwidth, code 45 | slow | 17.1 MHz | 15.5 MHz (-9.3 %) | `bw`, build/run/bw3c |
+| CMFB phase margin, worst stage | tt | 78.8 deg | 78.8 deg (stage 3: 82.4) | `cmfb_loop`, build/run/cmfb3 |
