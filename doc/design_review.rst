@@ -230,6 +230,11 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - Self-biased cascodes on both mirrors (a 26 kohm rppd in each reference branch).
      - ``bias_out`` at four corners (project row bias_current, the bias block's locked row once drawn).
      - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
+   * - R14. The drawn stage leaves about 40 % of its 398 x 251 um box empty, beside and under the string.
+     - low
+     - Not fixed yet: the drawing files now take each stage's sizes, and the third stage is drawn in the same frame; packing the groups is open (``signoff/pending``, stages_packed).
+     - Each stage's box and device area from its built GDS (``doc/layout/``).
+     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed.
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.
