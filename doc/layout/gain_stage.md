@@ -143,5 +143,12 @@ matched, and the largest deviation of a step from 1 dB on the extracted stage is
 the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 as its
 load); the taps are solved for the chain, where one string serves both stages. The planted fault
 `channel_short` (tests/faults/channel_short.patch: the outp channel wire drawn 90 um too
-far left, over the outn riser and the ibias wire) is caught by lvs. The chip's figures
+far left, over the outn riser and the ibias wire; the channel is drawn by
+layout/stage.tcl, so the third stage gets the same short) is caught by lvs. The chip
+fault `degen_gate_swap` swaps the gates of switches 7 and 8 in cells/degen_string.spice
+and in the gate list of layout/gain_stage.tcl (stages 1 and 2), and leaves the third
+stage's drawing as it is; on a patched clone of this revision the chip's steps bench at
+tt (`signoff sim signoff/pga.toml steps --corner tt`, every stage extracted) reads
+step_min -1.012 dB at step 7 to 8 (codes 7 and 8 at 8.092 and 7.080 dB), which fails the
+row. The chip's figures
 on the extracted stage are in the README and `doc/design_review.rst`.

@@ -124,3 +124,11 @@ against the figures of this revision's chip sign-off run with stage 3 as a schem
 | -3 dB bandwidth, code 30 | slow | 21.6 MHz | 23.0 MHz | `bw`, build/run/bw3c |
 | -3 dB bandwidth, code 45 | slow | 17.1 MHz | 15.5 MHz (-9.3 %) | `bw`, build/run/bw3c |
 | CMFB phase margin, worst stage | tt | 78.8 deg | 78.8 deg (stage 3: 82.4) | `cmfb_loop`, build/run/cmfb3 |
+| adjacent gain step, codes 0..45 | tt | 0.956 .. 1.030 dB | 0.956 .. 1.029 dB | `steps`, build/run/steps3 |
+| model against transistors, codes 0..45 | tt | 0.223 dB (code 45) | 0.227 dB (code 45) | `model`, build/run/model3 |
+
+At code 45 the bandwidth at slow falls by 9.3 %, within the 10 % that the layout budget
+allows; most of it is the outputs' wiring against stage 3's 11.4 kohm loads. Codes 31 to
+45 read 31.012 to 45.015 dB at tt on the extracted stage, so the taps are not solved again.
+The model bench (pga/model_bench.py) finds stage 3's devices in the extracted netlist as
+in the schematic.
