@@ -137,7 +137,8 @@ path, pair to pair, is then about 1.4 ohm and the tap-1 path 5.0 ohm at typical.
 
 `signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
 (Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
-corners. On this revision it ends SIGNOFF PASS: no DRC error, 110 devices and 23 ports
+corners. On this revision (`signoff run signoff/gain_stage.toml -j 2 --out
+build/run/signoff_gs`) it ends SIGNOFF PASS: no DRC error, 110 devices and 23 ports
 matched, and the largest deviation of a step from 1 dB on the extracted stage is 0.043
 (tt), 0.083 (slow), 0.042 (fast) and 0.019 dB (cold) against 0.3 dB. The bench loads
 the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 as its

@@ -110,7 +110,11 @@ corners; benches/stage3_steps.sp drives the stage at stage 2's output common mod
 with its own vcm at vcm2 from 38 kohm and 3.75 pF, into the output buffer
 (cells/out_buffer.spice, 20 uA) and the ADC's 2 pF. The planted fault `pair_finger_slip`
 (tests/faults/pair_finger_slip.patch: the last piece of each input-pair row typed with 5
-fingers instead of 6) is caught by lvs (230 against 240 um).
+fingers instead of 6) is caught by lvs (230 against 240 um). On this revision
+(`signoff run signoff/gain_stage3.toml -j 2 --out build/run/signoff_gs3`) it ends SIGNOFF
+PASS: no DRC error, 108 devices and 23 ports matched, the fault caught, and the largest
+deviation of a step from 1 dB on the extracted stage is 0.063 (tt), 0.101 (slow), 0.035
+(fast) and 0.051 dB (cold) against 0.3 dB.
 
 The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
 schematic), from `signoff sim signoff/pga.toml BENCH --corner C --out build/run/NAME`,
