@@ -107,8 +107,8 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
    * - L1. A single mirrored string row put about 400 um of metal in the tap-15 path.
      - high
      - Two facing rows from the source end, switch k between them under its taps; each tap path's metal resistance computed from the drawn geometry and kept under 0.5 % of Rd_15.
-     - The layout's figures in ``doc/gain_stage_layout.md``; ``chain`` at slow on the extracted stage.
-     - Every tap path under 0.5 % of Rd_15 (5.65 ohm) at typical: 0.60 ohm (tap 15) to 4.37 ohm (tap 1) inside the string, about 1.4 and 5.2 ohm pair to pair (``doc/gain_stage_layout.md``). The halves are not split between the rows: p and n are mirrored rows, so gradients cancel in Rd_k = p + n. Chain gain at slow 29.32 dB on the extracted stage.
+     - The layout's figures in ``doc/layout/gain_stage.md``; ``chain`` at slow on the extracted stage.
+     - Every tap path under 0.5 % of Rd_15 (5.65 ohm) at typical: 0.60 ohm (tap 15) to 4.37 ohm (tap 1) inside the string, about 1.4 and 5.2 ohm pair to pair (``doc/layout/gain_stage.md``). The halves are not split between the rows: p and n are mirrored rows, so gradients cancel in Rd_k = p + n. Chain gain at slow 29.32 dB on the extracted stage.
    * - L2. The gate-swap fault patched only the schematic, which the chain no longer simulates once the stage is drawn.
      - high
      - The patch makes the same slip in the layout script, and its build step remakes the layout.
@@ -178,7 +178,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
    * - R10. The string's drawing (p and n halves in facing rows) departed from the plan's common centroid, and its comment said otherwise.
      - low
      - None in the layout: a cross-row gradient cancels in Rd_k = p + n. By the drawn positions, 0.5 % per 100 um along the rows moves a step by at most 0.004 dB (0.002 dB on average) and the 15 dB span by 0.033 dB; across the rows it leaves one factor 1 +- 0.0006 on every Rd_k and 0.11 % between the p and n halves. The comment in ``degen_string.spice`` now describes the drawing.
-     - Arithmetic from ``layout/string.tcl`` (``doc/gain_stage_layout.md``); ``stage_steps``.
+     - Arithmetic from ``layout/string.tcl`` (``doc/layout/gain_stage.md``); ``stage_steps``.
      - One stage's steps within 0.083 dB of 1 dB at the four corners (``signoff run signoff/gain_stage.toml``).
    * - R11. ``pga/model_bench.py`` without PDK_ROOT ended in a Python traceback.
      - low
@@ -230,6 +230,11 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - Self-biased cascodes on both mirrors (a 26 kohm rppd in each reference branch).
      - ``bias_out`` at four corners (project row bias_current, the bias block's locked row once drawn).
      - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
+   * - R14. The drawn stage leaves about 40 % of its 398 x 251 um box empty, beside and under the string.
+     - low
+     - Not fixed yet: the drawing files now take each stage's sizes, and the third stage is drawn in the same frame; packing the groups is open (``signoff/pending``, stages_packed).
+     - Each stage's box and device area from its built GDS (``doc/layout/``).
+     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed.
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.
