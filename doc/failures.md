@@ -96,6 +96,28 @@ Fix: `make netlist` merges parallel fingers into one device each (142 devices); 
 Why: the drawn stage adds wiring on the outputs and on pgate, which moves the loop's non-dominant poles down (68.8 deg at fast on the schematic).
 Fix: Rz 2 -> 4 kohm (rppd w 0.5 instead of 1 um, same footprint), whose zero near 10 MHz restores phase lead: 68.9 deg at that crossing (cmfb_loop by hand on its extracted netlist; 69.1 with 4 kohm at w 1 um, 74.3 with 6 kohm).
 
+## Every block drawn
+
+**A drawn stage-3 switch came out as another switch's device, and DRC failed on it.**
+Why: the kit's Magic generator named two different devices (four fingers of 9.00 um, five of 9.40 um) with the same cell, `sg13_hv_nmos_83CYNF`, and drew both into that one cell; on that layout `signoff extract` ran Magic's ext2spice for more than 13 minutes without ending, and was stopped.
+Fix: switch 10 of stage 3 is drawn as four fingers of 9.01 um (36.04 um against 36, 0.1 %, within LVS's 1 %), which the generator names apart; doc/layout/gain_stage3.md.
+
+**A layout script that stopped on a Tcl error still passed `make layout`.**
+Why: Magic exits 0 after a script error, and the GDS of an earlier build stood in build/layout.
+Fix: the Makefile removes BLOCK.raw.gds before Magic draws, so a script that stops leaves no GDS and the build fails.
+
+**layout/markers.py refused the output buffer's GDS.**
+Why: it stops when it marks no resistor, to catch a resistor cell whose body it cannot read; the buffer has no resistor.
+Fix: a layout with no resistor cell passes, and a resistor cell with no PolyRes shape still fails (tests/test_markers.py).
+
+**The model bench lost the buffer's followers and the offset loop's OTA in their extracted netlists.**
+Why: the extraction names a MOS's drain and source as it finds them, so the followers came out reversed, and the OTA's devices lie flat in the drawn dcoc rather than under xota.
+Fix: the model bench finds a MOS with drain and source either way, orients it by its bulk, and finds the OTA by its nets (pair on its own well, mirror on the pair's drains).
+
+**With the drawn dcoc the chain's gain at 1 MHz rose by 0.15 dB at code 45 (0.02 dB at code 30), and the model's largest difference from the transistors grew from 0.11 to 0.26 dB at tt (row model_gain, 0.3).**
+Why: the tracking strings' tap nodes carry 5 to 10 fF of wire each; on the 1.7 Mohm string of code 45 that lags the loop at 1 MHz further and lifts the gain, and the model's string deck held only the resistors' and switches' own capacitances.
+Fix: the model bench puts the extracted wire capacitances on the strings' nets into the string's admittance deck (a wire to the other side's string at twice its value): 0.159 dB at tt with dcoc, the buffer and the bias block extracted (`signoff sim signoff/pga.toml model --corner tt`).
+
 ## Model
 
 **The first model read 0.40 dB under the transistors at code 15 (row model_gain 0.3).**
