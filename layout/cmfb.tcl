@@ -64,11 +64,16 @@ proc draw_cmfb {} {
   set px [sz pmos_x]
   set ra [place sg13g2::sg13_hv_pmos xmp_a $px 50.5 w 10 l 4 nf $np {*}$pd]
   set rb [place sg13g2::sg13_hv_pmos xmp_b $px 61.74 w 10 l 4 nf $np {*}$pd]
+  # drain buses: the middle one (outp) and the one on the gate side (outn), at these offsets
+  # from the row's centre
+  lassign [szd pmos_bus {-1.35 1.35 2.05 4.75}] pa pb na nb
+  set obus {}
   foreach row [list $rb $ra] s {1 -1} swap {0 1} {
     set yc [lindex [cmfb_pin $row D0] 1]
     set bv [lsort -real [list [expr {$yc+$s*2.05}] [expr {$yc+$s*4.75}]]]
-    set bp [list [expr {$yc-1.35}] [expr {$yc+1.35}]]
-    set bn [lsort -real [list [expr {$yc-$s*2.05}] [expr {$yc-$s*4.75}]]]
+    set bp [lsort -real [list [expr {$yc+$s*$pa}] [expr {$yc+$s*$pb}]]]
+    set bn [lsort -real [list [expr {$yc-$s*$na}] [expr {$yc-$s*$nb}]]]
+    lappend obus $bp $bn
     foreach b [list $bv $bp $bn] x0 [list $px [expr {min($px, 158.4)}] $px] {
       rect metal2 [expr {$x0-0.4}] [lindex $b 0] 221.4 [lindex $b 1]
     }
@@ -105,12 +110,16 @@ proc draw_cmfb {} {
   set xn [expr {216 + $ow}]
   pin outp metal3 $xo 0 163 3
   rect metal3 $xo 0 163 68.5
-  via 2 3 [expr {$xo+0.1}] 54.87 162.9 57.37
-  via 2 3 [expr {$xo+0.1}] 66.11 162.9 68.4
+  # each riser taken down to its drain buses (row b's, then row a's)
+  lassign $obus bpb bnb bpa bna
+  foreach b [list $bpa $bpb] {
+    via 2 3 [expr {$xo+0.1}] [expr {[lindex $b 0]+0.1}] 162.9 [expr {min([lindex $b 1]-0.1, 68.4)}]
+  }
   pin outn metal3 216 0 $xn 3
   rect metal3 216 0 $xn 65.3
-  via 2 3 216.1 58.27 [expr {$xn-0.1}] 60.77
-  via 2 3 216.1 62.71 [expr {$xn-0.1}] 65.2
+  foreach b [list $bna $bnb] {
+    via 2 3 216.1 [expr {[lindex $b 0]+0.1}] [expr {$xn-0.1}] [expr {min([lindex $b 1]-0.1, 65.2)}]
+  }
 
   # second stage pmos
   set n5 [sz m5_nf]

@@ -204,8 +204,11 @@ proc draw_core {} {
   set px {}
   set x $xP
   foreach nf $pn { lappend px $x; set x [expr {$x + $nf * $pp + 0.84}] }
-  set bands(L) {outp 0.55 1.75 outn 2.05 3.25 src_n 3.6 6.75 src_p 7.1 10.2}
-  set bands(U) {src_p 0.55 3.7 src_n 4.05 7.2 outp 7.55 8.75 outn 9.05 10.2}
+  # drain bands of each row (outp, then outn) and the x at which each output leaves the pair
+  lassign [szd out_bands {0.55 1.75 2.05 3.25 7.55 8.75 9.05 10.2}] l1 l2 l3 l4 u1 u2 u3 u4
+  set bands(L) [list outp $l1 $l2 outn $l3 $l4 src_n 3.6 6.75 src_p 7.1 10.2]
+  set bands(U) [list src_p 0.55 3.7 src_n 4.05 7.2 outp $u1 $u2 outn $u3 $u4]
+  lassign [szd out_x {107.0 100.0}] xop xon
   set dev(A) {outn src_p}
   set dev(B) {outp src_n}
   foreach r {L U} y [list $yL $yU] order {{B A B} {A B A}} {
@@ -246,7 +249,7 @@ proc draw_core {} {
         rect via1 $gx1 [expr {$y - 0.6}] $gx2 [expr {$y - 0.2}]
       }
     }
-    foreach nm {outp outn} xl {107.0 100.0} {
+    foreach nm {outp outn} xl [list $xop $xon] {
       lassign $by($nm) b1 b2
       rect metal2 $xl $b1 [expr {$xPR - 1.0}] $b2
       rect via2 [expr {$xl + 0.2}] $b1 [expr {$xl + [sz out_w] - 0.2}] $b2
@@ -312,9 +315,9 @@ proc draw_core {} {
   lassign $sn n1 n2
   rect metal2 [expr {$h1 - $hr}] [expr {$dy >= 0 ? $p1 : $p2}] [expr {$h1 + $hr}] [expr {89.4 + $dy}]
   set ow [sz out_w]
-  rect metal2 [expr {$h1 - 0.93}] $p1 [expr {107.0 + $ow}] $p2
+  rect metal2 [expr {$h1 - 0.93}] $p1 [expr {$xop + $ow}] $p2
   rect metal2 [expr {$h2 - $hr}] [expr {$dy >= 0 ? $n1 : $n2}] [expr {$h2 + $hr}] [expr {89.4 + $dy}]
-  rect metal2 [expr {$h2 - 0.93}] $n1 [expr {100.0 + $ow}] $n2
+  rect metal2 [expr {$h2 - 0.93}] $n1 [expr {$xon + $ow}] $n2
   # the loads' guard ring to the top tie: from below, or through its left side where the ring
   # reaches under the tie
   if {$dy >= 0} {
@@ -324,10 +327,10 @@ proc draw_core {} {
   }
 
   # outputs and gates
-  rect metal3 107.0 $p1 [expr {107.0 + $ow}] 141.0
-  rect metal3 100.0 $n1 [expr {100.0 + $ow}] 141.0
-  rect via2 107.2 [expr {$p1 + 0.05}] [expr {106.8 + $ow}] [expr {$p2 - 0.05}]
-  rect via2 100.2 [expr {$n1 + 0.05}] [expr {99.8 + $ow}] [expr {$n2 - 0.05}]
+  rect metal3 $xop $p1 [expr {$xop + $ow}] 141.0
+  rect metal3 $xon $n1 [expr {$xon + $ow}] 141.0
+  rect via2 [expr {$xop + 0.2}] [expr {$p1 + 0.05}] [expr {$xop - 0.2 + $ow}] [expr {$p2 - 0.05}]
+  rect via2 [expr {$xon + 0.2}] [expr {$n1 + 0.05}] [expr {$xon - 0.2 + $ow}] [expr {$n2 - 0.05}]
   set gtop [expr {[sz neutral] ? 120.3 : $yU + 12.2}]
   rect metal3 94.0 [expr {$yL - 1.6}] 97.0 $gtop
   rect metal3 0.0 [expr {$yL - 1.6}] 97.0 [expr {$yL + 0.9}]
@@ -351,8 +354,8 @@ proc draw_core {} {
   pin vss metal3 20.0 0.0 140.0 2.3
   pin src_p metal3 181.0 [expr {$yL + 5.0}] 185.0 [expr {$yU + 2.5}]
   pin src_n metal3 181.0 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
-  pin outp metal3 107.0 138.5 [expr {107.0 + $ow}] 141.0
-  pin outn metal3 100.0 138.5 [expr {100.0 + $ow}] 141.0
+  pin outp metal3 $xop 138.5 [expr {$xop + $ow}] 141.0
+  pin outn metal3 $xon 138.5 [expr {$xon + $ow}] 141.0
   pin vdd metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 138.6 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
   via 2 3 6.0 138.6 9.0 141.0
   pin ibias metal3 4.5 138.5 10.5 141.0

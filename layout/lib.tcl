@@ -4,6 +4,12 @@
 # one size of the stage being drawn, from the dict that the stage's script sets in ::sizes
 proc sz {key} { dict get $::sizes $key }
 
+# a size that only some stages set, with the value of those that leave it out
+proc szd {key default} {
+  if {[dict exists $::sizes $key]} { return [dict get $::sizes $key] }
+  return $default
+}
+
 # place a kit device with its lower-left corner at (x, y); returns {bbox {x1 y1 x2 y2} pins {NAME {x y} ...}}
 # with pin points (the generator's port labels) in the edited cell's coordinates
 proc place {gen name x y args} {
