@@ -35,8 +35,8 @@ share one centroid.
 **Loads.** The four rppd pieces (dummy, xrlp, xrln, dummy) of 2 um x 88 um in one guard
 ring, with their top heads at the vdd strap as in the gain stage. At 88 um they reach
 under the pair's substrate tie, which leaves a gap for them; the guard ring joins the tie
-through its left side. Their bottom heads rise to the output straps on 0.8 um risers, and
-the two straps lie 2 um apart.
+through its left side. Their bottom heads rise to the output straps on 0.8 um risers; the
+two straps lie 2 um apart and run right to the outputs' risers at the pair's left end.
 
 **No neutralisation.** The stage has no neutralisation cmim, so none is drawn.
 
@@ -53,7 +53,9 @@ one cell.
 the gain stage's NWell and ntap ring, the drains ABBAA over BAABB. The rows sit at the
 right of the ring beside the output risers, so that their drain buses are about 60 um long
 (at the left end of the ring they were 160 um, 47 fF more on each output); the gate bus is
-reached from xrbrk in Metal2 between the rows.
+reached from xrbrk in Metal2 between the rows. The drain buses are 0.8 um wide (the gain
+stage's are 2.7 um), outp's in the middle of each row 1.25 um from the vdd bus and outn's
+on the gate side 2.65 um from outp's, for the stage's 0.27 mA a side.
 
 **CM sense.** Each 440 um sense resistor is 16 straight pieces of 27.5 um x 0.5 um, the p
 and n pieces alternating in one guard ring, joined in metal; the head pads are narrowed to
@@ -62,8 +64,45 @@ keep the Metal2 space at the 0.98 um pitch. The sense caps are 2.8 um cmim.
 **CMFB amplifier.** As in the gain stage at cmfb_amp3's sizes: xm5 ten fingers of
 10 um x 2 um, xm6 four fingers of 6 um x 4 um, xmt1 1.2 um x 4 um, Cc four 27.35 um units.
 
-**Outputs.** The output risers and the channel wires are 2 um wide (the gain stage's are
-4 and 5 um) for the stage's 0.27 mA a side.
+**Outputs.** Each output leaves the pair at its left end: the drain bands of both rows
+end on a Metal3 riser beside the pair, outn's at x = 128 um and outp's at 134 um, which
+takes the load strap and rises to the channel (the gain stage's risers stand 35 um further
+left, at 100 and 107 um, where its neutralisation cmim is wired). Inside the pair the
+drain bands are 0.8 um wide and 1.1 um apart (the gain stage's 1.2 um and 0.3 um). The
+risers and the channel wires are 2 um wide (the gain stage's are 4 and 5 um) for the
+stage's 0.27 mA a side; outp's channel wire is 29 um long and outn's 90 um.
+
+## Output wiring
+
+Against stage 3's 11.4 kohm loads the wiring on outp and outn sets most of what the
+extracted stage loses in bandwidth at code 45. Each figure below is the wiring capacitance
+on the net summed from `build/layout/gain_stage3.spice` (`make netlist`) over the other
+node; outp-outn coupling counts twice for a differential signal. The chain's -3 dB
+bandwidth at code 45 at slow is from `signoff sim signoff/pga.toml bw --corner slow` with
+all five blocks extracted.
+
+| drawing | outp, fF | outn, fF | outp-outn, fF | bw45 at slow | run |
+|---|---|---|---|---|---|
+| risers at 100 and 107 um, bands 0.3 um apart, PMOS buses 2.7 um | 135 | 138 | 35 | 15.14 MHz | the previous revision's |
+| risers at the pair's left end, bands 0.8 um wide 1.1 um apart | 115 | 118 | 20 | not run | |
+| and PMOS drain buses 1.2 um wide, 2.7 um apart | 102 | 104 | 14 | 15.78 MHz | build/run/bw1 |
+| and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | build/run/final_bw |
+
+Where it sits (outp / outn, fF), from an extraction of a copy of the drawing with the
+output wires cut at the pair's left end, at the loads' straps, in the core's risers and at
+the cmfb group's pins (a check by hand, not a product file), before and after:
+
+| part | before | as drawn | mostly to |
+|---|---|---|---|
+| drain bands inside the pair, both rows | 46.6 / 46.8 | 39.6 / 39.9 | the other side's source node (the fingers' own Metal1), 12 -> 6 fF outp-outn |
+| bands outside the pair and the risers up to the core's top | 20.4 / 22.0 | 10.4 / 12.0 | vss; 10.6 -> 2.1 fF outp-outn |
+| load straps and the loads' risers | 7.8 / 5.5 | 7.8 / 5.5 | vss, the load bodies |
+| core's top, the channel | 9.3 / 14.3 | 6.5 / 11.4 | vss |
+| cmfb group (PMOS drain buses, risers, sense heads) | 51.0 / 49.6 | 32.7 / 33.3 | vdd, the PMOS gates (pgate); 9.9 -> 3.1 fF outp-outn |
+
+What is left inside the pair belongs to the pair's fingers: each drain's Metal1 strip lies
+beside its own device's source strips (outp beside src_n, outn beside src_p), 8 to 12 fF a
+row.
 
 ## Metal in series with the string
 
@@ -92,12 +131,18 @@ the string is about 1.35 squares of Metal3 (0.12 ohm). The whole tap-15 path, pa
 pair, is then about 1.7 ohm and the tap-1 path about 5.1 ohm, against 0.5 % of stage 3's
 Rd_15 (2.58 kohm), 12.9 ohm, at typical.
 
+The load's metal (between a load's head and the output's riser, where the drain current
+joins it) is in series with the load: outp's 0.8 um riser of 39 um and 0.9 um strap of 58
+um, about 113 squares of Metal2, 10 ohm; outn's 36 um riser and 49 um strap, about 100
+squares, 9 ohm; one via2 array each (well under 1 ohm). That is 0.09 % of the 11.4 kohm
+load, and the two sides differ by about 1 ohm (0.01 %).
+
 ## Extracted netlist
 
 `make netlist` merges the extraction's 320 devices into 140 (`layout/merge.py`). The
-wiring capacitance on each net, summed from the merged netlist: outp 135 fF, outn 138 fF
-(35 fF of it between them, most inside the pair), pgate 151 fF, src_p and src_n 188 fF
-each, inp 63 fF, inn 55 fF. The schematic carries none of these once drawn: its wire
+wiring capacitance on each net, summed from the merged netlist: outp 97 fF, outn 102 fF
+(13 fF of it between them), pgate 145 fF, src_p and src_n 188 fF each, inp 62 fF, inn
+55 fF. The schematic carries none of these once drawn: its wire
 estimates (20 fF on pgate, 10 fF on each source node) are removed. `signoff/pga.toml`
 simulates this netlist in stage 3's instance of every chip bench, and
 `signoff/gain_stage3.toml` in its own row.
@@ -116,7 +161,21 @@ PASS: no DRC error, 108 devices and 23 ports matched, the fault caught, and the 
 deviation of a step from 1 dB on the extracted stage is 0.063 (tt), 0.101 (slow), 0.035
 (fast) and 0.051 dB (cold) against 0.3 dB.
 
-The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
+With the output wiring as drawn now and all five blocks extracted, `signoff sim
+signoff/pga.toml bw cmfb_loop --corner tt,slow,fast,cold -j 2 --out build/run/final_bw`
+gives:
+
+| figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| -3 dB bandwidth, code 45 | 16.78 MHz | 15.83 MHz | 17.36 MHz | 17.02 MHz |
+| -3 dB bandwidth, code 30 | 26.25 MHz | 23.86 MHz | 28.06 MHz | 25.79 MHz |
+| CMFB phase margin, worst stage | 78.8 deg | 79.9 deg | 76.3 deg | 82.3 deg |
+
+At slow, code 45 is 7.5 % under the 17.11 MHz of the run with only the gain stage
+extracted, within the layout budget's 10 % (15.40 MHz), and 5.5 % over the project row's
+15 MHz.
+
+The figures below are the first drawing's (135 and 138 fF on the outputs). The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
 schematic), from `signoff sim signoff/pga.toml BENCH --corner C --out build/run/NAME`,
 against the figures of this revision's chip sign-off run with stage 3 as a schematic
 (README):
