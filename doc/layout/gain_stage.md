@@ -70,7 +70,11 @@ the rppd's 0.5 um minimum length); every segment's total equals the schematic's.
 
 **PMOS sources.** Two rows of 34 fingers (10 um x 4 um) in one NWell with a 1 um ntap
 ring; the drains run ABBA on one row and BAAB on the other, with a dummy finger (every
-terminal on vdd) at each row end.
+terminal on vdd) at each row end. Each row's drain buses are 1.2 um wide, outp's in the
+middle 0.7 um from the vdd bus and outn's on the gate side 2.7 um from outp's (at first
+both were 2.7 um wide and 0.7 um apart over the rows' 150 um). The output wiring summed
+from the merged netlist went from 266 and 270 fF on outp and outn to 230 and 231 fF, and
+the coupling between them from 65 to 46 fF.
 
 **CM sense.** Each 464 um sense resistor is 16 straight pieces of 29 um, joined in
 metal; the pieces of xrsp and xrsn alternate in one guard ring.
@@ -145,7 +149,7 @@ the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 a
 load); the taps are solved for the chain, where one string serves both stages. The planted fault
 `channel_short` (tests/faults/channel_short.patch: the outp channel wire drawn 90 um too
 far left, over the outn riser and the ibias wire; the channel is drawn by
-layout/stage.tcl, so the third stage gets the same short) is caught by lvs. The chip
+layout/stage.tcl, so the third stage gets a short too) is caught by lvs. The chip
 fault `degen_gate_swap` swaps the gates of switches 7 and 8 in cells/degen_string.spice
 and in the gate list of layout/gain_stage.tcl (stages 1 and 2), and leaves the third
 stage's drawing as it is; on a patched clone of this revision the chip's steps bench at

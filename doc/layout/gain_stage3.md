@@ -83,10 +83,11 @@ all five blocks extracted.
 
 | drawing | outp, fF | outn, fF | outp-outn, fF | bw45 at slow | run |
 |---|---|---|---|---|---|
-| risers at 100 and 107 um, bands 0.3 um apart, PMOS buses 2.7 um | 135 | 138 | 35 | 15.14 MHz | the previous revision's |
+| risers at 100 and 107 um, bands 0.3 um apart, PMOS buses 2.7 um | 135 | 138 | 35 | 15.14 MHz | build/run/bw0 (the previous revision's netlist) |
 | risers at the pair's left end, bands 0.8 um wide 1.1 um apart | 115 | 118 | 20 | not run | |
 | and PMOS drain buses 1.2 um wide, 2.7 um apart | 102 | 104 | 14 | 15.78 MHz | build/run/bw1 |
-| and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | build/run/final_bw |
+| and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | the final_bw command below, before the gain stage's change (its folder since reused) |
+| and the gain stage's PMOS buses 1.2 um wide (its outputs 266/270 -> 230/231 fF) | 97 | 102 | 13 | 16.46 MHz | build/run/final_bw |
 
 Where it sits (outp / outn, fF), from an extraction of a copy of the drawing with the
 output wires cut at the pair's left end, at the loads' straps, in the core's risers and at
@@ -161,18 +162,19 @@ PASS: no DRC error, 108 devices and 23 ports matched, the fault caught, and the 
 deviation of a step from 1 dB on the extracted stage is 0.063 (tt), 0.101 (slow), 0.035
 (fast) and 0.051 dB (cold) against 0.3 dB.
 
-With the output wiring as drawn now and all five blocks extracted, `signoff sim
+With the output wiring as drawn now (stage 3's and the gain stage's) and all five blocks
+extracted, `signoff sim
 signoff/pga.toml bw cmfb_loop --corner tt,slow,fast,cold -j 2 --out build/run/final_bw`
 gives:
 
 | figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| -3 dB bandwidth, code 45 | 16.78 MHz | 15.83 MHz | 17.36 MHz | 17.02 MHz |
-| -3 dB bandwidth, code 30 | 26.25 MHz | 23.86 MHz | 28.06 MHz | 25.79 MHz |
-| CMFB phase margin, worst stage | 78.8 deg | 79.9 deg | 76.3 deg | 82.3 deg |
+| -3 dB bandwidth, code 45 | 17.42 MHz | 16.46 MHz | 18.01 MHz | 17.72 MHz |
+| -3 dB bandwidth, code 30 | 27.90 MHz | 25.36 MHz | 29.78 MHz | 27.44 MHz |
+| CMFB phase margin, worst stage | 78.9 deg | 80.1 deg | 76.5 deg | 82.4 deg |
 
-At slow, code 45 is 7.5 % under the 17.11 MHz of the run with only the gain stage
-extracted, within the layout budget's 10 % (15.40 MHz), and 5.5 % over the project row's
+At slow, code 45 is 3.8 % under the 17.11 MHz of the run with only the gain stage
+extracted, within the layout budget's 10 % (15.40 MHz), and 9.8 % over the project row's
 15 MHz.
 
 The figures below are the first drawing's (135 and 138 fF on the outputs). The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
