@@ -155,5 +155,7 @@ and in the gate list of layout/gain_stage.tcl (stages 1 and 2), and leaves the t
 stage's drawing as it is; on a patched clone of this revision the chip's steps bench at
 tt (`signoff sim signoff/pga.toml steps --corner tt`, every stage extracted) reads
 step_min -1.012 dB at step 7 to 8 (codes 7 and 8 at 8.092 and 7.080 dB), which fails the
-row. The chip's figures
+row. With the PMOS drain buses as now, a patched clone (build/run/clone) reads step_min
+-1.012 dB and step_max 2.026 dB, so the row fails as before; the gain stage's own sign-off
+run above is of that drawing too. The chip's figures
 on the extracted stage are in the README and `doc/design_review.rst`.

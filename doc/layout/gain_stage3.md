@@ -173,6 +173,10 @@ gives:
 | -3 dB bandwidth, code 30 | 27.90 MHz | 25.36 MHz | 29.78 MHz | 27.44 MHz |
 | CMFB phase margin, worst stage | 78.9 deg | 80.1 deg | 76.5 deg | 82.4 deg |
 
+The model bench at tt (`signoff sim signoff/pga.toml model --corner tt --out
+build/run/model`) finds stage 3's devices in the new netlist and reads 0.159 dB between the
+model and the transistors at worst (code 45), against 0.3 dB.
+
 At slow, code 45 is 3.8 % under the 17.11 MHz of the run with only the gain stage
 extracted, within the layout budget's 10 % (15.40 MHz), and 9.8 % over the project row's
 15 MHz.
