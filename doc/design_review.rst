@@ -235,6 +235,16 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - Not fixed yet: the drawing files now take each stage's sizes, and the third stage is drawn in the same frame; packing the groups is open (``signoff/pending``, stages_packed).
      - Each stage's box and device area from its built GDS (``doc/layout/``).
      - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed.
+   * - P9. With more blocks drawn, the chip's faults and the model bench could miss what the chain simulates.
+     - high
+     - Each chip fault on a drawn block patches its layout script as well as its schematic and rebuilds the layouts and the extracted netlists (``build = "make layout netlist"``): dcoc_sign_swap and dcoc_tap_reverse patch layout/dcoc.tcl, degen_gate_swap the gain stage's gate list. The model bench finds every block's devices by their nets, so it reads the five extracted netlists.
+     - The four chip faults in ``signoff run signoff/pga.toml`` with all five blocks extracted; the model bench in the same run.
+     - dcoc_sign_swap caught by dcoc_pm (-180 deg at every corner), dcoc_tap_reverse by hp45 (394 to 580 kHz, outside 400 at three corners), degen_gate_swap by step_min (-1.00 to -1.03 dB), degen_gate_swap_model by model_gain (1.08 dB at tt); the model against the extracted chain 0.162 dB at tt (row 0.3). ``signoff run``, every block extracted.
+   * - L4. With every block extracted the chain's code-45 bandwidth at slow fell 11.5 % under the run with only the gain stage extracted (15.14 against 17.11 MHz; budget 10 %, row 15 MHz).
+     - medium
+     - The third stage's outputs (11.4 kohm loads) carried 135 fF of wiring, 35 fF of it between outp and outn: they now leave the pair at its end, the drain bands inside the pair are narrower and further apart, and both stages' PMOS drain buses are narrower and further apart (stage 3's outputs 97 and 102 fF, 13 fF between them; the gain stage's 230 fF, 46 fF between them).
+     - ``bw`` at four corners with all blocks extracted (rows bw, bw45), against the previous run's 21.56 and 17.11 MHz at slow.
+     - Code 45: 17.4 (tt), 16.5 (slow, -3.8 %), 18.0 (fast), 17.7 MHz (cold). Code 30 rose to 27.9, 25.4, 29.8, 27.4 MHz (+18 % at slow); the drawn third stage carries about 190 fF on each source node (10 fF estimated on the schematic), which puts a zero of its degenerated pair at tap 0 near 90 MHz, and the gain stage's outputs carry less wiring (the two were not separated by a run). Code 0 (every stage at tap 0) now peaks 0.51 (tt), 0.44 (slow), 0.60 (fast) and 0.73 dB (cold) near 40 MHz, against 0.08 to 0.14 dB with only the gain stage drawn (row response_peak, 1 dB: met, 0.27 dB left at cold). ``signoff run``, every block extracted.
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.

@@ -392,6 +392,18 @@ def check_text(report, check, run):
     return f"{entry['status']}: {texts}" if texts else entry["status"]
 
 
+def fault_text(report, run):
+    """Each planted fault and the check that caught it, without the check's details."""
+    entry = report["checks"].get("faults")
+    if entry is None:
+        raise DatasheetError(f"{run}/report.json has no faults check")
+    out = []
+    for item in entry.get("items", []):
+        hit = re.match(r"caught by ([^:\s]+(?::[^:\s]+)?)", item.get("text", ""))
+        out.append(f"{item['name']}: {'caught by ' + hit[1] if hit else item.get('text', item['status'])}")
+    return "; ".join(out) or entry["status"]
+
+
 def table_drawn(src):
     """Per drawn block: its configuration, its area, DRC, LVS, its row over the corners, its fault."""
     header = ["block", "configuration", "area (um2)", "DRC", "LVS", "row", "over the corners",
@@ -413,7 +425,7 @@ def table_drawn(src):
         rows.append([f"`{block.name}`", f"signoff/{block.name}.toml", f"{area:,.0f}",
                      check_text(report, "drc", block.run), check_text(report, "lvs", block.run),
                      ", ".join(f"`{r['name']}`" for r in limit_rows), "; ".join(row_texts),
-                     check_text(report, "faults", block.run), report["verdict"]])
+                     fault_text(report, block.run), report["verdict"]])
     return (markdown_table(header, rows) + "\n\nFrom each block's sign-off run ("
             + ", ".join(str(b.run) for b in src.blocks) + "): the kit's DRC deck, Magic's extraction "
             "matched by netgen, and the block's locked row simulated on its extracted netlist "

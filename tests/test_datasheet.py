@@ -263,7 +263,7 @@ def test_drawn_table_gives_each_block_its_checks(tmp_path):
                           "pass: 142 devices and 23 ports match"]
     assert cells[5] == "`stage_steps`"
     assert cells[6].startswith("0.044 dB")
-    assert cells[7] == "pass: caught by lvs:gain_stage"
+    assert cells[7] == "channel_short: caught by lvs:gain_stage"
 
 
 def test_drawn_table_without_lvs_fails(tmp_path):

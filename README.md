@@ -19,44 +19,42 @@ linear in dB and the ratio tracks over process and temperature.
 
 ## Key figures
 
-Transistor level with the gain stage drawn: stages 1 and 2 are its extracted layout
-(capacitance only, parallel fingers merged), while stage 3, the offset loop, the output
-buffer and the bias block are still schematics with the kit's estimated wire loads.
-signoff labels such rows "met on the schematic" because not every block is drawn. From
-`signoff run signoff/pga.toml` in a clean clone of this revision by `.ci/run` (report in
+Transistor level with every block drawn: the chip's benches simulate the extracted
+layouts (capacitance only, parallel fingers merged) of the gain stage in stages 1 and 2, the
+third stage, the offset loop, the output buffer and the bias block; the wires between the
+blocks are still the kit's estimated wire loads in cells/pga.spice until the chip top is
+drawn, and the OTA's own loop (ota_pm) is built around the OTA's schematic with the drawn
+block's extracted wire loads. From `signoff run signoff/pga.toml` on this revision (report in
 build/signoff/pga/report.json, table in build/signoff/pga/spec/table.md); it ends SIGNOFF
 PASS, with its four faults caught. Corners: tt 3.3 V 27 C; slow ss/wcs 3.0 V 125 C; fast
 ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
 (pga/model.py), whose parameters come from block simulations at the same corner in the
 `model` bench. The full tables, min/typ/max, are in the [datasheet](doc/datasheet.md).
-The table comes from the run before stage 3 was drawn; `signoff/pga.toml` now simulates
-stage 3 extracted too, and its chip figures at tt and slow so far are in
-[doc/layout/gain_stage3.md](doc/layout/gain_stage3.md).
 
 | figure | condition | tt | worst of the four corners | limit | bench |
 |---|---|---|---|---|---|
-| adjacent gain step | 1 MHz, codes 0..45 | 0.956 .. 1.030 dB | 0.916 (slow) .. 1.063 (fast) dB | 0.7 .. 1.3 dB | `steps` |
-| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.00 dB | 29.65 (slow) .. 30.44 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
-| -3 dB bandwidth | code 30, 2 pF diff load | 23.4 MHz | 21.6 MHz (slow) | >= 15 MHz | `bw` |
-| -3 dB bandwidth | code 45 | 18.2 MHz | 17.1 MHz (slow) | >= 15 MHz (project row) | `bw` |
+| adjacent gain step | 1 MHz, codes 0..45 | 0.956 .. 1.030 dB | 0.916 (slow) .. 1.064 (fast) dB | 0.7 .. 1.3 dB | `steps` |
+| gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.01 dB | 29.66 (slow) .. 30.45 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
+| -3 dB bandwidth | code 30, 2 pF diff load | 27.9 MHz | 25.4 MHz (slow) | >= 15 MHz | `bw` |
+| -3 dB bandwidth | code 45 | 17.4 MHz | 16.5 MHz (slow) | >= 15 MHz (project row) | `bw` |
 | input-referred noise | 1 MHz, code 30 | - | 11.70 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: met) | `noise` (.noise) |
 | input P1dB | code 0, 1 MHz | 0.84 V peak diff | 0.81 V (fast) | >= 0.35 V | `p1db` (transient) |
-| output offset after cancellation | codes 30 and 45, 20 mismatch samples a corner, +-5 mV input DC | 2.71 mV | 2.83 mV (slow) | <= 25 mV | `offset` |
-| high-pass corner | code 30 | 126 kHz | 84 (cold) .. 161 (fast) kHz | 50 .. 400 kHz | `hp` |
-| high-pass corner | code 45; against code 30 | 127 kHz; 0.7 % | 83 (cold) .. 166 (fast) kHz; 3.1 % (fast) | 50 .. 400 kHz; <= 20 % (project rows) | `hp` |
+| output offset after cancellation | codes 30 and 45, 20 mismatch samples a corner, +-5 mV input DC | 2.12 mV | 2.19 mV (slow) | <= 25 mV | `offset` |
+| high-pass corner | code 30 | 126 kHz | 85 (cold) .. 161 (fast) kHz | 50 .. 400 kHz | `hp` |
+| high-pass corner | code 45; against code 30 | 126 kHz; 0.3 % | 82 (cold) .. 166 (fast) kHz; 3.2 % (slow) | 50 .. 400 kHz; <= 20 % (project rows) | `hp` |
 | supply current | 3.3 V, code 30 | 5.33 mA | - | <= 6 mA at tt | `idd` |
 | start-up | from a 1 us supply ramp | 4.3 us | 4.3 us (tt); 2.8 us (cold) the shortest | <= 50 us | `chain` |
-| CMFB phase margin | code 30, each of the three stages in the chip | 78.8 deg | 76.4 deg (fast, stage 1) | >= 60 deg | `cmfb_loop` |
-| offset-loop OTA phase margin | in its integrator | 76.1 deg | 73.9 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic) |
-| offset-loop margins | code 30 | 90.6 deg, 31.4 dB | 90.5 deg (slow), 30.3 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
-| THD | 0.5 V peak diff out, 2 MHz, code 15 | -58.0 dBc | -57.9 dBc (fast) | stretch <= -50 (project row) | `thd` (transient) |
-| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.08 dB | 0.14 dB (fast) | <= 1 dB (project row) | `response` |
-| bias block's copies | each block current against 20 uA | 0.17 % | 0.25 % (fast) | <= 5 % (project row) | `bias_out` |
-| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.019 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
-| model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.223 dB (code 45) | 0.121 (cold) .. 0.261 (fast) dB | <= 0.3 dB at tt | `model` |
+| CMFB phase margin | code 30, each of the three stages in the chip | 78.9 deg | 76.5 deg (fast, stage 1) | >= 60 deg | `cmfb_loop` |
+| offset-loop OTA phase margin | in its integrator | 72.2 deg | 70.0 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic, extracted wire loads) |
+| offset-loop margins | code 30 | 90.6 deg, 30.1 dB | 90.4 deg (slow), 29.2 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
+| THD | 0.5 V peak diff out, 2 MHz, code 15 | -57.8 dBc | -57.7 dBc (slow) | stretch <= -50 (project row) | `thd` (transient) |
+| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.51 dB (code 0, 39 MHz) | 0.73 dB (cold, code 0) | <= 1 dB (project row) | `response` |
+| bias block's copies | each block current against 20 uA | 0.17 % | 0.25 % (fast) | <= 5 % | `bias_out` (signoff/bias.toml, extracted block) |
+| one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.043 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
+| model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.159 dB (code 45) | 0.107 (cold) .. 0.188 (fast) dB | <= 0.3 dB at tt | `model` |
 | THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -58.4 dBc | -58.4 dBc (fast) | stretch <= -50 | `model` |
 | input P1dB, model | code 0, the tone through each block's DC transfer | 0.85 V | 0.81 (fast) .. 0.95 (cold) V | (bench row above) | `model` |
-| input noise, model | code 30, 1 MHz, contributors in power | 9.63 nV/rtHz | 11.64 (slow) | (against `noise`: 9.67, 11.70) | `model` |
+| input noise, model | code 30, 1 MHz, contributors in power | 9.63 nV/rtHz | 11.64 (slow) | (against `noise`: 11.70 at slow) | `model` |
 | output offset sigma, model | code 30; loop held open / closed | 144 / 1.33 mV | - | (transistors, revision B's two stages, 40 samples: 151 / 1.40) | `model`, `make mismatch-check` |
 
 Main curves (from the same run; written by `make plots`, pga/plots.py):
@@ -68,30 +66,32 @@ The crossings of the specification's ranges (outside CI) are in
 [doc/blocks.md](doc/blocks.md), the review cases in
 [doc/design_review.rst](doc/design_review.rst).
 
-## The drawn gain stages
+## The drawn blocks
 
-`layout/gain_stage.tcl` draws the gain stage (stages 1 and 2) and `layout/gain_stage3.tcl`
-the third stage, each by setting its sizes and calling the same drawing files on the kit's
-Magic device generators: 398 x 251 um (0.100 mm2) and 383 x 251 um (0.096 mm2).
-`signoff run signoff/gain_stage.toml` and `signoff run signoff/gain_stage3.toml` hold
-them to the kit's DRC deck, an LVS match and each one's step row at the four corners.
-Arrangement, metal in the tap paths and the extracted netlists:
-[doc/layout/gain_stage.md](doc/layout/gain_stage.md) and
-[doc/layout/gain_stage3.md](doc/layout/gain_stage3.md).
+Every leaf block is drawn by a short Magic Tcl script on the kit's device generators
+(`layout/BLOCK.tcl`; `make layout` builds build/layout/BLOCK.gds, never committed), and
+`make netlist` extracts each one (capacitance only) and merges its parallel fingers. Every
+chip bench simulates the five extracted blocks; the wires between blocks are still the
+estimates in cells/pga.spice until the chip top is drawn. Each block has its own
+configuration, `signoff/BLOCK.toml` (kind analog), which holds the kit's DRC deck, an LVS
+match, the block's one locked row on its extracted netlist at the four corners, and a planted
+layout fault. From `signoff run signoff/BLOCK.toml` on this revision, each ending SIGNOFF
+PASS:
+
+| block | drawn by | box, um | row (limit) | tt / slow / fast / cold | planted fault, caught by |
+|---|---|---|---|---|---|
+| gain_stage (stages 1, 2) | `gain_stage.tcl` (sizes) with `stage.tcl`, `core.tcl`, `string.tcl`, `cmfb.tcl` | 398.0 x 250.7 | stage_steps (<= 0.3 dB) | 0.043 / 0.083 / 0.042 / 0.019 dB | channel_short: lvs |
+| gain_stage3 | `gain_stage3.tcl` (sizes) with the same files | 382.7 x 250.7 | stage3_steps (<= 0.3 dB) | 0.063 / 0.101 / 0.035 / 0.051 dB | pair_finger_slip: lvs |
+| dcoc | `dcoc.tcl` with `dcoc_wire.tcl` | 301.1 x 342.2 | dcoc_hp (50 .. 400 kHz) | 150.3 / 122.1 / 212.7 / 89.9 kHz | dcoc_aux_finger: lvs |
+| out_buffer | `out_buffer.tcl` | 100.2 x 28.6 | buffer_bw (>= 100 MHz) | 134.1 / 115.7 / 147.1 / 141.4 MHz | follower_order: lvs |
+| bias | `bias.tcl` | 168.0 x 173.7 | bias_current (<= 5 %) | 0.171 / 0.114 / 0.246 / 0.045 % | mirror_vdd_strips: lvs |
+
+Arrangement, matching, the metal resistance in each ratio path and the extracted wiring:
+[doc/layout/](doc/layout/) (gain_stage.md, gain_stage3.md, dcoc.md, out_buffer.md,
+bias.md, each with its render). The two gain stages keep the first drawing's frame, with
+an empty quadrant beside and under the string (review case R14, open in `signoff/pending`).
 
 ![the drawn gain stage](doc/layout/gain_stage.png)
-
-## The drawn offset loop
-
-`layout/dcoc.tcl` (with `layout/dcoc_wire.tcl`) draws the offset loop on the same generators:
-301 x 342 um (0.103 mm2), the two tracking strings interleaved in one row with each tap's
-switch beside it, the NOR beside the switches, the OTA pair and the integrator capacitors
-common centroid, the aux pair interdigitated between its degeneration.
-`signoff run signoff/dcoc.toml` holds it to the kit's DRC deck, an LVS match and the row
-dcoc_hp (the loop alone through an ideal stand-in for the chain) at the four corners, and the
-chip's configuration simulates its extracted netlist. The key figures above were made with the
-offset loop as a schematic; arrangement, metal in the strings' paths and the chip's figures
-with it extracted: [doc/layout/dcoc.md](doc/layout/dcoc.md).
 
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
@@ -127,9 +127,9 @@ corners into build/noise, and `make datasheet NOISE_RUN=build/noise` draws those
 response at codes 0, 15, 30 and 45 comes from the sign-off run (row response_peak), or from
 `make response-corners` alone (build/response) with `RESPONSE_RUN=build/response`.
 
-`sim` and `test` build what they need first: `make layout` (the GDS of the drawn stage,
-under build/layout, never committed) and `make netlist` (its extracted netlist with the
-parallel fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
+`sim` and `test` build what they need first: `make layout` (the GDS of every drawn block,
+one for each configuration beside the chip's, under build/layout, never committed) and
+`make netlist` (their extracted netlists with the parallel fingers merged). Every target installs what it imports from PyPI (numpy, scipy, pytest,
 matplotlib, klayout). Longer runs outside CI: `make crossings` (doc/crossings.md) and
 `make steps-thermo` (thermometer-coded selects). `make taps` solves the third stage's taps
 again on the chain at typical (pga/taps.py writes cells/degen_string3.spice); rerun it after
@@ -143,7 +143,7 @@ any change to the chain's currents, loads or offset loop.
   signoff), and the klayout Python module (markers and pictures).
 - `signoff`, the project's sign-off command (`signoff help`): it runs the benches at the
   corners of the locked specification, holds each figure to its limit, checks the drawn
-  stage's DRC and LVS, plants the faults and compares the locked files. Its last line is
+  blocks' DRC and LVS, plants the faults and compares the locked files. Its last line is
   the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything
   that failed is on the pending list.
 - Python 3.11 with numpy, scipy, pytest, matplotlib and klayout.
@@ -156,10 +156,10 @@ any change to the chain's currents, loads or offset loop.
 - `benches/` one plain ngspice deck per row group; `benches/lib/` the shared fixture
   (`fixture.inc`: driver through 2 x 50 ohm, ADC load, the chip) and `selects.inc` (the 45
   selects from one parameter `code`).
-- `layout/` the drawn gain stages: `gain_stage.tcl` and `gain_stage3.tcl` (each stage's
-  sizes), `stage.tcl` (assembly), `core.tcl`, `string.tcl`, `cmfb.tcl` (the three groups,
-  drawn from the sizes) and `lib.tcl` (placing and painting); `markers.py`, `merge.py`,
-  `render.py`.
+- `layout/` the drawn blocks, one script each: `gain_stage.tcl` and `gain_stage3.tcl` (each
+  stage's sizes), with `stage.tcl` (assembly), `core.tcl`, `string.tcl`, `cmfb.tcl` (the three
+  groups, drawn from the sizes); `dcoc.tcl` with `dcoc_wire.tcl`; `out_buffer.tcl`; `bias.tcl`;
+  `lib.tcl` (placing and painting, shared); `markers.py`, `merge.py`, `render.py`.
 - `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
   `plots.py` (the main curves), `model.py` (the model's equations), `model_bench.py` (the
   `model` command bench: block simulations, the model, the chain on transistors),
@@ -169,9 +169,9 @@ any change to the chain's currents, loads or offset loop.
 - `tests/` pytest of the measurement code, the model and the datasheet generator;
   `tests/cases/` their small decks and files;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
-- `signoff/` `pga.toml` (the chip), `gain_stage.toml` and `gain_stage3.toml` (the drawn
-  stages), the locked `*.limits.toml` copied unchanged (those of dcoc, out_buffer and bias
-  wait for their blocks' layouts, and no configuration includes them yet), and `pending`. `crossings/` the configuration of the
+- `signoff/` `pga.toml` (the chip), one configuration for each drawn block
+  (`gain_stage.toml`, `gain_stage3.toml`, `dcoc.toml`, `out_buffer.toml`, `bias.toml`), the
+  locked `*.limits.toml` copied unchanged, each included by its configuration, and `pending`. `crossings/` the configuration of the
   crossings, run outside CI; `records/` the mismatch check's configuration, also outside CI.
 - `doc/` `datasheet.md` (generated from `datasheet.in.md`), `design_review.rst` (review
   cases), `failures.md` (design failures, cause and fix), `blocks.md` (block design

@@ -97,8 +97,8 @@ rhigh string as its admittance at each tap, its own capacitance included), each 
 instance), each device's drain noise from a .noise of the device alone at its operating
 point (0.1 and 1 MHz, taken as white plus 1/f), the bias block's vref impedance from an
 .ac of that block, and DC transfer sweeps of each stage at taps 0 and 15 and of the
-buffer. In the same command it runs the chain's .ac at codes 0 to 45 on transistors (gain stage
-extracted, other blocks schematic) and compares.
+buffer. In the same command it runs the chain's .ac at codes 0 to 45 on transistors (every block
+extracted) and compares.
 
 Per stage, with gm' = gm + gmb + gds the conductance that a source node sees into a
 device,

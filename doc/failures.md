@@ -118,6 +118,10 @@ Fix: the model bench finds a MOS with drain and source either way, orients it by
 Why: the tracking strings' tap nodes carry 5 to 10 fF of wire each; on the 1.7 Mohm string of code 45 that lags the loop at 1 MHz further and lifts the gain, and the model's string deck held only the resistors' and switches' own capacitances.
 Fix: the model bench puts the extracted wire capacitances on the strings' nets into the string's admittance deck (a wire to the other side's string at twice its value): 0.159 dB at tt with dcoc, the buffer and the bias block extracted (`signoff sim signoff/pga.toml model --corner tt`).
 
+**With every block extracted the chain's code-45 bandwidth at slow read 15.14 MHz, 11.5 % under the run with only the gain stage extracted (layout budget 10 %; row bw45 15 MHz).**
+Why: the third stage's outputs carried 135 fF of wiring each on its 11.4 kohm loads, 35 fF of it between outp and outn (which a differential signal sees twice): the drain bands ran 30 um side by side outside the pair, 0.3 um apart, and the PMOS drain buses 0.7 um apart.
+Fix: the outputs leave the pair at its end, narrower bands 1.1 um apart, PMOS buses 0.8 um (stage 3) and 1.2 um (gain stage) wide and about 2.7 um apart: 16.46 MHz at slow (`signoff run signoff/pga.toml`, every block extracted).
+
 ## Model
 
 **The first model read 0.40 dB under the transistors at code 15 (row model_gain 0.3).**
