@@ -42,7 +42,6 @@ set sizes {
     {2 s2}
     {1 s1}
   }
-  string_y 82.07
 }
 
 draw_stage

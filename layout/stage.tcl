@@ -4,6 +4,16 @@ proc y1 {r} { lindex $r 1 }
 proc x2 {r} { lindex $r 2 }
 proc y2 {r} { lindex $r 3 }
 
+# width and height of a drawn group's cell
+proc cell_size {cell} {
+  set top $::edit_cell
+  load $cell
+  select top cell
+  lassign [box values] cx1 cy1 cx2 cy2
+  load $top
+  return [list [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]
+}
+
 # one gain stage from its three groups, with the sizes in ::sizes: the groups are drawn as
 # cells, placed, and joined in a routing channel
 proc draw_stage {} {
@@ -15,12 +25,15 @@ proc draw_stage {} {
   load $top -silent
   set ::edit_cell $top
 
-  # floorplan: pair, tails and loads at the origin, the string to their right at the height
-  # of the pair's sources, the cmfb group above a routing channel
+  # floorplan: pair, tails and loads at the origin, the cmfb group above a routing channel, and
+  # the string under the core, mirrored so that its source end lies at its right, under the
+  # pair's sources, whose straps come down beside the core
   set core [put [sz core_cell] xcore 0 0]
   set cy 165
   set cmfb [put [sz cmfb_cell] xcmfb 0 $cy]
-  set string [put [sz string_cell] xstring 197 [sz string_y] 1]
+  lassign [cell_size [sz string_cell]] sw sh
+  set ys [expr {[y1 [dict get $core bbox]] - 3.0}]
+  set string [put [sz string_cell] xstring [expr {199.0 - $sw}] [expr {$ys - $sh}] 2]
 
   # channel: outp in metal3 low, outn in metal4 high, ibias in metal3, vdd in metal4
   lassign [sz chan_w] cwp cwn
@@ -56,20 +69,30 @@ proc draw_stage {} {
   rect metal5 [x1 $b] [y1 $a] [x2 $b] [y2 $b]
   via 3 5 [x1 $b] [y1 $a] [x2 $b] [y2 $a]
 
-  # sources to the string: the string sits upside down, so sp faces src_p and sn faces src_n
+  # sources to the string: src_p comes down the inner strap onto the top row (sp), src_n down
+  # the outer strap and in under it to the bottom row (sn); Metal2 to Metal4 in parallel. Over
+  # the string's own source joins (10.05 um from its end) the straps add Metal4 alone, so that
+  # no two Via2 arrays overlap
   set a [pin_of $core src_p]; set b [pin_of $string sp]
-  rect metal3 [x2 $a] [y1 $a] 191.5 [y2 $a]
-  rect metal3 190.5 [y1 $b] [x1 $b] [y2 $b]
+  set xj [expr {[x2 $b] - 10.05}]
+  rect metal3 [x1 $a] [y1 $a] 186.5 [y2 $a]
+  via 2 4 186.5 $ys [x2 $b] [y2 $a]
+  rect metal2 $xj [y1 $b] [x2 $b] $ys
+  via 3 4 $xj [y1 $b] [x2 $b] $ys
   set a [pin_of $core src_n]; set b [pin_of $string sn]
-  rect metal3 [x2 $a] [y1 $a] 191.5 [y2 $a]
-  rect metal3 190.5 [y1 $b] [x1 $b] [y2 $b]
+  rect metal3 [x1 $a] [y1 $a] 186.5 [y2 $a]
+  via 3 4 186.5 [y1 $a] 216.5 [y2 $a]
+  via 2 4 200.5 [y1 $b] 216.5 [y2 $a]
+  rect metal2 $xj [y1 $b] 200.5 [y2 $b]
+  via 3 4 $xj [y1 $b] 200.5 [y2 $b]
 
-  # vss: the string's pin and the core's bottom pin joined under the stage in metal4
+  # vss: the string's pin up to the core's bottom pin in metal4, over the string's far end
   set a [pin_of $core vss]; set b [pin_of $string vss]; set m [pin_of $cmfb vss]
   jog 3 4 [expr {[x1 $b] + 0.3}] [expr {[y1 $b] + 0.3}] [expr {[x2 $b] - 0.3}] [expr {[y2 $b] - 0.3}]
-  rect metal4 [x1 $b] -10 [x2 $b] [y1 $b]
-  rect metal4 [x1 $m] -10 [x2 $b] -6
-  rect metal4 [x1 $m] -10 [x2 $m] [y2 $a]
+  rect metal4 [x1 $b] [expr {[y1 $b] - 4}] [x2 $b] [y2 $a]
+  set xv [expr {max([x1 $a], min([x1 $b], [x2 $a] - 4))}]
+  rect metal4 [expr {min([x1 $b], $xv)}] [y1 $a] [expr {max([x2 $b], $xv + 4)}] [y2 $a]
+  via 3 4 $xv [y1 $a] [expr {$xv + 4}] [y2 $a]
 
   # ports of the stage
   foreach net {inp inn ibias} {
@@ -80,12 +103,12 @@ proc draw_stage {} {
   pin vcm metal3 -6 [y1 $r] [x2 $r] [y2 $r]
   set r [pin_of $cmfb vdd]
   pin vdd metal3 [x1 $r] [y1 $r] [x2 $r] [y2 $r]
-  pin vss metal4 [x1 $m] -10 [x2 $b] -6
+  pin vss metal4 [x1 $b] [expr {[y1 $b] - 4}] [x2 $b] [y1 $b]
   pin outp metal3 [x1 [pin_of $core outp]] 146 [x2 [pin_of $cmfb outp]] $yp
   pin outn metal4 [x1 [pin_of $core outn]] 155 [x2 [pin_of $cmfb outn]] $yn
   for {set k 1} {$k <= 15} {incr k} {
     set r [pin_of $string s$k]
-    pin s$k metal3 [x1 $r] [y1 $r] [x2 $r] [expr {[y2 $r] + 4}]
+    pin s$k metal3 [x1 $r] [expr {[y1 $r] - 4}] [x2 $r] [y2 $r]
   }
 
 
