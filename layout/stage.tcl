@@ -4,13 +4,21 @@ proc y1 {r} { lindex $r 1 }
 proc x2 {r} { lindex $r 2 }
 proc y2 {r} { lindex $r 3 }
 
-# a wide strap: metal$lo to metal5 with their vias over the rectangle, and TopMetal1 (metal6)
-# 0.1 um inside it, so that two straps 1.5 um apart keep TopMetal1's 1.64 um space, joined by
-# TopVia1 0.55 um inside (TopMetal1's 0.42 um enclosure)
+# a via stack from metal$lo to TopMetal1 (metal6): the metals and their vias over the
+# rectangle, TopMetal1 0.1 um inside it and TopVia1 0.55 um inside (TopMetal1's 0.42 um
+# enclosure)
 proc strap {lo x1 y1 x2 y2} {
   via $lo 5 $x1 $y1 $x2 $y2
   rect metal6 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
   rect via5 [expr {$x1 + 0.55}] [expr {$y1 + 0.55}] [expr {$x2 - 0.55}] [expr {$y2 - 0.55}]
+}
+
+# a via stack from Metal3 to TopMetal2 (metal7): TopMetal2 0.1 um inside the rectangle and
+# TopVia2 0.65 um inside (TopMetal1's and TopMetal2's 0.5 um enclosures)
+proc top_stack {x1 y1 x2 y2} {
+  strap 3 $x1 $y1 $x2 $y2
+  rect metal7 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+  rect via6 [expr {$x1 + 0.65}] [expr {$y1 + 0.65}] [expr {$x2 - 0.65}] [expr {$y2 - 0.65}]
 }
 
 # width and height of a drawn group's cell
@@ -78,22 +86,26 @@ proc draw_stage {} {
   rect metal5 [x1 $b] [y1 $a] [x2 $b] [y2 $b]
   via 3 5 [x1 $b] [y1 $a] [x2 $b] [y2 $a]
 
-  # sources to the string: src_p comes down the inner strap onto the top row (sp), src_n down
-  # the outer strap and in under it to the bottom row (sn); Metal2 to TopMetal1 in parallel.
-  # Over the string's own source joins (10.05 um from its end) the straps add Metal4 and up,
-  # so that no two Via2 arrays overlap
+  # sources to the string: each source rises beside the core onto a 6 um TopMetal2 strap, whose
+  # height over the substrate keeps the long strap's capacitance small, and drops onto the
+  # string's own source join at its row. src_p comes down the inner strap onto the top row
+  # (sp); src_n crosses above it, comes down the outer strap 13 um from the inner one and in
+  # under it to the bottom row (sn)
   set a [pin_of $core src_p]; set b [pin_of $string sp]
   set xj [expr {[x2 $b] - 10.05}]
   rect metal3 [x1 $a] [y1 $a] 186.5 [y2 $a]
-  strap 2 186.5 $ys [x2 $b] [y2 $a]
-  rect metal2 $xj [y1 $b] [x2 $b] $ys
-  strap 3 $xj [y1 $b] [x2 $b] [expr {$ys + 2}]
+  top_stack 186.5 [y1 $a] 196.5 [y2 $a]
+  top_stack $xj [y1 $b] 196.5 -5.0
+  rect metal7 189.5 [expr {[y1 $b] + 0.1}] 195.5 [expr {[y2 $a] - 0.1}]
   set a [pin_of $core src_n]; set b [pin_of $string sn]
   rect metal3 [x1 $a] [y1 $a] 186.5 [y2 $a]
-  strap 3 186.5 [y1 $a] 216.5 [y2 $a]
-  strap 2 200.5 [y1 $b] 216.5 [y2 $a]
-  rect metal2 $xj [y1 $b] 200.5 [y2 $b]
-  strap 3 $xj [y1 $b] 202.5 [y2 $b]
+  top_stack 186.5 [expr {[y1 $a] + 0.45}] 196.5 [y2 $a]
+  top_stack $xj [y1 $b] [x2 $b] [y2 $b]
+  set ym [expr {([y1 $a] + [y2 $a]) / 2.0}]
+  set yb [expr {([y1 $b] + [y2 $b]) / 2.0}]
+  rect metal7 189.5 [expr {$ym - 3}] 214.5 [expr {$ym + 3}]
+  rect metal7 208.5 [expr {$yb - 3}] 214.5 [expr {$ym + 3}]
+  rect metal7 [expr {$xj + 1}] [expr {$yb - 3}] 214.5 [expr {$yb + 3}]
 
   # vss: the string's pin up to the core's bottom pin in metal4, over the string's far end
   set a [pin_of $core vss]; set b [pin_of $string vss]; set m [pin_of $cmfb vss]
