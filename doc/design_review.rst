@@ -232,9 +232,9 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
    * - R14. The drawn stage leaves about 40 % of its 398 x 251 um box empty, beside and under the string.
      - low
-     - Fixed: both stages' strings lie under the core, mirrored so that the source end is under the pair's source pins, and the sources come down two Metal2-to-TopMetal1 straps beside the core (``layout/stage.tcl``); the core, the channel and the cmfb group are drawn as before.
-     - Each stage's box and device area from its built GDS (``doc/layout/``); the metal in the tap paths by hand; the outputs' wiring from the merged netlists; ``bw`` and ``cmfb_loop`` at slow and fast with every block extracted; each stage's ``signoff run``.
-     - Gain stage 230.4 x 295.6 um (0.068 mm2, was 0.100), devices 24 899 um2 (37 %, was 25 %); third stage 230.4 x 294.3 um (0.068 mm2, was 0.096), devices 11 546 um2 (17 %, was 12 %). Source straps 0.29 ohm a tap path (0.24 before); outp/outn wiring unchanged (230/231 and 97/102 fF); bw45 at slow 16.49 MHz (16.46 before), CMFB margin at fast 76.5 deg (``signoff sim``, build/run/pack_bw).
+     - Not fixed yet: the drawing files now take each stage's sizes, and the third stage is drawn in the same frame; packing the groups is open (``signoff/pending``, stages_packed).
+     - Each stage's box and device area from its built GDS (``doc/layout/``).
+     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed.
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.

@@ -42,6 +42,7 @@ set sizes {
     {2 s2}
     {1 s1}
   }
+  string_y 82.07
 }
 
 draw_stage

@@ -57,7 +57,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # place a drawn group (a cell already in memory) with its lower-left corner at (x, y),
-# upside down if flip is 1, mirrored left to right if flip is 2; returns {bbox {x1 y1 x2 y2} pins {NAME {x1 y1 x2 y2} ...}},
+# upside down if flip is 1; returns {bbox {x1 y1 x2 y2} pins {NAME {x1 y1 x2 y2} ...}},
 # the first label of each port
 proc put {cell name x y {flip 0}} {
   set top $::edit_cell
@@ -66,7 +66,7 @@ proc put {cell name x y {flip 0}} {
   identify $name
   select cell $name
   if {$flip} {
-    if {$flip == 2} { sideways } else { upsidedown }
+    upsidedown
     lassign [box values] bx1 by1 bx2 by2
     move [expr {$x - $bx1}]um [expr {$y - $by1}]um
   }
@@ -74,26 +74,21 @@ proc put {cell name x y {flip 0}} {
   load $cell
   select top cell
   lassign [box values] cx1 cy1 cx2 cy2
+  set dx [expr {[lindex $ib 0] - $cx1}]
   set pins {}
   set n [port last]
   for {set i 1} {$i <= $n} {incr i} {
     set nm [port $i name]
     findlabel $nm
     lassign [box values] x1 y1 x2 y2
-    if {$flip == 1} {
+    if {$flip} {
       set r [list [expr {$cy2 - $y2}] [expr {$cy2 - $y1}]]
     } else {
       set r [list [expr {$y1 - $cy1}] [expr {$y2 - $cy1}]]
     }
-    if {$flip == 2} {
-      set q [list [expr {$cx2 - $x2}] [expr {$cx2 - $x1}]]
-    } else {
-      set q [list [expr {$x1 - $cx1}] [expr {$x2 - $cx1}]]
-    }
-    set x0 [lindex $ib 0]
     set y0 [lindex $ib 1]
-    lappend pins $nm [list [expr {$x0 + [lindex $q 0]}] [expr {$y0 + [lindex $r 0]}] \
-                           [expr {$x0 + [lindex $q 1]}] [expr {$y0 + [lindex $r 1]}]]
+    lappend pins $nm [list [expr {$x1 + $dx}] [expr {$y0 + [lindex $r 0]}] \
+                           [expr {$x2 + $dx}] [expr {$y0 + [lindex $r 1]}]]
   }
   load $top
   return [list bbox $ib pins $pins]

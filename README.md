@@ -72,8 +72,7 @@ The crossings of the specification's ranges (outside CI) are in
 
 `layout/gain_stage.tcl` draws the gain stage (stages 1 and 2) and `layout/gain_stage3.tcl`
 the third stage, each by setting its sizes and calling the same drawing files on the kit's
-Magic device generators: 230 x 296 um (0.068 mm2) and 230 x 294 um (0.068 mm2), each with
-its string under the core.
+Magic device generators: 398 x 251 um (0.100 mm2) and 383 x 251 um (0.096 mm2).
 `signoff run signoff/gain_stage.toml` and `signoff run signoff/gain_stage3.toml` hold
 them to the kit's DRC deck, an LVS match and each one's step row at the four corners.
 Arrangement, metal in the tap paths and the extracted netlists:

@@ -16,12 +16,10 @@ stage is drawn by the same files from its own dict (doc/layout/gain_stage3.md).
 | `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 195.0 x 47.9 um |
 | `layout/cmfb.tcl`, `gs_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 230.4 x 295.6 um (0.068 mm2) over its bounding box, and its devices
-(the kit's device cells, merged) cover 24 899 um2, 37 % of the box. As first drawn, with
-the string beside the pair, it measured 398.0 x 250.7 um (0.100 mm2, devices 25 %), and
-about 40 % of that box was the empty quadrant under and beside the string; the string now
-lies under the core (Assembly below), and the box is the cmfb group's width over the three
-groups' heights.
+The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box, and its devices
+(the kit's device cells, merged) cover 24 899 um2, 25 % of the box. About 40 % of the box
+is the empty quadrant under and beside the string; packing the groups into a smaller box
+is not done yet, so the box and the figures below are those of the stage as first drawn.
 Every device comes from the kit's generator, and `layout/markers.py` adds the resistor
 markers that Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh
 with the Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
@@ -88,21 +86,12 @@ cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 
 
 ## Assembly
 
-`layout/stage.tcl` puts `gs_core` at the origin, `gs_cmfb` above a 24 um routing channel,
-and `gs_string` 3 um under the core, mirrored left to right, so that the string's source
-end lies at its right, under the pair's source pins at the core's right edge. Each source
-comes down its own strap beside the core, Metal2 to Metal5 with TopMetal1 in parallel:
-src_p down the inner strap (12.5 um wide, 186.5 to 199 um) onto the top row (sp), and
-src_n across above it and down the outer strap (16 um wide, 200.5 to 216.5 um), then in
-under the inner strap to the bottom row (sn), so the two never cross. Over the string's
-own source joins (the 10 um at its end) the straps add Metal4 and up only, so that no two
-Via2 arrays overlap. The straps lie under the cmfb group's right end, inside the width that
-group sets. In the channel outp runs in Metal3 and outn in Metal4 (they cross), ibias in
-Metal3 and vdd in Metal4, as first drawn. vss joins the cmfb group to the core in Metal5
-over the core, and the string's pin (at its far end) to the core's bottom pin in Metal4
-over the string's end dummies. The select pins s1..s15 and the stage's vss pin now lie on
-the bottom edge. The groups keep Metal4 and above free but for their cmim stacks, so the
-assembly's wires cannot touch them.
+`layout/stage.tcl` puts `gs_core` at the origin, `gs_string` upside down to its right at the height of the
+pair's sources (so that sp faces src_p and sn faces src_n, and each joins in one straight
+Metal3 strap), and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
+Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. vss joins the
+three groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
+and above free but for their cmim stacks, so the assembly's wires cannot touch them.
 
 ## Extracted netlist
 
@@ -115,12 +104,6 @@ code-30 chain at the slow corner the merged netlist reads the same gain (within
 0.001 dB) and a 1.6 % lower bandwidth than the unmerged one (22.2 against 22.6 MHz,
 bw bench by hand on both netlists), so the figures from it err on the safe side.
 `signoff/pga.toml` and `signoff/gain_stage.toml` simulate this netlist.
-
-The wiring capacitance summed from the merged netlist (`build/layout/gain_stage.spice`) over
-the other node: outp 230 fF and outn 231 fF (46 fF between them), the same as before the
-packing, since the core, the channel and the cmfb group are drawn as before; pgate 426 fF;
-src_p 595 fF and src_n 644 fF (257 fF between them), against 523, 532 and 230 fF with the
-string beside the pair: the straps down to the string add about 70 and 110 fF.
 
 ## Metal in series with the string
 
@@ -150,20 +133,9 @@ grow towards tap 1, where Rd_1 is 6.3 kohm, so the largest is 0.07 % of its own 
 kit gives no temperature coefficient for its metals in the files read; with an assumed
 0.35 %/K, tap 15 reads about 0.8 ohm and tap 1 about 5.7 ohm at 125 C (0.09 % of Rd_1,
 about 0.008 dB). The source routes from the pair to the string pins add 0.23 ohm (src_p)
-and 0.32 ohm (src_n) inside `gs_core`, and the straps from the core's pins to the string's rows 0.12 ohm (src_p) and 0.16 ohm
-(src_n), by the same sheet values and TopMetal1 0.018 ohm/sq (the same deck). Each strap
-is taken as its layers in parallel (conductance per um the sum of width over sheet
-resistance, TopMetal1 0.2 um narrower than the metals under it) from the core's pin centre
-to the row's centre: src_p 3.5 um of Metal3 (0.030 ohm), 101 um of the 12.5 um inner strap
-(0.081 ohm) and 11 um over the string's join (0.011 ohm); src_n 3.5 um of Metal3 (0.031
-ohm), 22 um across above the inner strap (Metal3 up, 0.025 ohm), 146 um of the 16 um outer
-strap (0.091 ohm) and 14.5 um in under the inner strap (0.016 ohm). The cut arrays hold
-hundreds of cuts along each strap and are left out. As first drawn the straps were 1.35
-squares of Metal3 a side, 0.12 ohm each; packed, the two sides add 0.29 ohm against 0.24.
-The whole tap-15 path, pair to pair, is then about 1.4 ohm (0.15 % of Rd_15, 0.95 kohm)
-and the tap-1 path 5.0 ohm at typical (0.08 % of its own Rd_1, 6.3 kohm; 0.53 % of Rd_15,
-as before the packing, under the plan's 6 ohm, which it took from an Rd_15 of about
-1.5 kohm).
+and 0.32 ohm (src_n) inside `gs_core`, and the straps between the core and the string
+0.12 ohm a side (1.35 squares of Metal3), by the same sheet values. The whole tap-15
+path, pair to pair, is then about 1.4 ohm and the tap-1 path 5.0 ohm at typical.
 
 ## Checks
 

@@ -13,15 +13,10 @@ channel, as for the gain stage (doc/layout/gain_stage.md). `make layout` builds
 | `gs3_string` | degeneration string (64 rppd halves, 3 um wide) and the 15 tap switches | 179.7 x 46.6 um |
 | `gs3_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 230.4 x 294.3 um (0.068 mm2) over its bounding box, and its devices
-(the kit's device cells, merged) cover 11 546 um2, 17 % of the box. As first drawn, in the
-gain stage's frame with the string beside the pair, it measured 382.7 x 250.7 um (0.096
-mm2, devices 12 %). Both stages are now packed the same way (doc/layout/gain_stage.md,
-Assembly): the string lies 3 um under the core, mirrored so that its source end is at its
-right, and the sources come down two straps beside the core; the box is the cmfb group's
-width over the three groups' heights. The core and the cmfb group keep the gain stage's
-wire positions, so their own empty space (stage 3's devices are about half the gain
-stage's, 24 899 um2) is not closed.
+The stage measures 382.7 x 250.7 um (0.096 mm2) over its bounding box. The devices
+(the kit's device cells, merged) cover 11 546 um2, 12 % of the box: the groups keep the
+gain stage's frame, whose wire positions are fixed, while stage 3's devices are about half
+the gain stage's (24 899 um2). The packing of the frame is not done for either stage.
 
 ![the drawn third stage](gain_stage3.png)
 
@@ -93,7 +88,6 @@ all five blocks extracted.
 | and PMOS drain buses 1.2 um wide, 2.7 um apart | 102 | 104 | 14 | 15.78 MHz | build/run/bw1 |
 | and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | the final_bw command below, before the gain stage's change (its folder since reused) |
 | and the gain stage's PMOS buses 1.2 um wide (its outputs 266/270 -> 230/231 fF) | 97 | 102 | 13 | 16.46 MHz | build/run/final_bw |
-| both stages packed, the string under the core (outputs' wiring unchanged in both) | 97 | 102 | 13 | 16.49 MHz | build/run/pack_bw |
 
 Where it sits (outp / outn, fF), from an extraction of a copy of the drawing with the
 output wires cut at the pair's left end, at the loads' straps, in the core's risers and at
@@ -133,12 +127,10 @@ ohm at tap 15, where the switch's buses and the source joins dominate; 0.77 ohm 
 | 11 | 2.03 | 6 | 3.15 | 1 | 4.27 |
 
 The source routes from the pair to the core's src_p and src_n pins are the gain stage's
-metal over a shorter pair (at most 0.23 and 0.32 ohm), and the straps from the core's pins down to
-the string's rows are the gain stage's (doc/layout/gain_stage.md): 0.12 ohm (src_p) and
-0.16 ohm (src_n), Metal2 to TopMetal1 in parallel (TopMetal1 0.018 ohm/sq), against 0.12
-ohm a side as first drawn. The whole tap-15 path, pair to pair, is then about 1.8 ohm and
-the tap-1 path about 5.1 ohm, against 0.5 % of stage 3's Rd_15 (2.58 kohm), 12.9 ohm, at
-typical.
+metal over a shorter pair (at most 0.23 and 0.32 ohm), and each strap from the core to
+the string is about 1.35 squares of Metal3 (0.12 ohm). The whole tap-15 path, pair to
+pair, is then about 1.7 ohm and the tap-1 path about 5.1 ohm, against 0.5 % of stage 3's
+Rd_15 (2.58 kohm), 12.9 ohm, at typical.
 
 The load's metal (between a load's head and the output's riser, where the drain current
 joins it) is in series with the load: outp's 0.8 um riser of 39 um and 0.9 um strap of 58
@@ -150,9 +142,8 @@ load, and the two sides differ by about 1 ohm (0.01 %).
 
 `make netlist` merges the extraction's 320 devices into 140 (`layout/merge.py`). The
 wiring capacitance on each net, summed from the merged netlist: outp 97 fF, outn 102 fF
-(13 fF of it between them), pgate 145 fF, src_p 260 fF and src_n 300 fF (101 fF of it
-between them; 188 fF each and 74 fF between them before the packing, whose straps down to
-the string add the rest), inp 62 fF, inn 55 fF. The schematic carries none of these once drawn: its wire
+(13 fF of it between them), pgate 145 fF, src_p and src_n 188 fF each, inp 62 fF, inn
+55 fF. The schematic carries none of these once drawn: its wire
 estimates (20 fF on pgate, 10 fF on each source node) are removed. `signoff/pga.toml`
 simulates this netlist in stage 3's instance of every chip bench, and
 `signoff/gain_stage3.toml` in its own row.
