@@ -232,9 +232,9 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
    * - R14. The drawn stage leaves about 40 % of its 398 x 251 um box empty, beside and under the string.
      - low
-     - Not fixed yet: the drawing files now take each stage's sizes, and the third stage is drawn in the same frame; packing the groups is open (``signoff/pending``, stages_packed).
-     - Each stage's box and device area from its built GDS (``doc/layout/``).
-     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed.
+     - Not fixed yet: the drawing files take each stage's sizes, and the third stage is drawn in the same frame. The string drawn under the core (both boxes 0.068 mm2) needs source straps of about 110 and 150 um, whose capacitance lifts the chain's code-0 peaking over its row; that packing is set aside (``doc/layout/gain_stage.md``, Packing; ``signoff/pending``, stages_packed).
+     - Each stage's box and device area from its built GDS (``doc/layout/``); the packed trial's source-node capacitance from its merged netlists and the ``response``, ``bw`` and ``cmfb_loop`` benches with every block extracted.
+     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed. Packed trial: code-0 peak 1.08 dB at cold and 0.96 dB at fast against 0.73 and 0.60 dB as drawn (row 1 dB); bw45 at slow 16.47 MHz and CMFB margin at fast 76.5 deg, as drawn.
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.

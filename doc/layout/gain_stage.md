@@ -19,7 +19,8 @@ stage is drawn by the same files from its own dict (doc/layout/gain_stage3.md).
 The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box, and its devices
 (the kit's device cells, merged) cover 24 899 um2, 25 % of the box. About 40 % of the box
 is the empty quadrant under and beside the string; packing the groups into a smaller box
-is not done yet, so the box and the figures below are those of the stage as first drawn.
+is not done yet (a packing with the string under the core was drawn and set aside: see
+Packing, below), so the box and the figures below are those of the stage as first drawn.
 Every device comes from the kit's generator, and `layout/markers.py` adds the resistor
 markers that Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh
 with the Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
@@ -92,6 +93,39 @@ Metal3 strap), and `gs_cmfb` above a 24 um routing channel. In the channel outp 
 Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. vss joins the
 three groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
 and above free but for their cmim stacks, so the assembly's wires cannot touch them.
+
+## Packing
+
+The string was drawn under the core, mirrored so that its source end lay under the pair's
+source pins, with the two sources brought down straps beside the core (src_p onto the top
+row, src_n on an outer strap and in under it to the bottom row), for both stages from
+`layout/stage.tcl`. Both boxes came to 230.4 x 295.6 um and 230.4 x 294.3 um (0.068 mm2
+each, devices 37 % and 17 %), DRC clean and LVS matched, the outputs' wiring unchanged
+(outp/outn 230/231 fF here, 97/102 fF in stage 3). But the straps are about 110 um (src_p)
+and 150 um (src_n) long, where the first drawing's are 1.35 squares, and their capacitance
+on the source nodes lowers the zero of each stage's degeneration at its low taps: the
+chain's code-0 response peaks.
+
+| straps | src_p / src_n, gain stage, fF | src_p / src_n, stage 3, fF | code-0 peak, fast | cold | metal added to each tap path |
+|---|---|---|---|---|---|
+| first drawing (string beside the pair) | 523 / 532 | 188 / 188 | 0.60 dB | 0.73 dB | 0.24 ohm |
+| Metal2 to TopMetal1, 12.5 and 16 um wide | 595 / 644 | 260 / 300 | 2.70 dB | not run | 0.29 ohm |
+| TopMetal1, 10 um wide | 543 / 563 | 207 / 220 | 1.04 dB | not run | about 0.9 ohm |
+| TopMetal2, 6 um wide, 13 um apart | 540 / 554 | 205 / 211 | 0.96 dB | 1.08 dB | about 1.1 ohm |
+
+The capacitances are summed from the merged netlists (`make netlist`) over the other node;
+the peaks are the row response_peak's figure (`signoff sim signoff/pga.toml response
+--corner C`, every block extracted; the first drawing's in a scratch clone of the previous
+revision). With the TopMetal2 straps tt read 0.85 dB and slow 0.75 dB (0.51 dB at tt as
+first drawn), the code-45 bandwidth at slow 16.47 MHz and the worst CMFB margin at fast
+76.5 deg (`bw cmfb_loop --corner slow,fast`), the same as first drawn; code 30 at slow rose
+from 25.4 MHz to 25.8 MHz (28.2 MHz with the widest straps) from the same zeros. With only
+one stage packed the code-0 peak at cold was 0.88 dB (the gain stage packed) and 0.92 dB
+(stage 3 packed), against 0.73 dB. The row allows 1 dB, so packing both stages this way
+fails it at cold, and section 7's source routes of a few tens of um do not hold; the
+stages keep the first drawing. A packing that keeps the string beside the pair (the
+string turned on end beside the core, its source end at the pair's height, about 242 x
+322 um with a gap under the core) has not been drawn.
 
 ## Extracted netlist
 

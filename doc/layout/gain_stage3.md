@@ -16,7 +16,9 @@ channel, as for the gain stage (doc/layout/gain_stage.md). `make layout` builds
 The stage measures 382.7 x 250.7 um (0.096 mm2) over its bounding box. The devices
 (the kit's device cells, merged) cover 11 546 um2, 12 % of the box: the groups keep the
 gain stage's frame, whose wire positions are fixed, while stage 3's devices are about half
-the gain stage's (24 899 um2). The packing of the frame is not done for either stage.
+the gain stage's (24 899 um2). The packing of the frame is not done for either stage: with
+the string under the core the source straps' capacitance lifts the chain's code-0 peaking
+over its 1 dB row at cold (doc/layout/gain_stage.md, Packing).
 
 ![the drawn third stage](gain_stage3.png)
 
