@@ -123,9 +123,10 @@ from 25.4 MHz to 25.8 MHz (28.2 MHz with the widest straps) from the same zeros.
 one stage packed the code-0 peak at cold was 0.88 dB (the gain stage packed) and 0.92 dB
 (stage 3 packed), against 0.73 dB. The row allows 1 dB, so packing both stages this way
 fails it at cold, and section 7's source routes of a few tens of um do not hold; the
-stages keep the first drawing. A packing that keeps the string beside the pair (the
-string turned on end beside the core, its source end at the pair's height, about 242 x
-322 um with a gap under the core) has not been drawn.
+stages keep the first drawing. A packing that keeps the source routes short has not been
+drawn: the string turned on end beside the core, its source joins level with src_p, would
+give a box of about 246 x 332 um (0.082 mm2, by the groups' sizes), with about 190 x 92 um
+empty under the core.
 
 ## Extracted netlist
 
