@@ -326,9 +326,15 @@ proc draw_core {} {
     rect metal1 72.0 81.0 74.2 82.2
   }
 
-  # outputs and gates
-  rect metal3 $xop $p1 [expr {$xop + $ow}] 141.0
-  rect metal3 $xon $n1 [expr {$xon + $ow}] 141.0
+  # outputs and gates: each output's riser joins its strap, its drain bands in both pair
+  # rows and its neutralisation cmim's track, and ends at its metal4 track under the
+  # pair's foot (outn at 80.3 um, outp at 84.2 um), where the stage takes it out to the right
+  set tp [expr {[sz neutral] ? 114.6 : $yU + $u2}]
+  set tn [expr {[sz neutral] ? 116.5 : $yU + $u4}]
+  rect metal3 $xop [expr {min($p1, 84.2)}] [expr {$xop + $ow}] $tp
+  rect metal3 $xon 80.3 [expr {$xon + $ow}] $tn
+  via 3 4 $xop 84.2 [expr {$xop + $ow}] 86.2
+  via 3 4 $xon 80.3 [expr {$xon + $ow}] 82.3
   rect via2 [expr {$xop + 0.2}] [expr {$p1 + 0.05}] [expr {$xop - 0.2 + $ow}] [expr {$p2 - 0.05}]
   rect via2 [expr {$xon + 0.2}] [expr {$n1 + 0.05}] [expr {$xon - 0.2 + $ow}] [expr {$n2 - 0.05}]
   set gtop [expr {[sz neutral] ? 120.3 : $yU + 12.2}]
@@ -354,8 +360,8 @@ proc draw_core {} {
   pin vss metal3 20.0 0.0 140.0 2.3
   pin src_p metal3 181.0 [expr {$yL + 5.0}] 185.0 [expr {$yU + 2.5}]
   pin src_n metal3 181.0 [expr {$yU + 4.05}] 185.0 [expr {$yU + 14.05}]
-  pin outp metal3 $xop 138.5 [expr {$xop + $ow}] 141.0
-  pin outn metal3 $xon 138.5 [expr {$xon + $ow}] 141.0
+  pin outp metal4 $xop 84.2 [expr {$xop + $ow}] 86.2
+  pin outn metal4 $xon 80.3 [expr {$xon + $ow}] 82.3
   pin vdd metal3 [expr {[lindex [dict get $rp R1_1] 0] - 0.93}] 138.6 [expr {[lindex [dict get $rp R1_2] 0] + 0.93}] 141.0
   via 2 3 6.0 138.6 9.0 141.0
   pin ibias metal3 4.5 138.5 10.5 141.0

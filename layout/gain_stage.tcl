@@ -12,7 +12,7 @@ set sizes {
   tail_w 6.75 tail_l 12 tail_nf 10 tail_rows {T B T B M B T B T}
   pair_pieces {1 12 26 12 1}
   load_l 38.5 rail_gap {} neutral 1
-  chan_w {4 5} out_w 5
+  out_w 5
   pmos_x 63 pmos_straps {78 100 122 140 180 200} pmos_bus {0.15 1.35 2.55 3.75}
   pmos_nf 32 m5_nf 20 m6 {6.75 12 10} mt1 {1.35 12}
   sense {1 29} sense_c 4

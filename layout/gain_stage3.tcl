@@ -12,7 +12,7 @@ set sizes {
   tail_w 6 tail_l 4 tail_nf 18 tail_rows {T M B}
   pair_pieces {1 6 12 6 1}
   load_l 88 rail_gap {72 92} neutral 0
-  chan_w {2 2} out_w 2
+  out_w 2
   out_x {134.0 128.0} out_bands {0.55 1.35 2.45 3.25 7.55 8.35 9.4 10.2}
   pmos_x 166 pmos_straps {180 200} pmos_bus {0.0 0.8 2.65 3.45}
   pmos_nf 10 m5_nf 10 m6 {6 4 4} mt1 {1.2 4}

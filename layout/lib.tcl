@@ -57,16 +57,17 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # place a drawn group (a cell already in memory) with its lower-left corner at (x, y),
-# upside down if flip is 1; returns {bbox {x1 y1 x2 y2} pins {NAME {x1 y1 x2 y2} ...}},
-# the first label of each port
-proc put {cell name x y {flip 0}} {
+# upside down if turn is 1, turned half round if turn is 2; returns
+# {bbox {x1 y1 x2 y2} pins {NAME {x1 y1 x2 y2} ...}}, the first label of each port
+proc put {cell name x y {turn 0}} {
   set top $::edit_cell
   box ${x}um ${y}um ${x}um ${y}um
   getcell $cell
   identify $name
   select cell $name
-  if {$flip} {
+  if {$turn} {
     upsidedown
+    if {$turn == 2} { sideways }
     lassign [box values] bx1 by1 bx2 by2
     move [expr {$x - $bx1}]um [expr {$y - $by1}]um
   }
@@ -74,21 +75,26 @@ proc put {cell name x y {flip 0}} {
   load $cell
   select top cell
   lassign [box values] cx1 cy1 cx2 cy2
-  set dx [expr {[lindex $ib 0] - $cx1}]
+  set x0 [lindex $ib 0]
+  set y0 [lindex $ib 1]
   set pins {}
   set n [port last]
   for {set i 1} {$i <= $n} {incr i} {
     set nm [port $i name]
     findlabel $nm
     lassign [box values] x1 y1 x2 y2
-    if {$flip} {
-      set r [list [expr {$cy2 - $y2}] [expr {$cy2 - $y1}]]
+    if {$turn == 2} {
+      set rx [list [expr {$cx2 - $x2}] [expr {$cx2 - $x1}]]
     } else {
-      set r [list [expr {$y1 - $cy1}] [expr {$y2 - $cy1}]]
+      set rx [list [expr {$x1 - $cx1}] [expr {$x2 - $cx1}]]
     }
-    set y0 [lindex $ib 1]
-    lappend pins $nm [list [expr {$x1 + $dx}] [expr {$y0 + [lindex $r 0]}] \
-                           [expr {$x2 + $dx}] [expr {$y0 + [lindex $r 1]}]]
+    if {$turn} {
+      set ry [list [expr {$cy2 - $y2}] [expr {$cy2 - $y1}]]
+    } else {
+      set ry [list [expr {$y1 - $cy1}] [expr {$y2 - $cy1}]]
+    }
+    lappend pins $nm [list [expr {$x0 + [lindex $rx 0]}] [expr {$y0 + [lindex $ry 0]}] \
+                           [expr {$x0 + [lindex $rx 1]}] [expr {$y0 + [lindex $ry 1]}]]
   }
   load $top
   return [list bbox $ib pins $pins]
