@@ -232,14 +232,14 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - 0.17 (tt), 0.11 (slow), 0.25 (fast), 0.04 % (cold) (``signoff run``, schematic); within 0.32 % at three supply and temperature crossings (``signoff sim``).
    * - R14. The drawn stage leaves about 40 % of its 398 x 251 um box empty, beside and under the string.
      - low
-     - Not fixed yet: the drawing files take each stage's sizes, and the third stage is drawn in the same frame. The string drawn under the core (both boxes 0.068 mm2) needs source straps of about 110 and 150 um, whose capacitance lifts the chain's code-0 peaking over its row; that packing is set aside (``doc/layout/gain_stage.md``, Packing; ``signoff/pending``, stages_packed).
-     - Each stage's box and device area from its built GDS (``doc/layout/``); the packed trial's source-node capacitance from its merged netlists and the ``response``, ``bw`` and ``cmfb_loop`` benches with every block extracted.
-     - Gain stage 398.0 x 250.7 um, devices 24 899 um2 (25 %); third stage 382.7 x 250.7 um, devices 11 546 um2 (12 %); neither packed. Packed trial: code-0 peak 1.08 dB at cold and 0.96 dB at fast against 0.73 and 0.60 dB as drawn (row 1 dB); bw45 at slow 16.47 MHz and CMFB margin at fast 76.5 deg, as drawn.
+     - Packed: the core and the string keep their places (the string beside the pair, source straps of 1.35 squares), and the cmfb group lies in the quadrant under the string, turned half round, its output risers facing a channel under the string; the outputs leave the core on Metal4 tracks under the pair's foot. Both stages share the frame (``layout/stage.tcl``). A first packing, the string under the core, needed 110 and 150 um source straps that lifted the code-0 peaking over its row and was set aside (``doc/layout/gain_stage.md``, Packing).
+     - Each stage's box and device area from its built GDS (``doc/layout/``); DRC, LVS and the stage rows in ``signoff run signoff/gain_stage.toml`` and ``signoff/gain_stage3.toml``; the source-node and output wiring from the merged netlists; the chain's ``response`` and ``bw`` with every block extracted.
+     - Gain stage 427.4 x 147.5 um (0.063 mm2 from 0.100), devices 24 899 um2 (39 % from 25 %); third stage 427.4 x 147.5 um (0.063 from 0.096 mm2, 18 %). Both SIGNOFF PASS, rows as first drawn (stage_steps 0.083 dB, stage3_steps 0.101 dB at slow). Source nodes +3 fF; code-0 peak 0.56/0.49/0.66/0.78 dB at tt/slow/fast/cold against 0.51/0.44/0.60/0.73 first drawn (row 1 dB); bw45 at slow 16.48 MHz (16.46). First packing: 1.08 dB at cold.
    * - P9. With more blocks drawn, the chip's faults and the model bench could miss what the chain simulates.
      - high
      - Each chip fault on a drawn block patches its layout script as well as its schematic and rebuilds the layouts and the extracted netlists (``build = "make layout netlist"``): dcoc_sign_swap and dcoc_tap_reverse patch layout/dcoc.tcl, degen_gate_swap the gain stage's gate list. The model bench finds every block's devices by their nets, so it reads the five extracted netlists.
      - The four chip faults in ``signoff run signoff/pga.toml`` with all five blocks extracted; the model bench in the same run.
-     - dcoc_sign_swap caught by dcoc_pm (-180 deg at every corner), dcoc_tap_reverse by hp45 (394 to 580 kHz, outside 400 at three corners), degen_gate_swap by step_min (-1.00 to -1.03 dB), degen_gate_swap_model by model_gain (1.08 dB at tt); the model against the extracted chain 0.162 dB at tt (row 0.3). ``signoff run``, every block extracted.
+     - dcoc_sign_swap caught by dcoc_pm (-180 deg at every corner), dcoc_tap_reverse by hp45 (394 to 580 kHz, outside 400 at three corners), degen_gate_swap by step_min (-1.00 to -1.02 dB), degen_gate_swap_model by model_gain (1.08 dB at tt); the model against the extracted chain 0.162 dB at tt (row 0.3). ``signoff run``, every block extracted.
    * - L4. With every block extracted the chain's code-45 bandwidth at slow fell 11.5 % under the run with only the gain stage extracted (15.14 against 17.11 MHz; budget 10 %, row 15 MHz).
      - medium
      - The third stage's outputs (11.4 kohm loads) carried 135 fF of wiring, 35 fF of it between outp and outn: they now leave the pair at its end, the drain bands inside the pair are narrower and further apart, and both stages' PMOS drain buses are narrower and further apart (stage 3's outputs 97 and 102 fF, 13 fF between them; the gain stage's 230 fF, 46 fF between them).

@@ -35,7 +35,7 @@ ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
 |---|---|---|---|---|---|
 | adjacent gain step | 1 MHz, codes 0..45 | 0.956 .. 1.030 dB | 0.916 (slow) .. 1.064 (fast) dB | 0.7 .. 1.3 dB | `steps` |
 | gain at code 30 | 1 MHz tone, transient from a supply ramp | 30.01 dB | 29.66 (slow) .. 30.45 (cold) dB | 29.5..30.5 tt; 29..31 every corner | `chain` |
-| -3 dB bandwidth | code 30, 2 pF diff load | 27.9 MHz | 25.4 MHz (slow) | >= 15 MHz | `bw` |
+| -3 dB bandwidth | code 30, 2 pF diff load | 28.0 MHz | 25.5 MHz (slow) | >= 15 MHz | `bw` |
 | -3 dB bandwidth | code 45 | 17.4 MHz | 16.5 MHz (slow) | >= 15 MHz (project row) | `bw` |
 | input-referred noise | 1 MHz, code 30 | - | 11.70 nV/rtHz (slow, the row's corner) | <= 18 at slow (stretch 12: met) | `noise` (.noise) |
 | input P1dB | code 0, 1 MHz | 0.84 V peak diff | 0.81 V (fast) | >= 0.35 V | `p1db` (transient) |
@@ -48,10 +48,10 @@ ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
 | offset-loop OTA phase margin | in its integrator | 72.2 deg | 70.0 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic, extracted wire loads) |
 | offset-loop margins | code 30 | 90.6 deg, 30.1 dB | 90.4 deg (slow), 29.2 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
 | THD | 0.5 V peak diff out, 2 MHz, code 15 | -57.8 dBc | -57.7 dBc (slow) | stretch <= -50 (project row) | `thd` (transient) |
-| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.51 dB (code 0, 39 MHz) | 0.73 dB (cold, code 0) | <= 1 dB (project row) | `response` |
+| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.56 dB (code 0, 41 MHz) | 0.78 dB (cold, code 0) | <= 1 dB (project row) | `response` |
 | bias block's copies | each block current against 20 uA | 0.17 % | 0.25 % (fast) | <= 5 % | `bias_out` (signoff/bias.toml, extracted block) |
 | one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.043 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
-| model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.159 dB (code 45) | 0.107 (cold) .. 0.188 (fast) dB | <= 0.3 dB at tt | `model` |
+| model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.159 dB (code 45) | 0.108 (cold) .. 0.191 (fast) dB | <= 0.3 dB at tt | `model` |
 | THD, model | 0.5 V peak diff out, 2 MHz, code 15 | -58.4 dBc | -58.4 dBc (fast) | stretch <= -50 | `model` |
 | input P1dB, model | code 0, the tone through each block's DC transfer | 0.85 V | 0.81 (fast) .. 0.95 (cold) V | (bench row above) | `model` |
 | input noise, model | code 30, 1 MHz, contributors in power | 9.63 nV/rtHz | 11.64 (slow) | (against `noise`: 11.70 at slow) | `model` |
@@ -80,16 +80,18 @@ PASS:
 
 | block | drawn by | box, um | row (limit) | tt / slow / fast / cold | planted fault, caught by |
 |---|---|---|---|---|---|
-| gain_stage (stages 1, 2) | `gain_stage.tcl` (sizes) with `stage.tcl`, `core.tcl`, `string.tcl`, `cmfb.tcl` | 398.0 x 250.7 | stage_steps (<= 0.3 dB) | 0.043 / 0.083 / 0.042 / 0.019 dB | channel_short: lvs |
-| gain_stage3 | `gain_stage3.tcl` (sizes) with the same files | 382.7 x 250.7 | stage3_steps (<= 0.3 dB) | 0.063 / 0.101 / 0.035 / 0.051 dB | pair_finger_slip: lvs |
+| gain_stage (stages 1, 2) | `gain_stage.tcl` (sizes) with `stage.tcl`, `core.tcl`, `string.tcl`, `cmfb.tcl` | 427.4 x 147.5 | stage_steps (<= 0.3 dB) | 0.043 / 0.083 / 0.042 / 0.019 dB | channel_short: lvs |
+| gain_stage3 | `gain_stage3.tcl` (sizes) with the same files | 427.4 x 147.5 | stage3_steps (<= 0.3 dB) | 0.063 / 0.101 / 0.035 / 0.051 dB | pair_finger_slip: lvs |
 | dcoc | `dcoc.tcl` with `dcoc_wire.tcl` | 301.1 x 342.2 | dcoc_hp (50 .. 400 kHz) | 150.3 / 122.1 / 212.7 / 89.9 kHz | dcoc_aux_finger: lvs |
 | out_buffer | `out_buffer.tcl` | 100.2 x 28.6 | buffer_bw (>= 100 MHz) | 134.1 / 115.7 / 147.1 / 141.4 MHz | follower_order: lvs |
 | bias | `bias.tcl` | 168.0 x 173.7 | bias_current (<= 5 %) | 0.171 / 0.114 / 0.246 / 0.045 % | mirror_vdd_strips: lvs |
 
 Arrangement, matching, the metal resistance in each ratio path and the extracted wiring:
 [doc/layout/](doc/layout/) (gain_stage.md, gain_stage3.md, dcoc.md, out_buffer.md,
-bias.md, each with its render). The two gain stages keep the first drawing's frame, with
-an empty quadrant beside and under the string (review case R14, open in `signoff/pending`).
+bias.md, each with its render). The two gain stages share one packed frame: the string
+beside the pair at its sources' height and the cmfb group under the string, turned half
+round (review case R14; first drawn 398.0 x 250.7 um with an empty quadrant beside and
+under the string).
 
 ![the drawn gain stage](doc/layout/gain_stage.png)
 

@@ -55,23 +55,23 @@ the gain before it.
 | 4 | 0 | 4 | 0 | 4.06 | 4.16 | 3.90 | 4.19 |
 | 5 | 0 | 5 | 0 | 5.07 | 5.16 | 4.90 | 5.21 |
 | 6 | 0 | 6 | 0 | 6.08 | 6.16 | 5.90 | 6.22 |
-| 7 | 0 | 7 | 0 | 7.09 | 7.16 | 6.90 | 7.22 |
-| 8 | 0 | 8 | 0 | 8.10 | 8.17 | 7.91 | 8.25 |
+| 7 | 0 | 7 | 0 | 7.09 | 7.16 | 6.90 | 7.24 |
+| 8 | 0 | 8 | 0 | 8.10 | 8.17 | 7.91 | 8.24 |
 | 9 | 0 | 9 | 0 | 9.11 | 9.17 | 8.92 | 9.27 |
 | 10 | 0 | 10 | 0 | 10.13 | 10.17 | 9.93 | 10.30 |
 | 11 | 0 | 11 | 0 | 11.14 | 11.17 | 10.96 | 11.32 |
-| 12 | 0 | 12 | 0 | 12.16 | 12.16 | 11.98 | 12.34 |
+| 12 | 0 | 12 | 0 | 12.16 | 12.16 | 11.98 | 12.35 |
 | 13 | 0 | 13 | 0 | 13.17 | 13.15 | 13.02 | 13.38 |
 | 14 | 0 | 14 | 0 | 14.19 | 14.13 | 14.06 | 14.41 |
-| 15 | 0 | 15 | 0 | 15.22 | 15.11 | 15.12 | 15.44 |
+| 15 | 0 | 15 | 0 | 15.22 | 15.11 | 15.12 | 15.45 |
 | 16 | 1 | 15 | 0 | 16.18 | 16.03 | 16.09 | 16.43 |
 | 17 | 2 | 15 | 0 | 17.17 | 17.02 | 17.08 | 17.44 |
 | 18 | 3 | 15 | 0 | 18.17 | 18.01 | 18.06 | 18.44 |
 | 19 | 4 | 15 | 0 | 19.16 | 19.00 | 19.05 | 19.44 |
-| 20 | 5 | 15 | 0 | 20.15 | 20.00 | 20.03 | 20.43 |
+| 20 | 5 | 15 | 0 | 20.15 | 20.00 | 20.03 | 20.42 |
 | 21 | 6 | 15 | 0 | 21.14 | 20.99 | 21.01 | 21.44 |
-| 22 | 7 | 15 | 0 | 22.13 | 21.97 | 22.00 | 22.43 |
-| 23 | 8 | 15 | 0 | 23.12 | 22.96 | 22.99 | 23.42 |
+| 22 | 7 | 15 | 0 | 22.13 | 21.97 | 22.00 | 22.42 |
+| 23 | 8 | 15 | 0 | 23.12 | 22.96 | 22.99 | 23.44 |
 | 24 | 9 | 15 | 0 | 24.11 | 23.94 | 23.98 | 24.44 |
 | 25 | 10 | 15 | 0 | 25.10 | 24.91 | 24.97 | 25.44 |
 | 26 | 11 | 15 | 0 | 26.08 | 25.88 | 25.97 | 26.44 |
@@ -80,19 +80,19 @@ the gain before it.
 | 29 | 14 | 15 | 0 | 29.03 | 28.73 | 28.99 | 29.44 |
 | 30 | 15 | 15 | 0 | 30.02 | 29.67 | 30.03 | 30.46 |
 | 31 | 15 | 15 | 1 | 31.03 | 30.62 | 31.05 | 31.46 |
-| 32 | 15 | 15 | 2 | 32.03 | 31.61 | 32.05 | 32.44 |
+| 32 | 15 | 15 | 2 | 32.03 | 31.61 | 32.05 | 32.45 |
 | 33 | 15 | 15 | 3 | 33.03 | 32.61 | 33.06 | 33.45 |
 | 34 | 15 | 15 | 4 | 34.04 | 33.60 | 34.06 | 34.44 |
-| 35 | 15 | 15 | 5 | 35.05 | 34.60 | 35.07 | 35.43 |
+| 35 | 15 | 15 | 5 | 35.05 | 34.60 | 35.07 | 35.44 |
 | 36 | 15 | 15 | 6 | 36.06 | 35.60 | 36.08 | 36.44 |
-| 37 | 15 | 15 | 7 | 37.06 | 36.59 | 37.09 | 37.45 |
+| 37 | 15 | 15 | 7 | 37.06 | 36.59 | 37.09 | 37.44 |
 | 38 | 15 | 15 | 8 | 38.07 | 37.58 | 38.10 | 38.45 |
-| 39 | 15 | 15 | 9 | 39.07 | 38.57 | 39.12 | 39.45 |
+| 39 | 15 | 15 | 9 | 39.07 | 38.57 | 39.12 | 39.44 |
 | 40 | 15 | 15 | 10 | 40.08 | 39.56 | 40.13 | 40.46 |
 | 41 | 15 | 15 | 11 | 41.08 | 40.53 | 41.16 | 41.46 |
-| 42 | 15 | 15 | 12 | 42.08 | 41.50 | 42.18 | 42.45 |
-| 43 | 15 | 15 | 13 | 43.07 | 42.45 | 43.20 | 43.39 |
-| 44 | 15 | 15 | 14 | 44.06 | 43.39 | 44.24 | 44.37 |
+| 42 | 15 | 15 | 12 | 42.08 | 41.50 | 42.18 | 42.42 |
+| 43 | 15 | 15 | 13 | 43.07 | 42.45 | 43.20 | 43.43 |
+| 44 | 15 | 15 | 14 | 44.06 | 43.39 | 44.24 | 44.40 |
 | 45 | 15 | 15 | 15 | 45.04 | 44.32 | 45.28 | 45.37 |
 
 Gain at 1 MHz from the `steps` bench of the run build/signoff/pga, extracted; tap k of a stage is its select s_k high, tap 0 none.
@@ -115,21 +115,21 @@ From signoff/pga.limits.toml.
 |---|---|---|---|---|---|---|---|---|
 | Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9158 (slow) | 0.9563 | 0.9692 (fast) | dB | >= 0.7 | extracted | `steps` |
 | Largest adjacent gain step | every code of the chip, 1 MHz | 1.004 (slow) | 1.03 | 1.063 (fast) | dB | <= 1.3 | extracted | `steps` |
-| -3 dB bandwidth | at code 30 into 2 pF differential | 25.36 (slow) | 27.9 | 29.78 (fast) | MHz | >= 15 | extracted | `bw` |
+| -3 dB bandwidth | at code 30 into 2 pF differential | 25.45 (slow) | 28.02 | 29.9 (fast) | MHz | >= 15 | extracted | `bw` |
 | Input-referred noise | at 1 MHz, code 30; slow only | - | - | 11.7 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | extracted | `noise` |
-| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8083 (fast) | 0.8375 | 0.8992 (cold) | V | >= 0.35 | extracted | `p1db` |
-| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.0206 (cold) | 0.8892 | 2.192 (slow) | mV | <= 25 | extracted | `offset` |
+| Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8083 (fast) | 0.8375 | 0.8986 (cold) | V | >= 0.35 | extracted | `p1db` |
+| Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.02127 (cold) | 0.8895 | 2.191 (slow) | mV | <= 25 | extracted | `offset` |
 | High-pass corner | at code 30 | 84.86 (cold) | 126 | 160.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
 | Supply current | at 3.3 V; tt only | - | 5.326 | - | mA | <= 6 at tt | extracted | `idd` |
-| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -65.18 (cold) | -58.44 | -58.41 (fast) | dBc | <= -50 (stretch) | model | `model` |
+| THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -65.29 (cold) | -58.44 | -58.41 (fast) | dBc | <= -50 (stretch) | model | `model` |
 | Whole-chain gain | at code 30, 1 MHz, transient | 29.66 (slow) | 30.01 | 30.45 (cold) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | extracted | `chain` |
-| Time from the end of the supply ramp until the output is settled |  | 2.77 (cold) | 4.328 | 4.328 (tt) | us | <= 50 | extracted | `chain` |
-| Phase margin of the gain stage's common-mode loop |  | 76.52 (fast) | 78.94 | 82.41 (cold) | deg | >= 60 | extracted | `cmfb_loop` |
+| Time from the end of the supply ramp until the output is settled |  | 2.772 (cold) | 4.331 | 4.331 (tt) | us | <= 50 | extracted | `chain` |
+| Phase margin of the gain stage's common-mode loop |  | 76.52 (fast) | 78.94 | 82.39 (cold) | deg | >= 60 | extracted | `cmfb_loop` |
 | Phase margin of the integrator's Miller OTA in its own loop |  | 70.04 (fast) | 72.16 | 77.59 (cold) | deg | >= 60 | schematic | `ota_loop` |
-| Phase margin of the offset-cancellation loop | at code 30 | 90.4 (slow) | 90.56 | 90.87 (cold) | deg | >= 60 | extracted | `dcoc_loop` |
-| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 29.19 (slow) | 30.09 | 34.06 (cold) | dB | >= 10 | extracted | `dcoc_loop` |
+| Phase margin of the offset-cancellation loop | at code 30 | 90.41 (slow) | 90.56 | 90.88 (cold) | deg | >= 60 | extracted | `dcoc_loop` |
+| Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 29.19 (slow) | 30.09 | 33.96 (cold) | dB | >= 10 | extracted | `dcoc_loop` |
 | Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.1592 | - | dB | <= 0.3 at tt | model | `model` |
-| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01907 (cold) | 0.04258 | 0.0828 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
+| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01908 (cold) | 0.04258 | 0.0828 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
 | Largest deviation of an adjacent step from 1 dB | the third gain stage, taps 0 to 15, 1 MHz, loaded by the output buffer's input | 0.03513 (fast) | 0.06334 | 0.1011 (slow) | dB | <= 0.3 | extracted | `stage3_steps` |
 | High-pass corner of the offset loop alone: stage 1's loads as 5 kohm a side to an ideal 2/3 VDD | an ideal forward gain of 4.8 from them to the sense pins at 0.3 VDD common mode, every select of stage 3 low | 89.93 (cold) | 150.3 | 212.7 (fast) | kHz | 50 .. 400 | extracted | `dcoc_hp` |
 | -3 dB bandwidth of the output buffer alone | driven differentially through 10 kohm a side at the last stage's output common mode, into 2 pF differential and 0.2 pF a pin | 115.7 (slow) | 134.1 | 147.1 (fast) | MHz | >= 100 | extracted | `buffer_ac` |
@@ -142,12 +142,12 @@ transistor THD, the response's peaking and the bias block's copies.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15, 30 and 45 | 0.4403 (slow) | 0.5059 | 0.726 (cold) | dB | <= 1 | extracted | `response` |
-| -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 16.46 (slow) | 17.42 | 18.01 (fast) | MHz | >= 15 | extracted | `bw` |
-| High-pass corner | at code 45 | 82.39 (cold) | 126.4 | 165.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
-| High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.291 (tt) | 0.291 | 3.177 (slow) | % | <= 20 | extracted | `hp` |
-| Output offset magnitude after cancellation | code 45, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.03727 (cold) | 0.8894 | 2.192 (slow) | mV | <= 25 | extracted | `offset` |
-| THD | at 0.5 V peak differential output, 2 MHz, code 15, transistor transient | -64.87 (cold) | -57.76 | -57.69 (slow) | dBc | <= -50 (stretch) | extracted | `thd` |
+| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15, 30 and 45 | 0.4894 (slow) | 0.5602 | 0.7819 (cold) | dB | <= 1 | extracted | `response` |
+| -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 16.48 (slow) | 17.45 | 18.03 (fast) | MHz | >= 15 | extracted | `bw` |
+| High-pass corner | at code 45 | 82.4 (cold) | 126.4 | 165.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
+| High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.2893 (tt) | 0.2893 | 3.179 (slow) | % | <= 20 | extracted | `hp` |
+| Output offset magnitude after cancellation | code 45, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.01947 (cold) | 0.8898 | 2.192 (slow) | mV | <= 25 | extracted | `offset` |
+| THD | at 0.5 V peak differential output, 2 MHz, code 15, transistor transient | -64.88 (cold) | -57.76 | -57.69 (slow) | dBc | <= -50 (stretch) | extracted | `thd` |
 
 The project's own rows (signoff/pga.toml), judged in the same run build/signoff/pga (signoff 1.6c, verdict PASS).
 
@@ -231,9 +231,9 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 | corner | largest gain difference, model to transistors (dB) | THD (dBc) | input P1dB (V) | noise, model (nV/rtHz) | noise, noise bench (nV/rtHz) | offset sigma before cancellation (mV) | offset sigma after (mV) |
 |---|---|---|---|---|---|---|---|
 | `tt` | 0.1592 | -58.44 | 0.8472 | 9.634 | 9.677 | 143.7 | 1.331 |
-| `slow` | 0.1682 | -60.74 | 0.8799 | 11.64 | 11.7 | 108.7 | 1.356 |
-| `fast` | 0.188 | -58.41 | 0.8133 | 8.044 | 8.081 | 169.8 | 1.309 |
-| `cold` | 0.107 | -65.18 | 0.9452 | 9.379 | 9.408 | 122.5 | 1.304 |
+| `slow` | 0.1681 | -60.74 | 0.8799 | 11.64 | 11.7 | 108.7 | 1.356 |
+| `fast` | 0.1908 | -58.41 | 0.8133 | 8.044 | 8.081 | 169.8 | 1.309 |
+| `cold` | 0.1084 | -65.29 | 0.9465 | 9.378 | 9.41 | 122.5 | 1.304 |
 
 Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, verdict PASS); conditions as in the rows model_gain, thd_stretch, p1db, noise and offset of the electrical characteristics.
 
@@ -241,7 +241,7 @@ Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, 
 |---|---|---|---|
 | 0 | 0.051 | 0.055 | -0.004 |
 | 1 | 1.031 | 1.037 | -0.006 |
-| 2 | 2.035 | 2.043 | -0.009 |
+| 2 | 2.035 | 2.044 | -0.009 |
 | 3 | 3.039 | 3.051 | -0.012 |
 | 4 | 4.043 | 4.059 | -0.016 |
 | 5 | 5.047 | 5.068 | -0.021 |
@@ -250,11 +250,11 @@ Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, 
 | 8 | 8.060 | 8.099 | -0.039 |
 | 9 | 9.066 | 9.113 | -0.046 |
 | 10 | 10.072 | 10.126 | -0.054 |
-| 11 | 11.080 | 11.142 | -0.062 |
+| 11 | 11.080 | 11.142 | -0.063 |
 | 12 | 12.087 | 12.158 | -0.072 |
 | 13 | 13.093 | 13.174 | -0.081 |
 | 14 | 14.100 | 14.191 | -0.091 |
-| 15 | 15.120 | 15.222 | -0.102 |
+| 15 | 15.120 | 15.222 | -0.103 |
 | 16 | 16.078 | 16.179 | -0.101 |
 | 17 | 17.074 | 17.173 | -0.099 |
 | 18 | 18.069 | 18.167 | -0.097 |
@@ -267,13 +267,13 @@ Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, 
 | 25 | 25.010 | 25.097 | -0.088 |
 | 26 | 25.998 | 26.084 | -0.086 |
 | 27 | 26.984 | 27.068 | -0.084 |
-| 28 | 27.968 | 28.049 | -0.081 |
+| 28 | 27.968 | 28.050 | -0.082 |
 | 29 | 28.951 | 29.030 | -0.079 |
 | 30 | 29.946 | 30.022 | -0.076 |
-| 31 | 30.944 | 31.027 | -0.082 |
+| 31 | 30.944 | 31.026 | -0.081 |
 | 32 | 31.943 | 32.030 | -0.086 |
 | 33 | 32.943 | 33.035 | -0.091 |
-| 34 | 33.945 | 34.041 | -0.097 |
+| 34 | 33.945 | 34.041 | -0.096 |
 | 35 | 34.946 | 35.049 | -0.103 |
 | 36 | 35.948 | 36.056 | -0.108 |
 | 37 | 36.949 | 37.062 | -0.113 |
@@ -503,8 +503,8 @@ metal resistance in each ratio path: doc/layout/BLOCK.md.
 
 | block | configuration | area (um2) | DRC | LVS | row | over the corners | planted fault | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `gain_stage` | signoff/gain_stage.toml | 99,763 | pass: no violation | pass: 110 devices and 23 ports match | `stage_steps` | 0.0827955 dB (at most 0.3) at slow; 4 values from 0.019074 to 0.082795 | channel_short: caught by lvs:gain_stage | PASS |
-| `gain_stage3` | signoff/gain_stage3.toml | 95,940 | pass: no violation | pass: 108 devices and 23 ports match | `stage3_steps` | 0.101069 dB (at most 0.3) at slow; 4 values from 0.035133 to 0.10107 | pair_finger_slip: caught by lvs:gain_stage3 | PASS |
+| `gain_stage` | signoff/gain_stage.toml | 63,042 | pass: no violation | pass: 110 devices and 23 ports match | `stage_steps` | 0.0828041 dB (at most 0.3) at slow; 4 values from 0.019083 to 0.082804 | channel_short: caught by lvs:gain_stage | PASS |
+| `gain_stage3` | signoff/gain_stage3.toml | 63,042 | pass: no violation | pass: 108 devices and 23 ports match | `stage3_steps` | 0.101068 dB (at most 0.3) at slow; 4 values from 0.035132 to 0.10107 | pair_finger_slip: caught by lvs:gain_stage3 | PASS |
 | `dcoc` | signoff/dcoc.toml | 103,036 | pass: no violation | pass: 126 devices and 23 ports match | `dcoc_hp` | 89.9259 kHz (at least 50, at most 400) at cold; 4 values from 89.926 to 212.69 | dcoc_aux_finger: caught by lvs:dcoc | PASS |
 | `out_buffer` | signoff/out_buffer.toml | 2,865 | pass: no violation | pass: 5 devices and 7 ports match | `buffer_bw` | 115.706 MHz (at least 100) at slow; 4 values from 115.71 to 147.08 | follower_order: caught by lvs:out_buffer | PASS |
 | `bias` | signoff/bias.toml | 29,178 | pass: no violation | pass: 48 devices and 12 ports match | `bias_current` | 0.245622 % (at most 5) at fast; 4 values from 0.045232 to 0.24562 | mirror_vdd_strips: caught by lvs:bias | PASS |

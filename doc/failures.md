@@ -122,6 +122,14 @@ Fix: the model bench puts the extracted wire capacitances on the strings' nets i
 Why: the third stage's outputs carried 135 fF of wiring each on its 11.4 kohm loads, 35 fF of it between outp and outn (which a differential signal sees twice): the drain bands ran 30 um side by side outside the pair, 0.3 um apart, and the PMOS drain buses 0.7 um apart.
 Fix: the outputs leave the pair at its end, narrower bands 1.1 um apart, PMOS buses 0.8 um (stage 3) and 1.2 um (gain stage) wide and about 2.7 um apart: 16.46 MHz at slow (`signoff run signoff/pga.toml`, every block extracted).
 
+**With the string drawn under the core (the first packing of review case R14) the chain's code-0 response peaked at 1.08 dB at cold (row response_peak, 1 dB).**
+Why: the string's source end lay 110 and 150 um from the pair's source pins; the straps' 17 to 22 fF on each source node lower the zero of each stage's degeneration at its low taps.
+Fix: the string keeps its place beside the pair (straps of 1.35 squares) and the cmfb group moves under it instead, turned half round: 0.78 dB at cold (`signoff sim signoff/pga.toml response --corner cold`, every block extracted); doc/layout/gain_stage.md, Packing.
+
+**In the packed drawing LVS found the pair's drains and the neutralisation cmims cut off the outputs.**
+Why: the output risers were cut to end at the new metal4 tracks under the pair's foot, but the risers were also what joined the drain bands of both pair rows and the cmims' metal2 tracks above the pair.
+Fix: each riser runs from its track up through both rows' drain bands to its cmim's track (or to the top band where a stage has no neutralisation); 110 devices and 23 ports match.
+
 ## Model
 
 **The first model read 0.40 dB under the transistors at code 15 (row model_gain 0.3).**

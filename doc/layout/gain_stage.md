@@ -16,16 +16,49 @@ stage is drawn by the same files from its own dict (doc/layout/gain_stage3.md).
 | `layout/string.tcl`, `gs_string` | degeneration string (64 rppd halves) and the 15 tap switches | 195.0 x 47.9 um |
 | `layout/cmfb.tcl`, `gs_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 398.0 x 250.7 um (0.100 mm2) over its bounding box, and its devices
-(the kit's device cells, merged) cover 24 899 um2, 25 % of the box. About 40 % of the box
-is the empty quadrant under and beside the string; packing the groups into a smaller box
-is not done yet (a packing with the string under the core was drawn and set aside: see
-Packing, below), so the box and the figures below are those of the stage as first drawn.
+The stage measures 427.4 x 147.5 um (0.063 mm2) over its bounding box, and its devices
+(the kit's device cells, merged) cover 24 899 um2, 39 % of the box. As first drawn it
+measured 398.0 x 250.7 um (0.100 mm2, devices 25 %), with the cmfb group above the core
+and an empty quadrant, about 40 % of the box, beside and under the string (review case
+R14). The groups are now packed: the string keeps its place beside the pair, and the cmfb
+group lies under it, turned half round (Floorplan, below; Packing gives the trials). The
+box and device areas are read from the built GDS (`build/layout/gain_stage.gds`, the
+bounding box and the merged boxes of the kit's device cells).
 Every device comes from the kit's generator, and `layout/markers.py` adds the resistor
 markers that Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh
 with the Rhi.c enclosure). `layout/render.py` writes the picture below from the built GDS.
 
 ![the drawn gain stage](gain_stage.png)
+
+## Floorplan
+
+`layout/stage.tcl` places the three groups in one frame that both gain stages share:
+
+- **Core** at the origin (185 x 141 um): tails at the bottom, the pair above them at
+  88 um, the loads and the reference cmim at its left.
+- **String** 12 um to the right of the core, at the height of the pair's sources, as in
+  the first drawing: its source end faces the core's src_p and src_n pins across Metal3
+  straps of 1.35 squares, and its select pins face up.
+- **cmfb group** under the string, turned half round: its PMOS sources and its vdd rail
+  at the bottom, its output risers and its ground strip at the top, facing a routing
+  channel between the group and the string.
+- **Outputs.** Each output's Metal3 riser joins its load strap, its drain bands in both
+  pair rows and its neutralisation cmim, and takes the output down to a Metal4 track
+  under the pair's foot (outn at 80.3 um, outp at 84.2 um; 2 um wide). The tracks run
+  right past the core's source spines, drop in the 12 um gap between the core and the
+  cmfb group, and run along the channel to the group's risers: outn on the lower track
+  to the riser nearer the gap, outp on the upper one, so that the two never cross. The
+  stage's outp and outn ports are the channel tracks.
+- **Supplies.** A Metal4 vdd rail runs under the whole stage on the cmfb group's supply
+  rail, and the loads' top heads reach it in Metal5 straight down across the core (a
+  common-mode path: the loads' 0.4 mA through about 33 squares, 3 ohm). vss runs in Metal5 along
+  the cmfb group's ground strip from the string's vss pin to the gap, down the gap and
+  under the core to the core's ground pin.
+- **ibias** leaves the core's top pin in Metal4 over the core and the string and drops
+  past the string's end to the cmfb amplifier.
+- **Ports.** inp, inn and ibias on the left edge, vcm on the right edge, vdd (Metal4) and
+  vss (Metal5) under the stage, s1..s15 on the string's top edge, outp and outn on the
+  channel tracks.
 
 ## Arrangement
 
@@ -87,12 +120,11 @@ cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 
 
 ## Assembly
 
-`layout/stage.tcl` puts `gs_core` at the origin, `gs_string` upside down to its right at the height of the
-pair's sources (so that sp faces src_p and sn faces src_n, and each joins in one straight
-Metal3 strap), and `gs_cmfb` above a 24 um routing channel. In the channel outp runs in
-Metal3 and outn in Metal4 (they cross), ibias in Metal3 and vdd in Metal4. vss joins the
-three groups in Metal4 under the stage and Metal5 over the core. The groups keep Metal4
-and above free but for their cmim stacks, so the assembly's wires cannot touch them.
+`layout/stage.tcl` draws the three groups as cells and places them: `gs_string` upside
+down (so that sp faces src_p and sn faces src_n, each joined by one straight Metal3 strap),
+`gs_cmfb` turned half round (Magic's upsidedown and sideways). The groups keep Metal4 and
+above free but for their cmim stacks and the vias at their pins, so the assembly's Metal4
+and Metal5 wires cannot touch them.
 
 ## Packing
 
@@ -122,11 +154,44 @@ first drawn), the code-45 bandwidth at slow 16.47 MHz and the worst CMFB margin 
 from 25.4 MHz to 25.8 MHz (28.2 MHz with the widest straps) from the same zeros. With only
 one stage packed the code-0 peak at cold was 0.88 dB (the gain stage packed) and 0.92 dB
 (stage 3 packed), against 0.73 dB. The row allows 1 dB, so packing both stages this way
-fails it at cold, and section 7's source routes of a few tens of um do not hold; the
-stages keep the first drawing. A packing that keeps the source routes short has not been
-drawn: the string turned on end beside the core, its source joins level with src_p, would
-give a box of about 246 x 332 um (0.082 mm2, by the groups' sizes), with about 190 x 92 um
-empty under the core.
+fails it at cold, and section 7's source routes of a few tens of um do not hold; that
+packing was set aside. The string turned on end beside the core, its source joins level
+with src_p, would give a box of about 246 x 332 um (0.082 mm2, by the groups' sizes), with
+about 190 x 92 um empty under the core; it was not drawn.
+
+The packing as drawn leaves the core and the string where the first drawing had them and
+moves the cmfb group into the empty quadrant under the string, turned half round so that
+its output risers face the channel under the string and its PMOS sources and vdd rail lie
+at the bottom (Floorplan, above). Both stages come to 427.4 x 147.5 um (0.063 mm2 each,
+from 0.100 and 0.096), DRC clean and LVS matched, and their rows stage_steps and
+stage3_steps read as before (Checks). The wiring from the merged netlists (`make netlist`),
+summed over the other node, as first drawn and packed:
+
+| net | gain stage, first drawn | packed | stage 3, first drawn | packed |
+|---|---|---|---|---|
+| src_p / src_n | 523 / 532 fF | 526 / 536 fF | 188 / 188 fF | 191 / 191 fF |
+| outp / outn | 230 / 231 fF | 232 / 223 fF | 97 / 102 fF | 104 / 100 fF |
+| outp-outn | 45.5 fF | 44.9 fF | 13.2 fF | 13.9 fF |
+| outp-src_n / outn-src_p | 41.9 / 34.4 fF | 43.1 / 35.7 fF | 20.3 / 16.6 fF | 21.4 / 17.6 fF |
+| ibias | 1238 fF | 1271 fF | 244 fF | 276 fF |
+
+The source nodes gain 3 fF each, where the output tracks cross the core's source spines
+and pass under the string's source joins, and each output couples 1 to 2.5 fF more to the
+source nodes; the straps to the string are those of the first drawing. The chain with
+every block extracted, `signoff sim signoff/pga.toml response bw --corner
+cold,fast,slow,tt` on the packed drawing:
+
+| figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| code-0 peak, first drawn | 0.51 dB | 0.44 dB | 0.60 dB | 0.73 dB |
+| code-0 peak, packed | 0.56 dB | 0.49 dB | 0.66 dB | 0.78 dB |
+| bandwidth code 30, packed (first drawn) | 28.0 (27.9) MHz | 25.5 (25.4) MHz | 29.9 (29.8) MHz | 27.6 (27.4) MHz |
+| bandwidth code 45, packed (first drawn) | 17.4 (17.4) MHz | 16.5 (16.5) MHz | 18.0 (18.0) MHz | 17.7 (17.7) MHz |
+
+The peaks rise by 0.05 dB and stay 0.22 dB under the row's 1 dB at cold. The third
+stage's core keeps the gain stage's 185 x 141 um frame with three tail rows where the gain
+stage has nine, so its box is 18 % devices; its groups' wire positions are fixed by the
+shared frame.
 
 ## Extracted netlist
 
@@ -176,21 +241,18 @@ path, pair to pair, is then about 1.4 ohm and the tap-1 path 5.0 ohm at typical.
 
 `signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
 (Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
-corners. On this revision (`signoff run signoff/gain_stage.toml -j 2 --out
-build/run/signoff_gs`) it ends SIGNOFF PASS: no DRC error, 110 devices and 23 ports
-matched, and the largest deviation of a step from 1 dB on the extracted stage is 0.043
-(tt), 0.083 (slow), 0.042 (fast) and 0.019 dB (cold) against 0.3 dB. The bench loads
+corners. On the packed drawing (`signoff run signoff/gain_stage.toml`) it ends SIGNOFF
+PASS: no DRC error, 110 devices and 23 ports matched, and the largest deviation of a step
+from 1 dB on the extracted stage is 0.043 (tt), 0.083 (slow), 0.042 (fast) and 0.019 dB
+(cold) against 0.3 dB, as on the first drawing. The bench loads
 the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 as its
 load); the taps are solved for the chain, where one string serves both stages. The planted fault
-`channel_short` (tests/faults/channel_short.patch: the outp channel wire drawn 90 um too
-far left, over the outn riser and the ibias wire; the channel is drawn by
-layout/stage.tcl, so the third stage gets a short too) is caught by lvs. The chip
+`channel_short` (tests/faults/channel_short.patch: the outp track in the channel drawn
+10 um too far left, across the gap where outn drops on the same metal; the channel is
+drawn by layout/stage.tcl, so the third stage gets the short too) is caught by lvs. The chip
 fault `degen_gate_swap` swaps the gates of switches 7 and 8 in cells/degen_string.spice
 and in the gate list of layout/gain_stage.tcl (stages 1 and 2), and leaves the third
-stage's drawing as it is; on a patched clone of this revision the chip's steps bench at
-tt (`signoff sim signoff/pga.toml steps --corner tt`, every stage extracted) reads
-step_min -1.012 dB at step 7 to 8 (codes 7 and 8 at 8.092 and 7.080 dB), which fails the
-row. With the PMOS drain buses as now, a patched clone (build/run/clone) reads step_min
--1.012 dB and step_max 2.026 dB, so the row fails as before; the gain stage's own sign-off
-run above is of that drawing too. The chip's figures
+stage's drawing as it is. In the chip's sign-off run on the packed drawing (`signoff run
+signoff/pga.toml`, every block extracted) it is caught by step_min, which reads -1.004 to
+-1.018 dB at the four corners (step 7 to 8). The chip's figures
 on the extracted stage are in the README and `doc/design_review.rst`.

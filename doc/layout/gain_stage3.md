@@ -3,8 +3,8 @@
 The third stage (`gain_stage3`, with `degen_string3` and `cmfb_amp3`) is drawn by
 `layout/gain_stage3.tcl`. It sets the stage's sizes in one dict and calls the gain stage's
 own scripts: `layout/core.tcl`, `layout/string.tcl` and `layout/cmfb.tcl` draw the three
-groups from those sizes, and `layout/stage.tcl` places them and joins them in the routing
-channel, as for the gain stage (doc/layout/gain_stage.md). `make layout` builds
+groups from those sizes, and `layout/stage.tcl` places them in the gain stage's packed
+frame and joins them (doc/layout/gain_stage.md, Floorplan). `make layout` builds
 `build/layout/gain_stage3.gds`; the GDS is never committed.
 
 | group (cell) | devices | size |
@@ -13,12 +13,12 @@ channel, as for the gain stage (doc/layout/gain_stage.md). `make layout` builds
 | `gs3_string` | degeneration string (64 rppd halves, 3 um wide) and the 15 tap switches | 179.7 x 46.6 um |
 | `gs3_cmfb` | CMFB amplifier and its Cc units, CM sense resistors and caps, PMOS current sources, xrbrk | 224.4 x 75.7 um |
 
-The stage measures 382.7 x 250.7 um (0.096 mm2) over its bounding box. The devices
-(the kit's device cells, merged) cover 11 546 um2, 12 % of the box: the groups keep the
-gain stage's frame, whose wire positions are fixed, while stage 3's devices are about half
-the gain stage's (24 899 um2). The packing of the frame is not done for either stage: with
-the string under the core the source straps' capacitance lifts the chain's code-0 peaking
-over its 1 dB row at cold (doc/layout/gain_stage.md, Packing).
+The stage measures 427.4 x 147.5 um (0.063 mm2) over its bounding box (first drawn
+382.7 x 250.7 um, 0.096 mm2). The devices (the kit's device cells, merged) cover
+11 546 um2, 18 % of the box: the groups keep the gain stage's frame, whose wire positions
+are fixed, while stage 3's devices are about half the gain stage's (24 899 um2); most of
+what is left empty is the core's tail region, which holds three tail rows where the gain
+stage's holds nine.
 
 ![the drawn third stage](gain_stage3.png)
 
@@ -68,11 +68,11 @@ keep the Metal2 space at the 0.98 um pitch. The sense caps are 2.8 um cmim.
 
 **Outputs.** Each output leaves the pair at its left end: the drain bands of both rows
 end on a Metal3 riser beside the pair, outn's at x = 128 um and outp's at 134 um, which
-takes the load strap and rises to the channel (the gain stage's risers stand 35 um further
-left, at 100 and 107 um, where its neutralisation cmim is wired). Inside the pair the
-drain bands are 0.8 um wide and 1.1 um apart (the gain stage's 1.2 um and 0.3 um). The
-risers and the channel wires are 2 um wide (the gain stage's are 4 and 5 um) for the
-stage's 0.27 mA a side; outp's channel wire is 29 um long and outn's 90 um.
+takes the load strap and drops to the output's Metal4 track under the pair's foot (the
+gain stage's risers stand 35 um further left, at 100 and 107 um, where its neutralisation
+cmim is wired). Inside the pair the drain bands are 0.8 um wide and 1.1 um apart (the
+gain stage's 1.2 um and 0.3 um). The risers are 2 um wide (the gain stage's 5 um) and the
+tracks 2 um, for the stage's 0.27 mA a side.
 
 ## Output wiring
 
@@ -90,8 +90,9 @@ all five blocks extracted.
 | and PMOS drain buses 1.2 um wide, 2.7 um apart | 102 | 104 | 14 | 15.78 MHz | build/run/bw1 |
 | and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | the final_bw command below, before the gain stage's change (its folder since reused) |
 | and the gain stage's PMOS buses 1.2 um wide (its outputs 266/270 -> 230/231 fF) | 97 | 102 | 13 | 16.46 MHz | build/run/final_bw |
+| packed: outputs on Metal4 tracks under the pair's foot to the channel under the string | 104 | 100 | 14 | 16.48 MHz | `signoff sim signoff/pga.toml response bw --corner cold,fast,slow,tt` |
 
-Where it sits (outp / outn, fF), from an extraction of a copy of the drawing with the
+Where it sat in the first drawing (outp / outn, fF), from an extraction of a copy of the drawing with the
 output wires cut at the pair's left end, at the loads' straps, in the core's risers and at
 the cmfb group's pins (a check by hand, not a product file), before and after:
 
@@ -143,9 +144,9 @@ load, and the two sides differ by about 1 ohm (0.01 %).
 ## Extracted netlist
 
 `make netlist` merges the extraction's 320 devices into 140 (`layout/merge.py`). The
-wiring capacitance on each net, summed from the merged netlist: outp 97 fF, outn 102 fF
-(13 fF of it between them), pgate 145 fF, src_p and src_n 188 fF each, inp 62 fF, inn
-55 fF. The schematic carries none of these once drawn: its wire
+wiring capacitance on each net of the packed drawing, summed from the merged netlist:
+outp 104 fF, outn 100 fF (14 fF of it between them), pgate 146 fF, src_p and src_n 191 fF
+each, inp 62 fF, inn 55 fF (first drawn: outp 97, outn 102, src_p and src_n 188 fF). The schematic carries none of these once drawn: its wire
 estimates (20 fF on pgate, 10 fF on each source node) are removed. `signoff/pga.toml`
 simulates this netlist in stage 3's instance of every chip bench, and
 `signoff/gain_stage3.toml` in its own row.
@@ -158,13 +159,13 @@ corners; benches/stage3_steps.sp drives the stage at stage 2's output common mod
 with its own vcm at vcm2 from 38 kohm and 3.75 pF, into the output buffer
 (cells/out_buffer.spice, 20 uA) and the ADC's 2 pF. The planted fault `pair_finger_slip`
 (tests/faults/pair_finger_slip.patch: the last piece of each input-pair row typed with 5
-fingers instead of 6) is caught by lvs (230 against 240 um). On this revision
-(`signoff run signoff/gain_stage3.toml -j 2 --out build/run/signoff_gs3`) it ends SIGNOFF
-PASS: no DRC error, 108 devices and 23 ports matched, the fault caught, and the largest
-deviation of a step from 1 dB on the extracted stage is 0.063 (tt), 0.101 (slow), 0.035
-(fast) and 0.051 dB (cold) against 0.3 dB.
+fingers instead of 6) is caught by lvs (230 against 240 um). On the packed drawing
+(`signoff run signoff/gain_stage3.toml`) it ends SIGNOFF PASS: no DRC error, 108 devices
+and 23 ports matched, the fault caught, and the largest deviation of a step from 1 dB on
+the extracted stage is 0.063 (tt), 0.101 (slow), 0.035 (fast) and 0.051 dB (cold) against
+0.3 dB, as first drawn.
 
-With the output wiring as drawn now (stage 3's and the gain stage's) and all five blocks
+In the first drawing, with the output wiring as it then stood (stage 3's and the gain stage's) and all five blocks
 extracted, `signoff sim
 signoff/pga.toml bw cmfb_loop --corner tt,slow,fast,cold -j 2 --out build/run/final_bw`
 gives:
@@ -182,6 +183,11 @@ model and the transistors at worst (code 45), against 0.3 dB.
 At slow, code 45 is 3.8 % under the 17.11 MHz of the run with only the gain stage
 extracted, within the layout budget's 10 % (15.40 MHz), and 9.8 % over the project row's
 15 MHz.
+
+On the packed drawing the chip's sign-off run (`signoff run signoff/pga.toml`, every
+block extracted) reads the code-45 bandwidth at 17.45, 16.48, 18.03 and 17.75 MHz and the
+code-30 bandwidth at 28.02, 25.45, 29.90 and 27.55 MHz (tt, slow, fast, cold), the worst
+CMFB margin at 76.5 deg (fast), and the model at 0.159 dB from the transistors at tt.
 
 The figures below are the first drawing's (135 and 138 fF on the outputs). The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks
 schematic), from `signoff sim signoff/pga.toml BENCH --corner C --out build/run/NAME`,
