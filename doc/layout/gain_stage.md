@@ -51,7 +51,8 @@ with the Rhi.c enclosure). `layout/render.py` writes the picture below from the 
   stage's outp and outn ports are the channel tracks.
 - **Supplies.** A Metal4 vdd rail runs under the whole stage on the cmfb group's supply
   rail, and the loads' top heads reach it in Metal5 straight down across the core (a
-  common-mode path: the loads' 0.4 mA through about 33 squares, 3 ohm). vss runs in Metal5 along
+  common-mode path: the loads' 0.4 mA through about 33 squares, 3 ohm, by hand from the
+  drawn 4.3 um x 145 um with Metal5 taken at Metal3's 0.088 ohm/sq). vss runs in Metal5 along
   the cmfb group's ground strip from the string's vss pin to the gap, down the gap and
   under the core to the core's ground pin.
 - **ibias** leaves the core's top pin in Metal4 over the core and the string and drops
