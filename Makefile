@@ -60,7 +60,8 @@ sim: deps tools layout netlist
 	@echo "=== key figures, typical"
 	@cat build/sim/spec/table.md
 
-pytest: deps tools
+# the layout rules' tests read every drawn block's GDS
+pytest: deps tools layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps tools layout netlist

@@ -209,7 +209,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - high
      - The injection stays at stage 1's output; the integrator's resistor is an rhigh string tapped by stage 3's selects (R_k = R_0 10^(k/20)), tap 0 from a NOR of the selects, so that the corner holds.
      - ``offset`` at codes 30 and 45, 20 samples a corner (rows offset, offset45); ``hp`` at codes 15..45 (rows hp, hp45, hp45_track); fault ``dcoc_tap_reverse``.
-     - Offset at most 2.83 mV at code 30 and at code 45 over 80 samples (limit 25). Code 45's corner within 0.7 (tt), 2.6 (slow), 3.1 (fast), 2.0 % (cold) of code 30's. The reversed taps are caught: hp45 reads 391 to 577 kHz. ``signoff run``.
+     - Offset at most 2.83 mV at code 30 and at code 45 over 80 samples (limit 25). Code 45's corner within 0.7 (tt), 2.6 (slow), 3.1 (fast), 2.0 % (cold) of code 30's. The reversed taps are caught: hp45 reads 393 to 580 kHz. ``signoff run``.
    * - P5. Three poles of about 35 MHz cannot give the plan's 18 MHz at code 30, and a stage at tap 0 loads the node before it with about 2 Cgd.
      - medium
      - Line of 17 MHz at slow; stage 3's pair narrower (240 um) and without neutralisation.
@@ -224,7 +224,7 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - medium
      - Stage 3 gets the vertical budget at its own input level (vcm2) with room beyond Vdsat at the tone's peak; the thd bench and the model cover three stages.
      - ``thd`` (row thd_tran) and the model (row thd_stretch) at four corners; ``headroom``.
-     - Transistors -58.0 (tt), -58.8 (slow), -57.9 (fast), -65.1 dBc (cold); model -58.4, -60.8, -58.4, -65.5 dBc, within 2 dB of the transistors at each corner (stretch -50 met). ``signoff run``.
+     - Transistors -57.8 (tt), -57.7 (slow), -57.9 (fast), -64.9 dBc (cold); model -58.4, -60.7, -58.4, -65.3 dBc, within 0.7 dB of the transistors at tt, fast and cold, 3.1 dB under them at slow (stretch -50 met on both). ``signoff run``.
    * - R13. The bias mirror's copies were 4.5 to 11.3 % high.
      - medium
      - Self-biased cascodes on both mirrors (a 26 kohm rppd in each reference branch).
@@ -234,22 +234,27 @@ bench and corner. Crossings are recorded in ``doc/crossings.md``.
      - low
      - Packed: the core and the string keep their places (the string beside the pair, source straps of 1.35 squares), and the cmfb group lies in the quadrant under the string, turned half round, its output risers facing a channel under the string; the outputs leave the core on Metal4 tracks under the pair's foot. Both stages share the frame (``layout/stage.tcl``). A first packing, the string under the core, needed 110 and 150 um source straps that lifted the code-0 peaking over its row and was set aside (``doc/layout/gain_stage.md``, Packing).
      - Each stage's box and device area from its built GDS (``doc/layout/``); DRC, LVS and the stage rows in ``signoff run signoff/gain_stage.toml`` and ``signoff/gain_stage3.toml``; the source-node and output wiring from the merged netlists; the chain's ``response`` and ``bw`` with every block extracted.
-     - Gain stage 427.4 x 147.5 um (0.063 mm2 from 0.100), devices 24 899 um2 (39 % from 25 %); third stage 427.4 x 147.5 um (0.063 from 0.096 mm2, 18 %). Both SIGNOFF PASS, rows as first drawn (stage_steps 0.083 dB, stage3_steps 0.101 dB at slow). Source nodes +3 fF; code-0 peak 0.56/0.49/0.66/0.78 dB at tt/slow/fast/cold against 0.51/0.44/0.60/0.73 first drawn (row 1 dB); bw45 at slow 16.48 MHz (16.46). First packing: 1.08 dB at cold.
+     - Gain stage 427.4 x 147.5 um (0.063 mm2 from 0.100), devices 24 899 um2 (39 % from 25 %); third stage 427.4 x 147.5 um (0.063 from 0.096 mm2, 18 %). Both SIGNOFF PASS, rows as first drawn (stage_steps 0.083 dB, stage3_steps 0.101 dB at slow). Source nodes +3 fF; code-0 peak 0.56/0.49/0.66/0.78 dB at tt/slow/fast/cold against 0.51/0.44/0.60/0.73 first drawn (row 1 dB; 0.60/0.52/0.70/0.82 on this revision, with the string's ties of L5); bw45 at slow 16.48 MHz (16.46). First packing: 1.08 dB at cold.
    * - P9. With more blocks drawn, the chip's faults and the model bench could miss what the chain simulates.
      - high
      - Each chip fault on a drawn block patches its layout script as well as its schematic and rebuilds the layouts and the extracted netlists (``build = "make layout netlist"``): dcoc_sign_swap and dcoc_tap_reverse patch layout/dcoc.tcl, degen_gate_swap the gain stage's gate list. The model bench finds every block's devices by their nets, so it reads the five extracted netlists.
      - The four chip faults in ``signoff run signoff/pga.toml`` with all five blocks extracted; the model bench in the same run.
-     - dcoc_sign_swap caught by dcoc_pm (-180 deg at every corner), dcoc_tap_reverse by hp45 (394 to 580 kHz, outside 400 at three corners), degen_gate_swap by step_min (-1.00 to -1.02 dB), degen_gate_swap_model by model_gain (1.08 dB at tt); the model against the extracted chain 0.162 dB at tt (row 0.3). ``signoff run``, every block extracted.
+     - dcoc_sign_swap caught by dcoc_pm (-180 deg at every corner), dcoc_tap_reverse by hp45 (393 to 580 kHz, outside 400 at three corners), degen_gate_swap by step_min (-1.00 to -1.02 dB), degen_gate_swap_model by model_gain (1.08 dB at tt); the model against the extracted chain 0.162 dB at tt (row 0.3). ``signoff run``, every block extracted.
    * - L4. With every block extracted the chain's code-45 bandwidth at slow fell 11.5 % under the run with only the gain stage extracted (15.14 against 17.11 MHz; budget 10 %, row 15 MHz).
      - medium
      - The third stage's outputs (11.4 kohm loads) carried 135 fF of wiring, 35 fF of it between outp and outn: they now leave the pair at its end, the drain bands inside the pair are narrower and further apart, and both stages' PMOS drain buses are narrower and further apart (stage 3's outputs 97 and 102 fF, 13 fF between them; the gain stage's 230 fF, 46 fF between them).
      - ``bw`` at four corners with all blocks extracted (rows bw, bw45), against the previous run's 21.56 and 17.11 MHz at slow.
      - Code 45: 17.4 (tt), 16.5 (slow, -3.8 %), 18.0 (fast), 17.7 MHz (cold). Code 30 rose to 27.9, 25.4, 29.8, 27.4 MHz (+18 % at slow); the drawn third stage carries about 190 fF on each source node (10 fF estimated on the schematic), which puts a zero of its degenerated pair at tap 0 near 90 MHz, and the gain stage's outputs carry less wiring (the two were not separated by a run). Code 0 (every stage at tap 0) now peaks 0.51 (tt), 0.44 (slow), 0.60 (fast) and 0.73 dB (cold) near 40 MHz, against 0.08 to 0.14 dB with only the gain stage drawn (row response_peak, 1 dB: met, 0.27 dB left at cold). ``signoff run``, every block extracted.
+   * - L5. The kit's KLayout deck, which the sign-off's DRC runs, passes breaks of the kit's rules M1.e, M5.e and LU.b: it holds the wide-line space against each metal's own wide part with a shielded separation, and LU.b against a whole N+Activ shape, so that a shape with one part near a tie passes.
+     - medium
+     - The cmim top-plate islands stand 0.25 um from their bottom plates (bias, dcoc, both gain stages; M5.e 0.24), the tail dummies' Metal1 plate 0.24 um under the gate bus (M1.e 0.22); a substrate tie runs across the top of each stage's pair, and tie columns of thick-oxide p+ Activ stand between the string's switches on a 1 um Metal4 vss line (LU.b 20 um). ``layout/rules.py`` holds M1.e, M2.e to M5.e and LU.b as the kit's rule table states them, with the values from the kit's technology file.
+     - ``tests/test_layout_rules.py`` under ``make test`` (small drawn cases and every drawn block's GDS); the kit's ``run_drc.py`` on the five GDS; each block's ``signoff run``; the chain in ``signoff run signoff/pga.toml`` and ``make crossings``.
+     - No break of the three rules in the five blocks; N+Activ at most 15.4 um from a tie (gain stage; stage 3 13.4, dcoc 11.5, out_buffer 8.9, bias 7.4 um); the kit's deck clean. Block rows unchanged (stage_steps 0.083 dB, stage3_steps 0.101 dB at slow; LVS 110 devices, 23 ports; box 427.4 x 147.5 um). The string's tap nodes carry 0.3 to 1.2 fF more, and the code-0 peak reads 0.60 (tt), 0.52 (slow), 0.70 (fast) and 0.82 dB (cold), 0.04 dB higher at every corner (row 1 dB); no other chain figure moved at the datasheet's precision, and every crossing reads as before (``signoff run``, ``make crossings``, every block extracted).
    * - S1. The hp bench's phase window refuses a first-order corner above about 300 kHz, where the corner read against the 1 MHz gain lies under 30 degrees.
      - low
      - None for the locked row: the window guards the loop's sign at code 30, whose corner is at most 207 kHz in every run; the other codes print their phase and keep their figures, so a corner that rises fails its row.
      - ``hp`` at four corners and five crossings.
-     - Phase at code 30 between 37.0 and 43.9 degrees at the crossings and the corners (``make crossings``, ``signoff run``); fault ``dcoc_tap_reverse`` reads 391 to 577 kHz at code 45 over the four corners and fails hp45 at three of them (``signoff run``, faults).
+     - Phase at code 30 between 36.5 and 43.1 degrees at the crossings and the corners (``make crossings``, ``signoff run``); fault ``dcoc_tap_reverse`` reads 393 to 580 kHz at code 45 over the four corners and fails hp45 at three of them (``signoff run``, faults).
 
 Tool traps of the project's notes, checked
 ------------------------------------------

@@ -56,15 +56,16 @@ proc headvia {x y dir} {
 }
 
 # cmim top plate: TopMetal1 over the plate's edge at y onto a Metal5 island beside the bottom
-# plate (above it, dir 1, or below, dir -1), stacked down to Metal2; returns the island
+# plate (above it, dir 1, or below, dir -1), stacked down to Metal2; returns the island, 0.25 um
+# from the plate, which is wider than 0.39 um (rule M5.e: 0.24 um beside a wide line)
 proc plate {x1 x2 y dir} {
   if {$dir > 0} {
     rect metal6 $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.3}]
-    set ib [list $x1 [expr {$y + 0.21}] $x2 [expr {$y + 1.3}]]
+    set ib [list $x1 [expr {$y + 0.25}] $x2 [expr {$y + 1.3}]]
     rect via5 [expr {$x1 + 0.3}] [expr {$y + 0.31}] [expr {$x2 - 0.3}] [expr {$y + 0.95}]
   } else {
     rect metal6 $x1 [expr {$y - 1.3}] $x2 [expr {$y + 1.0}]
-    set ib [list $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.21}]]
+    set ib [list $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.25}]]
     rect via5 [expr {$x1 + 0.3}] [expr {$y - 0.95}] [expr {$x2 - 0.3}] [expr {$y - 0.31}]
   }
   via 2 5 {*}$ib

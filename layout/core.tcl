@@ -10,15 +10,16 @@ proc core_ptap {x1 y1 x2 y2} {
 # source/drain strip k
 proc core_sx {x p k} { expr {$x + 0.15 + $p * $k} }
 
-# cmim top plate: TopVia1 onto a metal5 island beside the bottom plate, then down to metal2
+# cmim top plate: TopVia1 onto a metal5 island beside the bottom plate, then down to metal2; the
+# island stands 0.25 um from the plate, which is wider than 0.39 um (rule M5.e: 0.24 um)
 proc core_topc {x1 y1 x2 y2 dir} {
   if {$dir eq "down"} {
     rect metal6 $x1 [expr {$y1 - 1.3}] $x2 [expr {$y1 + 1.0}]
-    set ib [list $x1 [expr {$y1 - 1.3}] $x2 [expr {$y1 - 0.21}]]
+    set ib [list $x1 [expr {$y1 - 1.3}] $x2 [expr {$y1 - 0.25}]]
     rect via5 [expr {$x1 + 0.3}] [expr {$y1 - 0.95}] [expr {$x2 - 0.3}] [expr {$y1 - 0.31}]
   } else {
     rect metal6 [expr {$x1 - 1.3}] $y1 [expr {$x1 + 1.0}] $y2
-    set ib [list [expr {$x1 - 1.3}] $y1 [expr {$x1 - 0.21}] $y2]
+    set ib [list [expr {$x1 - 1.3}] $y1 [expr {$x1 - 0.25}] $y2]
     rect via5 [expr {$x1 - 0.95}] [expr {$y1 + 0.3}] [expr {$x1 - 0.31}] [expr {$y2 - 0.3}]
   }
   via 2 5 {*}$ib
@@ -107,8 +108,10 @@ proc draw_core {} {
       core_nmos xmref $xref $yb $tw $tl 1 topc 1 botc 0
       core_nmos xdtm1 $xm1 $yb $tw $tl $nh topc 0 botc 1
       core_nmos xdtm2 $xm2 $yb $tw $tl $nh topc 0 botc 1
+      # each dummy's terminals under one Metal1 plate, which ends 0.24 um under the gate bus of
+      # the row above (rule M1.e: 0.22 um beside a line wider than 0.3 um)
       foreach dx [list $xm1 $xm2] {
-        rect metal1 $dx [expr {$yb - 1.5}] [expr {$dx + $tp * $nh + 0.3}] [expr {$yb + $tw + 0.3}]
+        rect metal1 $dx [expr {$yb - 1.5}] [expr {$dx + $tp * $nh + 0.3}] [expr {$yb + $tw + 0.26}]
       }
       set sx [core_sx $xref $tp 0]
       rect metal1 [expr {$sx - 0.13}] [expr {$yb + $tw + 0.05}] [expr {$sx + 0.13}] [expr {$yb + $tw + 0.55}]
@@ -267,10 +270,16 @@ proc draw_core {} {
   rect metal2 94.0 [expr {$yL - 0.9}] $gA [expr {$yL - 0.2}]
   rect metal2 94.0 [expr {$yU + 10.9}] $gL2 [expr {$yU + 11.9}]
   rect metal2 88.0 [expr {$yL + 10.9}] $gL2 [expr {$yL + 12.59}]
-  rect metal1 [expr {$xP - 1.5}] 81.0 [expr {$xP - 0.7}] [expr {$yU + 12.0}]
-  rect metal1 [expr {$xPR + 0.7}] 81.0 [expr {$xPR + 1.5}] [expr {$yU + 12.0}]
-  core_ptap [expr {$xP - 1.4}] [expr {$yL - 1.2}] [expr {$xP - 0.8}] [expr {$yU + 11.9}]
-  core_ptap [expr {$xPR + 0.8}] [expr {$yL - 1.2}] [expr {$xPR + 1.4}] [expr {$yU + 11.9}]
+  # substrate ties on three sides of the pair: up both ends from the top tie and across the top,
+  # under the neutralisation tracks, so that no part of the pair is over 20 um from a tie
+  # (rule LU.b; the middle of the gain stage's top row lies 24 um from the ends and the tie under
+  # the rows)
+  rect metal1 [expr {$xP - 1.5}] 81.0 [expr {$xP - 0.7}] [expr {$yU + 12.6}]
+  rect metal1 [expr {$xPR + 0.7}] 81.0 [expr {$xPR + 1.5}] [expr {$yU + 12.6}]
+  rect metal1 [expr {$xP - 1.5}] [expr {$yU + 12.0}] [expr {$xPR + 1.5}] [expr {$yU + 12.6}]
+  core_ptap [expr {$xP - 1.4}] [expr {$yL - 1.2}] [expr {$xP - 0.8}] [expr {$yU + 12.5}]
+  core_ptap [expr {$xPR + 0.8}] [expr {$yL - 1.2}] [expr {$xPR + 1.4}] [expr {$yU + 12.5}]
+  core_ptap [expr {$xP - 1.4}] [expr {$yU + 12.1}] [expr {$xPR + 1.4}] [expr {$yU + 12.5}]
 
   # source nodes
   via 2 3 [expr {$xPR + 0.2}] [expr {$yL + 7.1}] 173.0 [expr {$yU + 3.7}]

@@ -78,7 +78,8 @@ proc res {gen name x y w l top bottom cht chb} {
 }
 
 # cmim unit at (x, y): the bottom plate down through a via stack at its lower edge, the top
-# plate through TopMetal1 onto a Metal5 island under the unit, both into channel ch below
+# plate through TopMetal1 onto a Metal5 island under the unit, both into channel ch below; the
+# island stands 0.25 um from the bottom plate, a wide line (rule M5.e: 0.24 um)
 proc cmim {name x y s top bottom ch} {
   place sg13g2::cap_cmim $name $x $y w $s l $s
   via 2 5 [expr {$x + 1.0}] [expr {$y + 0.05}] [expr {$x + 3.0}] [expr {$y + 0.5}]
@@ -87,7 +88,7 @@ proc cmim {name x y s top bottom ch} {
   set x2 [expr {$x + 8.0}]
   rect metal6 $x1 [expr {$y - 1.3}] $x2 [expr {$y + 1.0}]
   rect via5 [expr {$x1 + 0.3}] [expr {$y - 0.95}] [expr {$x2 - 0.3}] [expr {$y - 0.31}]
-  via 2 5 $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.21}]
+  via 2 5 $x1 [expr {$y - 1.3}] $x2 [expr {$y - 0.25}]
   stub $ch $top [expr {$x1 + 1.5}] [expr {$y - 0.755}] 0
 }
 

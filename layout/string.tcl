@@ -136,6 +136,7 @@ proc draw_string {} {
   string_stack 1 2 [expr {$xmid - 0.23}] [expr {$yb - $pw + 0.02}] [expr {$xmid + 2.2}] [expr {$yt + $pw - 0.02}]
 
   # switches between the rows, under their taps
+  set swx {}
   foreach s $sws {
     lassign $s k nf w
     set x0 [expr {round(($tx($k) - $wsw($k) / 2.0) * 200) / 200.0}]
@@ -145,6 +146,7 @@ proc draw_string {} {
     set sx0 [expr {round([lindex [dict get $rp $d0] 0] * 200) / 200.0}]
     set sxn [expr {$sx0 + $nf * 0.83}]
     set sxl($k) $sx0
+    lappend swx $sx0 $sxn
     set ytop [expr {$w / 2.0 - 0.07}]
     for {set i 0} {$i <= $nf} {incr i} {
       set xs [expr {$sx0 + $i * 0.83}]
@@ -183,14 +185,31 @@ proc draw_string {} {
     pin $sel metal3 [expr {$xg - 1}] $ypin1 [expr {$xg + 1}] $ypin2
   }
 
+  # substrate ties in the channel: a column before, between and after the switches, each on
+  # the channel's Metal4 vss line, which drops to the vss pin; the ties above and below the rows
+  # lie 21 um (gain stage) and 20.4 um (stage 3) from the switches' middles (rule LU.b: 20 um)
+  set cols [list [expr {[lindex $swx 0] - 0.9}]]
+  for {set i 1} {$i < [llength $swx] - 1} {incr i 2} {
+    lappend cols [expr {([lindex $swx $i] + [lindex $swx [expr {$i + 1}]]) / 2.0}]
+  }
+  lappend cols [expr {[lindex $swx end] + 0.9}]
+  foreach xc $cols {
+    rect hvpsubdiff [expr {$xc - 0.3}] -3.5 [expr {$xc + 0.3}] 3.5
+    rect hvpsubdiffcont [expr {$xc - 0.15}] -3.3 [expr {$xc + 0.15}] 3.3
+    rect metal1 [expr {$xc - 0.3}] -3.5 [expr {$xc + 0.3}] 3.5
+    string_stack 1 4 [expr {$xc - 0.3}] -0.5 [expr {$xc + 0.3}] 0.5
+  }
+  set xv [expr {$xdr + 1}]
+  rect metal4 [expr {[lindex $cols 0] - 0.3}] -0.5 [expr {$xv + 4}] 0.5
+  rect metal4 $xv [expr {$ytap_b - 0.8}] [expr {$xv + 4}] 0.5
+
   # substrate ties
   foreach {y1 y2} [list $ytap_t [expr {$ytap_t + 0.8}] [expr {$ytap_b - 0.8}] $ytap_b] {
     rect psubdiff 0.3 $y1 [expr {$xend - 0.3}] $y2
     rect psubdiffcont 0.5 [expr {$y1 + 0.2}] [expr {$xend - 0.5}] [expr {$y2 - 0.2}]
     rect metal1 0.3 $y1 [expr {$xend - 0.3}] $y2
   }
-  set xv [expr {$xdr + 1}]
-  string_stack 1 3 $xv [expr {$ytap_b - 0.8}] [expr {$xv + 4}] $ytap_b
+  string_stack 1 4 $xv [expr {$ytap_b - 0.8}] [expr {$xv + 4}] $ytap_b
   rect metal3 $xv $ypin2 [expr {$xv + 4}] [expr {$ytap_b - 0.8}]
   pin vss metal3 $xv $ypin1 [expr {$xv + 4}] $ypin2
 }

@@ -48,7 +48,7 @@ ff/bcs 3.6 V -40 C; cold ss/wcs 3.0 V -40 C. The model rows come from the model
 | offset-loop OTA phase margin | in its integrator | 72.2 deg | 70.0 deg (fast) | >= 60 deg | `ota_loop` (OTA schematic, extracted wire loads) |
 | offset-loop margins | code 30 | 90.6 deg, 30.1 dB | 90.4 deg (slow), 29.2 dB (slow) | >= 60 deg, >= 10 dB | `dcoc_loop` |
 | THD | 0.5 V peak diff out, 2 MHz, code 15 | -57.8 dBc | -57.7 dBc (slow) | stretch <= -50 (project row) | `thd` (transient) |
-| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.56 dB (code 0, 41 MHz) | 0.78 dB (cold, code 0) | <= 1 dB (project row) | `response` |
+| response peaking | codes 0, 15, 30, 45, above the 1 MHz gain | 0.60 dB (code 0, 41 MHz) | 0.82 dB (cold, code 0) | <= 1 dB (project row) | `response` |
 | bias block's copies | each block current against 20 uA | 0.17 % | 0.25 % (fast) | <= 5 % | `bias_out` (signoff/bias.toml, extracted block) |
 | one stage's steps | taps 0..15, 1 MHz, loaded by the next stage | 0.043 dB from 1 dB | 0.083 dB (slow) | <= 0.3 dB | `stage_steps` (signoff/gain_stage.toml) |
 | model against transistors | largest gain difference, codes 0..45, 1 MHz | 0.159 dB (code 45) | 0.108 (cold) .. 0.191 (fast) dB | <= 0.3 dB at tt | `model` |
@@ -95,8 +95,24 @@ under the string).
 
 ![the drawn gain stage](doc/layout/gain_stage.png)
 
+The kit's KLayout deck, which the sign-off's DRC runs, holds three of the kit's rules more
+loosely than its rule table states them: M1.e and Mn.e (the space beside a line wider than
+0.3 um on Metal1, 0.39 um on Metal2 to Metal5, over a run of more than 1 um) and LU.b (every
+part of N+Activ in the p-well within 20 um of a substrate tie). `layout/rules.py` holds them
+as the table states them, with the values read from the kit's technology file, and `make
+test` runs it on every drawn block's GDS (tests/test_layout_rules.py). On this revision it
+finds none in the five blocks, whose N+Activ lies at most 15.4 um from a tie (the gain
+stage; stage 3 13.4, dcoc 11.5, out_buffer 8.9, bias 7.4 um).
+
 What is not met or not built yet is listed, each with its figure and reason, in
 [`signoff/pending`](signoff/pending); `make test` prints it.
+
+## Known issues
+
+Breaks of the kit's rules or the project's own limits that the sign-off command does not
+judge are listed here by name (BLOCK:drc:BLOCK/RULE), not in `signoff/pending`. None is
+open: `layout/rules.py` finds no break of M1.e, M2.e to M5.e or LU.b in the five drawn
+blocks on this revision.
 
 ## Pins
 
@@ -161,14 +177,16 @@ any change to the chain's currents, loads or offset loop.
 - `layout/` the drawn blocks, one script each: `gain_stage.tcl` and `gain_stage3.tcl` (each
   stage's sizes), with `stage.tcl` (assembly), `core.tcl`, `string.tcl`, `cmfb.tcl` (the three
   groups, drawn from the sizes); `dcoc.tcl` with `dcoc_wire.tcl`; `out_buffer.tcl`; `bias.tcl`;
-  `lib.tcl` (placing and painting, shared); `markers.py`, `merge.py`, `render.py`.
+  `lib.tcl` (placing and painting, shared); `markers.py`, `merge.py`, `render.py`; `rules.py`
+  (the kit's rules M1.e, Mn.e and LU.b as its rule table states them).
 - `pga/` Python: `measure.py` (measurement functions), `post.py` (each bench's post step),
   `plots.py` (the main curves), `model.py` (the model's equations), `model_bench.py` (the
   `model` command bench: block simulations, the model, the chain on transistors),
   `netlist.py` (reads and flattens the netlists), `records.py` (histograms and SNR),
   `spread.py` (sample statistics), `datasheet.py` (the datasheet's tables and curves),
   `taps.py` (the third stage's tap solver, `make taps`).
-- `tests/` pytest of the measurement code, the model and the datasheet generator;
+- `tests/` pytest of the measurement code, the model, the datasheet generator and the three
+  kit rules on every drawn block (`layout/rules.py`);
   `tests/cases/` their small decks and files;
   `tests/faults/` the planted faults (patches; each says it is a deliberate test bug).
 - `signoff/` `pga.toml` (the chip), one configuration for each drawn block

@@ -124,14 +124,14 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 
 {{table model_gain}}
 
-The model reads low at every code, by about 0.08 dB from code 15 to 30, and the
-difference grows with stage 3's tap to 0.22 dB at code 45 at tt (0.12 to 0.26 dB over the
+The model reads low at every code, by 0.08 to 0.10 dB from code 15 to 30, and the
+difference grows with stage 3's tap to 0.16 dB at code 45 at tt (0.11 to 0.19 dB over the
 corners; the row model_gain holds it at tt). Two parts were found on the two-stage chain:
 the offset loop lifts the gain at 1 MHz more than the model's T gives (at tt the model's
 T(1 MHz) was 0.118 at -103.5 degrees against 0.149 at -99.2 degrees from the `dcoc_loop`
 bench's Norton injection on transistors), and with the loop held open (`make
 mismatch-check`, nominal, tt) the code-30 gain was 30.014 dB on transistors and 30.031 dB
-in the model. The growth over codes 31..45, about 0.14 dB over stage 3's span, was not
+in the model. The growth over codes 31..45, about 0.08 dB over stage 3's span, was not
 traced to one parameter; the loop's forward gain and the string's own admittance both
 change with stage 3's tap there.
 
@@ -197,9 +197,9 @@ from a separate path of the model: the 0.5 V tone taken back through the buffer'
 stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
 by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
 offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
-transient (`thd` bench): -58.0 (tt), -58.8 (slow), -57.9 (fast) and -65.1 dBc (cold),
-within 2 dB of the model at each corner (`signoff run signoff/pga.toml` on this
-revision, stages 1 and 2 extracted). With three stages, stage 3 at tap 0 carries the whole
+transient (`thd` bench): -57.8 (tt), -57.7 (slow), -57.9 (fast) and -64.9 dBc (cold),
+within 0.7 dB of the model at tt, fast and cold and 3.1 dB above it at slow
+(`signoff run signoff/pga.toml` on this revision, every block extracted). With three stages, stage 3 at tap 0 carries the whole
 output swing at code 15 as stage 2 does.
 
 ## Application notes

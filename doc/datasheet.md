@@ -76,7 +76,7 @@ the gain before it.
 | 25 | 10 | 15 | 0 | 25.10 | 24.91 | 24.97 | 25.44 |
 | 26 | 11 | 15 | 0 | 26.08 | 25.88 | 25.97 | 26.44 |
 | 27 | 12 | 15 | 0 | 27.07 | 26.84 | 26.97 | 27.44 |
-| 28 | 13 | 15 | 0 | 28.05 | 27.79 | 27.98 | 28.44 |
+| 28 | 13 | 15 | 0 | 28.05 | 27.79 | 27.97 | 28.44 |
 | 29 | 14 | 15 | 0 | 29.03 | 28.73 | 28.99 | 29.44 |
 | 30 | 15 | 15 | 0 | 30.02 | 29.67 | 30.03 | 30.46 |
 | 31 | 15 | 15 | 1 | 31.03 | 30.62 | 31.05 | 31.46 |
@@ -87,7 +87,7 @@ the gain before it.
 | 36 | 15 | 15 | 6 | 36.06 | 35.60 | 36.08 | 36.44 |
 | 37 | 15 | 15 | 7 | 37.06 | 36.59 | 37.09 | 37.44 |
 | 38 | 15 | 15 | 8 | 38.07 | 37.58 | 38.10 | 38.45 |
-| 39 | 15 | 15 | 9 | 39.07 | 38.57 | 39.12 | 39.44 |
+| 39 | 15 | 15 | 9 | 39.08 | 38.57 | 39.12 | 39.44 |
 | 40 | 15 | 15 | 10 | 40.08 | 39.56 | 40.13 | 40.46 |
 | 41 | 15 | 15 | 11 | 41.08 | 40.53 | 41.16 | 41.46 |
 | 42 | 15 | 15 | 12 | 42.08 | 41.50 | 42.18 | 42.42 |
@@ -113,13 +113,13 @@ From signoff/pga.limits.toml.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9158 (slow) | 0.9563 | 0.9692 (fast) | dB | >= 0.7 | extracted | `steps` |
+| Smallest adjacent gain step | every code of the chip, 1 MHz | 0.9157 (slow) | 0.9563 | 0.9692 (fast) | dB | >= 0.7 | extracted | `steps` |
 | Largest adjacent gain step | every code of the chip, 1 MHz | 1.004 (slow) | 1.03 | 1.063 (fast) | dB | <= 1.3 | extracted | `steps` |
-| -3 dB bandwidth | at code 30 into 2 pF differential | 25.45 (slow) | 28.02 | 29.9 (fast) | MHz | >= 15 | extracted | `bw` |
+| -3 dB bandwidth | at code 30 into 2 pF differential | 25.46 (slow) | 28.03 | 29.92 (fast) | MHz | >= 15 | extracted | `bw` |
 | Input-referred noise | at 1 MHz, code 30; slow only | - | - | 11.7 (slow) | nV/rtHz | <= 18 at slow; <= 12 at slow (stretch) | extracted | `noise` |
 | Input 1 dB compression | peak differential, code 0, 1 MHz | 0.8083 (fast) | 0.8375 | 0.8986 (cold) | V | >= 0.35 | extracted | `p1db` |
 | Output offset magnitude after cancellation | code 30, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.02127 (cold) | 0.8895 | 2.191 (slow) | mV | <= 25 | extracted | `offset` |
-| High-pass corner | at code 30 | 84.86 (cold) | 126 | 160.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
+| High-pass corner | at code 30 | 84.87 (cold) | 126 | 160.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
 | Supply current | at 3.3 V; tt only | - | 5.326 | - | mA | <= 6 at tt | extracted | `idd` |
 | THD | at 0.5 V peak differential output, 2 MHz, code 15, from the model | -65.29 (cold) | -58.44 | -58.41 (fast) | dBc | <= -50 (stretch) | model | `model` |
 | Whole-chain gain | at code 30, 1 MHz, transient | 29.66 (slow) | 30.01 | 30.45 (cold) | dB | 29.5 .. 30.5 at tt; 29 .. 31 | extracted | `chain` |
@@ -128,8 +128,8 @@ From signoff/pga.limits.toml.
 | Phase margin of the integrator's Miller OTA in its own loop |  | 70.04 (fast) | 72.16 | 77.59 (cold) | deg | >= 60 | schematic | `ota_loop` |
 | Phase margin of the offset-cancellation loop | at code 30 | 90.41 (slow) | 90.56 | 90.88 (cold) | deg | >= 60 | extracted | `dcoc_loop` |
 | Gain margin of the offset-cancellation loop | at code 30, up to 1 GHz | 29.19 (slow) | 30.09 | 33.96 (cold) | dB | >= 10 | extracted | `dcoc_loop` |
-| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.1592 | - | dB | <= 0.3 at tt | model | `model` |
-| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01908 (cold) | 0.04258 | 0.0828 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
+| Largest model-to-transistor gain difference over every code of the chip | tt only | - | 0.1594 | - | dB | <= 0.3 at tt | model | `model` |
+| Largest deviation of an adjacent step from 1 dB | one gain stage, taps 0 to 15, 1 MHz, loaded by the next stage's input | 0.01909 (cold) | 0.04259 | 0.08281 (slow) | dB | <= 0.3 | extracted | `stage_steps` |
 | Largest deviation of an adjacent step from 1 dB | the third gain stage, taps 0 to 15, 1 MHz, loaded by the output buffer's input | 0.03513 (fast) | 0.06334 | 0.1011 (slow) | dB | <= 0.3 | extracted | `stage3_steps` |
 | High-pass corner of the offset loop alone: stage 1's loads as 5 kohm a side to an ideal 2/3 VDD | an ideal forward gain of 4.8 from them to the sense pins at 0.3 VDD common mode, every select of stage 3 low | 89.93 (cold) | 150.3 | 212.7 (fast) | kHz | 50 .. 400 | extracted | `dcoc_hp` |
 | -3 dB bandwidth of the output buffer alone | driven differentially through 10 kohm a side at the last stage's output common mode, into 2 pF differential and 0.2 pF a pin | 115.7 (slow) | 134.1 | 147.1 (fast) | MHz | >= 100 | extracted | `buffer_ac` |
@@ -142,11 +142,11 @@ transistor THD, the response's peaking and the bias block's copies.
 
 | parameter | conditions | min | typ | max | unit | limit | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15, 30 and 45 | 0.4894 (slow) | 0.5602 | 0.7819 (cold) | dB | <= 1 | extracted | `response` |
-| -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 16.48 (slow) | 17.45 | 18.03 (fast) | MHz | >= 15 | extracted | `bw` |
-| High-pass corner | at code 45 | 82.4 (cold) | 126.4 | 165.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
-| High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.2893 (tt) | 0.2893 | 3.179 (slow) | % | <= 20 | extracted | `hp` |
-| Output offset magnitude after cancellation | code 45, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.01947 (cold) | 0.8898 | 2.192 (slow) | mV | <= 25 | extracted | `offset` |
+| Largest peaking of the chain's response above its 1 MHz gain | codes 0, 15, 30 and 45 | 0.5239 (slow) | 0.5978 | 0.8207 (cold) | dB | <= 1 | extracted | `response` |
+| -3 dB bandwidth | at code 45 (45 dB) into 2 pF differential | 16.47 (slow) | 17.43 | 18.01 (fast) | MHz | >= 15 | extracted | `bw` |
+| High-pass corner | at code 45 | 82.41 (cold) | 126.4 | 165.6 (fast) | kHz | 50 .. 400 | extracted | `hp` |
+| High-pass corner | at code 45 against code 30's at the same corner, magnitude of the difference | 0.2898 (tt) | 0.2898 | 3.178 (slow) | % | <= 20 | extracted | `hp` |
+| Output offset magnitude after cancellation | code 45, no trim; 20 mismatch samples at each of tt, slow, fast, cold; typ is the mean at tt | 0.01948 (cold) | 0.8898 | 2.192 (slow) | mV | <= 25 | extracted | `offset` |
 | THD | at 0.5 V peak differential output, 2 MHz, code 15, transistor transient | -64.88 (cold) | -57.76 | -57.69 (slow) | dBc | <= -50 (stretch) | extracted | `thd` |
 
 The project's own rows (signoff/pga.toml), judged in the same run build/signoff/pga (signoff 1.6c, verdict PASS).
@@ -230,10 +230,10 @@ and, where the OTA's lag and the reference's own motion (C_ref drives vref, 39 k
 
 | corner | largest gain difference, model to transistors (dB) | THD (dBc) | input P1dB (V) | noise, model (nV/rtHz) | noise, noise bench (nV/rtHz) | offset sigma before cancellation (mV) | offset sigma after (mV) |
 |---|---|---|---|---|---|---|---|
-| `tt` | 0.1592 | -58.44 | 0.8472 | 9.634 | 9.677 | 143.7 | 1.331 |
-| `slow` | 0.1681 | -60.74 | 0.8799 | 11.64 | 11.7 | 108.7 | 1.356 |
-| `fast` | 0.1908 | -58.41 | 0.8133 | 8.044 | 8.081 | 169.8 | 1.309 |
-| `cold` | 0.1084 | -65.29 | 0.9465 | 9.378 | 9.41 | 122.5 | 1.304 |
+| `tt` | 0.1594 | -58.44 | 0.8472 | 9.634 | 9.677 | 143.7 | 1.331 |
+| `slow` | 0.1682 | -60.74 | 0.8799 | 11.64 | 11.7 | 108.7 | 1.356 |
+| `fast` | 0.1909 | -58.41 | 0.8133 | 8.044 | 8.081 | 169.8 | 1.309 |
+| `cold` | 0.1085 | -65.29 | 0.9465 | 9.378 | 9.41 | 122.5 | 1.304 |
 
 Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, verdict PASS); conditions as in the rows model_gain, thd_stretch, p1db, noise and offset of the electrical characteristics.
 
@@ -256,8 +256,8 @@ Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, 
 | 14 | 14.100 | 14.191 | -0.091 |
 | 15 | 15.120 | 15.222 | -0.103 |
 | 16 | 16.078 | 16.179 | -0.101 |
-| 17 | 17.074 | 17.173 | -0.099 |
-| 18 | 18.069 | 18.167 | -0.097 |
+| 17 | 17.074 | 17.172 | -0.099 |
+| 18 | 18.069 | 18.166 | -0.097 |
 | 19 | 19.064 | 19.160 | -0.096 |
 | 20 | 20.058 | 20.152 | -0.094 |
 | 21 | 21.050 | 21.142 | -0.093 |
@@ -282,20 +282,20 @@ Model bench (`model`, pga/model.py) of the run build/signoff/pga (signoff 1.6c, 
 | 40 | 39.948 | 40.079 | -0.131 |
 | 41 | 40.944 | 41.081 | -0.138 |
 | 42 | 41.934 | 42.078 | -0.144 |
-| 43 | 42.920 | 43.070 | -0.150 |
-| 44 | 43.903 | 44.058 | -0.156 |
+| 43 | 42.920 | 43.071 | -0.151 |
+| 44 | 43.903 | 44.059 | -0.156 |
 | 45 | 44.883 | 45.042 | -0.159 |
 
 Model bench at tt, run build/signoff/pga; the transistors are extracted.
 
-The model reads low at every code, by about 0.08 dB from code 15 to 30, and the
-difference grows with stage 3's tap to 0.22 dB at code 45 at tt (0.12 to 0.26 dB over the
+The model reads low at every code, by 0.08 to 0.10 dB from code 15 to 30, and the
+difference grows with stage 3's tap to 0.16 dB at code 45 at tt (0.11 to 0.19 dB over the
 corners; the row model_gain holds it at tt). Two parts were found on the two-stage chain:
 the offset loop lifts the gain at 1 MHz more than the model's T gives (at tt the model's
 T(1 MHz) was 0.118 at -103.5 degrees against 0.149 at -99.2 degrees from the `dcoc_loop`
 bench's Norton injection on transistors), and with the loop held open (`make
 mismatch-check`, nominal, tt) the code-30 gain was 30.014 dB on transistors and 30.031 dB
-in the model. The growth over codes 31..45, about 0.14 dB over stage 3's span, was not
+in the model. The growth over codes 31..45, about 0.08 dB over stage 3's span, was not
 traced to one parameter; the loop's forward gain and the string's own admittance both
 change with stage 3's tap there.
 
@@ -337,52 +337,52 @@ offsets after cancellation at codes 30 and 45.
 
 | code | nominal gain (dB) | mean error (dB) | sigma (dB) |
 |---|---|---|---|
-| 0 | 0.045 | +0.0001 | 0.0193 |
-| 1 | 1.025 | +0.0001 | 0.0194 |
-| 2 | 2.029 | +0.0001 | 0.0195 |
-| 3 | 3.032 | -0.0000 | 0.0196 |
-| 4 | 4.036 | +0.0000 | 0.0197 |
-| 5 | 5.040 | +0.0001 | 0.0198 |
-| 6 | 6.043 | +0.0001 | 0.0200 |
-| 7 | 7.046 | +0.0001 | 0.0201 |
-| 8 | 8.051 | +0.0001 | 0.0202 |
-| 9 | 9.057 | -0.0000 | 0.0204 |
-| 10 | 10.062 | +0.0001 | 0.0205 |
-| 11 | 11.069 | +0.0000 | 0.0206 |
-| 12 | 12.075 | +0.0000 | 0.0208 |
-| 13 | 13.080 | +0.0000 | 0.0211 |
-| 14 | 14.085 | +0.0001 | 0.0213 |
-| 15 | 15.104 | +0.0001 | 0.0215 |
-| 16 | 16.062 | +0.0000 | 0.0215 |
-| 17 | 17.058 | -0.0000 | 0.0216 |
-| 18 | 18.054 | -0.0000 | 0.0217 |
-| 19 | 19.048 | -0.0001 | 0.0217 |
-| 20 | 20.042 | -0.0000 | 0.0218 |
-| 21 | 21.034 | +0.0000 | 0.0219 |
-| 22 | 22.025 | +0.0000 | 0.0220 |
-| 23 | 23.016 | +0.0000 | 0.0221 |
-| 24 | 24.006 | +0.0000 | 0.0223 |
-| 25 | 24.995 | +0.0001 | 0.0223 |
-| 26 | 25.983 | +0.0002 | 0.0225 |
-| 27 | 26.970 | +0.0002 | 0.0227 |
-| 28 | 27.954 | +0.0002 | 0.0229 |
-| 29 | 28.937 | +0.0002 | 0.0230 |
-| 30 | 29.932 | +0.0002 | 0.0232 |
-| 31 | 30.929 | +0.0002 | 0.0233 |
-| 32 | 31.924 | +0.0002 | 0.0234 |
-| 33 | 32.919 | +0.0002 | 0.0235 |
-| 34 | 33.913 | +0.0002 | 0.0236 |
-| 35 | 34.905 | +0.0002 | 0.0238 |
-| 36 | 35.897 | +0.0002 | 0.0238 |
-| 37 | 36.886 | +0.0002 | 0.0240 |
-| 38 | 37.876 | +0.0002 | 0.0241 |
-| 39 | 38.863 | +0.0001 | 0.0242 |
-| 40 | 39.850 | +0.0002 | 0.0245 |
-| 41 | 40.836 | +0.0002 | 0.0247 |
-| 42 | 41.821 | +0.0001 | 0.0250 |
-| 43 | 42.807 | +0.0002 | 0.0253 |
-| 44 | 43.794 | +0.0003 | 0.0257 |
-| 45 | 44.784 | +0.0003 | 0.0260 |
+| 0 | 0.051 | +0.0003 | 0.0192 |
+| 1 | 1.031 | +0.0003 | 0.0194 |
+| 2 | 2.035 | +0.0003 | 0.0194 |
+| 3 | 3.039 | +0.0002 | 0.0196 |
+| 4 | 4.043 | +0.0003 | 0.0197 |
+| 5 | 5.047 | +0.0003 | 0.0198 |
+| 6 | 6.051 | +0.0003 | 0.0199 |
+| 7 | 7.054 | +0.0003 | 0.0200 |
+| 8 | 8.060 | +0.0003 | 0.0201 |
+| 9 | 9.066 | +0.0003 | 0.0202 |
+| 10 | 10.072 | +0.0003 | 0.0204 |
+| 11 | 11.080 | +0.0003 | 0.0206 |
+| 12 | 12.087 | +0.0003 | 0.0207 |
+| 13 | 13.093 | +0.0004 | 0.0210 |
+| 14 | 14.100 | +0.0005 | 0.0211 |
+| 15 | 15.120 | +0.0004 | 0.0215 |
+| 16 | 16.078 | +0.0003 | 0.0216 |
+| 17 | 17.074 | +0.0004 | 0.0217 |
+| 18 | 18.069 | +0.0004 | 0.0218 |
+| 19 | 19.064 | +0.0004 | 0.0218 |
+| 20 | 20.058 | +0.0004 | 0.0219 |
+| 21 | 21.049 | +0.0005 | 0.0220 |
+| 22 | 22.040 | +0.0006 | 0.0221 |
+| 23 | 23.031 | +0.0007 | 0.0223 |
+| 24 | 24.021 | +0.0007 | 0.0224 |
+| 25 | 25.010 | +0.0006 | 0.0226 |
+| 26 | 25.998 | +0.0006 | 0.0228 |
+| 27 | 26.984 | +0.0006 | 0.0230 |
+| 28 | 27.968 | +0.0005 | 0.0231 |
+| 29 | 28.951 | +0.0005 | 0.0232 |
+| 30 | 29.946 | +0.0006 | 0.0234 |
+| 31 | 30.944 | +0.0006 | 0.0235 |
+| 32 | 31.943 | +0.0006 | 0.0236 |
+| 33 | 32.943 | +0.0006 | 0.0237 |
+| 34 | 33.945 | +0.0006 | 0.0239 |
+| 35 | 34.946 | +0.0005 | 0.0240 |
+| 36 | 35.948 | +0.0005 | 0.0242 |
+| 37 | 36.949 | +0.0005 | 0.0243 |
+| 38 | 37.950 | +0.0005 | 0.0246 |
+| 39 | 38.950 | +0.0005 | 0.0248 |
+| 40 | 39.948 | +0.0005 | 0.0252 |
+| 41 | 40.944 | +0.0005 | 0.0253 |
+| 42 | 41.934 | +0.0004 | 0.0256 |
+| 43 | 42.920 | +0.0004 | 0.0259 |
+| 44 | 43.903 | +0.0004 | 0.0261 |
+| 45 | 44.883 | +0.0004 | 0.0265 |
 
 From the model at typical over seeded mismatch draws (`make histograms`, build/model/histograms.csv).
 
@@ -415,9 +415,9 @@ the model's draws are centred.
 | code | gain (dB) | output noise (uV rms) | SNR at 1 mV (dB) | SNR at 10 mV | SNR at 100 mV | best SNDR (input peak) |
 |---|---|---|---|---|---|---|
 | 0 | 0.05 | 390 | 5.3 | 24.9 | 45.4 | 55.5 at 388 mV |
-| 15 | 15.10 | 1165 | 10.7 | 30.3 | 50.7 | 49.6 at 102 mV |
-| 30 | 29.93 | 1108 | 25.9 | 45.5 | - | 49.9 at 18 mV |
-| 45 | 44.78 | 5711 | 26.2 | 45.0 | - | 41.0 at 6 mV |
+| 15 | 15.12 | 1166 | 10.7 | 30.3 | 50.7 | 49.6 at 102 mV |
+| 30 | 29.95 | 1108 | 25.9 | 45.5 | - | 49.9 at 18 mV |
+| 45 | 44.88 | 5712 | 26.3 | 45.0 | - | 41.0 at 6 mV |
 
 From the model at typical (`make snr`, build/model/snr.csv); input amplitudes are peak differential.
 
@@ -435,9 +435,9 @@ from a separate path of the model: the 0.5 V tone taken back through the buffer'
 stage's DC transfer (sweeps fed by the bias block, with the CMFB closed and open, weighted
 by the CMFB's hold at the second harmonic), the harmonics by FFT, each divided by the
 offset loop's 1 + T. The project's transistor row thd_tran runs the same condition as a
-transient (`thd` bench): -58.0 (tt), -58.8 (slow), -57.9 (fast) and -65.1 dBc (cold),
-within 2 dB of the model at each corner (`signoff run signoff/pga.toml` on this
-revision, stages 1 and 2 extracted). With three stages, stage 3 at tap 0 carries the whole
+transient (`thd` bench): -57.8 (tt), -57.7 (slow), -57.9 (fast) and -64.9 dBc (cold),
+within 0.7 dB of the model at tt, fast and cold and 3.1 dB above it at slow
+(`signoff run signoff/pga.toml` on this revision, every block extracted). With three stages, stage 3 at tap 0 carries the whole
 output swing at code 15 as stage 2 does.
 
 ## Application notes
@@ -503,9 +503,9 @@ metal resistance in each ratio path: doc/layout/BLOCK.md.
 
 | block | configuration | area (um2) | DRC | LVS | row | over the corners | planted fault | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `gain_stage` | signoff/gain_stage.toml | 63,042 | pass: no violation | pass: 110 devices and 23 ports match | `stage_steps` | 0.0828041 dB (at most 0.3) at slow; 4 values from 0.019083 to 0.082804 | channel_short: caught by lvs:gain_stage | PASS |
+| `gain_stage` | signoff/gain_stage.toml | 63,042 | pass: no violation | pass: 110 devices and 23 ports match | `stage_steps` | 0.0828139 dB (at most 0.3) at slow; 4 values from 0.019093 to 0.082814 | channel_short: caught by lvs:gain_stage | PASS |
 | `gain_stage3` | signoff/gain_stage3.toml | 63,042 | pass: no violation | pass: 108 devices and 23 ports match | `stage3_steps` | 0.101068 dB (at most 0.3) at slow; 4 values from 0.035132 to 0.10107 | pair_finger_slip: caught by lvs:gain_stage3 | PASS |
-| `dcoc` | signoff/dcoc.toml | 103,036 | pass: no violation | pass: 126 devices and 23 ports match | `dcoc_hp` | 89.9259 kHz (at least 50, at most 400) at cold; 4 values from 89.926 to 212.69 | dcoc_aux_finger: caught by lvs:dcoc | PASS |
+| `dcoc` | signoff/dcoc.toml | 103,036 | pass: no violation | pass: 126 devices and 23 ports match | `dcoc_hp` | 89.9349 kHz (at least 50, at most 400) at cold; 4 values from 89.935 to 212.71 | dcoc_aux_finger: caught by lvs:dcoc | PASS |
 | `out_buffer` | signoff/out_buffer.toml | 2,865 | pass: no violation | pass: 5 devices and 7 ports match | `buffer_bw` | 115.706 MHz (at least 100) at slow; 4 values from 115.71 to 147.08 | follower_order: caught by lvs:out_buffer | PASS |
 | `bias` | signoff/bias.toml | 29,178 | pass: no violation | pass: 48 devices and 12 ports match | `bias_current` | 0.245622 % (at most 5) at fast; 4 values from 0.045232 to 0.24562 | mirror_vdd_strips: caught by lvs:bias | PASS |
 

@@ -124,11 +124,15 @@ Fix: the outputs leave the pair at its end, narrower bands 1.1 um apart, PMOS bu
 
 **With the string drawn under the core (the first packing of review case R14) the chain's code-0 response peaked at 1.08 dB at cold (row response_peak, 1 dB).**
 Why: the string's source end lay 110 and 150 um from the pair's source pins; the straps' 17 to 22 fF on each source node lower the zero of each stage's degeneration at its low taps.
-Fix: the string keeps its place beside the pair (straps of 1.35 squares) and the cmfb group moves under it instead, turned half round: 0.78 dB at cold (`signoff sim signoff/pga.toml response --corner cold`, every block extracted); doc/layout/gain_stage.md, Packing.
+Fix: the string keeps its place beside the pair (straps of 1.35 squares) and the cmfb group moves under it instead, turned half round: 0.78 dB at cold (`signoff sim signoff/pga.toml response --corner cold`, every block extracted; 0.82 dB on this revision, with the string's tie columns); doc/layout/gain_stage.md, Packing.
 
 **In the packed drawing LVS found the pair's drains and the neutralisation cmims cut off the outputs.**
 Why: the output risers were cut to end at the new metal4 tracks under the pair's foot, but the risers were also what joined the drain bands of both pair rows and the cmims' metal2 tracks above the pair.
 Fix: each riser runs from its track up through both rows' drain bands to its cmim's track (or to the top band where a stage has no neutralisation); 110 devices and 23 ports match.
+
+**Four drawn blocks broke the kit's rules M5.e, M1.e and LU.b in 56 places, and passed the sign-off's DRC (the kit's KLayout deck).**
+Why: every cmim top-plate island (bias, dcoc, both gain stages) stood 0.21 um, Metal5's plain space, from its bottom plate, a wide line that asks 0.24 um; the tail dummies' Metal1 plate stood 0.20 um under the gate bus above it (0.22 um); the middle of the gain stage's top pair row lay 24 um, and the string's switches 21 um (gain stage) and 20.4 um (stage 3), from every tie (20 um). The kit's deck checks M1.e and Mn.e against each metal's own wide part with a shielded separation, in which the wide shape's own edge hides the line beside it, and flags N+Activ under LU.b only where no part of a shape is near a tie.
+Fix: islands 0.25 um from their plates, the dummies' plate 0.24 um under the bus, a tie across the top of the pair and tie columns between the string's switches on a Metal4 vss line; `layout/rules.py` holds the three rules as the kit's rule table states them and `make test` runs it on every drawn block (tests/test_layout_rules.py): none left, N+Activ at most 15.4 um from a tie.
 
 ## Model
 

@@ -49,7 +49,9 @@ the row. The vcmo resistor (1 um x 4 um) and the 10 um pgate decap follow the ro
 schematic too (the same area, 2,500 um2 a capacitor). vcm1, vcm2 and vref each take one
 column of four units, with their top plates joined by a 6 um TopMetal1 strap down the
 column, and the 26 um vcmo_tap unit stands alone in a fourth column. Every bottom plate is
-on vss through Metal5 bridges between the units and the columns.
+on vss through Metal5 bridges between the units and the columns. Each top plate comes down
+through TopVia1 onto a Metal5 island 0.25 um from the bottom plate, which is a wide line
+(rule M5.e: 0.24 um beside a line wider than 0.39 um).
 
 ## Metal in the divider
 
@@ -97,7 +99,9 @@ The schematic column is from `signoff sim signoff/bias.toml bias_out --corner
 tt,slow,fast,cold --schematic` (the schematic with its capacitors as units and without its
 wire estimates), the extracted column from `signoff run signoff/bias.toml -j 2`, which
 ends SIGNOFF PASS (no DRC error, the LVS match, the row at the four corners and the fault
-below). The limit is 5 %. The row is a DC figure, so the drawn capacitances leave it
+below). `layout/rules.py` (`make test`) finds no break of the kit's rules M1.e, Mn.e or
+LU.b, which the kit's deck holds more loosely, and the block's N+Activ lies at most 7.4 um
+from a tie. The limit is 5 %. The row is a DC figure, so the drawn capacitances leave it
 unchanged. The chain's figures with this block and the buffer extracted are in
 [out_buffer.md](out_buffer.md).
 

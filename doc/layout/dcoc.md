@@ -99,6 +99,10 @@ All on this revision's layout, with dcoc's extracted netlist unless said otherwi
 - `signoff run signoff/dcoc.toml -j 2`: no DRC error under the kit's deck, the LVS match
   (Magic's extraction holds 154 devices), the row dcoc_hp at the four corners and the planted fault; it ends SIGNOFF
   PASS (the final run is build/run/signoff_dcoc).
+- `layout/rules.py` (`make test`): no break of the kit's rules M1.e, Mn.e or LU.b, which the
+  kit's deck holds more loosely; each cmim's top-plate island stands 0.25 um from its bottom
+  plate (M5.e: 0.24 um beside a line wider than 0.39 um), and the block's N+Activ lies at
+  most 11.5 um from a tie.
 - The row dcoc_hp (`benches/dcoc_hp.sp`, post step `dcoc_hp`): the loop alone through the ideal
   stand-in for the chain reads 150.3, 122.1, 212.7 and 89.9 kHz at tt, slow, fast and cold on
   the extracted netlist, and 150.3, 122.1, 212.7 and 90.0 kHz on the schematic (`signoff sim

@@ -65,7 +65,10 @@ with the Rhi.c enclosure). `layout/render.py` writes the picture below from the 
 
 **Input pair.** Two rows, A12 B26 A12 over B12 A26 B12 (ABBA over BAAB in pieces of
 12 and 26 fingers of 10 um; the middle pieces of each row share one 26-finger device),
-with a one-finger dummy at each row end and substrate taps on both sides. The source
+with a one-finger dummy at each row end, and a substrate tie up both ends and across the
+top (under the neutralisation tracks), joined to the tie under the rows: no part of the pair
+lies more than 20 um from a tie (rule LU.b), where the middle of the top row would lie
+24 um from the ties at the ends and under the rows. The source
 straps are Metal2 and Metal3 in parallel, 3.1 um wide, and leave to the right towards
 the string.
 
@@ -85,7 +88,11 @@ because a split adds contact-head resistance that the schematic does not have (a
 p side is the top row and the n side the bottom row, mirrored about the channel
 between them. Each piece lies along its row, and neighbouring halves join head to head.
 Switch k sits in the channel under its taps t{k}p and t{k}n, and its gate runs down to
-its select pin in Metal3. A dummy piece ends each row. The halves of a segment are not
+its select pin in Metal3. A dummy piece ends each row. The substrate ties above and below
+the rows lie 21 um from the switches' middles, over rule LU.b's 20 um, so a tie column
+(0.6 x 7 um of thick-oxide p+ Activ) stands in the channel before, between and after the
+switches, each on a 1 um Metal4 vss line along the middle of the channel that drops to the
+string's vss pin at the rows' end. The halves of a segment are not
 split between the rows, as the plan suggested: a split would cross the switch channel
 in every joint (30 crossings in the tap-1 path) and make the two chains cross once per
 segment. With the p and n halves of each segment at the same x, a gradient across the
@@ -124,8 +131,9 @@ cmfb_out runs through xrbrk to the gate bus between the two PMOS rows, about 63 
 `layout/stage.tcl` draws the three groups as cells and places them: `gs_string` upside
 down (so that sp faces src_p and sn faces src_n, each joined by one straight Metal3 strap),
 `gs_cmfb` turned half round (Magic's upsidedown and sideways). The groups keep Metal4 and
-above free but for their cmim stacks and the vias at their pins, so the assembly's Metal4
-and Metal5 wires cannot touch them.
+above free but for their cmim stacks, the vias at their pins and the string's Metal4 vss
+line, whose drop to the vss pin lies on the assembly's own vss riser, so the assembly's
+Metal4 and Metal5 wires cannot touch them.
 
 ## Packing
 
@@ -174,22 +182,26 @@ summed over the other node, as first drawn and packed:
 | outp / outn | 230 / 231 fF | 232 / 223 fF | 97 / 102 fF | 104 / 100 fF |
 | outp-outn | 45.5 fF | 44.9 fF | 13.2 fF | 13.9 fF |
 | outp-src_n / outn-src_p | 41.9 / 34.4 fF | 43.1 / 35.7 fF | 20.3 / 16.6 fF | 21.4 / 17.6 fF |
-| ibias | 1238 fF | 1271 fF | 244 fF | 276 fF |
+| ibias | 1238 fF | 1267 fF | 244 fF | 273 fF |
 
 The source nodes gain 3 fF each, where the output tracks cross the core's source spines
 and pass under the string's source joins, and each output couples 1 to 2.5 fF more to the
 source nodes; the straps to the string are those of the first drawing. The chain with
-every block extracted, `signoff sim signoff/pga.toml response bw --corner
-cold,fast,slow,tt` on the packed drawing:
+every block extracted, from `signoff run signoff/pga.toml` on this revision (rows
+response_peak, bw, bw45) and from the same benches on the first drawing:
 
 | figure | tt | slow | fast | cold |
 |---|---|---|---|---|
 | code-0 peak, first drawn | 0.51 dB | 0.44 dB | 0.60 dB | 0.73 dB |
-| code-0 peak, packed | 0.56 dB | 0.49 dB | 0.66 dB | 0.78 dB |
+| code-0 peak, packed | 0.60 dB | 0.52 dB | 0.70 dB | 0.82 dB |
 | bandwidth code 30, packed (first drawn) | 28.0 (27.9) MHz | 25.5 (25.4) MHz | 29.9 (29.8) MHz | 27.6 (27.4) MHz |
 | bandwidth code 45, packed (first drawn) | 17.4 (17.4) MHz | 16.5 (16.5) MHz | 18.0 (18.0) MHz | 17.7 (17.7) MHz |
 
-The peaks rise by 0.05 dB and stay 0.22 dB under the row's 1 dB at cold. The third
+The peaks rise by 0.08 to 0.10 dB and stay 0.18 dB under the row's 1 dB at cold. The
+source nodes' 3 fF lower the zero of each stage's degeneration at its low taps (0.05 dB in
+a run of the packing before the string's ties); the string's tie columns and Metal4 vss
+line add 0.3 to 1.2 fF on its tap nodes, and the rest, 0.04 dB at every corner, came with
+them (no run separates the two). The third
 stage's core keeps the gain stage's 185 x 141 um frame with three tail rows where the gain
 stage has nine, so its box is 18 % devices; its groups' wire positions are fixed by the
 shared frame.
@@ -242,10 +254,13 @@ path, pair to pair, is then about 1.4 ohm and the tap-1 path 5.0 ohm at typical.
 
 `signoff run signoff/gain_stage.toml` holds the kit's KLayout DRC deck, the LVS match
 (Magic extraction, netgen), and the row stage_steps on the extracted netlist at the four
-corners. On the packed drawing (`signoff run signoff/gain_stage.toml`) it ends SIGNOFF
-PASS: no DRC error, 110 devices and 23 ports matched, and the largest deviation of a step
-from 1 dB on the extracted stage is 0.043 (tt), 0.083 (slow), 0.042 (fast) and 0.019 dB
-(cold) against 0.3 dB, as on the first drawing. The bench loads
+corners. On this revision (`signoff run signoff/gain_stage.toml`) it ends SIGNOFF PASS:
+no DRC error, 110 devices and 23 ports matched, and the largest deviation of a step from
+1 dB on the extracted stage is 0.043 (tt), 0.083 (slow), 0.042 (fast) and 0.019 dB (cold)
+against 0.3 dB, as on the first drawing. The kit's rules M1.e, Mn.e and LU.b, which the
+kit's deck holds more loosely than its rule table states them, are held by
+`layout/rules.py` under `make test`: it finds none in the stage, whose N+Activ lies at
+most 15.4 um from a tie. The bench loads
 the stage as in its place as stage 1 (vcm1, the input at vcmo, stage 2 at vcm2 as its
 load); the taps are solved for the chain, where one string serves both stages. The planted fault
 `channel_short` (tests/faults/channel_short.patch: the outp track in the channel drawn

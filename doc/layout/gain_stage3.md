@@ -25,8 +25,8 @@ stage's holds nine.
 ## Arrangement
 
 **Input pair.** Two rows, A6 B12 A6 over B6 A12 B6 (ABBA over BAAB in pieces of 6 and
-12 fingers of 10 um), with a one-finger dummy at each row end and substrate taps on both
-sides, as in the gain stage.
+12 fingers of 10 um), with a one-finger dummy at each row end and a substrate tie up both
+ends and across the top, as in the gain stage.
 
 **Tails and reference.** Two rows of 18 fingers of 6 um x 4 um whose drains alternate A
 and B (ABABABABA, then BABABABAB), 18 + 18 fingers, with the reference diode in the row
@@ -44,7 +44,10 @@ two straps lie 2 um apart and run right to the outputs' risers at the pair's lef
 
 **Degeneration string.** As in the gain stage: two facing rows from the source end, the
 p side top and the n side bottom, each segment's halves side by side in its row, switch k
-in the channel under its taps, a dummy piece at each row end. The pieces are 3 um wide.
+in the channel under its taps, a dummy piece at each row end, and a substrate tie column
+before, between and after the switches on a Metal4 vss line along the channel (the ties
+above and below the rows lie 20.4 um from the switches' middles, over rule LU.b's 20 um).
+The pieces are 3 um wide.
 The channel between the rows widens by half of what the widest switch finger (xsw3, one
 finger of 14 um) has beyond the gain stage's 11.33 um, 1.34 um on each side. Switch 10 is
 drawn as four fingers of 9.01 um (36.04 um against the schematic's 36 um, 0.1 %): at 9.00
@@ -91,6 +94,7 @@ all five blocks extracted.
 | and PMOS drain buses 0.8 um wide, 2.65 um apart (as drawn) | 97 | 102 | 13 | 15.83 MHz | the final_bw command below, before the gain stage's change (its folder since reused) |
 | and the gain stage's PMOS buses 1.2 um wide (its outputs 266/270 -> 230/231 fF) | 97 | 102 | 13 | 16.46 MHz | build/run/final_bw |
 | packed: outputs on Metal4 tracks under the pair's foot to the channel under the string | 104 | 100 | 14 | 16.48 MHz | `signoff sim signoff/pga.toml response bw --corner cold,fast,slow,tt` |
+| and tie columns between the string's switches on a Metal4 vss line (this revision) | 104 | 100 | 14 | 16.47 MHz | `signoff run signoff/pga.toml` |
 
 Where it sat in the first drawing (outp / outn, fF), from an extraction of a copy of the drawing with the
 output wires cut at the pair's left end, at the loads' straps, in the core's risers and at
@@ -144,9 +148,9 @@ load, and the two sides differ by about 1 ohm (0.01 %).
 ## Extracted netlist
 
 `make netlist` merges the extraction's 320 devices into 140 (`layout/merge.py`). The
-wiring capacitance on each net of the packed drawing, summed from the merged netlist:
+wiring capacitance on each net of the packed drawing on this revision, summed from the merged netlist:
 outp 104 fF, outn 100 fF (14 fF of it between them), pgate 146 fF, src_p and src_n 191 fF
-each, inp 62 fF, inn 55 fF (first drawn: outp 97, outn 102, src_p and src_n 188 fF). The schematic carries none of these once drawn: its wire
+each, inp 63 fF, inn 55 fF (first drawn: outp 97, outn 102, src_p and src_n 188 fF). The schematic carries none of these once drawn: its wire
 estimates (20 fF on pgate, 10 fF on each source node) are removed. `signoff/pga.toml`
 simulates this netlist in stage 3's instance of every chip bench, and
 `signoff/gain_stage3.toml` in its own row.
@@ -160,10 +164,12 @@ with its own vcm at vcm2 from 38 kohm and 3.75 pF, into the output buffer
 (cells/out_buffer.spice, 20 uA) and the ADC's 2 pF. The planted fault `pair_finger_slip`
 (tests/faults/pair_finger_slip.patch: the last piece of each input-pair row typed with 5
 fingers instead of 6) is caught by lvs (230 against 240 um). On the packed drawing
-(`signoff run signoff/gain_stage3.toml`) it ends SIGNOFF PASS: no DRC error, 108 devices
-and 23 ports matched, the fault caught, and the largest deviation of a step from 1 dB on
-the extracted stage is 0.063 (tt), 0.101 (slow), 0.035 (fast) and 0.051 dB (cold) against
-0.3 dB, as first drawn.
+(`signoff run signoff/gain_stage3.toml` on this revision) it ends SIGNOFF PASS: no DRC
+error, 108 devices and 23 ports matched, the fault caught, and the largest deviation of a
+step from 1 dB on the extracted stage is 0.063 (tt), 0.101 (slow), 0.035 (fast) and
+0.051 dB (cold) against 0.3 dB, as first drawn. `layout/rules.py` (`make test`) finds no
+break of the kit's rules M1.e, Mn.e or LU.b, which the kit's deck holds more loosely, and
+the stage's N+Activ lies at most 13.4 um from a tie.
 
 In the first drawing, with the output wiring as it then stood (stage 3's and the gain stage's) and all five blocks
 extracted, `signoff sim
@@ -184,9 +190,10 @@ At slow, code 45 is 3.8 % under the 17.11 MHz of the run with only the gain stag
 extracted, within the layout budget's 10 % (15.40 MHz), and 9.8 % over the project row's
 15 MHz.
 
-On the packed drawing the chip's sign-off run (`signoff run signoff/pga.toml`, every
-block extracted) reads the code-45 bandwidth at 17.45, 16.48, 18.03 and 17.75 MHz and the
-code-30 bandwidth at 28.02, 25.45, 29.90 and 27.55 MHz (tt, slow, fast, cold), the worst
+On this revision (the packed drawing) the chip's sign-off run (`signoff run
+signoff/pga.toml`, every block extracted) reads the code-45 bandwidth at 17.43, 16.47, 18.01
+and 17.73 MHz and the code-30 bandwidth at 28.03, 25.46, 29.92 and 27.56 MHz (tt, slow,
+fast, cold), the worst
 CMFB margin at 76.5 deg (fast), and the model at 0.159 dB from the transistors at tt.
 
 The figures below are the first drawing's (135 and 138 fF on the outputs). The chip's figures with stage 3 extracted (stages 1 and 2 extracted too, the other blocks

@@ -81,7 +81,9 @@ step (`python3 -m pga.post buffer_ac`) prints the -3 dB frequency above the 1 MH
 The schematic column is from `signoff sim signoff/out_buffer.toml buffer_ac --corner
 tt,slow,fast,cold --schematic` (the schematic without its wire estimates), the extracted
 column from `signoff run signoff/out_buffer.toml -j 2`, which ends SIGNOFF PASS (no DRC
-error, the LVS match, the row at the four corners and the fault below). The limit is
+error, the LVS match, the row at the four corners and the fault below). `layout/rules.py`
+(`make test`) finds no break of the kit's rules M1.e, Mn.e or LU.b, which the kit's deck
+holds more loosely, and the block's N+Activ lies at most 8.9 um from a tie. The limit is
 100 MHz. The drawn wires cost 6 % of the bandwidth at every corner. The gain at 1 MHz is
 -1.435 dB at tt (schematic). The schematic figures are those of
 doc/blocks.md.
