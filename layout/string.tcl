@@ -193,6 +193,10 @@ proc draw_string {} {
     lappend cols [expr {([lindex $swx $i] + [lindex $swx [expr {$i + 1}]]) / 2.0}]
   }
   lappend cols [expr {[lindex $swx end] + 0.9}]
+  # each column 0.6 um wide, which leaves 0.45 um to the switches' Activ in the narrowest gap
+  # between them, and 7 um tall, under the switches' fingers (8 um and more); its via stack to
+  # Metal4 is 0.6 x 1 um, and the 1 um Metal4 line, which carries only the ties' leakage,
+  # takes the stack's height
   foreach xc $cols {
     rect hvpsubdiff [expr {$xc - 0.3}] -3.5 [expr {$xc + 0.3}] 3.5
     rect hvpsubdiffcont [expr {$xc - 0.15}] -3.3 [expr {$xc + 0.15}] 3.3
